@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed once before any design work. Each finding below has
+its failing case, its severity, the fix or the reason for none, and the test
+or run that covers it. A finding marked open names the step of the issue that
+will cover it, or the part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The rule-table reader takes bands from the tap cell, whose implants are
+       reversed and which has no diffusion, and stops on every run.
+     - blocks the release
+     - Implant and diffusion bands come from the five logic cells only. The
+       tap cell gives only nwell, hvtp, marker and rail extents.
+     - tests/rules.test, rules-kit, which reads the kit's own GDS.
+   * - DR-2
+     - A 0.36 um nfet is clamped to 0.42 um by the gencell without an error,
+       and no nfet_01v8 model exists below 0.42 um.
+     - blocks the release
+     - The circuit builder refuses any device under 0.42 um, and the drawing
+       step compares every gencell's drawn width and length with the asked
+       ones.
+     - tests/circuit.test, circuit-keeper-width-041, -0419 and -042, and
+       tests/gencell.test, gencell-clamp.
+   * - DR-3
+     - A 0.42 um keeper cannot be halved for the planted fault.
+     - wrong result
+     - Catalogue keepers are 0.84 um wide or more. A 0.42 um keeper stays
+       accepted as an override.
+     - tests/circuit.test, circuit-default-keepers. The halved-keeper fault
+       entries are open until the margins bench exists.
+   * - DR-4
+     - The ss model of a narrow hvt pfet is not monotonic in L between 0.38
+       and 0.60 um, so a keeper sweep there finds a false limit.
+     - wrong result
+     - Keeper lengths of 0.65 um or more. The keeper study will first show
+       that drain current falls with L.
+     - tests/circuit.test, circuit-keeper-length-050, -0649 and -065. The
+       keeper study is open.
+   * - DR-5
+     - The margin tests catch few of the nine planted faults, and nothing
+       bounds the keeper.
+     - blocks the release
+     - The faults are planted exactly as named and each that passes is
+       listed as a miss with its figure. The keeper study sizes the keeper.
+     - Open. The margins bench, the nine fault entries and the keeper study
+       are not built yet.
+   * - DR-6
+     - The contention ratio compares the Liberty with itself and passes or
+       fails by rounding.
+     - blocks the release
+     - Liberty delays are the simulated value plus 1 ps, rounded up to a
+       whole picosecond.
+     - Open, issue 4 step 3 and its rounding tests.
+   * - DR-7
+     - signoff does not re-simulate the minimum precharge pulse width.
+     - wrong result
+     - A second simulation from the worst history checks the width.
+     - Open, issue 4 step 5.
+   * - DR-8
+     - OpenROAD removes otkeep_ckdrv_4 from the block as a buffer.
+     - blocks the release
+     - Every otkeep instance and the domino CLK net are set dont_touch, and
+       make block fails when a master is missing.
+     - Open, issue 5 step 2.
+   * - DR-9
+     - CI does not fit 60 minutes on 2 cores.
+     - blocks the release
+     - One ngspice session per corner, several loads per transient, and
+       stage times printed by every run.
+     - make test prints each stage's wall time. The 2-core timing run in
+       doc/budget.rst is open, issue 4 step 7.
+   * - DR-10
+     - Characterising decode4 like a cell takes 16 to 50 core-hours a corner.
+     - blocks the release
+     - An extracted timing model from OpenSTA, with one arc per output class
+       checked in ngspice.
+     - Open. The macro is not built yet.
+
+Second review
+-------------
+
+Four more cases came from a second reading of the plan and the
+specification. All four concern parts that are not built yet. Each rule
+below is part of that part's description, and each case is a row of
+signoff/pending until its part is built and the case is shown by
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Failing case
+     - Rule for the part
+   * - 1
+     - Data that falls after CLK rises discharges dyn, and X stays high
+       until the next precharge, while no Liberty arc or Verilog check
+       covers it.
+     - The characteriser writes a setup constraint for falling data against
+       CLK rise on every domino data pin at each corner, and the Verilog
+       model carries the matching timing check.
+   * - 2
+     - A precharge at the minimum width leaves dyn barely above the
+       inverter's trip point, and a legal charge-sharing sequence in the
+       next evaluate then flips X.
+     - The pulse-width bisection and its second simulation follow the short
+       precharge with the worst charge-sharing sequence of each stack, and
+       accept a width only where X stays below 25 % of VDD.
+   * - 3
+     - The decoder's extracted timing model carries no minimum CLK low
+       time, and a heavily loaded Y output can make ANY latch high.
+     - The macro's minimum CLK low width is simulated at each corner with Y
+       at its heaviest load and written as min_pulse_width_low.
+   * - 4
+     - CI signs off only the row cells, so a decoder that fails LVS could
+       ship.
+     - Once the macro exists, make test builds it and runs
+       signoff/decode4.toml too, and fails unless both runs pass.

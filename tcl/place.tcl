@@ -1,0 +1,402 @@
+namespace eval otkeep {
+    # sky130 layout rules that the planner needs, in um, with the rule names
+    # of the kit's design rule manual
+    variable rule [dict create \
+        li_width 0.17 li_space 0.17 li_area 0.0561 \
+        met1_width 0.14 met1_space 0.14 \
+        mcon 0.17 mcon_enclosure 0.03 mcon_end 0.06 \
+        poly_space 0.21 poly_diff_space 0.075 diff_space 0.27 licon_space 0.17 \
+        diff_edge 0.135 poly_edge 0.105 li_edge 0.085 met1_edge 0.07]
+
+    # Geometry of the gencell MOSFET for nf = 1, m = 1 and no guard ring, as
+    # sky130::mos_device draws it.  place_devices compares the diffusion and
+    # the poly contact of every drawn device with this model.
+    variable gencell [dict create \
+        diff_extension 0.29 gate_to_diffcont 0.145 contact 0.17 \
+        diff_surround 0.06 li_surround 0.08 poly_surround 0.08 gate_extension 0.13 \
+        n_gate_to_polycont 0.275 p_gate_to_polycont 0.32]
+}
+
+proc otkeep::rule {name} {
+    variable rule
+    return [dict get $rule $name]
+}
+
+proc otkeep::gencell_value {name} {
+    variable gencell
+    return [dict get $gencell $name]
+}
+
+proc otkeep::round5 {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+# device model
+#
+# A device is placed by its gate centre x, its diffusion bottom and top, and
+# the side and centre of its poly contact.  The model gives every shape
+# that the planner must keep apart, with its net.
+
+proc otkeep::device_model {device} {
+    set length [dict get $device l]
+    set gate [dict get $device x]
+    set bottom [dict get $device y0]
+    set top [dict get $device y1]
+    set half [expr {$length / 2.0}]
+    set reach [expr {$half + [gencell_value diff_extension]}]
+    set shapes {}
+
+    lappend shapes [list diff [dict get $device type] [expr {$gate - $reach}] $bottom [expr {$gate + $reach}] $top]
+
+    # source and drain contacts with their local interconnect strips
+    set centre [expr {($bottom + $top) / 2.0}]
+    set height [dict get $device contact_height]
+    foreach side {left right} sign {-1 1} {
+        set x [expr {$gate + $sign * ($half + [gencell_value gate_to_diffcont])}]
+        set net [dict get $device $side]
+        set contact [list [expr {$x - 0.085}] [expr {$centre - $height / 2.0}] [expr {$x + 0.085}] [expr {$centre + $height / 2.0}]]
+        lappend shapes [list licon $net {*}$contact]
+        lappend shapes [list li $net [lindex $contact 0] [expr {[lindex $contact 1] - [gencell_value li_surround]}] \
+            [lindex $contact 2] [expr {[lindex $contact 3] + [gencell_value li_surround]}]]
+    }
+
+    # gate, stem and poly contact
+    set net [dict get $device gate]
+    set pad [dict get $device pad]
+    set low [expr {$bottom - [gencell_value gate_extension]}]
+    set high [expr {$top + [gencell_value gate_extension]}]
+    if {$pad ne "none"} {
+        set padcentre [dict get $device pad_y]
+        set width [expr {max(0.17, $length - 2 * [gencell_value poly_surround])}]
+        set left [expr {$gate - $width / 2.0}]
+        set right [expr {$gate + $width / 2.0}]
+        set surround [gencell_value poly_surround]
+        lappend shapes [list pc $net $left [expr {$padcentre - 0.085}] $right [expr {$padcentre + 0.085}]]
+        lappend shapes [list li $net [expr {$left - $surround}] [expr {$padcentre - 0.085}] [expr {$right + $surround}] [expr {$padcentre + 0.085}]]
+        lappend shapes [list poly $net [expr {$left - $surround}] [expr {$padcentre - 0.085 - $surround}] \
+            [expr {$right + $surround}] [expr {$padcentre + 0.085 + $surround}]]
+        if {$pad eq "top"} {
+            set high $padcentre
+        } else {
+            set low $padcentre
+        }
+    }
+    lappend shapes [list poly $net [expr {$gate - $half}] $low [expr {$gate + $half}] $high]
+    return $shapes
+}
+
+# Returns the gencell parameters that draw the device as modelled.  The
+# pfets get dev_sub_type {} so that the gencell paints no nwell of its own,
+# which would reach 0.5 um below a bottom poly contact and come too near
+# the n diffusion; the template's nwell band covers every pfet.
+proc otkeep::gencell_parameters {device} {
+    set width [dict get $device w]
+    set parameters [list w [format_um $width] l [format_um [dict get $device l]] nf 1 m 1 \
+        guard 0 viasrc 0 viadrn 0 viagate 0 polycov 100]
+    set full [expr {$width - 2 * [gencell_value diff_surround]}]
+    set height [dict get $device contact_height]
+    lappend parameters diffcov [format %.4f [expr {100.0 * $height / $full}]]
+    switch -- [dict get $device pad] {
+        top {
+            lappend parameters topc 1 botc 0 gate_to_polycont [format_um [expr {[dict get $device pad_y] - [dict get $device y1]}]]
+        }
+        bottom {
+            lappend parameters topc 0 botc 1 gate_to_polycont [format_um [expr {[dict get $device y0] - [dict get $device pad_y]}]]
+        }
+        none {
+            lappend parameters topc 0 botc 0
+        }
+    }
+    if {[dict get $device type] eq "p"} {
+        lappend parameters dev_sub_type {}
+    }
+    return $parameters
+}
+
+# Shrinks the contact strips so that their local interconnect stays inside
+# the band from low to high, in steps of 0.01 um.
+proc otkeep::contact_height {bottom top low high} {
+    set surround [gencell_value diff_surround]
+    set full [expr {$top - $bottom - 2 * $surround}]
+    set centre [expr {($bottom + $top) / 2.0}]
+    set limit [expr {2 * min($centre - $low, $high - $centre) - 2 * [gencell_value li_surround]}]
+    set height [expr {floor(min($full, $limit) * 100.0 + 1e-6) / 100.0}]
+    if {$height < 0.17} {
+        error "otkeep: a device from $bottom to $top um leaves no room for a contact between $low and $high um"
+    }
+    return $height
+}
+
+# Smallest distance from the right gate edge of one device to the left gate
+# edge of the next when both share the diffusion region between them.
+# Contacts of the two devices must merge or stand a contact spacing apart,
+# poly contacts in one row must keep the poly spacing, and where the
+# widths differ the narrower gate's end must clear the wider diffusion.
+proc otkeep::shared_gap {left right} {
+    set contact [gencell_value contact]
+    set reach [gencell_value gate_to_diffcont]
+    set gap [expr {2 * $reach}]
+    foreach device [list $left $right] {
+        if {[dict get $device pad] ne "none"} {
+            set overhang [expr {max(0.0, (max(0.17, [dict get $device l] - 0.16) + 0.16 - [dict get $device l]) / 2.0)}]
+            dict set overhangs [dict get $device name] $overhang
+        } else {
+            dict set overhangs [dict get $device name] -1
+        }
+    }
+    set leftover [dict get $overhangs [dict get $left name]]
+    set rightover [dict get $overhangs [dict get $right name]]
+    if {$leftover >= 0 && $rightover >= 0 && [dict get $left pad_row] eq [dict get $right pad_row]} {
+        set gap [expr {max($gap, $leftover + $rightover + [rule poly_space])}]
+    }
+    if {abs([dict get $left w] - [dict get $right w]) > 1e-6 || abs([dict get $left y0] - [dict get $right y0]) > 1e-6} {
+        set gap [expr {max($gap, [gencell_value diff_extension] + [rule poly_diff_space])}]
+    }
+    set merge [expr {2 * ($reach + $contact / 2.0)}]
+    set apart [expr {$merge + [rule licon_space]}]
+    if {$gap > $merge + 1e-6 && $gap < $apart - 1e-6} {
+        set gap $apart
+    }
+    return [round5 $gap]
+}
+
+# device records
+#
+# A record carries the circuit device with its place: gate centre x,
+# diffusion bottom y0 and top y1, the nets left and right of the gate, and
+# the poly contact side, row and centre.
+
+proc otkeep::placed {device finger x y0 y1 left right pad row pad_y low high} {
+    set name [dict get $device name]
+    if {[dict get $device fingers] > 1} {
+        append name _$finger
+    }
+    set record [dict merge $device [dict create name $name x [round5 $x] y0 $y0 y1 $y1 \
+        left $left right $right gate [dict get $device g] pad $pad pad_row $row pad_y $pad_y]]
+    dict set record contact_height [contact_height $y0 $y1 $low $high]
+    return $record
+}
+
+proc otkeep::device_of {circuit role {name ""}} {
+    foreach device [dict get $circuit devices] {
+        if {[dict get $device role] eq $role && ($name eq "" || [dict get $device name] eq $name)} {
+            return $device
+        }
+    }
+    error "otkeep: [dict get $circuit name] has no $role device $name"
+}
+
+# rows of the template
+#
+# n devices hang from the top of the n diffusion band and p devices stand
+# on the bottom of the p band.  Both kinds of poly contact in the channel
+# share one centre, so that a gate column shared by an n and a p device
+# gets one contact.  Elevated rows hold the contacts of pull-down gates
+# above the channel, on lines of the pin grid.
+
+proc otkeep::rows {} {
+    set nband $otkeep::rules::ndiff_band
+    set pband $otkeep::rules::pdiff_band
+    set railwidth $otkeep::rules::li_rail_width
+    set height $otkeep::rules::cell_height
+    lassign $otkeep::rules::pin_grid xoffset xpitch yoffset ypitch
+
+    set channel [expr {[lindex $pband 0] - [gencell_value p_gate_to_polycont]}]
+    set nlow [expr {$railwidth / 2.0 + [rule li_space]}]
+    set phigh [expr {$height - $railwidth / 2.0 - [rule li_space]}]
+
+    # first grid line whose pad clears the channel contacts by the poly spacing
+    set padhalf [expr {0.085 + [gencell_value poly_surround]}]
+    set row_a $yoffset
+    while {$row_a - $padhalf < $channel + $padhalf + 1e-6} {
+        set row_a [expr {$row_a + $ypitch}]
+    }
+    set row_b $row_a
+    while {$row_b - $padhalf < $row_a + $padhalf + [rule poly_space] - 1e-6} {
+        set row_b [expr {$row_b + $ypitch}]
+    }
+    if {$row_b + 0.085 > $phigh + 1e-6} {
+        error "otkeep: the rule table leaves no room for a second row of poly contacts"
+    }
+    return [dict create ntop [lindex $nband 1] nbottom [lindex $nband 0] \
+        pbottom [lindex $pband 0] ptop [lindex $pband 1] \
+        channel [round5 $channel] A [round5 $row_a] B [round5 $row_b] \
+        nlow [round5 $nlow] nhigh [round5 [expr {$channel - 0.085 - [rule li_space]}]] \
+        plow [round5 [expr {$channel + 0.085 + [rule li_space]}]] phigh [round5 $phigh]]
+}
+
+proc otkeep::ndevice {device finger x width left right pad row} {
+    set rows [rows]
+    set top [dict get $rows ntop]
+    set bottom [round5 [expr {$top - $width}]]
+    if {$bottom < [dict get $rows nbottom] - 1e-6} {
+        error "otkeep: [dict get $device name] is [format_um $width] um wide, more than the n diffusion band holds"
+    }
+    set pad_y [dict get $rows [expr {$row eq "none" ? "channel" : $row}]]
+    set padside [expr {$row eq "none" ? "none" : "top"}]
+    return [placed $device $finger $x $bottom $top $left $right $padside $row $pad_y \
+        [dict get $rows nlow] [dict get $rows nhigh]]
+}
+
+proc otkeep::pdevice {device finger x width left right pad} {
+    set rows [rows]
+    set bottom [dict get $rows pbottom]
+    set top [round5 [expr {$bottom + $width}]]
+    if {$top > [dict get $rows ptop] + 1e-6} {
+        error "otkeep: [dict get $device name] is [format_um $width] um wide, more than the p diffusion band holds"
+    }
+    set padside [expr {$pad ? "bottom" : "none"}]
+    set row [expr {$pad ? "channel" : "none"}]
+    return [placed $device $finger $x $bottom $top $left $right $padside $row [dict get $rows channel] \
+        [dict get $rows plow] [dict get $rows phigh]]
+}
+
+proc otkeep::pitch {left right} {
+    return [round5 [expr {[dict get $left l] / 2.0 + [shared_gap $left $right] + [dict get $right l] / 2.0}]]
+}
+
+# pull-down strip in input order
+#
+# Until the Euler procedure orders the pull-down, only a series chain from
+# dyn to foot can be drawn.  The strip lists regions and gates from left to
+# right and ends with foot next to the foot device.
+
+proc otkeep::chain_strip {circuit} {
+    set edges [dict get $circuit pulldown]
+    set strip {dyn}
+    set node dyn
+    set used {}
+    while {$node ne "foot"} {
+        set next {}
+        foreach edge $edges {
+            lassign $edge input top bottom
+            if {$top eq $node && $input ni $used} {
+                lappend next $edge
+            }
+        }
+        if {[llength $next] != 1} {
+            error "otkeep: the pull-down of [dict get $circuit name] is not a series chain"
+        }
+        lassign [lindex $next 0] input top bottom
+        lappend used $input
+        lappend strip $input $bottom
+        set node $bottom
+    }
+    if {[llength $used] != [llength $edges]} {
+        error "otkeep: the pull-down of [dict get $circuit name] is not a series chain"
+    }
+    return $strip
+}
+
+# domino cell placement
+#
+#   n:  pull-down strip ... foot |CLK| VGND        VGND |inverter| X
+#   p:                     VPWR |CLK| dyn |keeper| VPWR |inverter| X
+#
+# The foot device and the precharge device share the CLK column, and the
+# inverter's two devices share the dyn column.  The keeper's contact sits in
+# the channel over an empty stretch of the n row.  Coordinates are relative
+# to the CLK column here; plan_domino moves them onto the site grid.
+
+proc otkeep::place_domino {circuit strip} {
+    set rows [rows]
+    if {[dict get [device_of $circuit foot] fingers] > 1} {
+        error "otkeep: [dict get $circuit name] has fingers, which the domino template does not draw yet"
+    }
+    set foot_device [device_of $circuit foot]
+    set precharge_device [device_of $circuit precharge]
+    set keeper_device [device_of $circuit keeper]
+    set inverter_p_device [device_of $circuit inverter inverter_p]
+    set inverter_n_device [device_of $circuit inverter inverter_n]
+
+    set foot [ndevice $foot_device 1 0 [dict get $foot_device w] [lindex $strip end] VGND 1 channel]
+    set precharge [pdevice $precharge_device 1 0 [dict get $precharge_device w] VPWR dyn 1]
+    set keeper [pdevice $keeper_device 1 0 [dict get $keeper_device w] dyn VPWR 1]
+    dict set keeper x [round5 [pitch $precharge $keeper]]
+    set inverter_p [pdevice $inverter_p_device 1 0 [dict get $inverter_p_device w] VPWR X 1]
+    set inverter_x [round5 [expr {[dict get $keeper x] + [pitch $keeper $inverter_p]}]]
+    dict set inverter_p x $inverter_x
+    set inverter_n [ndevice $inverter_n_device 1 $inverter_x [dict get $inverter_n_device w] VGND X 1 channel]
+
+    # pull-down gates from the foot leftwards
+    set multiple_foot [expr {[llength [lsearch -all $strip foot]] > 1}]
+    set gates {}
+    set count [expr {([llength $strip] - 1) / 2}]
+    set right $foot
+    set previous_row channel
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        set input [lindex $strip [expr {2 * $index + 1}]]
+        set left_net [lindex $strip [expr {2 * $index}]]
+        set right_net [lindex $strip [expr {2 * $index + 2}]]
+        set device [device_of $circuit pulldown pulldown_$input]
+        if {$index == $count - 1} {
+            set row [expr {$multiple_foot ? "B" : "channel"}]
+        } else {
+            set row [expr {$previous_row eq "B" ? "A" : "B"}]
+        }
+        set gate [ndevice $device 1 0 [dict get $device w] $left_net $right_net 1 $row]
+        set distance [pitch $gate $right]
+        if {$index == $count - 1 && $row ne "channel"} {
+            # an elevated contact beside the precharge device must clear its
+            # VPWR strip and its diffusion
+            set clear [expr {0.085 + [gencell_value li_surround] + [rule li_space] + 0.085 + [gencell_value gate_to_diffcont] + [dict get $precharge l] / 2.0}]
+            set distance [expr {max($distance, $clear)}]
+            set shared [expr {$distance - ([dict get $gate l] + [dict get $right l]) / 2.0}]
+            set merge [expr {2 * ([gencell_value gate_to_diffcont] + 0.085)}]
+            if {$shared > $merge + 1e-6 && $shared < $merge + [rule licon_space] - 1e-6} {
+                set distance [expr {$distance + $merge + [rule licon_space] - $shared}]
+            }
+        } elseif {$index < $count - 1} {
+            set distance [expr {max($distance, 0.085 + [gencell_value poly_surround] + [rule poly_space] + [dict get $gate l] / 2.0)}]
+            set distance [expr {ceil($distance / $otkeep::rules::site_width - 1e-6) * $otkeep::rules::site_width}]
+        }
+        dict set gate x [round5 [expr {[dict get $right x] - $distance}]]
+        set gates [linsert $gates 0 $gate]
+        set right $gate
+        set previous_row $row
+    }
+    return [dict create gates $gates foot $foot precharge $precharge keeper $keeper \
+        inverter_p $inverter_p inverter_n $inverter_n]
+}
+
+# buffer placement
+#
+#   n:  VGND |A| mid     VGND |mid| X |mid| VGND |mid| X |mid| VGND
+#   p:  VPWR |A| mid     VPWR |mid| X |mid| VPWR |mid| X |mid| VPWR
+#
+# Each column of the second stage has one poly contact in the channel for
+# its n and p finger.  The first stage's mid output reaches the second
+# stage's contacts through a li bus right of the A contact.
+
+proc otkeep::place_buffer {circuit} {
+    set stage1_p [device_of $circuit stage1 stage1_p]
+    set stage1_n [device_of $circuit stage1 stage1_n]
+    set stage2_p [device_of $circuit stage2 stage2_p]
+    set stage2_n [device_of $circuit stage2 stage2_n]
+
+    set first_p [pdevice $stage1_p 1 0 [dict get $stage1_p w] VPWR mid 1]
+    set first_n [ndevice $stage1_n 1 0 [dict get $stage1_n w] VGND mid 1 channel]
+
+    # the second stage starts past the diffusion spacing and the mid bus
+    set length [dict get $stage2_n l]
+    set reach [expr {[dict get $stage1_n l] / 2.0 + [gencell_value diff_extension]}]
+    set start [expr {$reach + [rule diff_space] + [gencell_value diff_extension] + $length / 2.0}]
+    set bus [expr {0.085 + [gencell_value poly_surround] + [rule li_space] + [rule li_width] + [rule li_space]}]
+    set start [round5 [expr {max($start, $bus + 0.085 + [gencell_value gate_to_diffcont] + $length / 2.0)}]]
+
+    set fingers [dict get $stage2_n fingers]
+    set second {}
+    set x $start
+    for {set finger 1} {$finger <= $fingers} {incr finger} {
+        set odd [expr {$finger % 2}]
+        set left_n [expr {$odd ? "VGND" : "X"}]
+        set right_n [expr {$odd ? "X" : "VGND"}]
+        set left_p [expr {$odd ? "VPWR" : "X"}]
+        set right_p [expr {$odd ? "X" : "VPWR"}]
+        set n [ndevice $stage2_n $finger $x [dict get $stage2_n w] $left_n $right_n 1 channel]
+        set p [pdevice $stage2_p $finger $x [dict get $stage2_p w] $left_p $right_p 1]
+        lappend second $n $p
+        set x [round5 [expr {$x + max([pitch $n $n], [pitch $p $p])}]]
+    }
+    return [dict create first_n $first_n first_p $first_p second $second]
+}

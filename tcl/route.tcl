@@ -1,0 +1,512 @@
+namespace eval otkeep {
+    # shapes of the cell being planned: {layer net x1 y1 x2 y2} in um
+    variable shapes {}
+}
+
+# shape lists
+
+proc otkeep::add {layer net x1 y1 x2 y2} {
+    variable shapes
+    lappend shapes [list $layer $net [round5 [expr {min($x1, $x2)}]] [round5 [expr {min($y1, $y2)}]] \
+        [round5 [expr {max($x1, $x2)}]] [round5 [expr {max($y1, $y2)}]]]
+}
+
+proc otkeep::li {net x1 y1 x2 y2} {
+    add li $net $x1 $y1 $x2 $y2
+}
+
+# Adds an mcon cut at x y with its met1 landing.  The landing is longer
+# along the wire, h or v, by the end enclosure.
+proc otkeep::mcon {net x y direction} {
+    set half [expr {[rule mcon] / 2.0}]
+    add mcon $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set side [expr {$half + [rule mcon_enclosure]}]
+    set end [expr {$half + [rule mcon_end]}]
+    if {$direction eq "h"} {
+        add met1 $net [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
+    } else {
+        add met1 $net [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
+    }
+}
+
+# Adds a met1 wire of minimum width through the points, which must turn
+# only at right angles.
+proc otkeep::met1_path {net points} {
+    set half [expr {[rule met1_width] / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        if {abs($x1 - $x2) > 1e-6 && abs($y1 - $y2) > 1e-6} {
+            error "otkeep: met1 path of $net is not Manhattan at $x1 $y1 to $x2 $y2"
+        }
+        add met1 $net [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc otkeep::shapes_of {layer {net *}} {
+    variable shapes
+    set found {}
+    foreach shape $shapes {
+        if {[lindex $shape 0] eq $layer && [string match $net [lindex $shape 1]]} {
+            lappend found $shape
+        }
+    }
+    return $found
+}
+
+proc otkeep::translate {list dx} {
+    set moved {}
+    foreach shape $list {
+        set rest [lassign $shape layer net x1 y1 x2 y2]
+        lappend moved [list $layer $net [round5 [expr {$x1 + $dx}]] $y1 [round5 [expr {$x2 + $dx}]] $y2 {*}$rest]
+    }
+    return $moved
+}
+
+# spacing
+#
+# Distance between two rectangles, negative where they overlap.  Corners
+# are measured straight across, as the kit's deck measures them.
+
+proc otkeep::distance {a b} {
+    lassign $a -> -> ax1 ay1 ax2 ay2
+    lassign $b -> -> bx1 by1 bx2 by2
+    set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+    if {$dx > 0 && $dy > 0} {
+        return [expr {sqrt($dx * $dx + $dy * $dy)}]
+    }
+    return [expr {max($dx, $dy)}]
+}
+
+proc otkeep::space_of {layer} {
+    switch -- $layer {
+        li { return [rule li_space] }
+        met1 { return [rule met1_space] }
+        poly { return [rule poly_space] }
+        diff - licon - pc - mcon { return 0 }
+        default { error "otkeep: no spacing rule for layer '$layer'" }
+    }
+}
+
+# Pairs of shapes of different nets on one layer that come closer than the
+# layer's spacing.  The planner calls this on every plan; it is a check of
+# the planner's own arithmetic, and the kit's decks judge the drawn cell.
+proc otkeep::spacing_conflicts {list} {
+    set conflicts {}
+    set count [llength $list]
+    for {set i 0} {$i < $count} {incr i} {
+        set a [lindex $list $i]
+        set space [space_of [lindex $a 0]]
+        if {$space == 0} continue
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set b [lindex $list $j]
+            if {[lindex $a 0] ne [lindex $b 0] || [lindex $a 1] eq [lindex $b 1]} continue
+            if {[distance $a $b] < $space - 1e-6} {
+                lappend conflicts [list $a $b]
+            }
+        }
+    }
+    return $conflicts
+}
+
+# Closes the gaps narrower than the spacing between shapes of one net that
+# face each other, which the decks would report as a notch.
+proc otkeep::fill_notches {} {
+    variable shapes
+    set fillers {}
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        set a [lindex $shapes $i]
+        set space [space_of [lindex $a 0]]
+        if {$space == 0} continue
+        lassign $a layer net ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set b [lindex $shapes $j]
+            if {[lindex $b 0] ne $layer || [lindex $b 1] ne $net} continue
+            lassign $b -> -> bx1 by1 bx2 by2
+            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+            set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+            if {$dx > 1e-6 && $dx < $space - 1e-6 && $dy < -1e-6} {
+                lappend fillers [list $layer $net [expr {min($ax2, $bx2)}] [expr {max($ay1, $by1)}] \
+                    [expr {max($ax1, $bx1)}] [expr {min($ay2, $by2)}]]
+            } elseif {$dy > 1e-6 && $dy < $space - 1e-6 && $dx < -1e-6} {
+                lappend fillers [list $layer $net [expr {max($ax1, $bx1)}] [expr {min($ay2, $by2)}] \
+                    [expr {min($ax2, $bx2)}] [expr {max($ay1, $by1)}]]
+            }
+        }
+    }
+    foreach filler $fillers {
+        add {*}$filler
+    }
+}
+
+proc otkeep::conflicts_with {new list} {
+    foreach a $new {
+        set space [space_of [lindex $a 0]]
+        foreach b $list {
+            if {[lindex $a 0] ne [lindex $b 0] || [lindex $a 1] eq [lindex $b 1]} continue
+            if {[distance $a $b] < $space - 1e-6} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# pins
+#
+# A signal pin is a li square of minimum width centred on a point of the
+# kit's pin grid, joined to the net's own li.  The point must leave room
+# for the router's mcon landing, so no met1 of another net may come within
+# the met1 spacing of a landing there in at least one direction.
+
+proc otkeep::grid_points {width} {
+    lassign $otkeep::rules::pin_grid xoffset xpitch yoffset ypitch
+    set railhalf [expr {$otkeep::rules::met1_rail_width / 2.0}]
+    set points {}
+    for {set x $xoffset} {$x < $width} {set x [expr {$x + $xpitch}]} {
+        for {set y $yoffset} {$y < $otkeep::rules::cell_height - $railhalf} {set y [expr {$y + $ypitch}]} {
+            lappend points [list [round5 $x] [round5 $y]]
+        }
+    }
+    return $points
+}
+
+proc otkeep::place_pin {net width} {
+    variable shapes
+    set half 0.085
+    set own [shapes_of li $net]
+    if {[llength $own] == 0} {
+        error "otkeep: net $net has no li to pin"
+    }
+    set others {}
+    foreach shape $shapes {
+        if {[lindex $shape 1] ne $net} {
+            lappend others $shape
+        }
+    }
+    set candidates {}
+    foreach point [grid_points $width] {
+        lassign $point x y
+        foreach shape $own {
+            lassign $shape -> -> x1 y1 x2 y2
+            if {$x2 - $x1 < 0.17 - 1e-6 || $y2 - $y1 < 0.17 - 1e-6} continue
+            set cx [expr {min(max($x, $x1 + $half), $x2 - $half)}]
+            set cy [expr {min(max($y, $y1 + $half), $y2 - $half)}]
+            set reach [expr {abs($cx - $x) + abs($cy - $y)}]
+            lappend candidates [list $reach $x $y $cx $cy]
+        }
+    }
+    foreach candidate [lsort -real -index 0 $candidates] {
+        lassign $candidate reach x y cx cy
+        if {$reach > 0.5} break
+        if {$x - $half < [rule li_edge] - 1e-6 || $x + $half > $width - [rule li_edge] + 1e-6} continue
+        set square [list li $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+        set joint [list li $net [expr {min($x, $cx) - $half}] [expr {min($y, $cy) - $half}] \
+            [expr {max($x, $cx) + $half}] [expr {max($y, $cy) + $half}]]
+        if {[conflicts_with [list $square $joint] $others]} continue
+        set clear 0
+        foreach {along across} {0.145 0.115 0.115 0.145} {
+            set landing [list met1 $net [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]]
+            if {![conflicts_with [list $landing] $others]} {
+                set clear 1
+                break
+            }
+        }
+        if {!$clear} continue
+        lappend shapes $joint $square
+        return [list $x $y]
+    }
+    error "otkeep: no point of the pin grid can take pin $net"
+}
+
+# rails and supply strips
+
+proc otkeep::rails {width} {
+    set height $otkeep::rules::cell_height
+    set metal [expr {$otkeep::rules::met1_rail_width / 2.0}]
+    set local [expr {$otkeep::rules::li_rail_width / 2.0}]
+    foreach net {VGND VPWR} y [list 0 $height] {
+        add met1 $net 0 [expr {$y - $metal}] $width [expr {$y + $metal}]
+        add li $net 0 [expr {$y - $local}] $width [expr {$y + $local}]
+        for {set x $otkeep::rules::rail_contact_offset} {$x < $width} {set x [expr {$x + $otkeep::rules::rail_contact_pitch}]} {
+            add mcon $net [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+    }
+}
+
+proc otkeep::supply_strips {} {
+    set height $otkeep::rules::cell_height
+    foreach shape [shapes_of li VGND] {
+        lassign $shape -> -> x1 y1 x2 y2
+        if {$y1 > 0} {
+            li VGND $x1 0 $x2 $y2
+        }
+    }
+    foreach shape [shapes_of li VPWR] {
+        lassign $shape -> -> x1 y1 x2 y2
+        if {$y2 < $height} {
+            li VPWR $x1 $y1 $x2 $height
+        }
+    }
+}
+
+# device shapes
+
+proc otkeep::add_devices {devices} {
+    variable shapes
+    foreach device $devices {
+        foreach shape [device_model $device] {
+            lappend shapes [concat $shape device]
+        }
+    }
+}
+
+proc otkeep::strip_of {device side} {
+    set model [device_model $device]
+    set strips [lsearch -all -inline -index 0 $model li]
+    set strip [lindex $strips [expr {$side eq "left" ? 0 : 1}]]
+    return [lrange $strip 2 5]
+}
+
+proc otkeep::pad_of {device} {
+    set model [device_model $device]
+    set strips [lsearch -all -inline -index 0 $model li]
+    if {[llength $strips] < 3} {
+        error "otkeep: [dict get $device name] has no poly contact"
+    }
+    return [lrange [lindex $strips 2] 2 5]
+}
+
+proc otkeep::centre_x {rect} {
+    return [round5 [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0}]]
+}
+
+# Returns a y for mcons on all the given strips: the middle of their
+# common span, on the 5 nm grid.
+proc otkeep::common_y {strips} {
+    set low -1e9
+    set high 1e9
+    foreach strip $strips {
+        set low [expr {max($low, [lindex $strip 1] + 0.085)}]
+        set high [expr {min($high, [lindex $strip 3] - 0.085)}]
+    }
+    if {$low > $high + 1e-6} {
+        error "otkeep: the contact strips share no span for an mcon"
+    }
+    return [round5 [expr {($low + $high) / 2.0}]]
+}
+
+# domino cell routing
+#
+# dyn joins the pull-down's dyn regions, the precharge and keeper drains
+# and the inverter's gate through met1: a wire over the n row, a riser past
+# the CLK pin and a wire over the p row.  X joins the inverter's drains
+# with a li bus right of the inverter's contact and reaches the keeper's
+# contact through met1 over the n row.
+
+proc otkeep::route_domino {placement} {
+    set gates [dict get $placement gates]
+    set foot [dict get $placement foot]
+    set precharge [dict get $placement precharge]
+    set keeper [dict get $placement keeper]
+    set inverter_p [dict get $placement inverter_p]
+    set inverter_n [dict get $placement inverter_n]
+    add_devices [concat $gates [list $foot $precharge $keeper $inverter_p $inverter_n]]
+    set channel [dict get [rows] channel]
+
+    # X bus and jogs
+    set xn [strip_of $inverter_n right]
+    set xp [strip_of $inverter_p right]
+    set inverter_pad [pad_of $inverter_n]
+    set bus_left [expr {[lindex $inverter_pad 2] + [rule li_space]}]
+    set bus_right [expr {$bus_left + [rule li_width]}]
+    set jog_n [expr {[lindex $xn 3] - [rule li_width]}]
+    set jog_p [expr {[lindex $xp 1] + [rule li_width]}]
+    li X [lindex $xn 0] $jog_n $bus_right [lindex $xn 3]
+    li X [lindex $xp 0] [lindex $xp 1] $bus_right $jog_p
+    li X $bus_left $jog_n $bus_right $jog_p
+
+    # pull-down dyn regions
+    set dyn_strips {}
+    foreach gate $gates {
+        foreach side {left right} {
+            if {[dict get $gate $side] eq "dyn"} {
+                set strip [strip_of $gate $side]
+                set x [centre_x $strip]
+                if {[lsearch -index 0 $dyn_strips $x] < 0} {
+                    lappend dyn_strips [list $x $strip]
+                }
+            }
+        }
+    }
+    set n_strips [list $xn]
+    foreach entry $dyn_strips {
+        lappend n_strips [lindex $entry 1]
+    }
+    set low_y [common_y $n_strips]
+
+    # X to the keeper's contact
+    set keeper_pad [pad_of $keeper]
+    set x_keeper [round5 [expr {[lindex $keeper_pad 2] - 0.085}]]
+    set x_strip [centre_x $xn]
+    mcon X $x_strip $low_y h
+    mcon X $x_keeper $channel v
+    met1_path X [list $x_strip $low_y $x_keeper $low_y $x_keeper $channel]
+
+    # dyn over the p row
+    set keeper_dyn [strip_of $keeper left]
+    set x_dyn [centre_x $keeper_dyn]
+    set high_y [common_y [list $keeper_dyn]]
+    set x_inverter [dict get $inverter_n x]
+    mcon dyn $x_dyn $high_y h
+    mcon dyn $x_inverter $channel v
+    met1_path dyn [list $x_dyn $high_y $x_inverter $high_y $x_inverter $channel]
+
+    # dyn over the n row, rising clear of the CLK pin's landing wherever
+    # within half a site of the CLK column the pin grid puts it
+    set riser [round5 [expr {[dict get $foot x] + $otkeep::rules::site_width / 2.0 + 0.145 + [rule met1_space] + [rule met1_width] / 2.0}]]
+    set limit [expr {$x_keeper - 0.115 - [rule met1_space] - [rule met1_width] / 2.0}]
+    if {$riser > $limit + 1e-6} {
+        error "otkeep: no room for the dyn riser between the CLK pin and the keeper's contact"
+    }
+    set leftmost $riser
+    foreach entry $dyn_strips {
+        set x [lindex $entry 0]
+        mcon dyn $x $low_y h
+        set leftmost [expr {min($leftmost, $x)}]
+    }
+    met1_path dyn [list $leftmost $low_y $riser $low_y $riser $high_y [expr {min($riser, $x_dyn)}] $high_y]
+
+    set foot_strip [strip_of $foot left]
+    return [dict create labels [list [list dyn {*}$keeper_dyn] [list foot {*}$foot_strip]] \
+        pins [concat [lmap gate $gates {dict get $gate gate}] CLK X]]
+}
+
+# buffer routing
+
+proc otkeep::route_buffer {placement} {
+    set first_n [dict get $placement first_n]
+    set first_p [dict get $placement first_p]
+    set second [dict get $placement second]
+    add_devices [concat [list $first_n $first_p] $second]
+    set channel [dict get [rows] channel]
+
+    # mid bus from the first stage's drains to the second stage's contacts
+    set mn [strip_of $first_n right]
+    set mp [strip_of $first_p right]
+    set first_pad [pad_of $first_n]
+    set bus_left [expr {[lindex $first_pad 2] + [rule li_space]}]
+    set bus_right [expr {$bus_left + [rule li_width]}]
+    set jog_n [expr {[lindex $mn 3] - [rule li_width]}]
+    set jog_p [expr {[lindex $mp 1] + [rule li_width]}]
+    li mid [lindex $mn 0] $jog_n $bus_right [lindex $mn 3]
+    li mid [lindex $mp 0] [lindex $mp 1] $bus_right $jog_p
+    li mid $bus_left $jog_n $bus_right $jog_p
+    set last_pad [pad_of [lindex $second end]]
+    li mid $bus_left [lindex $first_pad 1] [lindex $last_pad 2] [lindex $first_pad 3]
+
+    # X columns join n and p drains over the channel, and the n row joins the columns
+    set columns {}
+    set n_strips {}
+    set p_strips {}
+    foreach device $second {
+        foreach side {left right} {
+            if {[dict get $device $side] ne "X"} continue
+            set strip [strip_of $device $side]
+            set x [centre_x $strip]
+            if {[dict get $device type] eq "n"} {
+                lappend n_strips $strip
+            } else {
+                lappend p_strips $strip
+            }
+            if {$x ni $columns} {
+                lappend columns $x
+            }
+        }
+    }
+    set low_y [common_y $n_strips]
+    set high_y [common_y $p_strips]
+    set columns [lsort -real $columns]
+    foreach x $columns {
+        mcon X $x $low_y h
+        mcon X $x $high_y v
+        met1_path X [list $x $low_y $x $high_y]
+    }
+    met1_path X [list [lindex $columns 0] $low_y [lindex $columns end] $low_y]
+    return [dict create labels {} pins {A X}]
+}
+
+# plan
+#
+# The plan is everything that otkeep::cell draws: the devices with their
+# gencell parameters, the wires, the pins and labels, and the cell width
+# in whole sites.  It needs no Magic, so the tests build it in tclsh.
+
+proc otkeep::plan {circuit} {
+    variable shapes
+    set shapes {}
+    switch -- [dict get $circuit kind] {
+        domino {
+            set placement [place_domino $circuit [chain_strip $circuit]]
+            set routing [route_domino $placement]
+            set devices [concat [dict get $placement gates] [lmap key {foot precharge keeper inverter_p inverter_n} {dict get $placement $key}]]
+        }
+        buffer {
+            set placement [place_buffer $circuit]
+            set routing [route_buffer $placement]
+            set devices [concat [list [dict get $placement first_n] [dict get $placement first_p]] [dict get $placement second]]
+        }
+    }
+    supply_strips
+    set relative $shapes
+
+    # extent with the margins that let any neighbour abut
+    set margins {diff diff_edge poly poly_edge li li_edge met1 met1_edge}
+    set left 1e9
+    set right -1e9
+    foreach shape $relative {
+        set layer [lindex $shape 0]
+        if {![dict exists $margins $layer]} continue
+        set margin [rule [dict get $margins $layer]]
+        set left [expr {min($left, [lindex $shape 2] - $margin)}]
+        set right [expr {max($right, [lindex $shape 4] + $margin)}]
+    }
+    set site $otkeep::rules::site_width
+    set sites [expr {int(ceil(($right - $left) / $site - 1e-6))}]
+
+    # slide the cell on the site grid until every pin finds a grid point
+    for {set extra 0} {$extra < 3} {incr extra} {
+        set width [round5 [expr {($sites + $extra) * $site}]]
+        set first [expr {ceil(-$left * 200.0 - 1e-6) / 200.0}]
+        for {set shift $first} {$shift + $right <= $width + 1e-6} {set shift [round5 [expr {$shift + 0.01}]]} {
+            set shapes [translate $relative $shift]
+            rails $width
+            set pins {}
+            if {[catch {
+                foreach net [dict get $routing pins] {
+                    lappend pins [list $net {*}[place_pin $net $width]]
+                }
+            }]} continue
+            fill_notches
+            set conflicts [spacing_conflicts $shapes]
+            if {[llength $conflicts] > 0} {
+                error "otkeep: [dict get $circuit name] plan has [llength $conflicts] spacing conflicts, first [lindex $conflicts 0]"
+            }
+            set placed {}
+            foreach device $devices {
+                dict set device x [round5 [expr {[dict get $device x] + $shift}]]
+                lappend placed $device
+            }
+            set labels {}
+            foreach label [dict get $routing labels] {
+                lassign $label net x1 y1 x2 y2
+                lappend labels [list $net [round5 [expr {$x1 + $shift}]] $y1 [round5 [expr {$x2 + $shift}]] $y2]
+            }
+            return [dict create name [dict get $circuit name] width $width devices $placed \
+                shapes $shapes pins $pins labels $labels ports [dict get $circuit ports]]
+        }
+    }
+    error "otkeep: [dict get $circuit name] finds no place on the site grid for its pins"
+}

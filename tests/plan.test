@@ -1,0 +1,234 @@
+package require tcltest
+namespace import tcltest::*
+
+# Keep every variable inside procs: tests/all.tcl sources this file at
+# global level, where a test body's variables would reach its own.
+namespace eval ::otkeep::plan_test {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    foreach part {rules catalogue circuit place route} {
+        uplevel #0 [list source [file join $root tcl $part.tcl]]
+    }
+    variable plans [dict create]
+
+    proc plan {base} {
+        variable plans
+        if {![dict exists $plans $base]} {
+            dict set plans $base [otkeep::plan [otkeep::circuit $base]]
+        }
+        return [dict get $plans $base]
+    }
+
+    proc near {a b} {
+        return [expr {abs($a - $b) < 1e-6}]
+    }
+
+    proc whole {value} {
+        return [near $value [expr {round($value)}]]
+    }
+
+    proc refusal {args} {
+        if {![catch {uplevel 1 $args} message]} {
+            return "accepted: $message"
+        }
+        if {[llength [split $message \n]] != 1} {
+            return "more than one line: $message"
+        }
+        return $message
+    }
+
+    # Answer whether the shape is one of the supply rails, which run the
+    # whole width centred on y = 0 or on the cell height.
+    proc rail {shape width} {
+        lassign $shape layer net x1 y1 x2 y2
+        set centre [expr {($y1 + $y2) / 2.0}]
+        return [expr {$net in {VGND VPWR} && [near $x1 0] && [near $x2 $width]
+            && ([near $centre 0] || [near $centre $otkeep::rules::cell_height])}]
+    }
+
+    # checks of a plan
+
+    proc conflicts {base} {
+        set shapes [dict get [plan $base] shapes]
+        return [list [expr {[llength $shapes] > 50}] [otkeep::spacing_conflicts $shapes]]
+    }
+
+    proc sites {base} {
+        set width [dict get [plan $base] width]
+        return [list [expr {$width > 0}] [whole [expr {$width / $otkeep::rules::site_width}]]]
+    }
+
+    # Answer the number of rails and the li and met1 shapes that leave the
+    # cell, or with margins, come nearer its left or right edge than the
+    # layer's edge rule.
+    proc outside {base {margins 0}} {
+        set width [dict get [plan $base] width]
+        set height $otkeep::rules::cell_height
+        set rails 0
+        set found {}
+        foreach shape [dict get [plan $base] shapes] {
+            lassign $shape layer net x1 y1 x2 y2
+            if {$layer ni {li met1}} continue
+            if {[rail $shape $width]} {
+                incr rails
+                continue
+            }
+            set margin [expr {$margins ? [otkeep::rule ${layer}_edge] : 0}]
+            if {$x1 < $margin - 1e-6 || $x2 > $width - $margin + 1e-6 || $y1 < -1e-6 || $y2 > $height + 1e-6} {
+                lappend found $shape
+            }
+        }
+        return [list $rails $found]
+    }
+
+    # Answer the pinned nets, the signal ports, and every pin off the grid
+    # or without a li square of its own net centred on it.
+    proc pins {base} {
+        lassign $otkeep::rules::pin_grid xoffset xpitch yoffset ypitch
+        set plan [plan $base]
+        set signals {}
+        foreach port [dict get $plan ports] {
+            if {$port ni {VGND VNB VPB VPWR}} {
+                lappend signals $port
+            }
+        }
+        set wrong {}
+        foreach pin [dict get $plan pins] {
+            lassign $pin net x y
+            if {![whole [expr {($x - $xoffset) / $xpitch}]] || ![whole [expr {($y - $yoffset) / $ypitch}]]} {
+                lappend wrong "$net off the grid at $x $y"
+            }
+            set squares 0
+            foreach shape [dict get $plan shapes] {
+                lassign $shape layer owner x1 y1 x2 y2
+                if {$layer eq "li" && $owner eq $net
+                        && [near $x1 [expr {$x - 0.085}]] && [near $y1 [expr {$y - 0.085}]]
+                        && [near $x2 [expr {$x + 0.085}]] && [near $y2 [expr {$y + 0.085}]]} {
+                    incr squares
+                }
+            }
+            if {$squares == 0} {
+                lappend wrong "$net has no li square at $x $y"
+            }
+        }
+        set nets [lsort [lmap pin [dict get $plan pins] {lindex $pin 0}]]
+        return [list $nets [lsort $signals] $wrong]
+    }
+
+    proc narrow_devices {base} {
+        set devices [dict get [plan $base] devices]
+        set narrow {}
+        foreach device $devices {
+            set diffusion [lsearch -inline -index 0 [otkeep::device_model $device] diff]
+            set drawn [expr {[lindex $diffusion 5] - [lindex $diffusion 3]}]
+            if {[dict get $device w] < 0.42 - 1e-9 || $drawn < 0.42 - 1e-6} {
+                lappend narrow [dict get $device name]
+            }
+        }
+        return [list [llength $devices] $narrow]
+    }
+
+    # the spacing check on two shapes
+
+    proc both_orders {a b} {
+        return [list [llength [otkeep::spacing_conflicts [list $a $b]]] [llength [otkeep::spacing_conflicts [list $b $a]]]]
+    }
+
+    proc fails {args} {
+        return [catch {uplevel 1 $args}]
+    }
+
+    # plans of dand2_1 and ckdrv_4
+
+    foreach base {dand2 ckdrv} devices {7 10} signals {{A B CLK X} {A X}} {
+        test plan-$base-spacing "the $base plan has shapes and no spacing conflict" -body [list conflicts $base] \
+            -result {1 {}}
+
+        test plan-$base-sites "the $base plan is a whole number of sites" -body [list sites $base] \
+            -result {1 1}
+
+        test plan-$base-inside "every li and met1 shape of $base but the rails lies inside the cell" \
+            -body [list outside $base] -result {4 {}}
+
+        # A neighbour's shape at its own edge margin then stands the
+        # layer's spacing away.
+        test plan-$base-edge-margin "every li and met1 shape of $base but the rails keeps its edge margin" \
+            -body [list outside $base 1] -result {4 {}}
+
+        test plan-$base-pins "every signal pin of $base is on the pin grid with a li square of its net" \
+            -body [list pins $base] -result [list $signals $signals {}]
+
+        test plan-$base-device-widths "every device of $base is at least 0.42 um wide" \
+            -body [list narrow_devices $base] -result [list $devices {}]
+    }
+
+    # the spacing check
+
+    test plan-spacing-016 {li of two nets 0.16 um apart is reported in both orders} -body {
+        list [otkeep::spacing_conflicts {{li A 0 0 1 1} {li B 1.16 0 2 1}}] \
+            [otkeep::spacing_conflicts {{li B 1.16 0 2 1} {li A 0 0 1 1}}]
+    } -result {{{{li A 0 0 1 1} {li B 1.16 0 2 1}}} {{{li B 1.16 0 2 1} {li A 0 0 1 1}}}}
+
+    test plan-spacing-017 {li of two nets 0.17 um apart is not reported in either order} -body {
+        both_orders {li A 0 0 1 1} {li B 1.17 0 2 1}
+    } -result {0 0}
+
+    test plan-spacing-vertical {li of two nets 0.16 um apart one above the other is reported, 0.17 is not} -body {
+        list [both_orders {li A 0 0 1 1} {li B 0 1.16 1 2}] [both_orders {li A 0 0 1 1} {li B 0 1.17 1 2}]
+    } -result {{1 1} {0 0}}
+
+    test plan-spacing-same-net {li of one net 0.16 um apart is not reported} -body {
+        otkeep::spacing_conflicts {{li A 0 0 1 1} {li A 1.16 0 2 1}}
+    } -result {}
+
+    test plan-spacing-other-layers {li against met1 is not reported, met1 at 0.13 um is and at 0.14 um is not} -body {
+        list [both_orders {li A 0 0 1 1} {met1 B 1.05 0 2 1}] \
+            [both_orders {met1 A 0 0 1 1} {met1 B 1.13 0 2 1}] \
+            [both_orders {met1 A 0 0 1 1} {met1 B 1.14 0 2 1}]
+    } -result {{0 0} {1 1} {0 0}}
+
+    # 0.12 by 0.12 um is 0.1697 um straight across and 0.12 by 0.121 um is
+    # 0.1704 um, while either is under 0.17 um along each axis.
+    test plan-spacing-corner {corners 0.12 by 0.12 um apart are reported, 0.12 by 0.121 um are not} -body {
+        list [both_orders {li A 0 0 1 1} {li B 1.12 1.12 2 2}] \
+            [both_orders {li A 0 0 1 1} {li B 1.12 1.121 2 2}] \
+            [both_orders {li A 0 0 1 1} {li B 1.121 1.12 2 2}]
+    } -result {{1 1} {0 0} {0 0}}
+
+    test plan-spacing-garbled {a shape with a missing or garbled coordinate fails in either place} -body {
+        list [fails otkeep::spacing_conflicts {{li A 0 0 1} {li B 2 0 3 1}}] \
+            [fails otkeep::spacing_conflicts {{li B 2 0 3 1} {li A 0 0 1}}] \
+            [fails otkeep::spacing_conflicts {{li A 0 0 x 1} {li B 2 0 3 1}}]
+    } -result {1 1 1}
+
+    # A shape on a misspelt layer is neither drawn nor checked, so the
+    # check must not pass it in silence.
+    test plan-spacing-unknown-layer {a shape on a layer the planner does not know fails} -body {
+        fails otkeep::spacing_conflicts {{li1 A 0 0 1 1} {li1 B 1.05 0 2 1}}
+    } -result 1
+
+    # contact strips
+
+    test plan-contact-height-fits {a band 0.165 um either side of the centre takes a 0.17 um contact} -body {
+        otkeep::contact_height 0.235 0.885 0.395 0.725
+    } -result 0.17
+
+    test plan-contact-height-band-low {a band 0.164 um below the centre fails} -body {
+        refusal otkeep::contact_height 0.235 0.885 0.396 0.725
+    } -result {otkeep: a device from 0.235 to 0.885 um leaves no room for a contact between 0.396 and 0.725 um}
+
+    test plan-contact-height-band-high {a band 0.164 um above the centre fails} -body {
+        refusal otkeep::contact_height 0.235 0.885 0.395 0.724
+    } -result {otkeep: a device from 0.235 to 0.885 um leaves no room for a contact between 0.395 and 0.724 um}
+
+    test plan-contact-height-diffusion {a diffusion 0.29 um tall takes a 0.17 um contact, 0.289 um fails} -body {
+        list [otkeep::contact_height 0.5 0.79 0 2] [refusal otkeep::contact_height 0.5 0.789 0 2]
+    } -result {0.17 {otkeep: a device from 0.5 to 0.789 um leaves no room for a contact between 0 and 2 um}}
+
+    test plan-contact-height-garbled {a missing band edge fails} -body {
+        fails otkeep::contact_height 0.235 0.885 0.395 {}
+    } -result 1
+}
+
+cleanupTests
