@@ -36,28 +36,25 @@ proc otkeep::parse_expression {text} {
 
 proc otkeep::ParseOr {text tokens positionName} {
     upvar $positionName position
-    set terms [list [ParseAnd $text $tokens position]]
-    while {[lindex $tokens $position] eq "|"} {
-        incr position
-        lappend terms [ParseAnd $text $tokens position]
-    }
-    if {[llength $terms] == 1} {
-        return [lindex $terms 0]
-    }
-    return [list or {*}$terms]
+    return [ParseChain $text $tokens position | or ParseAnd]
 }
 
 proc otkeep::ParseAnd {text tokens positionName} {
     upvar $positionName position
-    set factors [list [ParseFactor $text $tokens position]]
-    while {[lindex $tokens $position] eq "&"} {
+    return [ParseChain $text $tokens position & and ParseFactor]
+}
+
+proc otkeep::ParseChain {text tokens positionName symbol kind inner} {
+    upvar $positionName position
+    set terms [list [$inner $text $tokens position]]
+    while {[lindex $tokens $position] eq $symbol} {
         incr position
-        lappend factors [ParseFactor $text $tokens position]
+        lappend terms [$inner $text $tokens position]
     }
-    if {[llength $factors] == 1} {
-        return [lindex $factors 0]
+    if {[llength $terms] == 1} {
+        return [lindex $terms 0]
     }
-    return [list and {*}$factors]
+    return [list $kind {*}$terms]
 }
 
 proc otkeep::ParseFactor {text tokens positionName} {
@@ -143,7 +140,7 @@ proc otkeep::parse_keeper {text} {
 proc otkeep::cell_options {base arguments} {
     set entry [entry $base]
     set drives [dict keys [dict get $entry drives]]
-    set options [dict create drive [lindex $drives 0] keeper {} orient normal]
+    set options [dict create drive [lindex $drives 0] keeper {}]
     if {[llength $arguments] % 2 != 0} {
         error "otkeep: options of '$base' come in pairs: $arguments"
     }
@@ -161,14 +158,8 @@ proc otkeep::cell_options {base arguments} {
                 }
                 dict set options keeper [parse_keeper $value]
             }
-            -orient {
-                if {$value ni {normal flip}} {
-                    error "otkeep: bad -orient '$value'; use normal or flip"
-                }
-                dict set options orient $value
-            }
             default {
-                error "otkeep: unknown option '$option'; use -drive, -keeper or -orient"
+                error "otkeep: unknown option '$option'; use -drive or -keeper"
             }
         }
     }
@@ -260,7 +251,7 @@ proc otkeep::circuit {base args} {
     set ports [concat [lsort [concat $inputs [expr {[dict get $entry kind] eq "domino" ? "CLK" : ""}]]] {VGND VNB VPB VPWR X}]
     return [dict create name $name base $base drive $drive kind [dict get $entry kind] \
         function [dict get $entry function] inputs $inputs ports $ports internal $internal \
-        devices $devices pulldown $pulldown orient [dict get $options orient]]
+        devices $devices pulldown $pulldown]
 }
 
 proc otkeep::Device {name type drain gate source width length fingers role} {

@@ -1,20 +1,19 @@
 namespace eval otkeep {
-    # sky130 layout rules that the planner needs, in um, with the rule names
-    # of the kit's design rule manual
+    # sky130 layout rules that the planner needs, in um
     variable rule [dict create \
-        li_width 0.17 li_space 0.17 li_area 0.0561 \
+        li_width 0.17 li_space 0.17 \
         met1_width 0.14 met1_space 0.14 \
         mcon 0.17 mcon_enclosure 0.03 mcon_end 0.06 \
         poly_space 0.21 poly_diff_space 0.075 diff_space 0.27 licon_space 0.17 \
         diff_edge 0.135 poly_edge 0.105 li_edge 0.085 met1_edge 0.07]
 
     # Geometry of the gencell MOSFET for nf = 1, m = 1 and no guard ring, as
-    # sky130::mos_device draws it.  place_devices compares the diffusion and
+    # sky130::mos_device draws it.  draw_device compares the diffusion and
     # the poly contact of every drawn device with this model.
     variable gencell [dict create \
         diff_extension 0.29 gate_to_diffcont 0.145 contact 0.17 \
         diff_surround 0.06 li_surround 0.08 poly_surround 0.08 gate_extension 0.13 \
-        n_gate_to_polycont 0.275 p_gate_to_polycont 0.32]
+        p_gate_to_polycont 0.32]
 }
 
 proc otkeep::rule {name} {
@@ -136,20 +135,10 @@ proc otkeep::shared_gap {left right} {
     set contact [gencell_value contact]
     set reach [gencell_value gate_to_diffcont]
     set gap [expr {2 * $reach}]
-    foreach device [list $left $right] {
-        if {[dict get $device pad] ne "none"} {
-            set overhang [expr {max(0.0, (max(0.17, [dict get $device l] - 0.16) + 0.16 - [dict get $device l]) / 2.0)}]
-            dict set overhangs [dict get $device name] $overhang
-        } else {
-            dict set overhangs [dict get $device name] -1
-        }
+    if {[dict get $left pad] ne "none" && [dict get $right pad] ne "none" && [dict get $left pad_row] eq [dict get $right pad_row]} {
+        set gap [expr {max($gap, [pad_overhang $left] + [pad_overhang $right] + [rule poly_space])}]
     }
-    set leftover [dict get $overhangs [dict get $left name]]
-    set rightover [dict get $overhangs [dict get $right name]]
-    if {$leftover >= 0 && $rightover >= 0 && [dict get $left pad_row] eq [dict get $right pad_row]} {
-        set gap [expr {max($gap, $leftover + $rightover + [rule poly_space])}]
-    }
-    if {abs([dict get $left w] - [dict get $right w]) > 1e-6 || abs([dict get $left y0] - [dict get $right y0]) > 1e-6} {
+    if {abs([dict get $left y0] - [dict get $right y0]) > 1e-6 || abs([dict get $left y1] - [dict get $right y1]) > 1e-6} {
         set gap [expr {max($gap, [gencell_value diff_extension] + [rule poly_diff_space])}]
     }
     set merge [expr {2 * ($reach + $contact / 2.0)}]
@@ -158,6 +147,14 @@ proc otkeep::shared_gap {left right} {
         set gap $apart
     }
     return [round5 $gap]
+}
+
+# how far a poly contact's pad reaches past the gate's edge
+proc otkeep::pad_overhang {device} {
+    set length [dict get $device l]
+    set surround [gencell_value poly_surround]
+    set pad [expr {max(0.17, $length - 2 * $surround) + 2 * $surround}]
+    return [expr {max(0.0, ($pad - $length) / 2.0)}]
 }
 
 # device records

@@ -283,6 +283,23 @@ proc otkeep::centre_x {rect} {
     return [round5 [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0}]]
 }
 
+# Joins the right drains of an n and a p device that share a gate column
+# with a li bus that passes their poly contact at the li spacing, and
+# returns the bus.
+proc otkeep::drain_bus {net ndevice pdevice} {
+    set n [strip_of $ndevice right]
+    set p [strip_of $pdevice right]
+    set pad [pad_of $ndevice]
+    set left [expr {[lindex $pad 2] + [rule li_space]}]
+    set right [expr {$left + [rule li_width]}]
+    set low [expr {[lindex $n 3] - [rule li_width]}]
+    set high [expr {[lindex $p 1] + [rule li_width]}]
+    li $net [lindex $n 0] $low $right [lindex $n 3]
+    li $net [lindex $p 0] [lindex $p 1] $right $high
+    li $net $left $low $right $high
+    return [list $left $low $right $high]
+}
+
 # Returns a y for mcons on all the given strips: the middle of their
 # common span, on the 5 nm grid.
 proc otkeep::common_y {strips} {
@@ -318,15 +335,7 @@ proc otkeep::route_domino {placement} {
 
     # X bus and jogs
     set xn [strip_of $inverter_n right]
-    set xp [strip_of $inverter_p right]
-    set inverter_pad [pad_of $inverter_n]
-    set bus_left [expr {[lindex $inverter_pad 2] + [rule li_space]}]
-    set bus_right [expr {$bus_left + [rule li_width]}]
-    set jog_n [expr {[lindex $xn 3] - [rule li_width]}]
-    set jog_p [expr {[lindex $xp 1] + [rule li_width]}]
-    li X [lindex $xn 0] $jog_n $bus_right [lindex $xn 3]
-    li X [lindex $xp 0] [lindex $xp 1] $bus_right $jog_p
-    li X $bus_left $jog_n $bus_right $jog_p
+    drain_bus X $inverter_n $inverter_p
 
     # pull-down dyn regions
     set dyn_strips {}
@@ -394,16 +403,8 @@ proc otkeep::route_buffer {placement} {
     set channel [dict get [rows] channel]
 
     # mid bus from the first stage's drains to the second stage's contacts
-    set mn [strip_of $first_n right]
-    set mp [strip_of $first_p right]
+    set bus_left [lindex [drain_bus mid $first_n $first_p] 0]
     set first_pad [pad_of $first_n]
-    set bus_left [expr {[lindex $first_pad 2] + [rule li_space]}]
-    set bus_right [expr {$bus_left + [rule li_width]}]
-    set jog_n [expr {[lindex $mn 3] - [rule li_width]}]
-    set jog_p [expr {[lindex $mp 1] + [rule li_width]}]
-    li mid [lindex $mn 0] $jog_n $bus_right [lindex $mn 3]
-    li mid [lindex $mp 0] [lindex $mp 1] $bus_right $jog_p
-    li mid $bus_left $jog_n $bus_right $jog_p
     set last_pad [pad_of [lindex $second end]]
     li mid $bus_left [lindex $first_pad 1] [lindex $last_pad 2] [lindex $first_pad 3]
 

@@ -249,7 +249,7 @@ namespace eval ::otkeep::circuit_test {
 
     test circuit-unknown-option {an unknown option is refused by name} -body {
         refusal otkeep::circuit dand2 -size 2
-    } -result {otkeep: unknown option '-size'; use -drive, -keeper or -orient}
+    } -result {otkeep: unknown option '-size'; use -drive or -keeper}
 
     test circuit-option-without-value {an option without its value is refused} -body {
         refusal otkeep::circuit dand2 -drive
@@ -304,9 +304,10 @@ namespace eval ::otkeep::circuit_test {
         lindex [split [schematic_of dand2] \n] 0
     } -result {.subckt otkeep_dand2_1 A B CLK VGND VNB VPB VPWR X}
 
-    # Checked by hand against architecture.md, "Domino cell": precharge pfet
-    # and keeper pfet (gate X) from VPWR to dyn, the pull-down from dyn to
-    # foot, the foot nfet on CLK to VGND, and the inverter from dyn to X.
+    # the domino cell of the plan (otkeep architecture, section Domino cell):
+    # precharge pfet and keeper pfet (gate X) from VPWR to dyn, the pull-down
+    # from dyn to foot, the foot nfet on CLK to VGND, and the inverter from
+    # dyn to X
     test circuit-schematic-devices {the dand2_1 schematic has the seven domino devices} -body {
         devices [schematic_of dand2]
     } -result [list \
