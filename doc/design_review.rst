@@ -3,8 +3,9 @@ Design review
 
 The otkeep design review read the plan before any design work began. Each
 of its findings below has its failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. A finding marked open names the step of the issue that
-will cover it, or the part that is not built yet.
+reason for none, and the test or run that covers it. A finding marked open
+names the step of the issue that will cover it, or the part that is not
+built yet.
 
 .. list-table::
    :header-rows: 1

@@ -66,7 +66,7 @@ proc otkeep::device_model {device} {
     set high [expr {$top + [gencell_value gate_extension]}]
     if {$pad ne "none"} {
         set padcentre [dict get $device pad_y]
-        set width [expr {max(0.17, $length - 2 * [gencell_value poly_surround])}]
+        set width [pad_contact_width $length]
         set left [expr {$gate - $width / 2.0}]
         set right [expr {$gate + $width / 2.0}]
         set surround [gencell_value poly_surround]
@@ -149,11 +149,15 @@ proc otkeep::shared_gap {left right} {
     return [round5 $gap]
 }
 
+# width of the poly contact that the gencell draws at polycov 100
+proc otkeep::pad_contact_width {length} {
+    return [expr {max([gencell_value contact], $length - 2 * [gencell_value poly_surround])}]
+}
+
 # how far a poly contact's pad reaches past the gate's edge
 proc otkeep::pad_overhang {device} {
     set length [dict get $device l]
-    set surround [gencell_value poly_surround]
-    set pad [expr {max(0.17, $length - 2 * $surround) + 2 * $surround}]
+    set pad [expr {[pad_contact_width $length] + 2 * [gencell_value poly_surround]}]
     return [expr {max(0.0, ($pad - $length) / 2.0)}]
 }
 
