@@ -3,12 +3,12 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 STAGE = scripts/stage
 
-# base:drive of every cell drawn so far
-CELLS = dand2:1 ckdrv:4
+# base:drive of every cell drawn so far, base:drive:flip for the rejected orientation
+CELLS = dand2:1 dand4:1 dor4:1 dao21:1 ckdrv:4
 
 export PYTHON_EXE
 
-.PHONY: all setup rules cells test unit rebuild signoff
+.PHONY: all setup rules cells test unit rebuild study study-test reports signoff
 
 all: setup cells
 
@@ -29,6 +29,7 @@ test: setup
 	rm -f build/stages.txt
 	$(STAGE) unit $(MAKE) --no-print-directory unit
 	$(STAGE) rebuild $(MAKE) --no-print-directory rebuild
+	$(STAGE) study $(MAKE) --no-print-directory study-test
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
@@ -44,3 +45,18 @@ rebuild:
 
 signoff:
 	signoff run signoff/otkeep.toml
+
+# dao21_1 in both orientations under build/study, the rejected one never a library cell
+study: setup
+	mkdir -p build/study
+	CELLS="dao21:1 dao21:1:flip" OUT=build/study $(MAGIC) scripts/build_cells.tcl </dev/null > build/study/draw.log 2>&1 || { cat build/study/draw.log; exit 1; }
+	signoff extract signoff/study.toml otkeep_dao21_1 otkeep_dao21_1_flip
+	tclsh scripts/orientation.tcl --out build/study/orientation.txt
+
+study-test: study
+	tclsh tests/all.tcl tests/study
+
+# committed reports, from source and from the study's run
+reports: study
+	tclsh scripts/junctions.tcl reports/junctions.txt
+	cp build/study/orientation.txt reports/orientation.txt

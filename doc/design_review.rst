@@ -127,3 +127,34 @@ simulation.
        ship.
      - Once the macro exists, make test builds it and runs
        signoff/decode4.toml too, and fails unless both runs pass.
+
+Open risks
+----------
+
+The architecture names four risks to be probed by the first issue that
+meets them. The table gives what has met each so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Risk
+     - Status
+   * - Gencell devices must share one diffusion strip.
+     - Met by otkeep_dor4_1 and otkeep_dao21_1. Where the contacts of two
+       neighbours must stand a contact spacing apart, as beside an elevated
+       poly contact next to the foot device, their two diffusions stood
+       0.05 um apart, and signoff's drc and lvs checks failed on both
+       cells. The planner now bridges such a gap with diffusion of the
+       strip's type. The drc and lvs items of the five central cells in
+       `signoff run signoff/otkeep.toml` cover it.
+   * - The MASKHINTS bands must abut the kit's cells in every flip.
+     - The abutment check of the same run passes for the five central
+       cells.
+   * - `signoff extract` must keep dyn and foot as nets that benches can
+       probe.
+     - The extracted netlists of both orientations of otkeep_dao21_1 keep
+       dyn, foot and n1 by name, and the orientation bench of `make study`
+       charges dyn through them.
+   * - ORFS must keep our cells and the CLK net as drawn.
+     - Open until the block of issue 5.

@@ -140,7 +140,7 @@ proc otkeep::parse_keeper {text} {
 proc otkeep::cell_options {base arguments} {
     set entry [entry $base]
     set drives [dict keys [dict get $entry drives]]
-    set options [dict create drive [lindex $drives 0] keeper {}]
+    set options [dict create drive [lindex $drives 0] keeper {} orient best]
     if {[llength $arguments] % 2 != 0} {
         error "otkeep: options of '$base' come in pairs: $arguments"
     }
@@ -158,8 +158,17 @@ proc otkeep::cell_options {base arguments} {
                 }
                 dict set options keeper [parse_keeper $value]
             }
+            -orient {
+                if {[dict get $entry kind] ne "domino"} {
+                    error "otkeep: $base has no pull-down to orient"
+                }
+                if {$value ni {best flip}} {
+                    error "otkeep: bad -orient '$value'; use best or flip"
+                }
+                dict set options orient $value
+            }
             default {
-                error "otkeep: unknown option '$option'; use -drive or -keeper"
+                error "otkeep: unknown option '$option'; use -drive, -keeper or -orient"
             }
         }
     }
@@ -202,8 +211,14 @@ proc otkeep::circuit {base args} {
                 error "otkeep: keeper length [format_um $keeper_length] um is under [format_um $keeper_shortest] um, where the ss model of a narrow hvt pfet is not monotonic in L"
             }
 
-            set tree [parse_expression [dict get $entry pulldown]]
-            set edges [network $tree dyn foot]
+            set cover [pulldown_cover [dict get $entry pulldown] [dict get $options orient]]
+            if {[dict get $options orient] eq "flip"} {
+                append name _flip
+            }
+            set edges {}
+            foreach input $inputs {
+                lappend edges [lsearch -inline -index 0 [dict get $cover edges] $input]
+            }
             lassign [dict get $sizes inverter] inverter_p inverter_n
             foreach edge $edges {
                 lassign $edge input top bottom
@@ -223,6 +238,7 @@ proc otkeep::circuit {base args} {
                 }
             }
             set pulldown $edges
+            set strips [dict get $cover strips]
         }
         buffer {
             lassign [dict get $sizes stage1] stage1_p stage1_n
@@ -234,6 +250,7 @@ proc otkeep::circuit {base args} {
             lappend devices [Device stage2_n n X mid VGND $stage2_n $shortest $fingers stage2]
             set internal {mid}
             set pulldown {}
+            set strips {}
         }
     }
 
@@ -251,7 +268,7 @@ proc otkeep::circuit {base args} {
     set ports [concat [lsort [concat $inputs [expr {[dict get $entry kind] eq "domino" ? "CLK" : ""}]]] {VGND VNB VPB VPWR X}]
     return [dict create name $name base $base drive $drive kind [dict get $entry kind] \
         function [dict get $entry function] inputs $inputs ports $ports internal $internal \
-        devices $devices pulldown $pulldown]
+        devices $devices pulldown $pulldown strips $strips]
 }
 
 proc otkeep::Device {name type drain gate source width length fingers role} {

@@ -256,61 +256,145 @@ proc otkeep::pitch {left right} {
     return [round5 [expr {[dict get $left l] / 2.0 + [shared_gap $left $right] + [dict get $right l] / 2.0}]]
 }
 
-# pull-down strip in input order
+# pull-down regions and trunks
 #
-# Until the Euler procedure orders the pull-down, only a series chain from
-# dyn to foot can be drawn.  The strip lists regions and gates from left to
-# right and ends with foot next to the foot device.
+# The strips of the chosen cover are read from left to right into regions
+# (a diffusion node between or beside gates) and gates.  The foot device
+# shares the last region when the last strip ends in foot, and otherwise
+# stands on its own diffusion with a region of its own.  Nets with more
+# than one region are joined by trunks: met1 over the n row (low) or li
+# in the channel row (channel), which the net's regions reach by li
+# risers.  The region beside the foot device cannot rise past the CLK
+# contact, so foot always takes the low trunk.
 
-proc otkeep::chain_strip {circuit} {
-    set edges [dict get $circuit pulldown]
-    set strip {dyn}
-    set node dyn
-    set used {}
-    while {$node ne "foot"} {
-        set next {}
-        foreach edge $edges {
-            lassign $edge input top bottom
-            if {$top eq $node && $input ni $used} {
-                lappend next $edge
+proc otkeep::strip_layout {strips} {
+    set regions {}
+    set gates {}
+    foreach strip $strips {
+        set first [llength $regions]
+        foreach {net input} $strip {
+            lappend regions $net
+            if {$input ne ""} {
+                set index [expr {[llength $regions] - 1}]
+                lappend gates [dict create input $input left $index right [expr {$index + 1}] break 0]
             }
         }
-        if {[llength $next] != 1} {
-            error "otkeep: the pull-down of [dict get $circuit name] is not a series chain"
+        if {[llength $gates] > 0} {
+            set last [lindex $gates end]
+            dict set last break 1
+            lset gates end $last
         }
-        lassign [lindex $next 0] input top bottom
-        lappend used $input
-        lappend strip $input $bottom
-        set node $bottom
     }
-    if {[llength $used] != [llength $edges]} {
-        error "otkeep: the pull-down of [dict get $circuit name] is not a series chain"
+    set joined [expr {[lindex $regions end] eq "foot"}]
+    if {$joined} {
+        set last [lindex $gates end]
+        dict set last break 0
+        lset gates end $last
+        set foot_region [expr {[llength $regions] - 1}]
+    } else {
+        lappend regions foot
+        set foot_region [expr {[llength $regions] - 1}]
     }
-    return $strip
+    return [dict create regions $regions gates $gates joined $joined foot_region $foot_region]
+}
+
+proc otkeep::span_free {spans span} {
+    lassign $span low high
+    foreach taken $spans {
+        lassign $taken a b
+        if {!($high < $a || $low > $b)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Answers each joined net's trunk and span of regions, and the regions
+# that rise to the channel row.  dyn on the low trunk runs on to the
+# riser right of the CLK column, so its span has no right end.
+proc otkeep::trunks {layout name} {
+    set regions [dict get $layout regions]
+    set tracks [dict create low {} channel {}]
+    set trunks [dict create]
+    set nets {foot dyn}
+    foreach net $regions {
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    foreach net $nets {
+        set indices [lsearch -all $regions $net]
+        if {[llength $indices] < 2 && $net ne "dyn"} continue
+        set span [list [lindex $indices 0] [lindex $indices end]]
+        set choices [expr {$net eq "foot" ? {low} : {low channel}}]
+        set placed 0
+        foreach track $choices {
+            set wanted $span
+            if {$net eq "dyn" && $track eq "low"} {
+                set wanted [list [lindex $span 0] 1000000]
+            }
+            if {[span_free [dict get $tracks $track] $wanted]} {
+                dict lappend tracks $track $wanted
+                dict set trunks $net [dict create track $track span $span regions $indices]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            error "otkeep: $name needs a third trunk for net $net, which the domino template does not draw"
+        }
+    }
+    set rising {}
+    dict for {net trunk} $trunks {
+        if {[dict get $trunk track] eq "channel"} {
+            lappend rising {*}[dict get $trunk regions]
+        }
+    }
+    return [dict create trunks $trunks rising [lsort -integer $rising] channel [dict get $tracks channel]]
+}
+
+# Answers whether a gate between the two regions may take its poly
+# contact in the channel row: no region beside it rises and no channel
+# trunk passes over it.
+proc otkeep::channel_allowed {trunks left right} {
+    if {$left in [dict get $trunks rising] || $right in [dict get $trunks rising]} {
+        return 0
+    }
+    foreach span [dict get $trunks channel] {
+        lassign $span a b
+        if {$left >= $a && $right <= $b} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # domino cell placement
 #
-#   n:  pull-down strip ... foot |CLK| VGND        VGND |inverter| X
-#   p:                     VPWR |CLK| dyn |keeper| VPWR |inverter| X
+#   n:  pull-down strips ... foot |CLK| VGND        VGND |inverter| X
+#   p:                      VPWR |CLK| dyn |keeper| VPWR |inverter| X
 #
 # The foot device and the precharge device share the CLK column, and the
 # inverter's two devices share the dyn column.  The keeper's contact sits in
 # the channel over an empty stretch of the n row.  Coordinates are relative
 # to the CLK column here; plan_domino moves them onto the site grid.
 
-proc otkeep::place_domino {circuit strip} {
+proc otkeep::place_domino {circuit} {
     set rows [rows]
     if {[dict get [device_of $circuit foot] fingers] > 1} {
         error "otkeep: [dict get $circuit name] has fingers, which the domino template does not draw yet"
     }
+    set layout [strip_layout [dict get $circuit strips]]
+    set trunks [trunks $layout [dict get $circuit name]]
+    set regions [dict get $layout regions]
     set foot_device [device_of $circuit foot]
     set precharge_device [device_of $circuit precharge]
     set keeper_device [device_of $circuit keeper]
     set inverter_p_device [device_of $circuit inverter inverter_p]
     set inverter_n_device [device_of $circuit inverter inverter_n]
 
-    set foot [ndevice $foot_device 1 0 [dict get $foot_device w] [lindex $strip end] VGND 1 channel]
+    set foot [ndevice $foot_device 1 0 [dict get $foot_device w] foot VGND 1 channel]
+    dict set foot regions [list [dict get $layout foot_region] {}]
     set precharge [pdevice $precharge_device 1 0 [dict get $precharge_device w] VPWR dyn 1]
     set keeper [pdevice $keeper_device 1 0 [dict get $keeper_device w] dyn VPWR 1]
     dict set keeper x [round5 [pitch $precharge $keeper]]
@@ -320,34 +404,45 @@ proc otkeep::place_domino {circuit strip} {
     set inverter_n [ndevice $inverter_n_device 1 $inverter_x [dict get $inverter_n_device w] VGND X 1 channel]
 
     # pull-down gates from the foot leftwards
-    set multiple_foot [expr {[llength [lsearch -all $strip foot]] > 1}]
+    set specs [dict get $layout gates]
+    set count [llength $specs]
     set gates {}
-    set count [expr {([llength $strip] - 1) / 2}]
     set right $foot
     set previous_row channel
     for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
-        set input [lindex $strip [expr {2 * $index + 1}]]
-        set left_net [lindex $strip [expr {2 * $index}]]
-        set right_net [lindex $strip [expr {2 * $index + 2}]]
+        set spec [lindex $specs $index]
+        set input [dict get $spec input]
+        set left_region [dict get $spec left]
+        set right_region [dict get $spec right]
+        set beside_foot [expr {$index == $count - 1}]
         set device [device_of $circuit pulldown pulldown_$input]
-        if {$index == $count - 1} {
-            set row [expr {$multiple_foot ? "B" : "channel"}]
+        if {$beside_foot && [dict get $layout joined] && [channel_allowed $trunks $left_region $right_region]} {
+            set row channel
         } else {
             set row [expr {$previous_row eq "B" ? "A" : "B"}]
         }
-        set gate [ndevice $device 1 0 [dict get $device w] $left_net $right_net 1 $row]
-        set distance [pitch $gate $right]
-        if {$index == $count - 1 && $row ne "channel"} {
-            # an elevated contact beside the precharge device must clear its
-            # VPWR strip and its diffusion
-            set clear [expr {0.085 + [gencell_value li_surround] + [rule li_space] + 0.085 + [gencell_value gate_to_diffcont] + [dict get $precharge l] / 2.0}]
-            set distance [expr {max($distance, $clear)}]
-            set shared [expr {$distance - ([dict get $gate l] + [dict get $right l]) / 2.0}]
-            set merge [expr {2 * ([gencell_value gate_to_diffcont] + 0.085)}]
-            if {$shared > $merge + 1e-6 && $shared < $merge + [rule licon_space] - 1e-6} {
-                set distance [expr {$distance + $merge + [rule licon_space] - $shared}]
+        set gate [ndevice $device 1 0 [dict get $device w] [lindex $regions $left_region] [lindex $regions $right_region] 1 $row]
+        dict set gate regions [list $left_region $right_region]
+        if {[dict get $spec break]} {
+            set distance [expr {[dict get $gate l] / 2.0 + 2 * [gencell_value diff_extension] + [rule diff_space] + [dict get $right l] / 2.0}]
+            if {!$beside_foot} {
+                set distance [expr {ceil($distance / $otkeep::rules::site_width - 1e-6) * $otkeep::rules::site_width}]
             }
-        } elseif {$index < $count - 1} {
+        } elseif {$beside_foot} {
+            set distance [pitch $gate $right]
+            if {$row ne "channel"} {
+                # an elevated contact beside the precharge device must clear its
+                # VPWR strip and its diffusion
+                set clear [expr {0.085 + [gencell_value li_surround] + [rule li_space] + 0.085 + [gencell_value gate_to_diffcont] + [dict get $precharge l] / 2.0}]
+                set distance [expr {max($distance, $clear)}]
+                set shared [expr {$distance - ([dict get $gate l] + [dict get $right l]) / 2.0}]
+                set merge [expr {2 * ([gencell_value gate_to_diffcont] + 0.085)}]
+                if {$shared > $merge + 1e-6 && $shared < $merge + [rule licon_space] - 1e-6} {
+                    set distance [expr {$distance + $merge + [rule licon_space] - $shared}]
+                }
+            }
+        } else {
+            set distance [pitch $gate $right]
             set distance [expr {max($distance, 0.085 + [gencell_value poly_surround] + [rule poly_space] + [dict get $gate l] / 2.0)}]
             set distance [expr {ceil($distance / $otkeep::rules::site_width - 1e-6) * $otkeep::rules::site_width}]
         }
@@ -357,7 +452,7 @@ proc otkeep::place_domino {circuit strip} {
         set previous_row $row
     }
     return [dict create gates $gates foot $foot precharge $precharge keeper $keeper \
-        inverter_p $inverter_p inverter_n $inverter_n]
+        inverter_p $inverter_p inverter_n $inverter_n layout $layout trunks $trunks]
 }
 
 # buffer placement

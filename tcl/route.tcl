@@ -254,6 +254,19 @@ proc otkeep::supply_strips {} {
 
 # device shapes
 
+# Joins the diffusion of two neighbours that share a region but stand
+# further apart than their two diffusions reach, as where contacts must
+# keep their spacing.
+proc otkeep::bridge {left right} {
+    set a [lsearch -inline -index 0 [device_model $left] diff]
+    set b [lsearch -inline -index 0 [device_model $right] diff]
+    lassign $a -> type ax1 ay1 ax2 ay2
+    lassign $b -> -> bx1 by1 bx2 by2
+    if {$bx1 > $ax2 + 1e-6} {
+        add diff $type $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
+    }
+}
+
 proc otkeep::add_devices {devices} {
     variable shapes
     foreach device $devices {
@@ -318,10 +331,13 @@ proc otkeep::common_y {strips} {
 # domino cell routing
 #
 # dyn joins the pull-down's dyn regions, the precharge and keeper drains
-# and the inverter's gate through met1: a wire over the n row, a riser past
-# the CLK pin and a wire over the p row.  X joins the inverter's drains
-# with a li bus right of the inverter's contact and reaches the keeper's
-# contact through met1 over the n row.
+# and the inverter's gate through met1 over the p row.  On the low trunk
+# it reaches the p row through a wire over the n row and a riser past the
+# CLK pin.  On the channel trunk it leaves the rightmost dyn region
+# through a met1 riser to the pin grid row between the two rows of
+# elevated poly contacts, where pins above and below keep their landings.
+# X joins the inverter's drains with a li bus right of the inverter's
+# contact and reaches the keeper's contact through met1 over the n row.
 
 proc otkeep::route_domino {placement} {
     set gates [dict get $placement gates]
@@ -330,29 +346,43 @@ proc otkeep::route_domino {placement} {
     set keeper [dict get $placement keeper]
     set inverter_p [dict get $placement inverter_p]
     set inverter_n [dict get $placement inverter_n]
+    set layout [dict get $placement layout]
+    set trunks [dict get [dict get $placement trunks] trunks]
     add_devices [concat $gates [list $foot $precharge $keeper $inverter_p $inverter_n]]
-    set channel [dict get [rows] channel]
+    set rows [rows]
+    set channel [dict get $rows channel]
+
+    # diffusion between neighbours that share a region
+    set neighbours [concat $gates [list $foot]]
+    foreach left [lrange $neighbours 0 end-1] right [lrange $neighbours 1 end] {
+        if {[lindex [dict get $left regions] 1] == [lindex [dict get $right regions] 0]} {
+            bridge $left $right
+        }
+    }
+
+    # contact strip of each region
+    set strips [dict create]
+    foreach gate $gates {
+        lassign [dict get $gate regions] left right
+        if {![dict exists $strips $left]} {
+            dict set strips $left [strip_of $gate left]
+        }
+        dict set strips $right [strip_of $gate right]
+    }
+    dict set strips [dict get $layout foot_region] [strip_of $foot left]
 
     # X bus and jogs
     set xn [strip_of $inverter_n right]
     drain_bus X $inverter_n $inverter_p
 
-    # pull-down dyn regions
-    set dyn_strips {}
-    foreach gate $gates {
-        foreach side {left right} {
-            if {[dict get $gate $side] eq "dyn"} {
-                set strip [strip_of $gate $side]
-                set x [centre_x $strip]
-                if {[lsearch -index 0 $dyn_strips $x] < 0} {
-                    lappend dyn_strips [list $x $strip]
-                }
+    # one mcon row for every low trunk and X
+    set n_strips [list $xn]
+    dict for {net trunk} $trunks {
+        if {[dict get $trunk track] eq "low"} {
+            foreach region [dict get $trunk regions] {
+                lappend n_strips [dict get $strips $region]
             }
         }
-    }
-    set n_strips [list $xn]
-    foreach entry $dyn_strips {
-        lappend n_strips [lindex $entry 1]
     }
     set low_y [common_y $n_strips]
 
@@ -367,26 +397,56 @@ proc otkeep::route_domino {placement} {
     # dyn over the p row
     set keeper_dyn [strip_of $keeper left]
     set x_dyn [centre_x $keeper_dyn]
-    set high_y [common_y [list $keeper_dyn]]
     set x_inverter [dict get $inverter_n x]
+    if {[dict get $trunks dyn track] eq "low"} {
+        set high_y [common_y [list $keeper_dyn]]
+    } else {
+        set high_y [round5 [expr {[dict get $rows A] + [lindex $otkeep::rules::pin_grid 3]}]]
+        set margin 0.085
+        if {$high_y < [lindex $keeper_dyn 1] + $margin - 1e-6 || $high_y > [lindex $keeper_dyn 3] - $margin + 1e-6} {
+            error "otkeep: the keeper's dyn strip does not reach the pin grid row at $high_y um"
+        }
+    }
     mcon dyn $x_dyn $high_y h
     mcon dyn $x_inverter $channel v
     met1_path dyn [list $x_dyn $high_y $x_inverter $high_y $x_inverter $channel]
 
-    # dyn over the n row, rising clear of the CLK pin's landing wherever
-    # within half a site of the CLK column the pin grid puts it
-    set riser [round5 [expr {[dict get $foot x] + $otkeep::rules::site_width / 2.0 + 0.145 + [rule met1_space] + [rule met1_width] / 2.0}]]
-    set limit [expr {$x_keeper - 0.115 - [rule met1_space] - [rule met1_width] / 2.0}]
-    if {$riser > $limit + 1e-6} {
-        error "otkeep: no room for the dyn riser between the CLK pin and the keeper's contact"
+    # trunks
+    dict for {net trunk} $trunks {
+        set xs [lmap region [dict get $trunk regions] {centre_x [dict get $strips $region]}]
+        set leftmost [tcl::mathfunc::min {*}$xs]
+        set rightmost [tcl::mathfunc::max {*}$xs]
+        if {[dict get $trunk track] eq "low"} {
+            foreach x $xs {
+                mcon $net $x $low_y h
+            }
+            if {$net eq "dyn"} {
+                # rise clear of the CLK pin's landing wherever within half a
+                # site of the CLK column the pin grid puts it
+                set riser [round5 [expr {[dict get $foot x] + $otkeep::rules::site_width / 2.0 + 0.145 + [rule met1_space] + [rule met1_width] / 2.0}]]
+                set limit [expr {$x_keeper - 0.115 - [rule met1_space] - [rule met1_width] / 2.0}]
+                if {$riser > $limit + 1e-6} {
+                    error "otkeep: no room for the dyn riser between the CLK pin and the keeper's contact"
+                }
+                met1_path dyn [list $leftmost $low_y $riser $low_y $riser $high_y [expr {min($riser, $x_dyn)}] $high_y]
+            } elseif {[llength $xs] > 1} {
+                met1_path $net [list $leftmost $low_y $rightmost $low_y]
+            }
+        } else {
+            set top [expr {$channel + 0.085}]
+            foreach region [dict get $trunk regions] {
+                lassign [dict get $strips $region] x1 y1 x2 y2
+                li $net $x1 $y2 $x2 $top
+            }
+            set first [dict get $strips [lindex [dict get $trunk regions] 0]]
+            set last [dict get $strips [lindex [dict get $trunk regions] end]]
+            li $net [lindex $first 0] [expr {$channel - 0.085}] [lindex $last 2] $top
+            if {$net eq "dyn"} {
+                mcon dyn $rightmost $channel v
+                met1_path dyn [list $rightmost $channel $rightmost $high_y $x_dyn $high_y]
+            }
+        }
     }
-    set leftmost $riser
-    foreach entry $dyn_strips {
-        set x [lindex $entry 0]
-        mcon dyn $x $low_y h
-        set leftmost [expr {min($leftmost, $x)}]
-    }
-    met1_path dyn [list $leftmost $low_y $riser $low_y $riser $high_y [expr {min($riser, $x_dyn)}] $high_y]
 
     set foot_strip [strip_of $foot left]
     return [dict create labels [list [list dyn {*}$keeper_dyn] [list foot {*}$foot_strip]] \
@@ -450,7 +510,7 @@ proc otkeep::plan {circuit} {
     set shapes {}
     switch -- [dict get $circuit kind] {
         domino {
-            set placement [place_domino $circuit [chain_strip $circuit]]
+            set placement [place_domino $circuit]
             set routing [route_domino $placement]
             set devices [concat [dict get $placement gates] [lmap key {foot precharge keeper inverter_p inverter_n} {dict get $placement $key}]]
         }

@@ -1,7 +1,9 @@
 namespace eval otkeep {
-    # Magic layer of each planned layer; diff, poly and contacts come from
-    # the gencell and are only modelled
+    # Magic layer of each planned layer.  Poly and contacts come from the
+    # gencell and are only modelled, and so does diffusion but for the
+    # bridges between neighbours, whose net field holds n or p.
     variable magic_layers {li locali met1 metal1 mcon viali}
+    variable diffusion_layers {n ndiffusion p pdiffusion}
 
     # circuits of the cells drawn in this session, for otkeep::views
     variable circuits [dict create]
@@ -89,6 +91,7 @@ proc otkeep::draw_device {cell device} {
 
 proc otkeep::draw {plan} {
     variable magic_layers
+    variable diffusion_layers
     set cell [dict get $plan name]
     set width [dict get $plan width]
     set height $otkeep::rules::cell_height
@@ -108,9 +111,13 @@ proc otkeep::draw {plan} {
     # wires
     foreach shape [dict get $plan shapes] {
         lassign $shape layer net x1 y1 x2 y2 origin
-        if {$origin eq "device" || ![dict exists $magic_layers $layer]} continue
+        if {$origin eq "device"} continue
         box_um $x1 $y1 $x2 $y2
-        paint [dict get $magic_layers $layer]
+        if {$layer eq "diff"} {
+            paint [dict get $diffusion_layers $net]
+        } elseif {[dict exists $magic_layers $layer]} {
+            paint [dict get $magic_layers $layer]
+        }
     }
 
     # wells and the implant and marker bands

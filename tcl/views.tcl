@@ -25,6 +25,10 @@ proc otkeep::views {name args} {
     if {![string match ${prefix}_* $name]} {
         set name ${prefix}_$name
     }
+    set build [file join $root build]
+    if {[string match *_flip $name] && [string first $build/ [file normalize $out]/] != 0} {
+        error "otkeep: $name is the rejected orientation, drawn for the orientation study only; give -out under $build"
+    }
     if {![dict exists $circuits $name]} {
         error "otkeep: $name was not drawn in this session; run otkeep::cell first"
     }

@@ -4,6 +4,12 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
 
+# the suites of tests/, or of the folder given
+set suites $here
+if {$argc > 0} {
+    set suites [file normalize [lindex $argv 0]]
+}
+
 # listed misses: a failing case stays in the suite and is named here
 set misses {}
 set missfile [file join $here misses.txt]
@@ -17,7 +23,7 @@ if {[file exists $missfile]} {
     close $channel
 }
 
-set log [file join $root build tests.log]
+set log [file join $root build tests-[file tail $suites].log]
 file mkdir [file dirname $log]
 close [open $log w]
 tcltest::configure -outfile $log -verbose {pass body error} -singleproc 1
@@ -26,7 +32,7 @@ set failed 0
 set missed 0
 set passes {}
 set failures {}
-foreach file [lsort [glob -directory $here *.test]] {
+foreach file [lsort [glob -directory $suites *.test]] {
     set before [file size $log]
     if {[catch {uplevel #0 [list source $file]} message]} {
         puts "error in [file tail $file]: $message"

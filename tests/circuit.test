@@ -7,7 +7,7 @@ namespace eval ::otkeep::circuit_test {
     namespace import ::tcltest::*
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    foreach part {rules catalogue circuit place route} {
+    foreach part {rules catalogue circuit euler place route} {
         uplevel #0 [list source [file join $root tcl $part.tcl]]
     }
 
@@ -133,12 +133,13 @@ namespace eval ::otkeep::circuit_test {
     }
 
     # Answer the dand2_1 schematic written in an interpreter that has only
-    # the catalogue and the circuit builder, whether that interpreter has
-    # the planner, and whether the text is the usual one.
+    # the catalogue, the circuit builder and the Euler procedure, whether
+    # that interpreter has the planner, and whether the text is the usual
+    # one.
     proc schematic_alone {} {
         variable root
         set child [interp create]
-        foreach part {catalogue circuit} {
+        foreach part {catalogue circuit euler} {
             $child eval [list source [file join $root tcl $part.tcl]]
         }
         set text [$child eval {otkeep::schematic [otkeep::circuit dand2]}]
@@ -249,7 +250,7 @@ namespace eval ::otkeep::circuit_test {
 
     test circuit-unknown-option {an unknown option is refused by name} -body {
         refusal otkeep::circuit dand2 -size 2
-    } -result {otkeep: unknown option '-size'; use -drive or -keeper}
+    } -result {otkeep: unknown option '-size'; use -drive, -keeper or -orient}
 
     test circuit-option-without-value {an option without its value is refused} -body {
         refusal otkeep::circuit dand2 -drive
@@ -258,6 +259,51 @@ namespace eval ::otkeep::circuit_test {
     test circuit-buffer-keeper {-keeper on the buffer ckdrv is refused} -body {
         refusal otkeep::circuit ckdrv -keeper 0.84/0.65
     } -result {otkeep: ckdrv has no keeper}
+
+    proc name_and_strips {args} {
+        set circuit [otkeep::circuit {*}$args]
+        return [list [dict get $circuit name] [dict get $circuit strips]]
+    }
+
+    test circuit-orient-flip {-orient flip draws dao21 in its rejected orientation under its own name} -body {
+        name_and_strips dao21 -orient flip
+    } -result {otkeep_dao21_1_flip {{dyn A1 n1 A2 foot B1 dyn}}}
+
+    test circuit-orient-refusals {-orient is refused with a bad value, on a chain and on the buffer} -body {
+        refusals otkeep::circuit dand2 -orient {sideways flip}
+    } -result [join {
+        {otkeep: bad -orient 'sideways'; use best or flip}
+        {otkeep: the pull-down 'A & B' has no other orientation: every cover has 1 dyn regions}
+    } \n]
+
+    test circuit-orient-buffer {-orient on the buffer ckdrv is refused} -body {
+        refusal otkeep::circuit ckdrv -orient flip
+    } -result {otkeep: ckdrv has no pull-down to orient}
+
+    # Run in a child interpreter without Magic: the refusal must come
+    # before anything is loaded or written.
+    proc flip_views {args} {
+        variable root
+        set child [interp create]
+        $child eval [list namespace eval otkeep [list variable root $root]]
+        $child eval {namespace eval otkeep {variable prefix otkeep; variable circuits {}}}
+        $child eval [list source [file join $root tcl views.tcl]]
+        catch {$child eval [list otkeep::views otkeep_dao21_1_flip -out [file join $root {*}$args]]} message
+        interp delete $child
+        return [string map [list $root ROOT] $message]
+    }
+
+    test circuit-flip-views {the rejected orientation's views are refused outside build/} -body {
+        list [flip_views] [flip_views buildings] [flip_views build study]
+    } -result {{otkeep: otkeep_dao21_1_flip is the rejected orientation, drawn for the orientation study only; give -out under ROOT/build} {otkeep: otkeep_dao21_1_flip is the rejected orientation, drawn for the orientation study only; give -out under ROOT/build} {otkeep: otkeep_dao21_1_flip was not drawn in this session; run otkeep::cell first}}
+
+    # The chosen cover puts A2 next to dyn, so the schematic's stack runs
+    # dyn, A2, n1, A1, foot, as drawn.
+    test circuit-stack-as-drawn {the dao21_1 schematic's series stack follows the chosen cover} -body {
+        lrange [lmap device [dict get [otkeep::circuit dao21] devices] {
+            list [dict get $device name] [dict get $device d] [dict get $device s]
+        }] 0 2
+    } -result {{pulldown_A1 n1 foot} {pulldown_A2 dyn n1} {pulldown_B1 dyn foot}}
 
     # expression parser
 
@@ -323,7 +369,7 @@ namespace eval ::otkeep::circuit_test {
         last_line [schematic_of dand2]
     } -result [list {.ends otkeep_dand2_1} \n]
 
-    test circuit-schematic-circuit-only {the schematic needs only the catalogue and the circuit builder} -body {
+    test circuit-schematic-circuit-only {the schematic needs only the catalogue, the circuit builder and the Euler procedure} -body {
         schematic_alone
     } -result {planner {} same 1}
 

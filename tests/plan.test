@@ -7,7 +7,7 @@ namespace eval ::otkeep::plan_test {
     namespace import ::tcltest::*
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    foreach part {rules catalogue circuit place route} {
+    foreach part {rules catalogue circuit euler place route} {
         uplevel #0 [list source [file join $root tcl $part.tcl]]
     }
     variable plans [dict create]
@@ -139,9 +139,10 @@ namespace eval ::otkeep::plan_test {
         return [catch {uplevel 1 $args}]
     }
 
-    # plans of dand2_1 and ckdrv_4
+    # plans of the central cells
 
-    foreach base {dand2 ckdrv} devices {7 10} signals {{A B CLK X} {A X}} {
+    foreach base {dand2 dand4 dor4 dao21 ckdrv} devices {7 9 9 8 10} \
+            signals {{A B CLK X} {A B C CLK D X} {A B C CLK D X} {A1 A2 B1 CLK X} {A X}} {
         test plan-$base-spacing "the $base plan has shapes and no spacing conflict" -body [list conflicts $base] \
             -result {1 {}}
 
@@ -162,6 +163,75 @@ namespace eval ::otkeep::plan_test {
         test plan-$base-device-widths "every device of $base is at least 0.42 um wide" \
             -body [list narrow_devices $base] -result [list $devices {}]
     }
+
+    # pull-down drawn as the chosen cover
+
+    # Answer the drawn pull-down from left to right as regions and gates,
+    # with a bar where the diffusion breaks.
+    proc drawn_strips {base args} {
+        set plan [otkeep::plan [otkeep::circuit $base {*}$args]]
+        set gates {}
+        foreach device [dict get $plan devices] {
+            if {[string match pulldown_* [dict get $device name]]} {
+                lappend gates [list [dict get $device x] $device]
+            }
+        }
+        set gates [lsort -real -index 0 $gates]
+        set text [dict get [lindex $gates 0 1] left]
+        set previous ""
+        foreach entry $gates {
+            set gate [lindex $entry 1]
+            if {$previous ne "" && [dict get $previous right] ne [dict get $gate left]} {
+                append text " | [dict get $gate left]"
+            }
+            append text " [dict get $gate gate] [dict get $gate right]"
+            set previous $gate
+        }
+        return $text
+    }
+
+    foreach base {dand2 dand4 dor4 dao21} {
+        test plan-$base-cover "the $base pull-down is drawn in the chosen cover's order" -body \
+            [list drawn_strips $base] \
+            -result [otkeep::strip_text [dict get [otkeep::pulldown_cover [dict get [otkeep::entry $base] pulldown]] strips]]
+    }
+
+    proc flip_conflicts {} {
+        return [otkeep::spacing_conflicts [dict get [otkeep::plan [otkeep::circuit dao21 -orient flip]] shapes]]
+    }
+
+    test plan-dao21-flip {the rejected orientation of dao21 plans with its own strip and no spacing conflict} -body {
+        list [drawn_strips dao21 -orient flip] [flip_conflicts]
+    } -result {{dyn A1 n1 A2 foot B1 dyn} {}}
+
+    # trunks
+
+    proc tracks {strips} {
+        set trunks [dict get [otkeep::trunks [otkeep::strip_layout $strips] test] trunks]
+        return [lsort [lmap {net trunk} $trunks {list $net [dict get $trunk track] [dict get $trunk regions]}]]
+    }
+
+    test plan-trunks-chain {a chain's dyn runs on the low trunk and foot needs none} -body {
+        tracks {{dyn A n1 B foot}}
+    } -result {{dyn low 0}}
+
+    test plan-trunks-or4 {dor4's foot takes the low trunk and dyn the channel} -body {
+        tracks {{foot A dyn B foot C dyn D foot}}
+    } -result {{dyn channel {1 3}} {foot low {0 2 4}}}
+
+    test plan-trunks-break {a strip that does not end in foot gives the foot device a region of its own} -body {
+        tracks {{dyn A1 n1 A2 foot B1 dyn}}
+    } -result {{dyn channel {0 3}} {foot low {2 4}}}
+
+    test plan-trunks-third {doa22's n1 needs a third trunk and is refused} -body {
+        refusal otkeep::trunks [otkeep::strip_layout {{foot A1 n1 B1 dyn B2 n1 A2 foot}}] otkeep_doa22_1
+    } -result {otkeep: otkeep_doa22_1 needs a third trunk for net n1, which the domino template does not draw}
+
+    # n1 ends at region 2 and foot starts at region 3, so both fit on the
+    # low trunk, while n2 overlaps foot and joins dyn's channel trunk.
+    test plan-trunks-apart {nets whose spans do not overlap share a trunk} -body {
+        tracks {{n1 A dyn B n1 C foot D n2 E foot F n2}}
+    } -result {{dyn channel 1} {foot low {3 5 7}} {n1 low {0 2}} {n2 channel {4 6}}}
 
     # the spacing check
 

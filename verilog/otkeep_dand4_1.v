@@ -1,0 +1,14 @@
+`timescale 1ns / 1ps
+
+module otkeep_dand4_1 (
+    input  A,
+    input  B,
+    input  C,
+    input  D,
+    input  CLK,
+    output X
+);
+
+    assign X = CLK & A & B & C & D;
+
+endmodule
