@@ -119,10 +119,9 @@ difference, falls outside that band.
 Results
 -------
 
-The figures below come from ``make study``, which ran
+The figures below come from ``make reports``, which ran
 ``tclsh scripts/orientation.tcl --out build/study/orientation.txt`` at commit
-ba21fd4 plus uncommitted changes. reports/orientation.txt is the copy of that
-report.
+14b2625 and copied the report to reports/orientation.txt.
 
 .. list-table::
    :header-rows: 1
