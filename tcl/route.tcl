@@ -402,8 +402,7 @@ proc otkeep::route_domino {placement} {
         set high_y [common_y [list $keeper_dyn]]
     } else {
         set high_y [round5 [expr {[dict get $rows A] + [lindex $otkeep::rules::pin_grid 3]}]]
-        set margin 0.085
-        if {$high_y < [lindex $keeper_dyn 1] + $margin - 1e-6 || $high_y > [lindex $keeper_dyn 3] - $margin + 1e-6} {
+        if {$high_y - 0.085 < [lindex $keeper_dyn 1] - 1e-6 || $high_y + 0.085 > [lindex $keeper_dyn 3] + 1e-6} {
             error "otkeep: the keeper's dyn strip does not reach the pin grid row at $high_y um"
         }
     }
