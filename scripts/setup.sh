@@ -3,7 +3,7 @@
 # that the machine must already have.
 set -eu
 
-packages="tcl tcllib rsync"
+packages="tcl tcllib rsync patch"
 missing=""
 for package in $packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"

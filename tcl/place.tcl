@@ -128,25 +128,41 @@ proc otkeep::contact_height {bottom top low high} {
 
 # Smallest distance from the right gate edge of one device to the left gate
 # edge of the next when both share the diffusion region between them.
-# Contacts of the two devices must merge or stand a contact spacing apart,
-# poly contacts in one row must keep the poly spacing, and where the
+# Poly contacts in one row must keep the poly spacing, and where the
 # widths differ the narrower gate's end must clear the wider diffusion.
 proc otkeep::shared_gap {left right} {
-    set contact [gencell_value contact]
-    set reach [gencell_value gate_to_diffcont]
-    set gap [expr {2 * $reach}]
+    set gap [expr {2 * [gencell_value gate_to_diffcont]}]
     if {[dict get $left pad] ne "none" && [dict get $right pad] ne "none" && [dict get $left pad_row] eq [dict get $right pad_row]} {
         set gap [expr {max($gap, [pad_overhang $left] + [pad_overhang $right] + [rule poly_space])}]
     }
     if {abs([dict get $left y0] - [dict get $right y0]) > 1e-6 || abs([dict get $left y1] - [dict get $right y1]) > 1e-6} {
         set gap [expr {max($gap, [gencell_value diff_extension] + [rule poly_diff_space])}]
     }
-    set merge [expr {2 * ($reach + $contact / 2.0)}]
+    return [round5 [contact_gap $left $right $gap]]
+}
+
+# bottom and top of a device's diffusion contacts
+proc otkeep::contact_span {device} {
+    set centre [expr {([dict get $device y0] + [dict get $device y1]) / 2.0}]
+    set half [expr {[dict get $device contact_height] / 2.0}]
+    return [list [expr {$centre - $half}] [expr {$centre + $half}]]
+}
+
+# Widens a gap between two gates on a shared region until their contacts
+# either merge into one rectangle or stand a contact spacing apart.  Give
+# two contacts that span different heights the spacing, because Magic
+# fills a merged contact area that is not a rectangle with too few cuts,
+# or reports it as having no room for any.
+proc otkeep::contact_gap {left right gap} {
+    set merge [expr {2 * ([gencell_value gate_to_diffcont] + [gencell_value contact] / 2.0)}]
     set apart [expr {$merge + [rule licon_space]}]
-    if {$gap > $merge + 1e-6 && $gap < $apart - 1e-6} {
+    lassign [contact_span $left] left_bottom left_top
+    lassign [contact_span $right] right_bottom right_top
+    set level [expr {abs($left_bottom - $right_bottom) < 1e-6 && abs($left_top - $right_top) < 1e-6}]
+    if {$gap < $apart - 1e-6 && ($gap > $merge + 1e-6 || !$level)} {
         set gap $apart
     }
-    return [round5 $gap]
+    return $gap
 }
 
 # width of the poly contact that the gencell draws at polycov 100
@@ -250,6 +266,25 @@ proc otkeep::pdevice {device finger x width left right pad} {
     set row [expr {$pad ? "channel" : "none"}]
     return [placed $device $finger $x $bottom $top $left $right $padside $row [dict get $rows channel] \
         [dict get $rows plow] [dict get $rows phigh]]
+}
+
+# Centres the narrower of two neighbours on the wider one and gives both
+# the smaller contact height, so that the contacts of the region they
+# share merge into one rectangle.  Answers the pair in the order given.
+proc otkeep::level {left right} {
+    if {[dict get $left w] - [dict get $right w] < 0} {
+        lassign [level $right $left] right left
+        return [list $left $right]
+    }
+    set centre [expr {([dict get $left y0] + [dict get $left y1]) / 2.0}]
+    set width [dict get $right w]
+    dict set right y0 [round5 [expr {$centre - $width / 2.0}]]
+    dict set right y1 [round5 [expr {$centre + $width / 2.0}]]
+    set full [expr {floor(($width - 2 * [gencell_value diff_surround]) * 100.0 + 1e-6) / 100.0}]
+    set height [expr {min([dict get $left contact_height], $full)}]
+    dict set left contact_height $height
+    dict set right contact_height $height
+    return [list $left $right]
 }
 
 proc otkeep::pitch {left right} {
@@ -397,8 +432,9 @@ proc otkeep::place_domino {circuit} {
     dict set foot regions [list [dict get $layout foot_region] {}]
     set precharge [pdevice $precharge_device 1 0 [dict get $precharge_device w] VPWR dyn 1]
     set keeper [pdevice $keeper_device 1 0 [dict get $keeper_device w] dyn VPWR 1]
-    dict set keeper x [round5 [pitch $precharge $keeper]]
     set inverter_p [pdevice $inverter_p_device 1 0 [dict get $inverter_p_device w] VPWR X 1]
+    lassign [level $keeper $inverter_p] keeper inverter_p
+    dict set keeper x [round5 [pitch $precharge $keeper]]
     set inverter_x [round5 [expr {[dict get $keeper x] + [pitch $keeper $inverter_p]}]]
     dict set inverter_p x $inverter_x
     set inverter_n [ndevice $inverter_n_device 1 $inverter_x [dict get $inverter_n_device w] VGND X 1 channel]
@@ -436,10 +472,7 @@ proc otkeep::place_domino {circuit} {
                 set clear [expr {0.085 + [gencell_value li_surround] + [rule li_space] + 0.085 + [gencell_value gate_to_diffcont] + [dict get $precharge l] / 2.0}]
                 set distance [expr {max($distance, $clear)}]
                 set shared [expr {$distance - ([dict get $gate l] + [dict get $right l]) / 2.0}]
-                set merge [expr {2 * ([gencell_value gate_to_diffcont] + 0.085)}]
-                if {$shared > $merge + 1e-6 && $shared < $merge + [rule licon_space] - 1e-6} {
-                    set distance [expr {$distance + $merge + [rule licon_space] - $shared}]
-                }
+                set distance [expr {$distance + [contact_gap $gate $right $shared] - $shared}]
             }
         } else {
             set distance [pitch $gate $right]

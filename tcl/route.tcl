@@ -89,9 +89,11 @@ proc otkeep::space_of {layer} {
     }
 }
 
-# Pairs of shapes of different nets on one layer that come closer than the
-# layer's spacing.  The planner calls this on every plan; it is a check of
-# the planner's own arithmetic, and the kit's decks judge the drawn cell.
+# Pairs of shapes on one layer that come closer than the layer's spacing:
+# shapes of different nets, and shapes of one net that neither touch nor
+# have their gap closed by another shape of the net.  The planner calls
+# this on every plan; it is a check of the planner's own arithmetic, and
+# the kit's decks judge the drawn cell.
 proc otkeep::spacing_conflicts {list} {
     set conflicts {}
     set count [llength $list]
@@ -101,13 +103,35 @@ proc otkeep::spacing_conflicts {list} {
         if {$space == 0} continue
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             set b [lindex $list $j]
-            if {[lindex $a 0] ne [lindex $b 0] || [lindex $a 1] eq [lindex $b 1]} continue
-            if {[distance $a $b] < $space - 1e-6} {
+            if {[lindex $a 0] ne [lindex $b 0]} continue
+            set distance [distance $a $b]
+            if {$distance >= $space - 1e-6} continue
+            if {[lindex $a 1] ne [lindex $b 1] || ($distance > 1e-6 && ![gap_closed $a $b $list])} {
                 lappend conflicts [list $a $b]
             }
         }
     }
     return $conflicts
+}
+
+# Answers whether one shape of the net covers the whole gap between two
+# shapes of that net, corner gaps included.
+proc otkeep::gap_closed {a b list} {
+    lassign $a layer net ax1 ay1 ax2 ay2
+    lassign $b -> -> bx1 by1 bx2 by2
+    set x1 [expr {min(max($ax1, $bx1), min($ax2, $bx2))}]
+    set x2 [expr {max(max($ax1, $bx1), min($ax2, $bx2))}]
+    set y1 [expr {min(max($ay1, $by1), min($ay2, $by2))}]
+    set y2 [expr {max(max($ay1, $by1), min($ay2, $by2))}]
+    foreach shape $list {
+        lassign $shape other_layer other_net sx1 sy1 sx2 sy2
+        if {$other_layer ne $layer || $other_net ne $net} continue
+        if {$shape eq $a || $shape eq $b} continue
+        if {$sx1 <= $x1 + 1e-6 && $sx2 >= $x2 - 1e-6 && $sy1 <= $y1 + 1e-6 && $sy2 >= $y2 - 1e-6} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Closes the gaps narrower than the spacing between shapes of one net that
@@ -147,6 +171,24 @@ proc otkeep::conflicts_with {new list} {
         foreach b $list {
             if {[lindex $a 0] ne [lindex $b 0] || [lindex $a 1] eq [lindex $b 1]} continue
             if {[distance $a $b] < $space - 1e-6} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Answers whether a new shape meets a shape of its own net corner to corner
+# nearer than the spacing, a gap that fill_notches does not close.
+proc otkeep::corner_conflicts {new own} {
+    foreach a $new {
+        set space [space_of [lindex $a 0]]
+        lassign $a -> -> ax1 ay1 ax2 ay2
+        foreach b $own {
+            lassign $b -> -> bx1 by1 bx2 by2
+            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+            set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+            if {$dx > 1e-6 && $dy > 1e-6 && [distance $a $b] < $space - 1e-6} {
                 return 1
             }
         }
@@ -205,7 +247,7 @@ proc otkeep::place_pin {net width} {
         set square [list li $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
         set joint [list li $net [expr {min($x, $cx) - $half}] [expr {min($y, $cy) - $half}] \
             [expr {max($x, $cx) + $half}] [expr {max($y, $cy) + $half}]]
-        if {[conflicts_with [list $square $joint] $others]} continue
+        if {[conflicts_with [list $square $joint] $others] || [corner_conflicts [list $square $joint] $own]} continue
         set clear 0
         foreach {along across} {0.145 0.115 0.115 0.145} {
             set landing [list met1 $net [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]]
@@ -359,6 +401,8 @@ proc otkeep::route_domino {placement} {
             bridge $left $right
         }
     }
+    bridge $precharge $keeper
+    bridge $keeper $inverter_p
 
     # contact strip of each region
     set strips [dict create]

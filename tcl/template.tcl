@@ -10,6 +10,9 @@ namespace eval otkeep {
 
     # mcon cuts of each drawn cell, which Magic's lef write leaves out
     variable cuts [dict create]
+
+    # Magic's feedback entries while each cell was drawn
+    variable drawn_feedback [dict create]
 }
 
 proc otkeep::internal {um} {
@@ -88,6 +91,7 @@ proc otkeep::draw_device {cell device} {
     }
     select clear
     flatten -doinplace $instance
+    cellname delete $definition -noprompt
 }
 
 # cell frame and drawing
@@ -99,8 +103,9 @@ proc otkeep::draw {plan} {
     set width [dict get $plan width]
     set height $otkeep::rules::cell_height
 
-    if {[cellname list exists $cell]} {
-        cellname delete $cell
+    # Magic answers the cell's name for a cell that exists and 0 otherwise
+    if {[cellname list exists $cell] ne "0"} {
+        cellname delete $cell -noprompt
     }
     load $cell -silent
     units internal

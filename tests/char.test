@@ -238,7 +238,7 @@ namespace eval ::otkeep::char_test {
     } -result {fail: char: delay holds 'nan?' at slew 1, load 1}
 
     test char-lef-area {the area is the LEF's size} -body {
-        ::char::lef_area [file join $::otkeep::char_test::root lef otkeep_dand2_1.lef]
+        ::char::lef_area [file join $::otkeep::char_test::root tests cases lef_with_obs.lef]
     } -result 10.0096
 
     test char-energy-rise {a rising output loses the load's C V^2 and the leakage} -body {

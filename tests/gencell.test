@@ -1,5 +1,6 @@
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] magic.tcl]
 
 # Keep every variable inside procs: tests/all.tcl sources this file at
 # global level, where a test body's variables would reach its own.
@@ -9,37 +10,10 @@ namespace eval ::otkeep::gencell_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable work [file join $root build tests gencell]
 
-    # Run the script in Magic with the kit's rc file and answer the values
-    # that it printed on lines starting "otkeep-test: ", so that Magic's own
-    # chatter stays out of the result.
     proc run_magic {name body} {
         variable root
         variable work
-        file mkdir $work
-        set path [file join $work $name.tcl]
-        set channel [open $path w]
-        set body "[list source [file join $root otkeep.tcl]]\n$body"
-        puts $channel "if {\[catch [list $body] message\]} {"
-        puts $channel {    puts "otkeep-test: [list error $message]"}
-        puts $channel "}"
-        puts $channel "quit -noprompt"
-        close $channel
-
-        set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-        if {![file exists $rcfile]} {
-            error "no Magic rc file at $rcfile"
-        }
-        set output [exec timeout 60 magic -dnull -noconsole -rcfile $rcfile $path </dev/null 2>@1]
-        set values {}
-        foreach line [split $output \n] {
-            if {[regexp {^otkeep-test: (.*)$} $line -> value]} {
-                lappend values $value
-            }
-        }
-        if {[llength $values] == 0} {
-            error "Magic printed no result:\n[join [lrange [split $output \n] end-10 end] \n]"
-        }
-        return $values
+        return [::otkeep::test::run_magic $root $work $name $body]
     }
 
     # name, size and modification time to the nanosecond of every file

@@ -248,9 +248,27 @@ namespace eval ::otkeep::plan_test {
         list [both_orders {li A 0 0 1 1} {li B 0 1.16 1 2}] [both_orders {li A 0 0 1 1} {li B 0 1.17 1 2}]
     } -result {{1 1} {0 0}}
 
-    test plan-spacing-same-net {li of one net 0.16 um apart is not reported} -body {
-        otkeep::spacing_conflicts {{li A 0 0 1 1} {li A 1.16 0 2 1}}
-    } -result {}
+    test plan-spacing-same-net {li of one net 0.16 um apart is reported until a shape of the net closes the gap} -body {
+        list [both_orders {li A 0 0 1 1} {li A 1.16 0 2 1}] \
+            [llength [otkeep::spacing_conflicts {{li A 0 0 1 1} {li A 1.16 0 2 1} {li A 1 0 1.16 1}}]] \
+            [both_orders {li A 0 0 1 1} {li A 1.17 0 2 1}] \
+            [both_orders {li A 0 0 1 1} {li A 1 0 2 1}]
+    } -result {{1 1} 0 {0 0} {0 0}}
+
+    # A shape that closes only part of the gap leaves notches, and is itself
+    # too near the far shape when it stops short of it.
+    test plan-spacing-same-net-part {a gap closed in part, short of one side or on another layer is reported} -body {
+        list [llength [otkeep::spacing_conflicts {{li A 0 0 1 1} {li A 1.16 0 2 1} {li A 1 0.2 1.16 0.8}}]] \
+            [llength [otkeep::spacing_conflicts {{li A 0 0 1 1} {li A 1.16 0 2 1} {li A 1 0 1.1 1}}]] \
+            [llength [otkeep::spacing_conflicts {{li A 0 0 1 1} {li A 1.16 0 2 1} {met1 A 1 0 1.16 1}}]]
+    } -result {1 2 1}
+
+    # 0.12 by 0.12 um straight across is 0.1697 um, as in plan-spacing-corner.
+    test plan-spacing-same-net-corner {corners of one net 0.12 by 0.12 um apart are reported, 0.12 by 0.121 um are not} -body {
+        list [both_orders {li A 0 0 1 1} {li A 1.12 1.12 2 2}] \
+            [both_orders {li A 0 0 1 1} {li A 1.12 1.121 2 2}] \
+            [llength [otkeep::spacing_conflicts {{li A 0 0 1 1} {li A 1.12 1.12 2 2} {li A 0.5 0.5 1.5 1.5}}]]
+    } -result {{1 1} {0 0} 0}
 
     test plan-spacing-other-layers {li against met1 is not reported, met1 at 0.13 um is and at 0.14 um is not} -body {
         list [both_orders {li A 0 0 1 1} {met1 B 1.05 0 2 1}] \
@@ -299,6 +317,50 @@ namespace eval ::otkeep::plan_test {
     test plan-contact-height-garbled {a missing band edge fails} -body {
         fails otkeep::contact_height 0.235 0.885 0.395 {}
     } -result 1
+
+    # contacts on a shared region
+
+    proc device {w y0 y1 height} {
+        return [dict create w $w y0 $y0 y1 $y1 contact_height $height]
+    }
+
+    proc gaps {left right args} {
+        lmap gap $args {format %.3f [otkeep::contact_gap $left $right $gap]}
+    }
+
+    test plan-contact-gap-level {level contacts merge up to touching and stand apart past it} -body {
+        set inverter [device 1.0 1.485 2.485 0.8]
+        gaps $inverter $inverter 0.29 0.365 0.46 0.465 0.63 0.7
+    } -result {0.290 0.365 0.460 0.630 0.630 0.700}
+
+    test plan-contact-gap-uneven {contacts of different heights stand apart in either order} -body {
+        set keeper [device 0.84 1.485 2.325 0.72]
+        set inverter [device 1.0 1.485 2.485 0.8]
+        list [gaps $keeper $inverter 0.365 0.629 0.63] [gaps $inverter $keeper 0.365 0.629 0.63]
+    } -result {{0.630 0.630 0.630} {0.630 0.630 0.630}}
+
+    test plan-contact-gap-offset {contacts of one height 0.005 um apart in y stand apart} -body {
+        gaps [device 1.0 1.485 2.485 0.8] [device 1.0 1.49 2.49 0.8] 0.365
+    } -result 0.630
+
+    test plan-level {the narrower device is centred on the wider, both with the smaller contact, in either order} -body {
+        set keeper [device 0.84 1.485 2.325 0.72]
+        set inverter [device 1.0 1.485 2.485 0.8]
+        set one [otkeep::level $keeper $inverter]
+        set two [otkeep::level $inverter $keeper]
+        list [lmap device $one {dict values $device}] [expr {$one eq [lreverse $two]}]
+    } -result {{{0.84 1.565 2.405 0.72} {1.0 1.485 2.485 0.72}} 1}
+
+    test plan-level-full {a narrower device's own contact height bounds the pair} -body {
+        set keeper [device 0.42 1.485 1.905 0.3]
+        set inverter [device 1.0 1.485 2.485 0.8]
+        lmap device [otkeep::level $keeper $inverter] {dict values $device}
+    } -result {{0.42 1.775 2.195 0.3} {1.0 1.485 2.485 0.3}}
+
+    test plan-level-garbled {a wider device without a contact height, or a width that is no number, fails} -body {
+        list [fails otkeep::level [device 0.84 1.485 2.325 0.72] [dict create w 1.0 y0 1.485 y1 2.485]] \
+            [fails otkeep::level [device 0.84 1.485 2.325 0.72] [device x 1.485 2.485 0.8]]
+    } -result {1 1}
 }
 
 cleanupTests

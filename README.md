@@ -50,6 +50,17 @@ takes the met1 trunk, because the region beside the foot device cannot
 rise past the CLK contact. A pull-down that needs a third trunk, such as
 that of otkeep_doa22_1, is refused until the template can draw it.
 
+## Contacts on shared diffusion
+
+Neighbouring devices share the diffusion region between their gates. Their
+contacts in that region merge into one only where both span the same
+heights, and otherwise stand the contact spacing apart, because Magic fills
+a merged contact area that is not a rectangle with too few cuts or finds no
+room for any. The keeper is therefore centred on the inverter's pfet, and
+both take the smaller of their two contact heights, so that they share one
+VPWR contact. The precharge and keeper contacts on dyn stand apart, and so
+do those of a pull-down device narrower than the foot device beside it.
+
 ## Tools
 
 The flow needs these tools on the machine.
@@ -66,7 +77,7 @@ The flow needs these tools on the machine.
 | sky130A under `PDK_ROOT` | the process kit |
 
 `make setup` installs the Debian packages that the flow uses (tcl, tcllib,
-rsync) and stops with a message when one of the other tools is missing. It
+rsync, and patch for the planted bugs of the tests) and stops with a message when one of the other tools is missing. It
 does nothing on a second run.
 
 ## Commands
@@ -102,6 +113,12 @@ build/gds and the LEF and the schematic under the project root, or under the
 folder that `-out` names. The LEF carries the cell's mcon cuts as
 obstructions, which Magic 8.3.629 does not write, so that a router keeps
 its own vias clear of them.
+
+A cell may be drawn again in the same session, with the same or other
+sizes, and the new drawing replaces the earlier one. `otkeep::views` fails
+and writes no view of a cell when Magic reported feedback while drawing or
+writing it, such as a contact area with no room for a cut. The error names
+the cell and gives each entry's text and area.
 
 ## Characterisation
 
