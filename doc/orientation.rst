@@ -121,7 +121,7 @@ Results
 
 The figures below come from ``make reports``, which ran
 ``tclsh scripts/orientation.tcl --out build/study/orientation.txt`` at commit
-14b2625 and copied the report to reports/orientation.txt.
+25f97f8 and copied the report to reports/orientation.txt.
 
 .. list-table::
    :header-rows: 1
@@ -135,16 +135,16 @@ The figures below come from ``make reports``, which ran
      - Wire on dyn, extracted
    * - chosen
      - 1
-     - 3.9625 fF
+     - 4.1145 fF
      - 0.4071 fF
      - 0.1893 fF
-     - 1.1819 fF
+     - 1.2212 fF
    * - flip
      - 2
-     - 4.4276 fF
+     - 4.5802 fF
      - 0.6444 fF
      - 0.1893 fF
-     - 1.4111 fF
+     - 1.4510 fF
 
 .. list-table::
    :header-rows: 1
@@ -153,17 +153,17 @@ The figures below come from ``make reports``, which ran
    * - C(flip) - C(chosen)
      - Value
    * - simulated
-     - 0.4651 fF
+     - 0.4657 fF
    * - hand, junctions
      - 0.2374 fF
    * - hand, wire
-     - 0.2292 fF
+     - 0.2298 fF
    * - hand, total
-     - 0.4665 fF
+     - 0.4671 fF
    * - simulated over hand
      - 0.9969
 
-The flip has 0.47 fF, or 12%, more capacitance on dyn than the chosen
+The flip has 0.47 fF, or 11%, more capacitance on dyn than the chosen
 orientation. The simulated difference is 0.997 times the hand calculation.
 
 Tests
