@@ -173,7 +173,15 @@ meets them. The table gives what has met each so far.
        0.05 um apart, and signoff's drc and lvs checks failed on both
        cells. The planner now bridges such a gap with diffusion of the
        strip's type. The drc and lvs items of the five central cells in
-       `signoff run signoff/otkeep.toml` cover it.
+       `signoff run signoff/otkeep.toml` cover it. The contacts of the
+       keeper (0.84 um) and the inverter's pfet (1.0 um) overlapped with
+       different heights, and Magic found two contact areas too small for a
+       cut in every domino cell while writing its GDS, which no check
+       stopped. Contacts on a shared region now merge only where they span
+       the same heights, the keeper is centred on the inverter's pfet, and
+       otkeep::views fails on any Magic feedback. tests/feedback.test
+       covers it, and every cell wrote with no feedback in `make test` at
+       447b33c.
    * - The MASKHINTS bands must abut the kit's cells in every flip.
      - The abutment check of the same run passes for the five central
        cells.

@@ -16,14 +16,14 @@ low or stable during evaluate and may only rise.
 
 | cell | function of X | sites | area (um2) | nearest kit cell | its area (um2) |
 |---|---|---|---|---|---|
-| otkeep_dand2_1 | CLK & A & B | 8 | 10.01 | and2_1 | 6.256 |
-| otkeep_dand4_1 | CLK & A & B & C & D | 10 | 12.512 | and4_1 | 8.7584 |
+| otkeep_dand2_1 | CLK & A & B | 9 | 11.261 | and2_1 | 6.256 |
+| otkeep_dand4_1 | CLK & A & B & C & D | 11 | 13.763 | and4_1 | 8.7584 |
 | otkeep_dor4_1 | CLK & (A \| B \| C \| D) | 11 | 13.763 | or4_1 | 7.5072 |
 | otkeep_dao21_1 | CLK & (A1 & A2 \| B1) | 10 | 12.512 | a21o_1 | 7.5072 |
 | otkeep_ckdrv_4 | A | 8 | 10.01 | clkbuf_4 | 7.5072 |
 
 The areas are the `area_um2` figures that `signoff run signoff/otkeep.toml`
-prints in `make test`. The other cells of the first release are listed in
+prints in `make test` at 447b33c. The other cells of the first release are listed in
 signoff/pending until they are drawn.
 
 ## Pull-down order
@@ -214,11 +214,11 @@ signoff. tests/block checks block/check.tcl on that block.
 | otkeep_dao21_1 | 2 |
 | otkeep_ckdrv_4 | 1 |
 
-The die is 39.93 um square with a core of 37.26 by 35.36 um. The flow
+The die is 40.09 um square with a core of 37.26 by 35.36 um. The flow
 keeps all 21 instances of the netlist as written. It adds 15
 clkdlybuf4s50_1 buffers on the data and reset inputs and the outputs,
 which it adds to every block's ports, and 15 tapvpwrvgnd_1 taps and fill.
-These figures are from build/block/report.txt of `make test` at 3e8dab3.
+These figures are from build/block/report.txt of `make test` at 447b33c.
 
 ## Sign-off
 
