@@ -19,7 +19,7 @@ JOBS = $(shell nproc)
 
 export PYTHON_EXE
 
-.PHONY: all setup rules cells test unit rebuild extract sim corners char block block-test pulse study study-test reports signoff
+.PHONY: all setup rules cells test unit rebuild extract sim corners char block block-test pulse margins faults study study-test reports signoff
 
 all: setup cells
 
@@ -43,6 +43,7 @@ test: setup
 	$(STAGE) char $(MAKE) --no-print-directory char
 	$(STAGE) block $(MAKE) --no-print-directory block-test
 	$(STAGE) pulse $(MAKE) --no-print-directory pulse
+	$(STAGE) faults $(MAKE) --no-print-directory faults OUT=build/faults/margins.rst
 	$(STAGE) study $(MAKE) --no-print-directory study-test
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	@echo "signoff/pending:"
@@ -55,6 +56,7 @@ unit:
 # views rebuilt from source under build/, for [[rebuilt]] to compare
 rebuild:
 	rm -rf build/gds build/lef build/cells
+	mkdir -p build
 	CELLS="$(CELLS)" OUT=build $(MAGIC) scripts/build_cells.tcl </dev/null > build/rebuild.log 2>&1 || { cat build/rebuild.log; exit 1; }
 
 signoff:
@@ -63,6 +65,15 @@ signoff:
 # netlists that signoff simulates, from the GDS under build/gds
 extract:
 	signoff extract signoff/otkeep.toml $(LIBRARY)
+
+# the margin tests' deck, generated from the catalogue for the domino cells
+margins:
+	tclsh scripts/margins.tcl --cells "$(filter-out otkeep_ckdrv_%,$(LIBRARY))"
+
+# every planted fault against every margin test on every domino cell, with
+# the clean design alongside, written to doc/margins.rst
+faults:
+	tclsh scripts/faults.tcl $(if $(OUT),--out $(OUT))
 
 # committed Liberty of the named corners, and the specify delays with tt_27
 sim: extract

@@ -1,0 +1,179 @@
+namespace eval ::otkeep::margins_post {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable value {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+    proc fail {message} {
+        error "margins: $message"
+    }
+
+    proc read_text {path} {
+        if {![file exists $path]} {
+            fail "$path is missing"
+        }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+}
+
+namespace eval ::otkeep::margins_post {
+    source [file join $root scripts liberty_reader.tcl]
+    source [file join $root scripts margins.tcl]
+}
+
+# Answers, for each cell of the deck, the names of its contention delays
+# and of its charge-sharing peaks, from the deck's measures.
+proc ::otkeep::margins_post::expected {deck path} {
+    set cells [dict create]
+    foreach {match kind short} [regexp -all -inline -line {^\.meas tran (contention_delay|glitch_peak)_([a-z0-9]+_[0-9]+)_[0-9]+ } $deck] {
+        if {![dict exists $cells $short]} {
+            dict set cells $short [dict create contention_delay {} glitch_peak {}]
+        }
+        set name [lindex [split [string trim $match] " "] 2]
+        dict with cells $short {
+            lappend $kind $name
+        }
+    }
+    if {[dict size $cells] == 0} {
+        fail "$path holds no contention or charge-sharing measure"
+    }
+    dict for {short names} $cells {
+        foreach kind {contention_delay glitch_peak} {
+            if {[llength [dict get $names $kind]] == 0} {
+                fail "$path has no $kind measure for $short"
+            }
+        }
+    }
+    return $cells
+}
+
+# Answers the values that the run printed under the given names.  A name
+# printed twice, or with a value that is not a number, fails.
+proc ::otkeep::margins_post::measures {text path names} {
+    variable value
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S*)} $line -> name number]} continue
+        if {$name ni $names} continue
+        if {[dict exists $found $name]} {
+            fail "$path prints $name twice"
+        }
+        if {![regexp "^$value\$" $number]} {
+            fail "$path prints $name as '$number', not a number"
+        }
+        dict set found $name $number
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            fail "measure $name is missing from $path"
+        }
+    }
+    return $found
+}
+
+proc ::otkeep::margins_post::greatest {values} {
+    if {[llength $values] == 0} {
+        fail "no value to take the greatest of"
+    }
+    set greatest [lindex $values 0]
+    foreach number $values {
+        if {$number > $greatest} {
+            set greatest $number
+        }
+    }
+    return $greatest
+}
+
+proc ::otkeep::margins_post::position {values wanted where} {
+    set index 0
+    foreach number $values {
+        if {abs($number - $wanted) <= 1e-6 * abs($wanted)} {
+            return $index
+        }
+        incr index
+    }
+    fail "$where: $wanted is not a point of the table's index ([join $values {, }])"
+}
+
+# The CLK rise to X rise delay of the cell at a grid point of its table,
+# in ns, at full precision.
+proc ::otkeep::margins_post::liberty_delay {library path cell slew load} {
+    set where "$path, cell $cell"
+    set group [only [groups $library cell [list $cell]] "cell ($cell)" $path]
+    set pin [only [groups $group pin X] "pin (X)" $where]
+    set found {}
+    foreach timing [groups $pin timing] {
+        if {[attribute $timing related_pin] eq "CLK" && [llength [groups $timing cell_rise]] > 0} {
+            lappend found $timing
+        }
+    }
+    set timing [only $found "timing group related to CLK with a cell_rise" "$where, pin X"]
+    set where "$where, pin X, cell_rise"
+    set table [only [groups $timing cell_rise] cell_rise "$where, pin X"]
+    set slews [table_index $table index_1 $where]
+    set loads [table_index $table index_2 $where]
+    set rows [table_rows $table values $where]
+    if {[llength $rows] != [llength $slews]} {
+        fail "$where has [llength $rows] rows of values for [llength $slews] slews"
+    }
+    set row [lindex $rows [position $slews $slew "$where, index_1"]]
+    if {[llength $row] != [llength $loads]} {
+        fail "$where has a row of [llength $row] values for [llength $loads] loads"
+    }
+    set delay [lindex $row [position $loads $load "$where, index_2"]]
+    if {$delay <= 0} {
+        fail "$where gives $delay ns, which is not a delay"
+    }
+    return $delay
+}
+
+# Answers the figures of one run as lines "name = value": each cell's
+# contention ratio, the slowest path's delay over the Liberty's, and its
+# charge-sharing peak in % of VDD.
+proc ::otkeep::margins_post::figures {deck_path log_path library_path vdd} {
+    variable value
+    if {![regexp "^$value\$" $vdd] || $vdd <= 0} {
+        fail "VDD '$vdd' is not a positive number"
+    }
+    set cells [expected [read_text $deck_path] $deck_path]
+    set names {}
+    dict for {short kinds} $cells {
+        lappend names {*}[dict get $kinds contention_delay] {*}[dict get $kinds glitch_peak]
+    }
+    set found [measures [read_text $log_path] $log_path $names]
+    set library [read_liberty $library_path]
+    check_units $library $library_path
+
+    set lines {}
+    dict for {short kinds} $cells {
+        set cell otkeep_$short
+        set load [dict get [::otkeep::margins::vectors $cell] load]
+        set delay [greatest [lmap name [dict get $kinds contention_delay] {dict get $found $name}]]
+        set liberty [liberty_delay $library $library_path $cell $::otkeep::margins::slew $load]
+        set peak [greatest [lmap name [dict get $kinds glitch_peak] {dict get $found $name}]]
+        lappend lines [format "contention_liberty_ns_%s = %.7g" $short $liberty]
+        lappend lines [format "contention_ratio_%s = %.6f" $short [expr {$delay * 1e9 / $liberty}]]
+        lappend lines [format "glitch_pct_%s = %.6g" $short [expr {100.0 * $peak / $vdd}]]
+    }
+    return $lines
+}
+
+proc ::otkeep::margins_post::main {} {
+    variable root
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            fail "$name is not set; signoff runs this script after each run of benches/margins.sp"
+        }
+    }
+    set library [file join $root lib otkeep__$::env(SIGNOFF_CORNER).lib]
+    set lines [figures [file join $root benches margins.sp] [file join $::env(SIGNOFF_DIR) run.log] $library $::env(SIGNOFF_VDD)]
+    puts [join $lines \n]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::otkeep::margins_post::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,526 @@
+namespace eval ::otkeep::faults {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # the clean design and the three planted faults of the margin tests
+    variable variants {
+        clean {}
+        keeper_removed tests/faults/keeper_removed.patch
+        keeper_halved tests/faults/keeper_halved.patch
+        foot_removed tests/faults/foot_removed.patch
+    }
+
+    # each margin test with the prefix of its rows
+    variable tests {
+        keeper_hold {droop of dyn, %}
+        keeper_contention {contention ratio}
+        charge_sharing {charge-sharing peak of X, %}
+    }
+
+    # the hand check of the no-keeper droop, with the current that charges
+    # dyn for its capacitance and the swing it is measured over
+    variable hand_cell otkeep_dor4_1
+    variable hand_corner ff_125
+    variable hand_current 1e-6
+    variable hand_swing 0.1
+    variable hand_band {0.5 2.0}
+
+    proc fail {message} {
+        error "faults: $message"
+    }
+
+    proc read_text {path} {
+        if {![file exists $path]} {
+            fail "$path is missing"
+        }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    proc write_text {path text} {
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+}
+
+namespace eval ::otkeep::faults {
+    source [file join $root scripts liberty_reader.tcl]
+    source [file join $root scripts toml_reader.tcl]
+    source [file join $root scripts commit.tcl]
+}
+
+# limits
+
+# Answers each [[spec]] row of the margin tests with its figure's limit and
+# corners, and the names of all corners.
+proc ::otkeep::faults::limits {path} {
+    variable tests
+    set entries [read_toml $path]
+    set corners [lmap values [toml_array $entries corner] {dict get $values name}]
+    set rows [dict create]
+    foreach values [toml_array $entries spec] {
+        set name [dict get $values name]
+        set test [lsearch -inline -exact [dict keys $tests] [regsub {_[a-z0-9]+_[0-9]+$} $name ""]]
+        if {$test eq ""} continue
+        if {![dict exists $values max]} {
+            fail "$path: row $name has no max"
+        }
+        set where $corners
+        if {[dict exists $values corners]} {
+            set where [dict get $values corners]
+        }
+        dict set rows $name [dict create test $test max [dict get $values max] corners $where]
+    }
+    if {[dict size $rows] == 0} {
+        fail "$path has no row of the margin tests"
+    }
+    return [dict create rows $rows corners $corners]
+}
+
+# figures
+
+# Answers the values of signoff's values.csv as a dict of row, then corner.
+proc ::otkeep::faults::read_values {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "$path does not start with the header row,where,value,unit,netlist"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            fail "$path: unparsed line '$line'"
+        }
+        lassign $fields row corner value
+        if {![decimal $value]} {
+            fail "$path: row $row at $corner has '$value', not a number"
+        }
+        if {[dict exists $values $row $corner]} {
+            fail "$path: row $row at $corner appears twice"
+        }
+        dict set values $row $corner $value
+    }
+    return $values
+}
+
+# Answers a row's figure at its worst corner, the greatest, with that
+# corner, and whether it fails its limit.  A negative figure fails, as
+# signoff fails a lone max met only by being negative.
+proc ::otkeep::faults::judge {values row limit} {
+    set worst ""
+    foreach corner [dict get $limit corners] {
+        if {![dict exists $values $row $corner]} {
+            fail "row $row has no value at $corner"
+        }
+        set value [dict get $values $row $corner]
+        if {$worst eq "" || $value > [lindex $worst 0]} {
+            set worst [list $value $corner]
+        }
+    }
+    set failing 0
+    foreach corner [dict get $limit corners] {
+        set value [dict get $values $row $corner]
+        if {$value > [dict get $limit max] || $value < 0} {
+            set failing 1
+        }
+    }
+    return [list {*}$worst $failing]
+}
+
+# runs
+
+proc ::otkeep::faults::run {folder log args} {
+    if {[catch {exec {*}$args >& $log} message]} {
+        fail "'[join $args]' in $folder failed; see $log"
+    }
+}
+
+# Copies the project's tracked files into a tree of its own, applies the
+# patch, rebuilds the GDS and runs the margins bench at every corner.
+proc ::otkeep::faults::variant {name patch} {
+    variable root
+    set tree [file join $root build faults $name]
+    file delete -force $tree
+    file mkdir $tree/build
+    set files [split [exec git -C $root ls-files] \n]
+    exec tar -C $root -cf - {*}$files | tar -C $tree -xf -
+    if {$patch ne ""} {
+        run $tree $tree/build/patch.log patch -p1 -d $tree -i [file join $root $patch]
+    }
+    run $tree $tree/build/rebuild.log make -C $tree --no-print-directory rebuild
+    cd $tree
+    run $tree $tree/build/margins.log signoff sim signoff/otkeep.toml margins
+    cd $root
+    return [read_values [file join $tree build signoff otkeep.sim.margins spec values.csv]]
+}
+
+# hand check
+
+# Answers the measures that an ngspice batch log printed as name = value.
+proc ::otkeep::faults::log_measures {text path names} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)} $line -> name value] && $name in $names} {
+            if {![decimal $value]} {
+                fail "$path prints $name as '$value', not a number"
+            }
+            dict set found $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            fail "measure $name is missing from $path"
+        }
+    }
+    return $found
+}
+
+# Answers the cell's subcircuit from a netlist with dyn added as its last
+# port, under the name CELL_dyn.
+proc ::otkeep::faults::with_dyn {text cell path} {
+    if {![regexp -nocase "(?:^|\n)(\\.subckt\\s+$cell\\s\[^\n\]*(?:\n\\+\[^\n\]*)*)(.*?\n\\.ends\[^\n\]*)" $text -> header body]} {
+        fail "$path has no subcircuit $cell"
+    }
+    if {![regexp -line {^\s*\S+ .*\mdyn\M} $body]} {
+        fail "$path: $cell has no net dyn"
+    }
+    set header [regsub -nocase "^\\.subckt\\s+$cell\\M" [string map {"\n+" ""} $header] ".subckt ${cell}_dyn"]
+    return "$header dyn$body\n"
+}
+
+# The off-state current into the pull-down, the inverter and the precharge
+# device, from DC points with dyn held at each of the levels, and the
+# capacitance of dyn, from the time that a current takes to pull it from
+# VDD down by the swing, all with CLK high and the data inputs low.
+proc ::otkeep::faults::hand_deck {cell ports conditions models levels} {
+    variable hand_current
+    variable hand_swing
+    set vdd [dict get $conditions vdd]
+    set names {}
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        lappend names held_$index
+    }
+    set instances {}
+    foreach name [concat $names pulled] {
+        set connections {}
+        foreach port $ports {
+            switch -- $port {
+                CLK - VPWR - VPB { lappend connections vpwr }
+                VGND - VNB { lappend connections 0 }
+                X { lappend connections x_$name }
+                dyn { lappend connections dyn_$name }
+                default { lappend connections 0 }
+            }
+        }
+        lappend instances "x$name $connections ${cell}_dyn" "c$name x_$name 0 0.5f"
+    }
+    set sources {}
+    set prints {}
+    foreach name $names level $levels {
+        lappend sources "v$name dyn_$name 0 $level"
+        lappend prints "let leakage_$name = -i(v$name)" "print leakage_$name"
+    }
+    set low [expr {$vdd * (1.0 - $hand_swing)}]
+    return [join [list "* hand check of the no-keeper droop of $cell" \
+        ".lib $models [dict get $conditions process]" ".include cell.spice" \
+        ".temp [dict get $conditions temp]" ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15" \
+        "vpwr vpwr 0 $vdd" {*}$instances {*}$sources \
+        "ipulled dyn_pulled 0 $hand_current" ".ic v(dyn_pulled)=$vdd" \
+        ".control" "op" {*}$prints \
+        "tran 1p 10n" "meas tran t_start when v(dyn_pulled)=[expr {$vdd * 0.999}] fall=1" \
+        "meas tran t_end when v(dyn_pulled)=$low fall=1" ".endc" ".end"] \n]\n
+}
+
+# Answers the time that leakage takes to pull dyn from the first level to
+# the last, the integral of C dV / I(V) with 1 / I taken as a straight line
+# over each step.
+proc ::otkeep::faults::fall_time {levels currents capacitance} {
+    if {[llength $levels] < 2 || [llength $levels] != [llength $currents]} {
+        fail "the hand check needs two levels or more, each with its current"
+    }
+    set time 0.0
+    foreach high [lrange $levels 0 end-1] low [lrange $levels 1 end] \
+            upper [lrange $currents 0 end-1] lower [lrange $currents 1 end] {
+        if {$upper <= 0 || $lower <= 0} {
+            fail "a leakage current of $upper or $lower A does not pull dyn down"
+        }
+        set time [expr {$time + $capacitance * ($high - $low) * (1.0 / $upper + 1.0 / $lower) / 2.0}]
+    }
+    return $time
+}
+
+proc ::otkeep::faults::hand_check {tree} {
+    variable root
+    variable hand_cell
+    variable hand_corner
+    variable hand_current
+    variable hand_swing
+    variable hand_band
+    set short [string range $hand_cell [string length otkeep_] end]
+    set run [file join $tree build signoff otkeep.sim.margins spec margins $hand_corner]
+    set netlist [read_text [file join $run cells.spice]]
+    set text [with_dyn $netlist $hand_cell [file join $run cells.spice]]
+    regexp -nocase {^\.subckt\s+\S+\s+([^\n]*)} $text -> ports
+    set folder [file join $root build faults hand]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder cell.spice] $text
+    write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+
+    set log [file join $run run.log]
+    set bench [log_measures [read_text $log] $log [list dyn_start_$short dyn_end_$short]]
+    set start [dict get $bench dyn_start_$short]
+    set end [dict get $bench dyn_end_$short]
+
+    set conditions [corner_of [file join $root signoff otkeep.limits.toml] $hand_corner]
+    set levels {}
+    for {set index 0} {$index <= 8} {incr index} {
+        lappend levels [format %.6f [expr {$start + ($end - $start) * $index / 8.0}]]
+    }
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    write_text [file join $folder hand.sp] [hand_deck $hand_cell $ports $conditions $models $levels]
+    cd $folder
+    run $folder [file join $folder hand.log] ngspice -b hand.sp
+    cd $root
+    set names {t_start t_end}
+    for {set index 0} {$index <= 8} {incr index} {
+        lappend names leakage_held_$index
+    }
+    set measures [log_measures [read_text [file join $folder hand.log]] [file join $folder hand.log] $names]
+    set currents [lmap index {0 1 2 3 4 5 6 7 8} {dict get $measures leakage_held_$index}]
+
+    set vdd [dict get $conditions vdd]
+    set capacitance [expr {$hand_current * ([dict get $measures t_end] - [dict get $measures t_start]) / ($vdd * ($hand_swing - 0.001))}]
+    set time [fall_time $levels $currents $capacitance]
+    set fall [expr {$start - $end}]
+    set ratio [expr {$time / 1e-6}]
+    lassign $hand_band low high
+    return [dict create levels $levels currents $currents capacitance $capacitance time $time \
+        start $start end $end fall $fall ratio $ratio vdd $vdd pass [expr {$ratio >= $low && $ratio <= $high}]]
+}
+
+proc ::otkeep::faults::corner_of {path name} {
+    foreach values [toml_array [read_toml $path] corner] {
+        if {[dict get $values name] eq $name} {
+            return [dict create process [dict get $values process] vdd [dict get $values vdd] temp [dict get $values temp]]
+        }
+    }
+    fail "$path has no \[\[corner\]\] named $name"
+}
+
+# report
+
+proc ::otkeep::faults::cell_names {path} {
+    set names {}
+    foreach values [toml_array [read_toml $path] cell] {
+        if {[dict exists $values precharge]} {
+            lappend names [dict get $values name]
+        }
+    }
+    if {[llength $names] == 0} {
+        fail "$path lists no domino cell"
+    }
+    return $names
+}
+
+# the [[fault]] entries of the configuration, by patch and row
+proc ::otkeep::faults::entries {path} {
+    set found [dict create]
+    foreach values [toml_array [read_toml $path] fault] {
+        if {![regexp {^spec:(.+)$} [dict get $values fails] -> row]} continue
+        dict set found [file rootname [file tail [dict get $values patch]]] $row [dict get $values name]
+    }
+    return $found
+}
+
+proc ::otkeep::faults::table {header rows} {
+    set widths [lrepeat [llength $header] 10]
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    return [concat $lines [list ""]]
+}
+
+proc ::otkeep::faults::report {figures limits cells entries hand commit} {
+    variable tests
+    variable variants
+    variable hand_cell
+    variable hand_corner
+    variable hand_current
+    variable hand_swing
+    variable hand_band
+    set corners [dict get $limits corners]
+    set rows [dict get $limits rows]
+    set lines [list ".. generated by make faults (tclsh scripts/faults.tcl) at commit $commit; do not edit" "" \
+        "Margin tests" "============" ""]
+    lappend lines {*}[split [string trim {
+benches/margins.sp runs the three margin tests of the specification on
+every drawn domino cell at one corner, in one ngspice transient. signoff
+runs it at each corner on the extracted netlists as the bench margins, and
+benches/margins_post.tcl turns its measures into the figures of the rows.
+tclsh scripts/margins.tcl generates the deck from the catalogue.
+
+Setup
+-----
+
+Keeper hold starts from a DC point with CLK and every data input high, so
+that dyn and every internal node it can reach are discharged. CLK and the
+inputs fall together at 1 ns, and CLK rises again at 6 ns after a full
+precharge. The figure is the largest fall of dyn below VDD in the next
+microsecond with every input low, in % of VDD. The rise of CLK lifts dyn
+above VDD, and a cell without a keeper may stay there, so its droop can be
+zero.
+
+Keeper contention follows the characteriser's CLK rise arc. The data
+inputs rise at 1 ns and stay high for 10 ns of precharge, the inputs off
+the path fall, and CLK rises 0.3 ns later as a straight ramp whose 20 to
+80% time is the slowest table slew, 1.5 ns. Each single enabling path has
+its own instance, and X carries the lightest load of the cell's table. The
+figure is the slowest path's delay from 50% of CLK to 50% of X over the
+Liberty's cell_rise at the same slew and load, read from
+lib/otkeep__<corner>.lib at full precision.
+
+Charge sharing starts like keeper hold. One ns after CLK rises, the inputs
+of one largest vector that leaves the pull-down off rise with the fastest
+table slew. Each such vector opens the top of a stack above an input that
+stays low, and has its own instance. The figure is the highest v(X) from
+that rise to the end of the transient, over every vector of the cell, in %
+of VDD. otkeep_dor4_1 has no internal node between dyn and the foot, so
+its only vector leaves every input low.
+    }] \n]
+    lappend lines ""
+
+    # clean figures
+    lappend lines "Figures" "-------" "" "The clean design gives these figures. A row is judged only at the corners of its limit." ""
+    foreach {test words} $tests {
+        set header [list cell {*}$corners limit]
+        set body {}
+        foreach cell $cells {
+            set short [string range $cell [string length otkeep_] end]
+            set row ${test}_$short
+            set limit [dict get $rows $row]
+            set entry [list $cell]
+            foreach corner $corners {
+                lappend entry [format %.4g [dict get $figures clean $row $corner]]
+            }
+            lappend entry "at most [dict get $limit max] at [join [dict get $limit corners] {, }]"
+            lappend body $entry
+        }
+        lappend lines "$test, $words" "" {*}[table $header $body]
+    }
+
+    # fault matrix
+    lappend lines "Planted faults" "--------------" ""
+    lappend lines {*}[split [string trim {
+Each fault is a patch in tests/faults that begins with the words
+"deliberate test bug". keeper_removed erases the keeper's channel and
+drops the keeper from the schematic, keeper_halved halves the keeper's
+width from 0.84 to 0.42 um, and foot_removed fills the foot's channel with
+n diffusion and ties the pull-down's bottom to VGND. Each entry gives the
+figure at the row's worst corner with that corner, and whether the row
+fails, which catches the fault. The matrix is a score. The [[fault]]
+entries of signoff/otkeep.toml, named in the last column, are the nine
+that signoff runs.
+    }] \n]
+    lappend lines ""
+    foreach cell $cells {
+        set short [string range $cell [string length otkeep_] end]
+        set body {}
+        foreach {variant patch} $variants {
+            set entry [list $variant]
+            foreach {test words} $tests {
+                set row ${test}_$short
+                lassign [judge [dict get $figures $variant] $row [dict get $rows $row]] value corner failing
+                set verdict [expr {$variant eq "clean" ? ($failing ? "fails" : "passes") : ($failing ? "caught" : "not caught")}]
+                lappend entry "[format %.4g $value] at $corner, $verdict"
+            }
+            set named {}
+            if {[dict exists $entries $variant]} {
+                dict for {row name} [dict get $entries $variant] {
+                    if {[string match *_$short $row]} {
+                        lappend named $name
+                    }
+                }
+            }
+            lappend entry [expr {[llength $named] ? [join $named ", "] : "none"}]
+            lappend body $entry
+        }
+        lappend lines $cell "" {*}[table [list design {*}[dict keys $tests] "signoff entry"] $body]
+    }
+
+    # hand check
+    lassign $hand_band low high
+    lappend lines "Hand check" "----------" ""
+    lappend lines {*}[split [format [string trim {
+The no-keeper droop of %1$s at %2$s is compared once with a hand
+calculation, t = C dV / I summed over the fall of dyn. The rise of CLK
+lifts dyn above VDD, and the off-state current grows steeply above VDD,
+so the calculation follows dyn from the level where the bench's hold
+starts to the level where it ends, in eight steps with 1 / I taken as a
+straight line over each. I is the current that a DC point draws from dyn
+held at each level, with CLK high and the data inputs low, in the
+keeper_removed netlist that the bench ran. C is the capacitance of dyn
+in the same netlist, from the time that %3$g uA takes to pull dyn from
+99.9%% to %4$g%% of VDD. The calculated time must lie within %5$g and %6$g
+times the bench's microsecond, which a factor of 2 in I or C leaves.
+    }] $hand_cell $hand_corner [expr {$hand_current * 1e6}] [expr {100 * (1 - $hand_swing)}] $low $high] \n]
+    lappend lines ""
+    set body {}
+    foreach level [dict get $hand levels] current [dict get $hand currents] {
+        lappend body [list [format "%.4f V" $level] [format "%.4g pA" [expr {$current * 1e12}]]]
+    }
+    lappend lines {*}[table {"dyn held at" "off-state current"} $body]
+    lappend lines {*}[table {quantity value} [list \
+        [list "capacitance of dyn, C" [format "%.4g fF" [expr {[dict get $hand capacitance] * 1e15}]]] \
+        [list "bench fall of dyn over 1 us" [format "%.4g mV" [expr {[dict get $hand fall] * 1e3}]]] \
+        [list "bench droop below VDD" [format "%.4g %%" [dict get $figures keeper_removed keeper_hold_[string range $hand_cell 7 end] $hand_corner]]] \
+        [list "calculated time for that fall" [format "%.4g us" [expr {[dict get $hand time] * 1e6}]]] \
+        [list "calculated time over 1 us" [format "%.4f" [dict get $hand ratio]]]]]
+    lappend lines [expr {[dict get $hand pass] ? "The check passes." : "The check fails."}] ""
+
+    lappend lines "Runs" "----" "" \
+        "``make faults`` at commit $commit ran every design in its own tree under build/faults with \`\`make rebuild\`\` and \`\`signoff sim signoff/otkeep.toml margins\`\`, and made every figure above."
+    return [join $lines \n]\n
+}
+
+proc ::otkeep::faults::main {arguments} {
+    variable root
+    variable variants
+    if {[llength $arguments] > 2 || ([llength $arguments] == 2 && [lindex $arguments 0] ne "--out")} {
+        fail "usage: tclsh scripts/faults.tcl ?--out FILE?"
+    }
+    set out [file join $root doc margins.rst]
+    if {[llength $arguments] == 2} {
+        set out [file normalize [lindex $arguments 1]]
+    }
+    set commit [commit $root]
+    set limits [limits [file join $root signoff otkeep.limits.toml]]
+    set cells [cell_names [file join $root signoff otkeep.toml]]
+    set entries [entries [file join $root signoff otkeep.toml]]
+    set figures [dict create]
+    foreach {variant patch} $variants {
+        puts "faults: $variant"
+        dict set figures $variant [variant $variant $patch]
+    }
+    set hand [hand_check [file join $root build faults keeper_removed]]
+    write_text $out [report $figures $limits $cells $entries $hand $commit]
+    puts "wrote $out"
+    if {![dict get $hand pass]} {
+        fail "the hand check of the no-keeper droop fails: the calculated time is [format %.4f [dict get $hand ratio]] of the bench's microsecond"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::otkeep::faults::main $::argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

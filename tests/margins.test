@@ -1,0 +1,185 @@
+package require tcltest
+namespace import tcltest::*
+
+# Keep every variable inside procs: tests/all.tcl sources this file at
+# global level, where a test body's variables would reach its own.
+namespace eval ::otkeep::margins_test {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root benches margins_post.tcl]
+    source [file join $root scripts faults.tcl]
+
+    proc path {name} {
+        variable root
+        return [file join $root tests cases $name]
+    }
+
+    proc attempt {script} {
+        if {[catch {uplevel 1 $script} result]} {
+            return "fail: $result"
+        }
+        return $result
+    }
+
+    proc delay {lib slew load {cell otkeep_dand2_1}} {
+        attempt {
+            set library [::otkeep::margins_post::read_liberty [path $lib]]
+            ::otkeep::margins_post::liberty_delay $library [path $lib] $cell $slew $load
+        }
+    }
+
+    proc figures {log {vdd 1.6}} {
+        attempt {::otkeep::margins_post::figures [path margins_deck.sp] [path $log] [path margins_small.lib] $vdd}
+    }
+
+    # deck
+
+    proc sets {cell} {
+        set sets [::otkeep::margins::vectors $cell]
+        set answer {}
+        foreach kind {paths stacks} {
+            lappend answer [lmap vector [dict get $sets $kind] {
+                join [lmap pin [dict keys $vector] {expr {[dict get $vector $pin] ? $pin : [continue]}}] ""
+            }]
+        }
+        return $answer
+    }
+
+    test margins-vectors-and {dand4_1 has one path and four stacks, each leaving one input low} -body {
+        sets otkeep_dand4_1
+    } -result {ABCD {BCD ACD ABD ABC}}
+
+    test margins-vectors-or {dor4_1 has four single-input paths and one stack with every input low} -body {
+        sets otkeep_dor4_1
+    } -result {{D C B A} {{}}}
+
+    test margins-vectors-ao {dao21_1 has the paths B1 and A1 A2, and the stacks A2 and A1} -body {
+        sets otkeep_dao21_1
+    } -result {{B1 A1A2} {A2 A1}}
+
+    test margins-vectors-buffer {a cell without a pull-down fails} -body {
+        attempt {::otkeep::margins::vectors otkeep_ckdrv_4}
+    } -result {fail: margins: otkeep_ckdrv_4 is not a domino cell}
+
+    test margins-deck-current {benches/margins.sp is the deck that scripts/margins.tcl writes for the four central cells} -body {
+        variable root
+        set channel [open [file join $root benches margins.sp]]
+        set committed [read $channel]
+        close $channel
+        expr {$committed eq [::otkeep::margins::deck {otkeep_dand2_1 otkeep_dand4_1 otkeep_dor4_1 otkeep_dao21_1}]}
+    } -result 1
+
+    # Liberty lookup
+
+    test margins-liberty-known {the delay at the slowest slew and the lightest load is read at full precision} -body {
+        delay margins_small.lib 1.5 0.0005
+    } -result 0.5000000
+
+    test margins-liberty-inside {a slew 0.93 ppm off the index still names its point} -body {
+        delay margins_small.lib 1.5000014 0.01
+    } -result 0.6000000
+
+    test margins-liberty-slew-off {a slew just off the table fails} -body {
+        delay margins_small.lib 1.5000016 0.0005
+    } -match glob -result {fail: margins: *cell otkeep_dand2_1, pin X, cell_rise, index_1: 1.5000016 is not a point of the table's index (0.0100000, 1.5000000)}
+
+    test margins-liberty-load-off {a load just off the table fails} -body {
+        delay margins_small.lib 1.5 0.00050001
+    } -match glob -result {fail: margins: *index_2: 0.00050001 is not a point of the table's index (0.0005000, 0.0100000)}
+
+    test margins-liberty-no-cell {a cell missing from the Liberty fails} -body {
+        delay margins_small.lib 1.5 0.0005 otkeep_dand4_1
+    } -match glob -result {fail: margins: *margins_small.lib has no cell (otkeep_dand4_1)}
+
+    test margins-liberty-no-arc {a cell without the CLK rise arc fails} -body {
+        delay margins_no_arc.lib 1.5 0.0005
+    } -match glob -result {fail: margins: *pin X has no timing group related to CLK with a cell_rise}
+
+    test margins-liberty-garbled {a garbled number in the table fails} -body {
+        delay margins_garbled.lib 1.5 0.0005
+    } -match glob -result {fail: margins: *values holds '0.30.00000', not a number}
+
+    test margins-liberty-truncated {a truncated Liberty fails} -body {
+        delay margins_truncated.lib 1.5 0.0005
+    } -match glob -result {fail: margins: *margins_truncated.lib ends in the middle of a statement at line 19; the file is truncated}
+
+    # figures of a run
+
+    test margins-figures-known {the ratio is the slowest delay over the Liberty's, and the peak is in % of VDD} -body {
+        figures margins_run.log
+    } -result {{contention_liberty_ns_dand2_1 = 0.5} {contention_ratio_dand2_1 = 0.980000} {glitch_pct_dand2_1 = 1}}
+
+    test margins-figures-swapped {the slowest delay and the highest peak are picked in either order} -body {
+        figures margins_run_swapped.log
+    } -result {{contention_liberty_ns_dand2_1 = 0.5} {contention_ratio_dand2_1 = 0.980000} {glitch_pct_dand2_1 = 1}}
+
+    test margins-figures-missing {a measure missing from the run fails} -body {
+        figures margins_run_missing.log
+    } -match glob -result {fail: margins: measure glitch_peak_dand2_1_2 is missing from *margins_run_missing.log}
+
+    test margins-figures-twice {a measure printed twice fails} -body {
+        figures margins_run_twice.log
+    } -match glob -result {fail: margins: *margins_run_twice.log prints glitch_peak_dand2_1_2 twice}
+
+    test margins-figures-garbled {a measure whose value is no number fails} -body {
+        figures margins_run_garbled.log
+    } -match glob -result {fail: margins: *prints contention_delay_dand2_1_2 as '4.5.0e-10', not a number}
+
+    test margins-figures-vdd {a VDD that is missing or no number fails} -body {
+        list [figures margins_run.log {}] [figures margins_run.log 1.6x]
+    } -result {{fail: margins: VDD '' is not a positive number} {fail: margins: VDD '1.6x' is not a positive number}}
+
+    test margins-figures-no-log {a run without its log fails} -body {
+        figures margins_absent.log
+    } -match glob -result {fail: margins: *margins_absent.log is missing}
+
+    # fault matrix
+
+    proc judged {row corners} {
+        set values [::otkeep::faults::read_values [path faults_values.csv]]
+        ::otkeep::faults::judge $values $row [dict create max 10 corners $corners]
+    }
+
+    test margins-judge-past {a figure 0.001 over the limit fails at its worst corner} -body {
+        judged keeper_hold_dor4_1 {tt_27 ff_125}
+    } -result {10.001 ff_125 1}
+
+    test margins-judge-order {the worst corner is found in either order} -body {
+        list [judged charge_sharing_dand4_1 {ss_n40 ff_125}] [judged charge_sharing_dand4_1 {ff_125 ss_n40}]
+    } -result {{4.0 ff_125 0} {4.0 ff_125 0}}
+
+    test margins-judge-corners {a row is judged only at its own corners} -body {
+        judged keeper_hold_dor4_1 tt_27
+    } -result {0.2 tt_27 0}
+
+    test margins-judge-negative {a negative figure fails, as signoff fails it} -body {
+        ::otkeep::faults::judge [dict create r [dict create a -0.01]] r [dict create max 10 corners a]
+    } -result {-0.01 a 1}
+
+    test margins-judge-missing {a corner without a value fails} -body {
+        attempt {judged keeper_hold_dor4_1 ss_125}
+    } -result {fail: faults: row keeper_hold_dor4_1 has no value at ss_125}
+
+    test margins-values-garbled {values with another header or a garbled number fail} -body {
+        list [attempt {::otkeep::faults::read_values [path faults_values_header.csv]}] \
+            [attempt {::otkeep::faults::read_values [path faults_values_garbled.csv]}]
+    } -match glob -result {{fail: faults: *does not start with the header row,where,value,unit,netlist} {fail: faults: *keeper_hold_dor4_1 at ff_125 has '1e-2.5', not a number}}
+
+    # hand check
+
+    # 2 fF falling 0.1 V at a steady 1 nA takes 200 ns.  With 1 nA over the
+    # first half and 1 to 2 nA over the second it takes 100 + 75 ns.
+    test margins-fall-time {the hand calculation of a fall at known currents} -body {
+        list [format %.4g [::otkeep::faults::fall_time {2.0 1.9} {1e-9 1e-9} 2e-15]] \
+            [format %.4g [::otkeep::faults::fall_time {2.0 1.95 1.9} {1e-9 1e-9 2e-9} 2e-15]] \
+            [format %.4g [::otkeep::faults::fall_time {2.0 1.95 1.9} {2e-9 1e-9 1e-9} 2e-15]]
+    } -result {2e-07 1.75e-07 1.75e-07}
+
+    test margins-fall-time-bad {a current that does not pull dyn down, or a missing current, fails} -body {
+        list [attempt {::otkeep::faults::fall_time {2.0 1.9} {1e-9 0} 2e-15}] \
+            [attempt {::otkeep::faults::fall_time {2.0 1.9} {1e-9} 2e-15}]
+    } -result {{fail: faults: a leakage current of 1e-9 or 0 A does not pull dyn down} {fail: faults: the hand check needs two levels or more, each with its current}}
+}
+
+cleanupTests
