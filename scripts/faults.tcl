@@ -151,8 +151,11 @@ proc ::otkeep::faults::variant {name patch} {
         run $tree $tree/build/patch.log patch -p1 -d $tree -i [file join $root $patch]
     }
     run $tree $tree/build/rebuild.log make -C $tree --no-print-directory rebuild
+    # signoff sim exits with an error while rows of cells not drawn yet
+    # give no value, so the rows of the drawn cells are judged from its
+    # values.csv, where a missing one fails
     cd $tree
-    run $tree $tree/build/margins.log signoff sim signoff/otkeep.toml margins
+    catch {exec signoff sim signoff/otkeep.toml margins >& $tree/build/margins.log}
     cd $root
     return [read_values [file join $tree build signoff otkeep.sim.margins spec values.csv]]
 }
