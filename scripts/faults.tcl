@@ -82,33 +82,9 @@ proc ::otkeep::faults::limits {path} {
 
 # figures
 
-# Answers the values of signoff's values.csv as a dict of row, then corner.
-proc ::otkeep::faults::read_values {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        fail "$path does not start with the header row,where,value,unit,netlist"
-    }
-    set values [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            fail "$path: unparsed line '$line'"
-        }
-        lassign $fields row corner value
-        if {![decimal $value]} {
-            fail "$path: row $row at $corner has '$value', not a number"
-        }
-        if {[dict exists $values $row $corner]} {
-            fail "$path: row $row at $corner appears twice"
-        }
-        dict set values $row $corner $value
-    }
-    return $values
-}
-
 # Answers a row's figure at its worst corner, the greatest, with that
-# corner, and whether it fails its limit.  A negative figure fails, as
-# signoff fails a lone max met only by being negative.
+# corner, and whether it fails its limit at any of its corners.  A negative
+# figure fails, as signoff fails a lone max met only by being negative.
 proc ::otkeep::faults::judge {values row limit} {
     set worst ""
     foreach corner [dict get $limit corners] {
@@ -152,12 +128,32 @@ proc ::otkeep::faults::variant {name patch} {
     }
     run $tree $tree/build/rebuild.log make -C $tree --no-print-directory rebuild
     # signoff sim exits with an error while rows of cells not drawn yet
-    # give no value, so the rows of the drawn cells are judged from its
-    # values.csv, where a missing one fails
+    # give no value, so the figures are read from each corner's logs, where
+    # a missing one fails
     cd $tree
     catch {exec signoff sim signoff/otkeep.toml margins >& $tree/build/margins.log}
     cd $root
-    return [read_values [file join $tree build signoff otkeep.sim.margins spec values.csv]]
+    return $tree
+}
+
+# Answers every corner's figure of each test and cell from the logs of the
+# bench and of its post script, including corners where no row judges it.
+proc ::otkeep::faults::corner_figures {tree corners cells} {
+    variable tests
+    set figures [dict create]
+    foreach corner $corners {
+        set run [file join $tree build signoff otkeep.sim.margins spec margins $corner]
+        set text "[read_text [file join $run run.log]]\n[read_text [file join $run post.log]]"
+        foreach cell $cells {
+            set short [string range $cell [string length otkeep_] end]
+            set names [list droop_pct_$short contention_ratio_$short glitch_pct_$short]
+            set found [log_measures $text $run $names]
+            foreach test [dict keys $tests] name $names {
+                dict set figures ${test}_$short $corner [dict get $found $name]
+            }
+        }
+    }
+    return $figures
 }
 
 # hand check
@@ -402,7 +398,7 @@ its only vector leaves every input low.
     lappend lines ""
 
     # clean figures
-    lappend lines "Figures" "-------" "" "The clean design gives these figures. A row is judged only at the corners of its limit." ""
+    lappend lines "Figures" "-------" "" "The clean design gives these figures at every corner. A row is judged only at the corners of its limit." ""
     foreach {test words} $tests {
         set header [list cell {*}$corners limit]
         set body {}
@@ -511,7 +507,7 @@ proc ::otkeep::faults::main {arguments} {
     set figures [dict create]
     foreach {variant patch} $variants {
         puts "faults: $variant"
-        dict set figures $variant [variant $variant $patch]
+        dict set figures $variant [corner_figures [variant $variant $patch] [dict get $limits corners] $cells]
     }
     set hand [hand_check [file join $root build faults keeper_removed]]
     write_text $out [report $figures $limits $cells $entries $hand $commit]

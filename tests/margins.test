@@ -137,7 +137,8 @@ namespace eval ::otkeep::margins_test {
     # fault matrix
 
     proc judged {row corners} {
-        set values [::otkeep::faults::read_values [path faults_values.csv]]
+        set values [dict create keeper_hold_dor4_1 [dict create tt_27 0.2 ff_125 10.001] \
+            charge_sharing_dand4_1 [dict create ss_n40 3.0 ff_125 4.0]]
         ::otkeep::faults::judge $values $row [dict create max 10 corners $corners]
     }
 
@@ -160,11 +161,6 @@ namespace eval ::otkeep::margins_test {
     test margins-judge-missing {a corner without a value fails} -body {
         attempt {judged keeper_hold_dor4_1 ss_125}
     } -result {fail: faults: row keeper_hold_dor4_1 has no value at ss_125}
-
-    test margins-values-garbled {values with another header or a garbled number fail} -body {
-        list [attempt {::otkeep::faults::read_values [path faults_values_header.csv]}] \
-            [attempt {::otkeep::faults::read_values [path faults_values_garbled.csv]}]
-    } -match glob -result {{fail: faults: *does not start with the header row,where,value,unit,netlist} {fail: faults: *keeper_hold_dor4_1 at ff_125 has '1e-2.5', not a number}}
 
     # hand check
 

@@ -85,13 +85,15 @@ does nothing on a second run.
 | command | result |
 |---|---|
 | `make` | set-up, then every cell drawn with its GDS in build/gds and its LEF and schematic in lef/ and cells/ |
-| `make test` | set-up, unit tests, a rebuild of every cell from source into build/, characterisation of every corner into build/lib, the block and its tests, the pulse-width check, the orientation study, and `signoff run signoff/otkeep.toml`; it prints signoff/pending and the wall time of each stage, and fails when any stage fails |
+| `make test` | set-up, unit tests, a rebuild of every cell from source into build/, characterisation of every corner into build/lib, the block and its tests, the pulse-width check, the fault matrix into build/faults, the orientation study, and `signoff run signoff/otkeep.toml`; it prints signoff/pending and the wall time of each stage, and fails when any stage fails |
 | `make rules` | reads the kit's cells again and rewrites tcl/rules.tcl |
 | `make study` | draws otkeep_dao21_1 in both orientations under build/study, extracts them and runs the orientation bench |
 | `make study-test` | the study, then its tests in tests/study |
 | `make sim CORNERS="tt_27 ss_125"` | extracts the cells and writes lib/ at the named corners, and the specify blocks when tt_27 is one of them |
 | `make corners` | `make sim` at all five corners |
 | `make pulse` | the second simulation of the minimum precharge pulse width on lib/ |
+| `make margins` | writes benches/margins.sp from the catalogue |
+| `make faults` | runs the fault matrix of the margin tests and writes doc/margins.rst, or the file that `OUT` names |
 | `make block` | places and routes the block with OpenROAD-flow-scripts, checks that it keeps the library's cells, and copies it to build/block |
 | `make reports` | runs the study and rewrites reports/junctions.txt and reports/orientation.txt |
 
@@ -183,6 +185,24 @@ from lib/otkeep__tt_27.lib, with the delays at the fourth slew and the
 fourth load. The functional body above it is not generated and stays the
 independent statement of the cell's function.
 
+## Margin tests
+
+benches/margins.sp runs the specification's three margin tests, keeper
+hold, keeper contention and charge sharing, on every drawn domino cell in
+one ngspice transient. `signoff run signoff/otkeep.toml` runs it at each
+corner on the extracted netlists as the bench margins, and
+benches/margins_post.tcl reads the contention figure's Liberty delay from
+lib/otkeep__<corner>.lib at full precision. `make margins` generates the
+deck from the catalogue.
+
+Three patches in tests/faults plant the faults that the tests must face:
+the keeper removed, the keeper's width halved and the foot removed. The
+nine [[fault]] entries of signoff/otkeep.toml run each patch against one
+row. `make faults` runs every patch against every test on every domino
+cell with the clean design alongside, checks the no-keeper droop against a
+hand calculation, and writes doc/margins.rst, which describes each test and
+holds every figure.
+
 ## Block
 
 block/otkeep_block.v is a small domino pipeline that places every cell of
@@ -234,14 +254,14 @@ No release is made while it holds a row.
 |---|---|
 | otkeep.tcl | entry point, sources tcl/ into namespace otkeep |
 | tcl/ | catalogue, circuit builder, Euler procedure, placement, routing, Magic drawing, views, and rules.tcl (generated) |
-| scripts/ | the rule-table reader, the cell build run by Magic, the junction report, the orientation study's runner, the pulse-width check, set-up and stage timing |
+| scripts/ | the rule-table reader, the cell build run by Magic, the junction report, the orientation study's runner, the pulse-width check, the margins deck generator, the fault matrix, the Liberty and TOML readers they share, set-up and stage timing |
 | char/ | the characteriser, its Liberty writer and the specify filler |
 | cells/, lef/, verilog/, lib/ | committed schematics, LEF abstracts, Verilog models and Liberty at each corner |
 | block/ | the block's structural Verilog, SDC, flow configuration and the scripts that keep and check the library's cells |
 | signoff/ | sign-off configuration, locked limits, the pending list, and study.toml, which lists the study's cells for `signoff extract` and is never signed off |
-| benches/ | the orientation bench |
+| benches/ | the margins bench with its post script, and the orientation bench |
 | reports/ | generated reports, each naming the command and commit that made it |
-| doc/ | design review table, the orientation study and the CI budget |
-| tests/ | tcltest suites, cases and fixtures; tests/study holds the study's suite, run by `make study-test` |
+| doc/ | design review table, the margin tests, the orientation study and the CI budget |
+| tests/ | tcltest suites, cases and fixtures, and the fault patches in tests/faults; tests/study holds the study's suite, run by `make study-test` |
 
 build/ holds GDS, logs and sign-off runs and is never committed.
