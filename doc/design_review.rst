@@ -37,8 +37,9 @@ built yet.
      - wrong result
      - Catalogue keepers are 0.84 um wide or more. A 0.42 um keeper stays
        accepted as an override.
-     - tests/circuit.test, circuit-default-keepers. The halved-keeper fault
-       entries are open until the margins bench exists.
+     - tests/circuit.test, circuit-default-keepers, and the three
+       keeper_halved [[fault]] entries of signoff/otkeep.toml, whose patch
+       halves the catalogue's 0.84 um keepers to 0.42 um.
    * - DR-4
      - The ss model of a narrow hvt pfet is not monotonic in L between 0.38
        and 0.60 um, so a keeper sweep there finds a false limit.
@@ -53,8 +54,12 @@ built yet.
      - blocks the release
      - The faults are planted exactly as named and each that passes is
        listed as a miss with its figure. The keeper study sizes the keeper.
-     - Open. The margins bench, the nine fault entries and the keeper study
-       are not built yet.
+     - The nine [[fault]] entries of signoff/otkeep.toml, and the fault
+       matrix of all three patches against all three tests on the four
+       central cells in doc/margins.rst, from `make faults` at 6fe2785.
+       foot_removed fails the contention row of every cell, and the other
+       eight entries are pending rows with their figures and reasons. The
+       keeper study is open.
    * - DR-6
      - The contention ratio compares the Liberty with itself and passes or
        fails by rounding.
@@ -66,8 +71,10 @@ built yet.
      - tests/char.test, char-round-below, char-round-above and
        char-round-whole, and the arcs check of `signoff run
        signoff/otkeep.toml` in `make test` at 3e8dab3, which passes at all
-       five corners. The contention rows that read the Liberty are open
-       until the margins bench exists.
+       five corners. The contention rows read the Liberty at full precision
+       through benches/margins_post.tcl, tested in tests/margins.test, and
+       give 0.9976 to 0.9984 at ss_n40 in doc/margins.rst from `make
+       faults` at 6fe2785.
    * - DR-7
      - signoff does not re-simulate the minimum precharge pulse width.
      - wrong result
