@@ -99,28 +99,10 @@ proc ::otkeep::margins_post::position {values wanted where} {
 # The CLK rise to X rise delay of the cell at a grid point of its table,
 # in ns, at full precision.
 proc ::otkeep::margins_post::liberty_delay {library path cell slew load} {
-    set where "$path, cell $cell"
-    set group [only [groups $library cell [list $cell]] "cell ($cell)" $path]
-    set pin [only [groups $group pin X] "pin (X)" $where]
-    set found {}
-    foreach timing [groups $pin timing] {
-        if {[attribute $timing related_pin] eq "CLK" && [llength [groups $timing cell_rise]] > 0} {
-            lappend found $timing
-        }
-    }
-    set timing [only $found "timing group related to CLK with a cell_rise" "$where, pin X"]
-    set where "$where, pin X, cell_rise"
-    set table [only [groups $timing cell_rise] cell_rise "$where, pin X"]
-    set slews [table_index $table index_1 $where]
-    set loads [table_index $table index_2 $where]
-    set rows [table_rows $table values $where]
-    if {[llength $rows] != [llength $slews]} {
-        fail "$where has [llength $rows] rows of values for [llength $slews] slews"
-    }
-    set row [lindex $rows [position $slews $slew "$where, index_1"]]
-    if {[llength $row] != [llength $loads]} {
-        fail "$where has a row of [llength $row] values for [llength $loads] loads"
-    }
+    set table [clock_table $library $path $cell cell_rise]
+    set where [dict get $table where]
+    set row [lindex [dict get $table rows] [position [dict get $table slews] $slew "$where, index_1"]]
+    set loads [dict get $table loads]
     set delay [lindex $row [position $loads $load "$where, index_2"]]
     if {$delay <= 0} {
         fail "$where gives $delay ns, which is not a delay"

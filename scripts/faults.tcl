@@ -46,6 +46,8 @@ namespace eval ::otkeep::faults {
     }
 }
 
+source [file join $::otkeep::faults::root benches margins_post.tcl]
+
 namespace eval ::otkeep::faults {
     source [file join $root scripts liberty_reader.tcl]
     source [file join $root scripts toml_reader.tcl]
@@ -147,7 +149,7 @@ proc ::otkeep::faults::corner_figures {tree corners cells} {
         foreach cell $cells {
             set short [string range $cell [string length otkeep_] end]
             set names [list droop_pct_$short contention_ratio_$short glitch_pct_$short]
-            set found [log_measures $text $run $names]
+            set found [::otkeep::margins_post::measures $text $run $names]
             foreach test [dict keys $tests] name $names {
                 dict set figures ${test}_$short $corner [dict get $found $name]
             }
@@ -157,25 +159,6 @@ proc ::otkeep::faults::corner_figures {tree corners cells} {
 }
 
 # hand check
-
-# Answers the measures that an ngspice batch log printed as name = value.
-proc ::otkeep::faults::log_measures {text path names} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)} $line -> name value] && $name in $names} {
-            if {![decimal $value]} {
-                fail "$path prints $name as '$value', not a number"
-            }
-            dict set found $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            fail "measure $name is missing from $path"
-        }
-    }
-    return $found
-}
 
 # Answers the cell's subcircuit from a netlist with dyn added as its last
 # port, under the name CELL_dyn.
@@ -270,7 +253,7 @@ proc ::otkeep::faults::hand_check {tree} {
     write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
 
     set log [file join $run run.log]
-    set bench [log_measures [read_text $log] $log [list dyn_start_$short dyn_end_$short]]
+    set bench [::otkeep::margins_post::measures [read_text $log] $log [list dyn_start_$short dyn_end_$short]]
     set start [dict get $bench dyn_start_$short]
     set end [dict get $bench dyn_end_$short]
 
@@ -288,7 +271,7 @@ proc ::otkeep::faults::hand_check {tree} {
     for {set index 0} {$index <= 8} {incr index} {
         lappend names leakage_held_$index
     }
-    set measures [log_measures [read_text [file join $folder hand.log]] [file join $folder hand.log] $names]
+    set measures [::otkeep::margins_post::measures [read_text [file join $folder hand.log]] [file join $folder hand.log] $names]
     set currents [lmap index {0 1 2 3 4 5 6 7 8} {dict get $measures leakage_held_$index}]
 
     set vdd [dict get $conditions vdd]

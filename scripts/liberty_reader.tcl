@@ -247,3 +247,33 @@ proc check_units {library path} {
         fail "$path states capacitive_load_unit ($scale, $unit), the check reads pF"
     }
 }
+
+# Answers the delay table of the cell's X pin against CLK, cell_rise or
+# cell_fall, as its slews, its loads and its rows of values, each row
+# holding a value for every load.
+proc clock_table {library path cell table} {
+    set where "$path, cell $cell"
+    set group [only [groups $library cell [list $cell]] "cell ($cell)" $path]
+    set pin [only [groups $group pin X] "pin (X)" $where]
+    set found {}
+    foreach timing [groups $pin timing] {
+        if {[attribute $timing related_pin] eq "CLK" && [llength [groups $timing $table]] > 0} {
+            lappend found $timing
+        }
+    }
+    set timing [only $found "timing group related to CLK with a $table" "$where, pin X"]
+    set where "$where, pin X, $table"
+    set group [only [groups $timing $table] $table "$path, cell $cell, pin X"]
+    set slews [table_index $group index_1 $where]
+    set loads [table_index $group index_2 $where]
+    set rows [table_rows $group values $where]
+    if {[llength $rows] != [llength $slews]} {
+        fail "$where has [llength $rows] rows of values for [llength $slews] slews"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $loads]} {
+            fail "$where has a row of [llength $row] values for [llength $loads] loads"
+        }
+    }
+    return [dict create slews $slews loads $loads rows $rows where $where]
+}

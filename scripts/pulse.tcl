@@ -113,27 +113,11 @@ namespace eval ::otkeep::pulse {
             fail "$where_pulse fall_constraint has [llength $slews] slews and [llength $widths] values"
         }
 
-        set pin [only [groups $group pin X] "pin (X)" $where]
-        set found {}
-        foreach timing [groups $pin timing] {
-            if {[attribute $timing related_pin] eq "CLK" && [llength [groups $timing cell_fall]] > 0} {
-                lappend found $timing
-            }
-        }
-        set timing [only $found "timing group related to CLK with a cell_fall" "$where, pin X"]
-        set where_fall "$where, pin X, cell_fall"
-        set table [only [groups $timing cell_fall] cell_fall "$where, pin X"]
-        set index_slews [table_index $table index_1 $where_fall]
-        set loads [table_index $table index_2 $where_fall]
-        set rows [table_rows $table values $where_fall]
-        if {[llength $rows] != [llength $index_slews]} {
-            fail "$where_fall has [llength $rows] rows of values for [llength $index_slews] slews"
-        }
-        foreach row $rows {
-            if {[llength $row] != [llength $loads]} {
-                fail "$where_fall has a row of [llength $row] values for [llength $loads] loads"
-            }
-        }
+        set table [clock_table $library $path $cell cell_fall]
+        set where_fall [dict get $table where]
+        set index_slews [dict get $table slews]
+        set loads [dict get $table loads]
+        set rows [dict get $table rows]
         set load [lindex $loads end]
         foreach value $loads {
             if {$value > $load} {
