@@ -5,19 +5,10 @@ namespace eval ::otkeep::margins_post {
     proc fail {message} {
         error "margins: $message"
     }
-
-    proc read_text {path} {
-        if {![file exists $path]} {
-            fail "$path is missing"
-        }
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        return $text
-    }
 }
 
 namespace eval ::otkeep::margins_post {
+    source [file join $root scripts text_files.tcl]
     source [file join $root scripts liberty_reader.tcl]
     source [file join $root scripts margins.tcl]
 }

@@ -27,28 +27,12 @@ namespace eval ::otkeep::faults {
     proc fail {message} {
         error "faults: $message"
     }
-
-    proc read_text {path} {
-        if {![file exists $path]} {
-            fail "$path is missing"
-        }
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        return $text
-    }
-
-    proc write_text {path text} {
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-    }
 }
 
 source [file join $::otkeep::faults::root benches margins_post.tcl]
 
 namespace eval ::otkeep::faults {
+    source [file join $root scripts text_files.tcl]
     source [file join $root scripts liberty_reader.tcl]
     source [file join $root scripts toml_reader.tcl]
     source [file join $root scripts commit.tcl]

@@ -16,22 +16,7 @@ proc fail {message} {
     error "orientation: $message"
 }
 
-proc read_text {path} {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $root scripts text_files.tcl]
 
 # extracted netlist
 

@@ -20,23 +20,6 @@ namespace eval ::otkeep::pulse {
         error "pulse: $message"
     }
 
-    proc read_text {path} {
-        if {![file exists $path]} {
-            fail "$path is missing"
-        }
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        return $text
-    }
-
-    proc write_text {path text} {
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-    }
-
     # TOML, read by the procedures of scripts/toml_reader.tcl
 
     # cells with a precharge on CLK low
@@ -561,6 +544,7 @@ namespace eval ::otkeep::pulse {
 
 namespace eval ::otkeep::pulse {
     source [file join $root scripts commit.tcl]
+    source [file join $root scripts text_files.tcl]
     source [file join $root scripts liberty_reader.tcl]
     source [file join $root scripts toml_reader.tcl]
 }
