@@ -254,7 +254,7 @@ No release is made while it holds a row.
 |---|---|
 | otkeep.tcl | entry point, sources tcl/ into namespace otkeep |
 | tcl/ | catalogue, circuit builder, Euler procedure, placement, routing, Magic drawing, views, and rules.tcl (generated) |
-| scripts/ | the rule-table reader, the cell build run by Magic, the junction report, the orientation study's runner, the pulse-width check, the margins deck generator, the fault matrix, the Liberty and TOML readers they share, set-up and stage timing |
+| scripts/ | the rule-table reader, the cell build run by Magic, the junction report, the orientation study's runner, the pulse-width check, the margins deck generator, the fault matrix, the Liberty, TOML and file readers they share, set-up and stage timing |
 | char/ | the characteriser, its Liberty writer and the specify filler |
 | cells/, lef/, verilog/, lib/ | committed schematics, LEF abstracts, Verilog models and Liberty at each corner |
 | block/ | the block's structural Verilog, SDC, flow configuration and the scripts that keep and check the library's cells |
