@@ -19,7 +19,7 @@ JOBS = $(shell nproc)
 
 export PYTHON_EXE
 
-.PHONY: all setup rules cells test unit rebuild extract sim corners char block block-test pulse margins faults study study-test reports signoff
+.PHONY: all setup rules cells test unit rebuild extract sim corners char block block-test pulse margins faults datasheets study study-test reports signoff
 
 all: setup cells
 
@@ -46,6 +46,7 @@ test: setup
 	$(STAGE) faults $(MAKE) --no-print-directory faults OUT=build/faults/margins.rst
 	$(STAGE) study $(MAKE) --no-print-directory study-test
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
+	$(STAGE) datasheets $(MAKE) --no-print-directory datasheets OUT=build/datasheets/pages
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	@cat build/stages.txt
@@ -69,6 +70,11 @@ extract:
 # the margin tests' deck, generated from the catalogue for the domino cells
 margins:
 	tclsh scripts/margins.tcl --cells "$(filter-out otkeep_ckdrv_%,$(LIBRARY))"
+
+# one page a central cell beside its kit neighbour, after a whole signoff
+# run has given the areas and margin figures
+datasheets:
+	tclsh scripts/datasheets.tcl $(if $(OUT),--out $(OUT))
 
 # every planted fault against every margin test on every domino cell, with
 # the clean design alongside, written to doc/margins.rst

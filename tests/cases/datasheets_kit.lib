@@ -1,0 +1,45 @@
+library ("sky130_fd_sc_hd__tt_025C_1v80") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    capacitive_load_unit(1.0000000000, "pf");
+    cell ("sky130_fd_sc_hd__and2_1") {
+        area : 6.256;
+        pin ("X") {
+            direction : "output";
+            function : "(A&B)";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000, 1.5000000");
+                    index_2("0.0005, 0.01");
+                    values("0.0010000, 0.0020000", \
+                           "0.0030000, 0.0050000");
+                }
+                related_pin : "A";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000, 1.5000000");
+                    index_2("0.0005, 0.01");
+                    values("0.0020000, 0.0040000", \
+                           "0.0050000, 0.0060000");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_fall ("del_1_2_2") {
+                    index_1("0.0100000, 1.5000000");
+                    index_2("0.0005, 0.01");
+                    values("0.1000000, 0.2000000", \
+                           "0.5000000, 0.7000000");
+                }
+                cell_rise ("del_1_2_2") {
+                    index_1("0.0100000, 1.5000000");
+                    index_2("0.0005, 0.01");
+                    values("0.1500000, 0.2500000", \
+                           "0.4500000, 0.6000000");
+                }
+            }
+        }
+    }
+}
