@@ -440,11 +440,25 @@ proc ::otkeep::datasheets::kit_point {library path cell pin slew load} {
         set slews [table_index $inner index_1 "$where, $table"]
         set loads [table_index $inner index_2 "$where, $table"]
         set rows [table_rows $inner values "$where, $table"]
-        set row [lindex $rows [::otkeep::margins_post::position $slews $slew "$where, $table, index_1"]]
-        dict set values $table [expr {[lindex $row [::otkeep::margins_post::position $loads $load "$where, $table, index_2"]] * 1000.0}]
+        set row [lindex $rows [nearest $slews $slew "$where, $table, index_1"]]
+        dict set values $table [expr {[lindex $row [nearest $loads $load "$where, $table, index_2"]] * 1000.0}]
     }
     return [dict create rise [dict get $values cell_rise] fall [dict get $values cell_fall] \
         energy [expr {[dict get $values rise_power] + [dict get $values fall_power]}]]
+}
+
+# Answers the index point within 10 ppm of the wanted value.  The kit's
+# power tables index the fourth slew at 0.1224745 ns where its timing
+# tables say 0.1224740 ns, 4 ppm apart.
+proc ::otkeep::datasheets::nearest {values wanted where} {
+    set index 0
+    foreach number $values {
+        if {abs($number - $wanted) <= 1e-5 * abs($wanted)} {
+            return $index
+        }
+        incr index
+    }
+    fail "$where: $wanted is not within 10 ppm of a point of the table's index ([join $values {, }])"
 }
 
 # the kit table's load nearest the energy load
