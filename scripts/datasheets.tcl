@@ -547,7 +547,7 @@ proc ::otkeep::datasheets::pulse_widths {library path cell} {
 }
 
 proc ::otkeep::datasheets::ratio {a b} {
-    return [format %.2f [expr {double($a) / $b}]]
+    return [format %.3g [expr {double($a) / $b}]]
 }
 
 proc ::otkeep::datasheets::page {pair results report library library_path kit_area opinion commit} {
@@ -628,24 +628,28 @@ proc ::otkeep::datasheets::page {pair results report library library_path kit_ar
 
     set delay [lindex [dict get $tt otkeep delay 5] 0]
     set theirs [lindex [dict get $tt kit delay 5] 0]
-    set words {}
+    set sentences {}
     if {$delay > $theirs} {
-        lappend words [format "its slowest input reaches X %.2f times as late as that of %s at 5 fF" [expr {$delay / $theirs}] $kit]
+        lappend sentences [format "Its slowest input reaches X in %.4g ps at 5 fF, %.3g times the %.4g ps of %s." $delay [expr {$delay / $theirs}] $theirs $kit]
     }
     if {$domino && [dict get $tt otkeep clock 5] > $theirs} {
-        lappend words [format "CLK reaches X %.2f times as late" [expr {[dict get $tt otkeep clock 5] / $theirs}]]
+        lappend sentences [format "CLK reaches X in %.4g ps at 5 fF, %.3g times as long." [dict get $tt otkeep clock 5] [expr {[dict get $tt otkeep clock 5] / $theirs}]]
     }
     if {$area > $kit_area} {
-        lappend words [format "it takes %.2f times the area" [expr {$area / $kit_area}]]
+        lappend sentences [format "It takes %.4g um2, %.3g times the area of %s." $area [expr {$area / $kit_area}] $kit]
     }
-    if {[dict get $tt otkeep energy active] > [dict get $tt kit energy active]} {
-        lappend words [format "it spends %.2f times the energy in a switching cycle" [expr {[dict get $tt otkeep energy active] / [dict get $tt kit energy active]}]]
+    foreach activity {active idle} words {"a switching cycle" "an idle cycle"} {
+        set own [dict get $tt otkeep energy $activity]
+        set other [dict get $tt kit energy $activity]
+        if {$own > $other} {
+            lappend sentences [format "It spends %.4g fJ in %s, %.3g times the %.4g fJ of %s." $own $words [expr {$own / $other}] $other $kit]
+        }
     }
-    if {[dict get $tt otkeep energy idle] > [dict get $tt kit energy idle]} {
-        lappend words [format "%.2f times the energy in an idle cycle" [expr {[dict get $tt otkeep energy idle] / [dict get $tt kit energy idle]}]]
+    if {$domino && [dict get $tt otkeep energy idle] > [dict get $tt kit energy idle]} {
+        lappend sentences "An idle domino cell still charges its CLK pin every cycle, while an idle static cell only leaks."
     }
-    if {[llength $words]} {
-        lappend lines "At tt_27 $cell is worse than $kit: [join $words {, }]." ""
+    if {[llength $sentences]} {
+        lappend lines "At tt_27 $cell is worse than $kit in these figures. [join $sentences { }]" ""
     }
 
     lappend lines "Second opinion on $kit" [string repeat - [string length "Second opinion on $kit"]] ""
@@ -790,7 +794,7 @@ proc ::otkeep::datasheets::main {arguments} {
         set kit_area [expr {$width * $height}]
         write_text [file join $out $cell.rst] [page $pair [dict get $results $cell] $report $library $library_path $kit_area [dict get $opinions $cell] $commit]
         set tt [dict get $results $cell tt_27]
-        lappend summary [list $cell [string range $kit 16 end] \
+        lappend summary [list $cell [string map {sky130_fd_sc_hd__ {}} $kit] \
             [ratio [lindex [dict get $tt otkeep delay 5] 0] [lindex [dict get $tt kit delay 5] 0]] \
             [expr {[dict get $pair kind] eq "domino" ? [ratio [dict get $tt otkeep clock 5] [lindex [dict get $tt kit delay 5] 0]] : ""}] \
             [ratio [dict get $tt otkeep energy active] [dict get $tt kit energy active]] \
