@@ -629,23 +629,23 @@ proc ::otkeep::datasheets::page {pair results report library library_path kit_ar
     set delay [lindex [dict get $tt otkeep delay 5] 0]
     set theirs [lindex [dict get $tt kit delay 5] 0]
     set sentences {}
-    if {$delay > $theirs} {
+    if {[ratio $delay $theirs] > 1} {
         lappend sentences [format "Its slowest input reaches X in %.4g ps at 5 fF, %.3g times the %.4g ps of %s." $delay [expr {$delay / $theirs}] $theirs $kit]
     }
-    if {$domino && [dict get $tt otkeep clock 5] > $theirs} {
+    if {$domino && [ratio [dict get $tt otkeep clock 5] $theirs] > 1} {
         lappend sentences [format "CLK reaches X in %.4g ps at 5 fF, %.3g times as long." [dict get $tt otkeep clock 5] [expr {[dict get $tt otkeep clock 5] / $theirs}]]
     }
-    if {$area > $kit_area} {
+    if {[ratio $area $kit_area] > 1} {
         lappend sentences [format "It takes %.4g um2, %.3g times the area of %s." $area [expr {$area / $kit_area}] $kit]
     }
     foreach activity {active idle} words {"a switching cycle" "an idle cycle"} {
         set own [dict get $tt otkeep energy $activity]
         set other [dict get $tt kit energy $activity]
-        if {$own > $other} {
+        if {[ratio $own $other] > 1} {
             lappend sentences [format "It spends %.4g fJ in %s, %.3g times the %.4g fJ of %s." $own $words [expr {$own / $other}] $other $kit]
         }
     }
-    if {$domino && [dict get $tt otkeep energy idle] > [dict get $tt kit energy idle]} {
+    if {$domino && [ratio [dict get $tt otkeep energy idle] [dict get $tt kit energy idle]] > 1} {
         lappend sentences "An idle domino cell still charges its CLK pin every cycle, while an idle static cell only leaks."
     }
     if {[llength $sentences]} {
