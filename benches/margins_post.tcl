@@ -76,10 +76,10 @@ proc ::otkeep::margins_post::greatest {values} {
     return $greatest
 }
 
-proc ::otkeep::margins_post::position {values wanted where} {
+proc ::otkeep::margins_post::position {values wanted where {tolerance 1e-6}} {
     set index 0
     foreach number $values {
-        if {abs($number - $wanted) <= 1e-6 * abs($wanted)} {
+        if {abs($number - $wanted) <= $tolerance * abs($wanted)} {
             return $index
         }
         incr index

@@ -28,6 +28,7 @@ uplevel #0 [list source [file join $::otkeep::datasheets::root char plan.tcl]]
 namespace eval ::otkeep::datasheets {
     source [file join $root scripts text_files.tcl]
     source [file join $root scripts liberty_reader.tcl]
+    source [file join $root scripts rst.tcl]
     source [file join $root scripts toml_reader.tcl]
     source [file join $root scripts commit.tcl]
 }
@@ -440,25 +441,13 @@ proc ::otkeep::datasheets::kit_point {library path cell pin slew load} {
         set slews [table_index $inner index_1 "$where, $table"]
         set loads [table_index $inner index_2 "$where, $table"]
         set rows [table_rows $inner values "$where, $table"]
-        set row [lindex $rows [nearest $slews $slew "$where, $table, index_1"]]
-        dict set values $table [expr {[lindex $row [nearest $loads $load "$where, $table, index_2"]] * 1000.0}]
+        # The kit's power tables index the fourth slew at 0.1224745 ns where
+        # its timing tables say 0.1224740 ns, so allow 10 ppm.
+        set row [lindex $rows [::otkeep::margins_post::position $slews $slew "$where, $table, index_1" 1e-5]]
+        dict set values $table [expr {[lindex $row [::otkeep::margins_post::position $loads $load "$where, $table, index_2" 1e-5]] * 1000.0}]
     }
     return [dict create rise [dict get $values cell_rise] fall [dict get $values cell_fall] \
         energy [expr {[dict get $values rise_power] + [dict get $values fall_power]}]]
-}
-
-# Answers the index point within 10 ppm of the wanted value.  The kit's
-# power tables index the fourth slew at 0.1224745 ns where its timing
-# tables say 0.1224740 ns, 4 ppm apart.
-proc ::otkeep::datasheets::nearest {values wanted where} {
-    set index 0
-    foreach number $values {
-        if {abs($number - $wanted) <= 1e-5 * abs($wanted)} {
-            return $index
-        }
-        incr index
-    }
-    fail "$where: $wanted is not within 10 ppm of a point of the table's index ([join $values {, }])"
 }
 
 # the kit table's load nearest the energy load
@@ -505,18 +494,6 @@ proc ::otkeep::datasheets::start {folder deck} {
 
 proc ::otkeep::datasheets::figure {value {digits 4}} {
     return [format "%.${digits}g" $value]
-}
-
-proc ::otkeep::datasheets::table {header rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" ""]
-    foreach row [linsert $rows 0 $header] {
-        set first 1
-        foreach cell $row {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    return [concat $lines [list ""]]
 }
 
 # the pins of the cell in the library at the page's corner, with their

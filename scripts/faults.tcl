@@ -34,6 +34,7 @@ source [file join $::otkeep::faults::root benches margins_post.tcl]
 namespace eval ::otkeep::faults {
     source [file join $root scripts text_files.tcl]
     source [file join $root scripts liberty_reader.tcl]
+    source [file join $root scripts rst.tcl]
     source [file join $root scripts toml_reader.tcl]
     source [file join $root scripts commit.tcl]
 }
@@ -300,19 +301,6 @@ proc ::otkeep::faults::entries {path} {
         dict set found [file rootname [file tail [dict get $values patch]]] $row [dict get $values name]
     }
     return $found
-}
-
-proc ::otkeep::faults::table {header rows} {
-    set widths [lrepeat [llength $header] 10]
-    set lines [list ".. list-table::" "   :header-rows: 1" ""]
-    foreach row [linsert $rows 0 $header] {
-        set first 1
-        foreach cell $row {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    return [concat $lines [list ""]]
 }
 
 proc ::otkeep::faults::report {figures limits cells entries hand commit} {

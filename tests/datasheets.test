@@ -87,7 +87,7 @@ namespace eval ::otkeep::datasheets_test {
             list [::otkeep::datasheets::kit_point $library [path datasheets_kit.lib] sky130_fd_sc_hd__and2_1 A 1.5 0.0100001] \
                 [catch {::otkeep::datasheets::kit_point $library [path datasheets_kit.lib] sky130_fd_sc_hd__and2_1 A 1.5 0.0100002} message] $message
         }
-    } -match glob -result {{rise 600.0 fall 700.0 energy 11.0} 1 {datasheets: *index_2: 0.0100002 is not within 10 ppm of a point of the table's index (0.0005, 0.01)}}
+    } -match glob -result {{rise 600.0 fall 700.0 energy 11.0} 1 {margins: *index_2: 0.0100002 is not a point of the table's index (0.0005, 0.01)}}
 
     test datasheets-kit-no-cell {a kit cell missing from the Liberty fails} -body {
         attempt {::otkeep::datasheets::kit_cell [path datasheets_kit.lib] sky130_fd_sc_hd__and4_1}
