@@ -568,6 +568,22 @@ proc ::otkeep::datasheets::page {pair results report library library_path kit_ar
         }
         lappend row [ratio [lindex [dict get $tt otkeep delay $point] 0] [lindex [dict get $tt kit delay $point] 0]]
         lappend rows $row
+        if {[dict get $pair kind] eq "buffer"} {
+            set pin [lindex [dict get $pair inputs] 0]
+            foreach edge {rise fall difference} words {"$pin rise to X rise" "$pin fall to X fall" "fall less rise"} {
+                set row [list "[subst $words], $point fF (ps)"]
+                foreach corner $corners {
+                    foreach side {otkeep kit} {
+                        lassign [dict get $results $corner $side edges $point $pin] rise fall
+                        lappend row [figure [expr {$edge eq "rise" ? $rise : ($edge eq "fall" ? $fall : $fall - $rise)}]]
+                    }
+                }
+                lassign [dict get $tt otkeep edges $point $pin] own_rise own_fall
+                lassign [dict get $tt kit edges $point $pin] kit_rise kit_fall
+                lappend row [expr {$edge eq "rise" ? [ratio $own_rise $kit_rise] : ($edge eq "fall" ? [ratio $own_fall $kit_fall] : "")}]
+                lappend rows $row
+            }
+        }
         if {$domino} {
             set row [list "CLK rise to X rise, $point fF (ps)"]
             foreach corner $corners {
