@@ -218,7 +218,7 @@ kit cell's delays and energy on the bench are compared with the kit's own
 Liberty on each page.
 
 The table gives the ratios of each cell to its kit cell at tt_27 and 5 fF,
-from `make datasheets` at b008f52. A ratio above 1 is worse. An idle domino
+from `make datasheets` at 32aa2b0. A ratio above 1 is worse. An idle domino
 cell still charges its CLK pin every cycle, while an idle static cell only
 leaks, hence the idle energy ratios.
 
