@@ -318,6 +318,15 @@ namespace eval ::otkeep::plan_test {
         fails otkeep::contact_height 0.235 0.885 0.395 {}
     } -result 1
 
+    # A pin that meets its own net corner to corner is refused; one that
+    # faces it is left to fill_notches.
+    test plan-pin-corner {a new shape 0.12 by 0.12 um from its own net's corner conflicts, 0.12 by 0.121 um and a facing gap do not} -body {
+        list [otkeep::corner_conflicts {{li X 1.12 1.12 2 2}} {{li X 0 0 1 1}}] \
+            [otkeep::corner_conflicts {{li X 1.12 1.121 2 2}} {{li X 0 0 1 1}}] \
+            [otkeep::corner_conflicts {{li X 1.16 0 2 1}} {{li X 0 0 1 1}}] \
+            [otkeep::corner_conflicts {{li X 0 0 1 1}} {{li X 1.12 1.12 2 2}}]
+    } -result {1 0 0 1}
+
     # contacts on a shared region
 
     proc device {w y0 y1 height} {
