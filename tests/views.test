@@ -43,6 +43,27 @@ namespace eval ::otkeep::views_test {
     test views-cuts-none {a cell without cuts keeps its LEF} -body {
         expr {[::otkeep::lef_cuts [case lef_without_obs.lef] otkeep_case_1 {}] eq [case lef_without_obs.lef]}
     } -result 1
+
+    # feedback that Magic's feedback save writes, in internal units of 5 nm
+
+    proc entries {name} {
+        if {[catch {::otkeep::parse_feedback [case $name]} result]} {
+            return "fail: $result"
+        }
+        return $result
+    }
+
+    test views-feedback-two {each entry is read with its text and its area in um} -body {
+        entries feedback_two.tcl
+    } -result {{CIF error in cell otkeep_dand2_1, layer CONT: no room for contacts in area! (x 2.725 to 2.895, y 2.265 to 2.385 um)} {CIF error in cell otkeep_dand2_1, layer CONT: no room for contacts in area! (x 2.650 to 2.820, y 1.545 to 1.585 um)}}
+
+    test views-feedback-garbled {an area with a missing coordinate fails} -body {
+        entries feedback_garbled.tcl
+    } -result {fail: otkeep: unparsed line in Magic's feedback: box 530 309 564}
+
+    test views-feedback-no-entry {an area with no entry after it fails} -body {
+        entries feedback_no_entry.tcl
+    } -result {fail: otkeep: Magic's feedback ends with an area that has no entry}
 }
 
 cleanupTests
