@@ -79,6 +79,68 @@ proc char::sensitising {tree inputs pin} {
     return $found
 }
 
+# Answers the single enabling paths, the vectors that make the pull-down
+# conduct and stop doing so when any high input falls, and the stacks, the
+# largest vectors that leave it off, each of which opens the top of a
+# stack above an input that stays low.
+proc char::single_paths {tree inputs} {
+    set found {}
+    foreach vector [vectors $inputs] {
+        if {![truth $tree $vector]} continue
+        set single 1
+        foreach pin $inputs {
+            if {[dict get $vector $pin] && [truth $tree [dict merge $vector [list $pin 0]]]} {
+                set single 0
+            }
+        }
+        if {$single} {
+            lappend found $vector
+        }
+    }
+    return $found
+}
+
+proc char::stacks {tree inputs} {
+    set found {}
+    foreach vector [vectors $inputs] {
+        if {[truth $tree $vector]} continue
+        set largest 1
+        foreach pin $inputs {
+            if {![dict get $vector $pin] && ![truth $tree [dict merge $vector [list $pin 1]]]} {
+                set largest 0
+            }
+        }
+        if {$largest} {
+            lappend found $vector
+        }
+    }
+    return $found
+}
+
+# Answers the side states of the setup of a falling data pin.  Each holds
+# the inputs in precharge, with the pin high and the others sensitising
+# it, and in evaluate, with the pin low and those inputs risen that open
+# the top of another stack.  Inputs only rise during evaluate, so the
+# evaluate vector is a stack that covers the precharge one.
+proc char::setup_sides {tree inputs pin} {
+    set found {}
+    foreach side [sensitising $tree $inputs $pin] {
+        foreach stack [stacks $tree $inputs] {
+            if {[dict get $stack $pin]} continue
+            set covers 1
+            foreach other $inputs {
+                if {[dict get $side $other] > [dict get $stack $other]} {
+                    set covers 0
+                }
+            }
+            if {$covers} {
+                lappend found [dict create before [dict merge $side [list $pin 1]] after $stack]
+            }
+        }
+    }
+    return $found
+}
+
 proc char::liberty_function {text} {
     return "([string map {{ } {}} $text])"
 }
@@ -112,8 +174,14 @@ proc char::cell_plan {name} {
             foreach pin $inputs {
                 lappend arcs [dict create pin $pin edge rise role data sides [sensitising $tree $inputs $pin]]
             }
+            set setups {}
+            foreach pin $inputs {
+                dict set setups $pin [setup_sides $tree $inputs $pin]
+            }
             dict set plan pins [linsert $inputs 0 CLK]
             dict set plan tree $tree
+            dict set plan setups $setups
+            dict set plan stacks [stacks $tree $inputs]
         }
         buffer {
             set arcs [list [dict create pin A edge rise role buffer sides {{}}] [dict create pin A edge fall role buffer sides {{}}]]

@@ -1,5 +1,6 @@
 namespace eval char {
     variable chunk 40
+    variable chunk_bytes 16000
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
@@ -27,16 +28,29 @@ proc char::open_session {deck folder log} {
 proc char::send {sessionName commands} {
     upvar $sessionName session
     variable chunk
-    set lines [split $commands \n]
+    variable chunk_bytes
     set reply {}
-    for {set first 0} {$first < [llength $lines]} {incr first $chunk} {
-        lappend reply {*}[SendChunk session [lrange $lines $first [expr {$first + $chunk - 1}]]]
+    set part {}
+    set bytes 0
+    foreach line [split $commands \n] {
+        if {[llength $part] > 0 && ([llength $part] >= $chunk || $bytes + [string length $line] > $chunk_bytes)} {
+            lappend reply {*}[SendChunk session $part]
+            set part {}
+            set bytes 0
+        }
+        lappend part $line
+        incr bytes [string length $line]
+    }
+    if {[llength $part] > 0} {
+        lappend reply {*}[SendChunk session $part]
     }
     return $reply
 }
 
 # Sends a few commands and reads their reply before the next, because
-# ngspice stops reading while its own output pipe is full.
+# ngspice echoes each command and stops reading while its own output pipe
+# is full.  A chunk holds at most chunk lines and, beyond its first line,
+# chunk_bytes characters.
 proc char::SendChunk {sessionName lines} {
     upvar $sessionName session
     set channel [dict get $session channel]

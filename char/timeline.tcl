@@ -24,9 +24,17 @@ proc char::pwl {events vdd {initial 0}} {
     set last 0.0
     set level $initial
     foreach event [lsort -real -index 0 $events] {
-        lassign $event start duration target
+        lassign $event start duration target width
         if {$start <= $last} {
             error "char: overlapping edges at [format %.4f $start] ns"
+        }
+        if {$target eq "pulse"} {
+            if {$level != 1} {
+                error "char: a low pulse at [format %.4f $start] ns starts from a low level"
+            }
+            lappend points {*}[lrange [pulse_pwl $start $duration $width $vdd] 2 end]
+            set last [expr {$start + $width + $duration}]
+            continue
         }
         lappend points $start [expr {$level * $vdd}]
         lappend points [expr {$start + $duration}] [expr {$target * $vdd}]
@@ -78,6 +86,20 @@ proc char::Edge {timelineName pin start duration level} {
     lappend events [list $start $duration $level]
     dict set timeline events $pin $events
     dict set timeline levels $pin $level
+}
+
+# a low pulse whose 50% points lie width apart, the fall starting at start
+proc char::Pulse {timelineName pin start ramp width} {
+    upvar $timelineName timeline
+    if {![dict exists $timeline levels $pin] || [dict get $timeline levels $pin] != 1} {
+        error "char: a low pulse of $pin at [format %.4f $start] ns starts from a low level"
+    }
+    set events {}
+    if {[dict exists $timeline events $pin]} {
+        set events [dict get $timeline events $pin]
+    }
+    lappend events [list $start $ramp pulse $width]
+    dict set timeline events $pin $events
 }
 
 proc char::Measure {timelineName args} {
@@ -258,32 +280,144 @@ proc char::when {state} {
     return [join $terms &]
 }
 
-# The pulse starts from the worst history for the precharge: the last
-# evaluate was true and discharged dyn and every internal node, and the
-# inputs fall a clock to output delay after CLK falls.  It is right when X
-# is low and dyn high 20 ns after CLK rises again.
-variable char::pulse_evaluate 10.0
-variable char::pulse_observe 20.0
+# setup of falling data
+#
+# Each trial is one cycle.  The previous evaluate was true with every
+# input high, so that dyn and every internal node start discharged.  CLK
+# falls, the inputs take their precharge state at once, and after a full
+# precharge CLK rises with its slew while the pin falls with its own, its
+# 50% point lead ns before CLK's.  The other stacks open at CLK's 50%
+# rise, the earliest that an input may rise.  The peak of X in that
+# evaluate is measured.  Every copy follows the same schedule, so that
+# only the pin's fall differs between them.
+namespace eval char {
+    variable setup_discharge 1.0
+    variable setup_precharge 3.0
+    variable setup_observe 3.0
+    variable setup_margin 0.2
+}
 
-proc char::pulse_timeline {plan slew width delay} {
-    variable pulse_evaluate
-    variable pulse_observe
-    set ramp [ramp $slew]
+# Answers the lead bracket of a falling pin, 50% to 50%.  No lead below 0
+# is searched, because the Liberty never holds one.  At the top the pin is
+# low before CLK starts to rise.
+proc char::setup_bracket {data_slew clock_slew} {
+    variable setup_margin
+    set half [expr {([ramp $data_slew] + [ramp $clock_slew]) / 2.0}]
+    return [list 0.0 [expr {$half + $setup_margin}]]
+}
+
+# trials are dicts of pin, side, data_slew, clock_slew and lead
+proc char::setup_timeline {plan trials} {
+    variable fast
+    variable gap
+    variable setup_discharge
+    variable setup_precharge
+    variable setup_observe
     set inputs [dict get $plan inputs]
     set timeline [Timeline]
-    foreach pin $inputs {
-        dict set timeline levels $pin 1
-        dict set timeline initial $pin 1
-    }
     dict set timeline levels CLK 0
-    Edge timeline CLK 5.0 $ramp 1
-    set middle [expr {5.0 + $ramp + $pulse_evaluate + $ramp / 2.0}]
-    dict set timeline clock [list [expr {$middle - $ramp / 2.0}] $ramp $width]
     foreach pin $inputs {
-        Edge timeline $pin [expr {$middle + $delay - $ramp / 2.0}] $ramp 0
+        dict set timeline levels $pin 0
     }
-    set at [expr {$middle + $width + $pulse_observe}]
-    Measure timeline type verdict at $at
-    dict set timeline stop [expr {$at + 0.1}]
+    set t 1.0
+    Edge timeline CLK $t $fast 1
+    set t [expr {$t + $fast + $gap}]
+    set slot 0
+    foreach trial $trials {
+        dict with trial {}
+        if {$lead < 0} {
+            error "char: a setup trial has the lead $lead ns, below 0"
+        }
+        set clock_ramp [ramp $clock_slew]
+        set data_ramp [ramp $data_slew]
+
+        # previous evaluate true
+        SetInputs timeline $inputs [AllInputs $inputs 1] $t
+        set t [expr {$t + $fast + $setup_discharge}]
+
+        # precharge with the pin high and the others sensitising it
+        Edge timeline CLK $t $fast 0
+        SetInputs timeline $inputs [dict get $side before] $t
+        set t [expr {$t + $fast + $setup_precharge}]
+
+        # evaluate with the pin falling and the other stacks opening
+        set middle [expr {$t + $clock_ramp / 2.0}]
+        Edge timeline CLK $t $clock_ramp 1
+        Edge timeline $pin [expr {$middle - $lead - $data_ramp / 2.0}] $data_ramp 0
+        foreach other $inputs {
+            if {[dict get $side after $other] && ![dict get $side before $other]} {
+                Edge timeline $other [expr {$middle - $fast / 2.0}] $fast 1
+            }
+        }
+        set end [expr {$middle + max($clock_ramp, $data_ramp) / 2.0 + $setup_observe}]
+        Measure timeline type peak slot $slot from $t to $end
+        incr slot
+        set t $end
+    }
+    dict set timeline stop [expr {$t + 0.1}]
+    return $timeline
+}
+
+# minimum precharge pulse width
+#
+# Each trial holds one CLK slew and width and runs one cycle for the
+# enabling evaluate and one for each stack.  In each cycle every input is
+# high while CLK is high, so that dyn and every internal node discharge,
+# and the inputs fall at CLK's fall.  After the low pulse the cycle's
+# vector rises at CLK's 50% rise.  The enabling evaluate is right when
+# dyn ends below 10% of VDD and X above half of it, which at the heaviest
+# load may still be rising.  A stack's evaluate is right when X, once it
+# has fallen below 10% of VDD, stays below VDD/4 to the end and dyn ends
+# high.  CLK rises at the same time in every copy, longest after the
+# start of its fall in the copy with the longest pulse.
+namespace eval char {
+    variable pulse_discharge 7.0
+    variable pulse_observe 5.0
+}
+
+# trials are dicts of slew, width and longest; vectors are {kind vector}
+# pairs
+proc char::pulse_timeline {plan trials vectors} {
+    variable fast
+    variable gap
+    variable pulse_discharge
+    variable pulse_observe
+    set inputs [dict get $plan inputs]
+    set timeline [Timeline]
+    dict set timeline levels CLK 0
+    foreach pin $inputs {
+        dict set timeline levels $pin 0
+    }
+    SetInputs timeline $inputs [AllInputs $inputs 1] 1.0
+    set t [expr {1.0 + $gap}]
+    Edge timeline CLK $t $fast 1
+    set t [expr {$t + $fast}]
+    set slot 0
+    foreach trial $trials {
+        dict with trial {}
+        set ramp [ramp $slew]
+        foreach {kind vector} $vectors {
+            # previous evaluate true
+            SetInputs timeline $inputs [AllInputs $inputs 1] $t
+            set t [expr {$t + $fast + $pulse_discharge}]
+
+            # the low pulse, the inputs falling at its fall
+            Measure timeline type level arc pulse at $t level 1
+            set rise [expr {$t + $ramp / 2.0 + $longest}]
+            set fall [expr {$rise - $width}]
+            Pulse timeline CLK [expr {$fall - $ramp / 2.0}] $ramp $width
+            SetInputs timeline $inputs [AllInputs $inputs 0] [expr {$fall - $fast / 2.0}]
+            SetInputs timeline $inputs $vector [expr {max($rise - $fast / 2.0, $fall + $fast)}]
+            set end [expr {$rise + $ramp / 2.0 + $pulse_observe}]
+            if {$kind eq "enabling"} {
+                Measure timeline type final slot $slot kind $kind at $end
+            } else {
+                Measure timeline type kept slot $slot kind $kind from $t to $end
+            }
+            set t [expr {$end + $gap}]
+        }
+        incr slot
+    }
+    dict set timeline stop [expr {$t + 0.1}]
     return $timeline
 }

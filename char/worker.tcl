@@ -18,8 +18,9 @@ namespace eval char {
     variable retries 2
 
     # steps of the pulse-width search, each trying every copy of a cell
-    variable pulse_steps 4
-    variable pulse_longest 20.0
+    variable pulse_steps 3
+    variable pulse_longest 6.0
+    variable setup_steps 4
 }
 
 proc char::read_ports {path cell} {
@@ -147,17 +148,15 @@ proc char::transient {sessionName layout vdd jobs} {
                 set events [dict get $timeline events $pin]
             }
             set points [pwl $events $vdd $initial]
-            if {$pin eq "CLK" && [dict exists $timeline clock]} {
-                lassign [dict get $timeline clock] start ramp width
-                lappend points {*}[lrange [pulse_pwl $start $ramp $width $vdd] 2 end]
-            }
             lappend commands "alter @v[node $cell $copy $pin]\[pwl\] = [pwl_vector $points]"
         }
     }
     set reply [send session [join $commands \n]]
     check_reply $reply "setting the sources"
+    set started [clock milliseconds]
     set reply [send session "tran [seconds 0.01] [seconds $stop] 0 [seconds $step]"]
     check_reply $reply "running a transient of [format %.1f $stop] ns"
+    puts [dict get $session log] "# transient of [format %.1f $stop] ns with [llength $jobs] jobs: [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 
     set commands {}
     set names {}
@@ -181,10 +180,30 @@ proc char::transient {sessionName layout vdd jobs} {
     }
     set reply [send session [join $commands \n]]
     set found [measures $reply]
+
+    # second round, for measures that start where a first one found a time
+    set commands {}
+    set followed {}
+    foreach job $jobs jobNames $names {
+        set jobNames2 {}
+        foreach measure [dict get $job timeline measures] ids $jobNames {
+            set first [lmap id $ids {expr {[dict exists $found $id] ? [dict get $found $id] : ""}}]
+            foreach line [FollowLines [dict get $job cell] [dict get $job copy] $measure $first $vdd] {
+                set id m[incr count]
+                lappend commands "meas tran $id $line"
+                lappend ids $id
+            }
+            lappend jobNames2 $ids
+        }
+        lappend followed $jobNames2
+    }
+    if {[llength $commands] > 0} {
+        set found [dict merge $found [measures [send session [join $commands \n]]]]
+    }
     send session "destroy all"
 
     set results {}
-    foreach jobNames $names {
+    foreach jobNames $followed {
         set values {}
         foreach ids $jobNames {
             set value {}
@@ -232,12 +251,34 @@ proc char::MeasureLines {cell copy measure vdd} {
         level {
             return [list "find $out at=[seconds [dict get $measure at]]"]
         }
-        verdict {
+        peak {
+            return [list "max $out from=[seconds [dict get $measure from]] to=[seconds [dict get $measure to]]"]
+        }
+        final {
             set at [seconds [dict get $measure at]]
             return [list "find $out at=$at" "find v(x[node $cell $copy].dyn) at=$at"]
         }
+        kept {
+            set low [expr {0.1 * $vdd}]
+            return [list "when $out=$low fall=1 td=[seconds [dict get $measure from]]"]
+        }
     }
     error "char: unknown measure type [dict get $measure type]"
+}
+
+# Answers the lines of a measure's second round from the values of its
+# first: the peak of X after it has fallen below 10% of VDD, and dyn at
+# the end.
+proc char::FollowLines {cell copy measure values vdd} {
+    if {[dict get $measure type] ne "kept" || [lindex $values 0] eq ""} {
+        return {}
+    }
+    set from [lindex $values 0]
+    set to [seconds [dict get $measure to]]
+    if {![string is double -strict $from] || $from >= $to} {
+        return {}
+    }
+    return [list "max v([node $cell $copy x]) from=$from to=$to" "find v(x[node $cell $copy].dyn) at=$to"]
 }
 
 # measured figures of one copy
@@ -250,6 +291,21 @@ proc char::figures {timeline values vdd} {
     set figures [dict create failed {} unsettled {}]
     foreach measure [dict get $timeline measures] value $values {
         set type [dict get $measure type]
+        if {$type eq "kept"} {
+            set fell [lindex $value 0]
+            if {$fell eq "" || ([string is double -strict $fell] && $fell >= [dict get $measure to] * 1e-9)} {
+                dict set figures checks [dict get $measure slot] [dict get $measure kind] 0
+                continue
+            }
+            if {[llength $value] != 3 || "" in $value} {
+                dict lappend figures failed "$type [dict remove $measure type]"
+                continue
+            }
+            lassign $value fell peak dyn
+            dict set figures checks [dict get $measure slot] [dict get $measure kind] \
+                [expr {$peak < $vdd / 4.0 && $dyn > 0.9 * $vdd}]
+            continue
+        }
         if {"" in $value} {
             dict lappend figures failed "$type [dict remove $measure type]"
             continue
@@ -278,9 +334,13 @@ proc char::figures {timeline values vdd} {
                     dict lappend figures unsettled "[dict get $measure arc] at [format %.3f [dict get $measure at]] ns: [format %.3f $level] V"
                 }
             }
-            verdict {
+            peak {
+                dict set figures peaks [dict get $measure slot] [lindex $value 0]
+            }
+            final {
                 lassign $value output dyn
-                dict set figures right [expr {$output < 0.1 * $vdd && $dyn > 0.9 * $vdd}]
+                dict set figures checks [dict get $measure slot] [dict get $measure kind] \
+                    [expr {$output > 0.5 * $vdd && $dyn < 0.1 * $vdd}]
             }
         }
     }
@@ -392,28 +452,31 @@ proc char::settled_run {sessionName layout vdd build window what} {
 proc char::search_widths {low high count first} {
     set widths {}
     set parts [expr {$first ? $count : $count + 1}]
-    for {set index 1} {$index <= $count} {incr index} {
+    for {set index 1} {$index < $parts} {incr index} {
         lappend widths [expr {$low + ($high - $low) * $index / double($parts)}]
+    }
+    if {$first} {
+        lappend widths $high
     }
     return $widths
 }
 
-proc char::search_step {low high widths verdicts first} {
+proc char::search_step {low high widths verdicts first {what width}} {
     set turn -1
     for {set index 0} {$index < [llength $verdicts]} {incr index} {
         set verdict [lindex $verdicts $index]
         if {$verdict ni {0 1}} {
-            error "char: undecided verdict '$verdict' at width [lindex $widths $index] ns"
+            error "char: undecided verdict '$verdict' at $what [lindex $widths $index] ns"
         }
         if {$verdict && $turn < 0} {
             set turn $index
         } elseif {!$verdict && $turn >= 0} {
-            error "char: the verdict is wrong at [lindex $widths $index] ns after right at [lindex $widths $turn] ns, so the width has no single minimum"
+            error "char: the verdict is wrong at [lindex $widths $index] ns after right at [lindex $widths $turn] ns, so the $what has no single minimum"
         }
     }
     if {$turn < 0} {
         if {$first} {
-            error "char: no width up to [lindex $widths end] ns gives a right evaluate"
+            error "char: no $what up to [lindex $widths end] ns gives a right evaluate"
         }
         return [list [lindex $widths end] $high]
     }
@@ -453,6 +516,7 @@ proc char::run_corner {corner plans folder extracted} {
     variable pulse_slews
     variable pulse_steps
     variable pulse_longest
+    variable setup_steps
     file mkdir $folder
     set vdd [dict get $corner vdd]
 
@@ -569,49 +633,98 @@ proc char::run_corner {corner plans folder extracted} {
         }
     }
 
-    # minimum precharge pulse width of each domino cell
-    foreach slew $pulse_slews {
-        set slewIndex [lsearch -exact -real $slews $slew]
-        if {$slewIndex < 0} {
-            error "char: pulse slew $slew ns is not a point of the slew index"
-        }
-        set brackets {}
-        set index 0
-        foreach plan $plans {
-            if {[dict get $plan kind] eq "domino"} {
-                set name [dict get $plan name]
-                set heaviest [expr {[llength [dict get $plan loads]] - 1}]
-                set delay [liberty_time [dict get $results cells $name tables 1 delay $slewIndex $heaviest]]
-                dict set brackets $index [list 0.0 $pulse_longest $delay]
-            }
-            incr index
-        }
-        if {[dict size $brackets] == 0} {
-            break
-        }
-        for {set step 0} {$step < $pulse_steps} {incr step} {
-            set first [expr {$step == 0}]
-            set all [settled_run session $layout $vdd [list ::char::PulseJobs $plans $brackets $slew $first] $window "the pulse search at slew $slew ns"]
-            set position 0
-            dict for {index bracket} $brackets {
-                lassign $bracket low high delay
-                set widths [search_widths $low $high $copies $first]
-                set verdicts {}
-                foreach width $widths {
-                    lappend verdicts [dict get [lindex $all $position] right]
-                    incr position
+    # minimum precharge pulse width of each domino cell, the three slews
+    # side by side in each copy
+    set brackets {}
+    set index 0
+    foreach plan $plans {
+        if {[dict get $plan kind] eq "domino"} {
+            foreach slew $pulse_slews {
+                if {[lsearch -exact -real $slews $slew] < 0} {
+                    error "char: pulse slew $slew ns is not a point of the slew index"
                 }
-                set name [dict get [lindex $plans $index] name]
-                if {[catch {search_step $low $high $widths $verdicts $first} bracket]} {
-                    error "char: $name at slew $slew ns: $bracket"
-                }
-                dict set brackets $index [list {*}$bracket $delay]
+                dict set brackets [list $index $slew] [list 0.0 $pulse_longest]
             }
         }
-        dict for {index bracket} $brackets {
-            set name [dict get [lindex $plans $index] name]
-            dict set results cells $name pulse $slewIndex [lindex $bracket 1]
+        incr index
+    }
+    set wrong {}
+    for {set step 0} {$step < $pulse_steps && [dict size $brackets] > 0} {incr step} {
+        set first [expr {$step == 0}]
+        set all [settled_run session $layout $vdd [list ::char::PulseJobs $plans $results $brackets $first] $window "the pulse search"]
+        set judged [search_round $plans $brackets $all $first [list ::char::PulseVerdict $pulse_slews] width]
+        set brackets [dict get $judged brackets]
+        set wrong [dict merge $wrong [dict get $judged wrong]]
+    }
+    dict for {key bracket} $brackets {
+        lassign $key index slew
+        set name [dict get [lindex $plans $index] name]
+        dict set results cells $name pulse [lsearch -exact -real $slews $slew] [lindex $bracket 1]
+        if {[dict exists $wrong $key]} {
+            dict set results cells $name pulse_wrong [lsearch -exact -real $slews $slew] [dict get $wrong $key]
         }
+    }
+
+    # setup of each falling data pin, every side state and slew pair side
+    # by side in each copy
+    set brackets {}
+    set index 0
+    foreach plan $plans {
+        if {[dict get $plan kind] eq "domino"} {
+            dict for {pin sides} [dict get $plan setups] {
+                for {set side 0} {$side < [llength $sides]} {incr side} {
+                    foreach data_slew $pulse_slews {
+                        foreach clock_slew $pulse_slews {
+                            dict set brackets [list $index $pin $side $data_slew $clock_slew] [setup_bracket $data_slew $clock_slew]
+                        }
+                    }
+                }
+            }
+        }
+        incr index
+    }
+    # Try a lead of 0 first, the points spread over the copies.  A point
+    # right at 0 is written as 0 and searched no further.  The others try
+    # the top of their bracket, which must be right, and then search.
+    set zero [dict map {key bracket} $brackets {list 0.0}]
+    set found {}
+    set searched {}
+    dict for {key verdicts} [setup_trials session $layout $vdd $plans $zero "the setup at a lead of 0"] {
+        if {[lindex $verdicts 0]} {
+            dict set found $key 0.0
+        } else {
+            dict set searched $key [dict get $brackets $key]
+        }
+    }
+    if {[dict size $searched] > 0} {
+        set top [dict map {key bracket} $searched {lrange $bracket 1 1}]
+        dict for {key verdicts} [setup_trials session $layout $vdd $plans $top "the setup at the top of its bracket"] {
+            if {![lindex $verdicts 0]} {
+                error "char: [dict get [lindex $plans [lindex $key 0]] name], [lrange $key 1 end]: no lead up to [lindex [dict get $brackets $key] 1] ns gives a right evaluate"
+            }
+        }
+    }
+    for {set step 0} {$step < $setup_steps && [dict size $searched] > 0} {incr step} {
+        set all [settled_run session $layout $vdd [list ::char::SetupJobs $plans [CopyTrials $searched 0]] $window "the setup search"]
+        set judged [search_round $plans $searched $all 0 [list ::char::SetupVerdict $vdd] lead]
+        set searched [dict get $judged brackets]
+    }
+    dict for {key bracket} $searched {
+        dict set found $key [lindex $bracket 1]
+    }
+    set leads {}
+    dict for {key bracket} $brackets {
+        lassign $key index pin side data_slew clock_slew
+        dict lappend leads [list $index $pin $data_slew $clock_slew] [dict get $found $key]
+    }
+    dict for {key values} $leads {
+        lassign $key index pin data_slew clock_slew
+        set name [dict get [lindex $plans $index] name]
+        set side [setup_pick $values]
+        set row [lsearch -exact -real $pulse_slews $data_slew]
+        set column [lsearch -exact -real $pulse_slews $clock_slew]
+        dict set results cells $name setup $pin $row $column [lindex $values $side]
+        dict set results cells $name setup_side $pin $row $column [lindex [dict get [lindex $plans $index] setups $pin] $side]
     }
 
     close_session session
@@ -687,20 +800,261 @@ proc char::TableJobs {plans results slew pins window} {
     return $jobs
 }
 
-proc char::PulseJobs {plans brackets slew first window} {
+# Answers the trials of each copy of each cell, in the order of the
+# bracket keys, the copy taking the trial of its own number in each.
+proc char::CopyTrials {brackets first} {
     variable copies
-    set jobs {}
-    dict for {index bracket} $brackets {
-        lassign $bracket low high delay
-        set plan [lindex $plans $index]
+    set trials {}
+    dict for {key bracket} $brackets {
+        lassign $bracket low high
         set copy 0
-        foreach width [search_widths $low $high $copies $first] {
-            lappend jobs [dict create name [dict get $plan name] cell $index copy $copy load [lindex [dict get $plan loads] end] \
-                timeline [pulse_timeline $plan $slew $width $delay]]
+        foreach value [search_widths $low $high $copies $first] {
+            dict lappend trials [lindex $key 0],$copy [list $key $value]
             incr copy
         }
     }
+    return $trials
+}
+
+# The enabling evaluate takes the slowest state of the CLK arc, the others
+# each stack of the cell.
+proc char::PulseJobs {plans results brackets first window} {
+    variable copies
+    set trials [CopyTrials $brackets $first]
+    set jobs {}
+    set index 0
+    foreach plan $plans {
+        if {[dict get $plan kind] eq "domino"} {
+            set vectors [list enabling [dict get $results cells [dict get $plan name] sides 0]]
+            set number 0
+            foreach stack [dict get $plan stacks] {
+                lappend vectors stack[incr number] $stack
+            }
+            for {set copy 0} {$copy < $copies} {incr copy} {
+                set list [lmap trial [dict get $trials $index,$copy] {
+                    set key [lindex $trial 0]
+                    dict create slew [lindex $key 1] width [lindex $trial 1] \
+                        longest [lindex [search_widths {*}[dict get $brackets $key] $copies $first] end]
+                }]
+                lappend jobs [dict create name [dict get $plan name] cell $index copy $copy load [lindex [dict get $plan loads] end] \
+                    timeline [pulse_timeline $plan $list $vectors]]
+            }
+        }
+        incr index
+    }
     return $jobs
+}
+
+# The setup runs at the lightest load, where X follows dyn most closely.
+# trials holds by cell and copy a list of {key lead}; a copy without
+# trials is held quiet.
+proc char::SetupJobs {plans trials window} {
+    variable copies
+    set jobs {}
+    set index 0
+    foreach plan $plans {
+        if {[dict get $plan kind] eq "domino"} {
+            for {set copy 0} {$copy < $copies} {incr copy} {
+                if {![dict exists $trials $index,$copy]} continue
+                set list [lmap trial [dict get $trials $index,$copy] {
+                    lassign [lindex $trial 0] cell pin side data_slew clock_slew
+                    dict create pin $pin side [lindex [dict get $plan setups $pin] $side] \
+                        data_slew $data_slew clock_slew $clock_slew lead [lindex $trial 1]
+                }]
+                lappend jobs [dict create name [dict get $plan name] cell $index copy $copy load [lindex [dict get $plan loads] 0] \
+                    timeline [setup_timeline $plan $list]]
+            }
+        }
+        incr index
+    }
+    return $jobs
+}
+
+# Answers the verdicts of one copy's slots and the kinds that were wrong.
+proc char::PulseVerdict {slews figures slots} {
+    set verdicts {}
+    set kinds {}
+    for {set slot 0} {$slot < $slots} {incr slot} {
+        if {![dict exists $figures checks $slot]} {
+            error "char: no verdict of the pulse trial in slot $slot"
+        }
+        set wrong {}
+        dict for {kind right} [dict get $figures checks $slot] {
+            if {!$right} {
+                lappend wrong $kind
+            }
+        }
+        lappend verdicts [expr {[llength $wrong] == 0}]
+        lappend kinds $wrong
+    }
+    return [list $verdicts $kinds]
+}
+
+# X must stay below VDD/4 through the evaluate.
+proc char::SetupVerdict {vdd figures slots} {
+    set verdicts {}
+    for {set slot 0} {$slot < $slots} {incr slot} {
+        if {![dict exists $figures peaks $slot]} {
+            error "char: no peak of X in setup slot $slot"
+        }
+        set peak [dict get $figures peaks $slot]
+        if {![string is double -strict $peak]} {
+            error "char: the peak of X in setup slot $slot is '$peak'"
+        }
+        lappend verdicts [expr {$peak < $vdd / 4.0}]
+    }
+    return [list $verdicts [lrepeat $slots {}]]
+}
+
+# Answers the trials of a list of leads for each key, dealt over the
+# copies of each cell in turn, and where each trial stands as {copy slot}.
+proc char::spread_leads {leads} {
+    variable copies
+    set trials {}
+    set places {}
+    set dealt {}
+    dict for {key list} $leads {
+        set index [lindex $key 0]
+        set spots {}
+        foreach lead $list {
+            set number [expr {[dict exists $dealt $index] ? [dict get $dealt $index] : 0}]
+            dict set dealt $index [expr {$number + 1}]
+            set copy [expr {$number % $copies}]
+            set slot [expr {$number / $copies}]
+            dict lappend trials $index,$copy [list $key $lead]
+            lappend spots [list $copy $slot]
+        }
+        dict set places $key $spots
+    }
+    return [dict create trials $trials places $places]
+}
+
+# Answers by key the verdicts of the spread trials, in the order of its
+# leads.
+proc char::spread_verdicts {plans spread all judge} {
+    variable copies
+    set trials [dict get $spread trials]
+    set verdicts {}
+    set position 0
+    set index 0
+    foreach plan $plans {
+        for {set copy 0} {$copy < $copies} {incr copy} {
+            if {[dict exists $trials $index,$copy]} {
+                set count [llength [dict get $trials $index,$copy]]
+                dict set verdicts $index,$copy [lindex [{*}$judge [lindex $all $position] $count] 0]
+                incr position
+            }
+        }
+        incr index
+    }
+    if {$position != [llength $all]} {
+        error "char: the setup has [llength $all] results for $position copies"
+    }
+    set result {}
+    dict for {key spots} [dict get $spread places] {
+        set index [lindex $key 0]
+        set list {}
+        foreach spot $spots {
+            lassign $spot copy slot
+            lappend list [lindex [dict get $verdicts $index,$copy] $slot]
+        }
+        dict set result $key $list
+    }
+    return $result
+}
+
+# Runs setup trials at the given leads by key and answers their verdicts.
+proc char::setup_trials {sessionName layout vdd plans leads what} {
+    upvar $sessionName session
+    if {[dict size $leads] == 0} {
+        return {}
+    }
+    set spread [spread_leads $leads]
+    set all [settled_run session $layout $vdd [list ::char::SetupJobs $plans [dict get $spread trials]] 0.0 $what]
+    return [spread_verdicts $plans $spread $all [list ::char::SetupVerdict $vdd]]
+}
+
+# One step of searches that run side by side: each copy of a cell holds
+# one trial of every bracket of that cell, in the order of the keys.
+# Answers the narrowed brackets and, for each, the kinds that were wrong
+# at the largest wrong trial.
+proc char::search_round {plans brackets all first judge what} {
+    variable copies
+    set counts {}
+    dict for {key bracket} $brackets {
+        dict incr counts [lindex $key 0]
+    }
+    set verdicts {}
+    set position 0
+    set index 0
+    foreach plan $plans {
+        if {[dict exists $counts $index]} {
+            for {set copy 0} {$copy < $copies} {incr copy} {
+                dict set verdicts $index,$copy [{*}$judge [lindex $all $position] [dict get $counts $index]]
+                incr position
+            }
+        }
+        incr index
+    }
+    if {$position != [llength $all]} {
+        error "char: the search has [llength $all] results for $position copies"
+    }
+    set narrowed {}
+    set wrong {}
+    set slots {}
+    dict for {key bracket} $brackets {
+        set index [lindex $key 0]
+        set slot [expr {[dict exists $slots $index] ? [dict get $slots $index] : 0}]
+        dict set slots $index [expr {$slot + 1}]
+        lassign $bracket low high
+        set values [search_widths $low $high $copies $first]
+        set list {}
+        set kinds {}
+        for {set copy 0} {$copy < $copies} {incr copy} {
+            lassign [dict get $verdicts $index,$copy] copyVerdicts copyKinds
+            lappend list [lindex $copyVerdicts $slot]
+            lappend kinds [lindex $copyKinds $slot]
+        }
+        set name [dict get [lindex $plans $index] name]
+        if {[catch {search_step $low $high $values $list $first $what} result]} {
+            error "char: $name, [lrange $key 1 end]: $result"
+        }
+        dict set narrowed $key $result
+        for {set copy [expr {$copies - 1}]} {$copy >= 0} {incr copy -1} {
+            if {![lindex $list $copy]} {
+                dict set wrong $key [list [lindex $values $copy] [lindex $kinds $copy]]
+                break
+            }
+        }
+    }
+    return [dict create brackets $narrowed wrong $wrong]
+}
+
+# Answers the index of the side state that needs the longest lead, the
+# first of equals.
+proc char::setup_pick {leads} {
+    if {[llength $leads] == 0} {
+        error "char: no setup to pick the longest from"
+    }
+    set best 0
+    for {set index 0} {$index < [llength $leads]} {incr index} {
+        if {![string is double -strict [lindex $leads $index]]} {
+            error "char: '[lindex $leads $index]' is not a setup"
+        }
+        if {[lindex $leads $index] > [lindex $leads $best]} {
+            set best $index
+        }
+    }
+    return $best
+}
+
+# Liberty value of a setup: rounded as every time, and never below 0,
+# because inputs may only rise during evaluate.
+proc char::setup_value {ns} {
+    if {[string is double -strict $ns] && $ns <= 0} {
+        return 0.0
+    }
+    return [liberty_time $ns]
 }
 
 # Energy of an arc less leakage, and less the load's C V^2 where the

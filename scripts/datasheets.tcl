@@ -523,6 +523,47 @@ proc ::otkeep::datasheets::pulse_widths {library path cell} {
     fail "$path, cell $cell has no min_pulse_width on CLK"
 }
 
+# the setup of each falling data pin against CLK's rise, in ps, as rows
+# of pin, data slew and one value for each CLK slew, with the CLK slews
+proc ::otkeep::datasheets::setups {library path cell} {
+    set group [only [groups $library cell [list $cell]] "cell ($cell)" $path]
+    set rows {}
+    set clocks {}
+    foreach pin [groups $group pin] {
+        set name [lindex [dict get $pin args] 0]
+        if {$name in {CLK X}} continue
+        set found {}
+        foreach timing [groups $pin timing] {
+            if {[attribute $timing timing_type] eq "setup_rising" && [attribute $timing related_pin] eq "CLK"} {
+                lappend found $timing
+            }
+        }
+        set where "$path, cell $cell, pin $name"
+        set timing [only $found "setup_rising timing group related to CLK" $where]
+        set table [only [groups $timing fall_constraint] fall_constraint $where]
+        set data [table_index $table index_1 $where]
+        set clock [table_index $table index_2 $where]
+        set values [table_rows $table values $where]
+        if {[llength $values] != [llength $data]} {
+            fail "$where: the setup has [llength $values] rows for [llength $data] data slews"
+        }
+        if {$clocks ne "" && $clock ne $clocks} {
+            fail "$where: the setup's CLK slews differ from those of the cell's other pins"
+        }
+        set clocks $clock
+        foreach slew $data row $values {
+            if {[llength $row] != [llength $clock]} {
+                fail "$where: a setup row has [llength $row] values for [llength $clock] CLK slews"
+            }
+            lappend rows [list $name [figure [expr {$slew * 1000}]] {*}[lmap value $row {figure [expr {$value * 1000}]}]]
+        }
+    }
+    if {[llength $rows] == 0} {
+        fail "$path, cell $cell has no data pin with a setup"
+    }
+    return [list $clocks $rows]
+}
+
 proc ::otkeep::datasheets::ratio {a b} {
     return [format %.3g [expr {double($a) / $b}]]
 }
@@ -673,6 +714,15 @@ proc ::otkeep::datasheets::page {pair results report library library_path kit_ar
             lappend rows [list [figure [expr {$value * 1000}]] [figure [expr {$width * 1000}]]]
         }
         lappend lines {*}[table {"CLK slew (ps)" "minimum width (ps)"} $rows]
+
+        lassign [setups $library $library_path $cell] clocks rows
+        lappend lines "Setup of falling data" "---------------------" ""
+        lappend lines "lib/otkeep__tt_27.lib gives the setup below, the least lead of a data input's 50% fall before CLK's 50% rise for which X stays below VDD/4 through that evaluate, with the worst charge sharing of the other stacks. It is never below 0, because inputs may only rise during evaluate. signoff does not simulate it. scripts/pulse.tcl checks the setups of otkeep_dand4_1 and otkeep_dao21_1 with a second simulation at ss_n40 and ss_125." ""
+        set heading [list pin "data slew (ps)"]
+        foreach clock $clocks {
+            lappend heading "CLK slew [figure [expr {$clock * 1000}]] ps"
+        }
+        lappend lines {*}[table $heading $rows]
     }
 
     lappend lines "Run" "---" "" "``make datasheets`` at commit $commit made every bench figure, after ``signoff run signoff/otkeep.toml`` in the same tree gave the area and margin figures." ""

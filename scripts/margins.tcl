@@ -24,10 +24,7 @@ proc ::otkeep::margins::short {cell} {
 }
 
 # The data vectors of each test.  Contention takes every single enabling
-# path, the vectors that make the pull-down conduct and stop doing so when
-# any input falls.  Charge sharing takes every largest vector that leaves
-# it off, each of which opens the top of a stack above an input that stays
-# low.
+# path and charge sharing every stack, as the characteriser defines them.
 proc ::otkeep::margins::vectors {cell} {
     if {![regexp {^otkeep_([a-z0-9]+)_([0-9]+)$} $cell -> base drive]} {
         error "margins: $cell is not an otkeep cell name"
@@ -38,29 +35,7 @@ proc ::otkeep::margins::vectors {cell} {
     }
     set inputs [dict get $entry inputs]
     set tree [::otkeep::parse_expression [dict get $entry pulldown]]
-    set paths {}
-    set stacks {}
-    foreach vector [::char::vectors $inputs] {
-        set on [::char::truth $tree $vector]
-        set single $on
-        set largest [expr {!$on}]
-        foreach pin $inputs {
-            set flipped [dict merge $vector [list $pin [expr {1 - [dict get $vector $pin]}]]]
-            if {[dict get $vector $pin] && [::char::truth $tree $flipped]} {
-                set single 0
-            }
-            if {![dict get $vector $pin] && ![::char::truth $tree $flipped]} {
-                set largest 0
-            }
-        }
-        if {$single} {
-            lappend paths $vector
-        }
-        if {$largest} {
-            lappend stacks $vector
-        }
-    }
-    return [dict create inputs $inputs paths $paths stacks $stacks \
+    return [dict create inputs $inputs paths [::char::single_paths $tree $inputs] stacks [::char::stacks $tree $inputs] \
         load [lindex [dict get $::char::loads [dict get $entry nearest]] 0]]
 }
 

@@ -140,21 +140,167 @@ namespace eval ::otkeep::char_test {
         llength [level_problems 0.181 0]
     } -result 1
 
-    proc pulse_right {output dyn} {
-        return [dict get [::char::figures [dict create measures [list [dict create type verdict at 30.0]]] [list [list $output $dyn]] 1.8] right]
+    # pulse-width verdicts, at VDD 1.8 V
+
+    proc enabling_right {output dyn} {
+        set measure [dict create type final slot 0 kind enabling at 30.0]
+        return [dict get [::char::figures [dict create measures [list $measure]] [list [list $output $dyn]] 1.8] checks 0 enabling]
     }
 
-    test char-verdict-right {X just under 10 % and dyn just over 90 % of VDD is right} -body {
-        pulse_right 0.179 1.621
+    test char-enabling-right {X just over half of VDD and dyn just under 10 % is right} -body {
+        enabling_right 0.901 0.179
     } -result 1
 
-    test char-verdict-x-high {X just over 10 % of VDD is wrong} -body {
-        pulse_right 0.181 1.621
+    test char-enabling-x-low {X just under half of VDD is wrong} -body {
+        enabling_right 0.899 0.179
     } -result 0
 
-    test char-verdict-dyn-low {dyn just under 90 % of VDD is wrong} -body {
-        pulse_right 0.179 1.619
+    test char-enabling-dyn-high {dyn just over 10 % of VDD is wrong} -body {
+        enabling_right 1.621 0.181
     } -result 0
+
+    proc kept {values} {
+        set measure [dict create type kept slot 2 kind stack1 from 10.0 to 30.0]
+        set figures [::char::figures [dict create measures [list $measure]] [list $values] 1.8]
+        if {[llength [dict get $figures failed]] > 0} {
+            return "failed"
+        }
+        return [dict get $figures checks 2 stack1]
+    }
+
+    test char-kept-right {X just under VDD/4 after its fall and dyn just over 90 % is right} -body {
+        kept {12.0e-9 0.449 1.621}
+    } -result 1
+
+    test char-kept-peak {X just over VDD/4 after its fall is wrong} -body {
+        kept {12.0e-9 0.451 1.621}
+    } -result 0
+
+    test char-kept-dyn-low {dyn just under 90 % of VDD is wrong} -body {
+        kept {12.0e-9 0.449 1.619}
+    } -result 0
+
+    test char-kept-never-fell {X that never falls below 10 % of VDD is wrong} -body {
+        kept {{} {} {}}
+    } -result 0
+
+    test char-kept-fell-late {X that falls only after the evaluate is wrong} -body {
+        kept {30.5e-9 {} {}}
+    } -result 0
+
+    test char-kept-missing {a missing peak after a fall fails} -body {
+        kept {12.0e-9 {} 1.621}
+    } -result failed
+
+    # setup search
+
+    test char-setup-bracket {the lead bracket runs from 0 past both half ramps} -body {
+        lmap value [::char::setup_bracket 0.6 1.2] {format %.3f $value}
+    } -result {0.000 1.700}
+
+    proc setup_verdicts {peaks} {
+        set figures [dict create peaks {}]
+        set slot 0
+        foreach peak $peaks {
+            dict set figures peaks $slot $peak
+            incr slot
+        }
+        return [lindex [::char::SetupVerdict 1.6 $figures [llength $peaks]] 0]
+    }
+
+    test char-setup-verdict {X just under VDD/4 is right and just over wrong} -body {
+        setup_verdicts {0.399 0.401}
+    } -result {1 0}
+
+    test char-setup-verdict-missing {a missing peak fails} -body {
+        verdict {::char::SetupVerdict 1.6 [dict create peaks {0 0.1}] 2}
+    } -result {fail: char: no peak of X in setup slot 1}
+
+    test char-setup-verdict-garbled {a garbled peak fails} -body {
+        verdict {::char::SetupVerdict 1.6 [dict create peaks {0 0.1 1 0.1x}] 2}
+    } -result {fail: char: the peak of X in setup slot 1 is '0.1x'}
+
+    test char-setup-inside {a turn at the bracket's top, right only there, narrows to the last part} -body {
+        set leads [::char::search_widths -1.0 0.4 7 1]
+        lmap value [::char::search_step -1.0 0.4 $leads {0 0 0 0 0 0 1} 1 lead] {format %.3f $value}
+    } -result {0.200 0.400}
+
+    test char-setup-past {a wrong verdict at the bracket's top fails} -body {
+        set leads [::char::search_widths -1.0 0.4 7 1]
+        verdict {::char::search_step -1.0 0.4 $leads {0 0 0 0 0 0 0} 1 lead}
+    } -result {fail: char: no lead up to 0.4 ns gives a right evaluate}
+
+    test char-setup-spread {the leads of each key are dealt over the copies in turn} -body {
+        set leads [dict create {0 A 0 0.01 0.01} {0.0 0.2} {0 B 0 0.01 0.01} {0.0 0.3}]
+        dict get [::char::spread_leads $leads] places
+    } -result {{0 A 0 0.01 0.01} {{0 0} {1 0}} {0 B 0 0.01 0.01} {{2 0} {3 0}}}
+
+    # Judges each copy's slots from a list of verdicts per copy.
+    proc listed_judge {figures count} {
+        return [list $figures {}]
+    }
+
+    proc ends {first second} {
+        set leads [dict create {0 A 0 0.01 0.01} {0.0 0.2} {0 B 0 0.01 0.01} {0.0 0.3}]
+        set spread [::char::spread_leads $leads]
+        set all [list [list $first] {1} [list $second] {1}]
+        return [::char::spread_verdicts [list [dict create name otkeep_dand2_1]] $spread $all ::otkeep::char_test::listed_judge]
+    }
+
+    test char-setup-verdicts-first {a point wrong at 0 is told apart when it comes first} -body {
+        ends 0 1
+    } -result {{0 A 0 0.01 0.01} {0 1} {0 B 0 0.01 0.01} {1 1}}
+
+    test char-setup-verdicts-last {a point wrong at 0 is told apart when it comes last} -body {
+        ends 1 0
+    } -result {{0 A 0 0.01 0.01} {1 1} {0 B 0 0.01 0.01} {0 1}}
+
+    test char-setup-verdicts-short {fewer results than copies with trials fail} -body {
+        set leads [dict create {0 A 0 0.01 0.01} {0.0 0.2}]
+        verdict {::char::spread_verdicts [list [dict create name otkeep_dand2_1]] [::char::spread_leads $leads] {{1}} ::otkeep::char_test::listed_judge}
+    } -result {fail: char: the setup has 1 results for 2 copies}
+
+    test char-setup-pick-last {the longer lead wins when it comes last} -body {
+        ::char::setup_pick {0.120 0.135}
+    } -result 1
+
+    test char-setup-pick-first {the longer lead wins when it comes first} -body {
+        ::char::setup_pick {0.135 0.120}
+    } -result 0
+
+    test char-setup-pick-garbled {a lead that is no number fails} -body {
+        verdict {::char::setup_pick {0.135 n/a}}
+    } -result {fail: char: 'n/a' is not a setup}
+
+    test char-setup-clamp {a negative search result is written as 0} -body {
+        ::char::setup_value -0.2003
+    } -result 0.0
+
+    test char-setup-zero {a point right at a lead of 0 is written as 0} -body {
+        ::char::setup_value 0.0
+    } -result 0.0
+
+    test char-setup-garbled {a setup that is no number fails} -body {
+        verdict {::char::setup_value 0.1x}
+    } -result {fail: char: '0.1x' is not a time}
+
+    test char-setup-round {a positive search result gains 1 ps and rounds up} -body {
+        ::char::setup_value 0.1234
+    } -result 0.125
+
+    test char-setup-sides-dao21 {B1 of dao21 takes each precharge state under a stack that covers it} -body {
+        lmap side [dict get [::char::cell_plan otkeep_dao21_1] setups B1] {
+            list [dict get $side before] [dict get $side after]
+        }
+    } -result {{{A1 0 A2 0 B1 1} {A1 0 A2 1 B1 0}} {{A1 0 A2 0 B1 1} {A1 1 A2 0 B1 0}} {{A1 0 A2 1 B1 1} {A1 0 A2 1 B1 0}} {{A1 1 A2 0 B1 1} {A1 1 A2 0 B1 0}}}
+
+    test char-stacks-dand4 {each stack of an and4 leaves one input low} -body {
+        dict get [::char::cell_plan otkeep_dand4_1] stacks
+    } -result {{A 0 B 1 C 1 D 1} {A 1 B 0 C 1 D 1} {A 1 B 1 C 0 D 1} {A 1 B 1 C 1 D 0}}
+
+    test char-stacks-dor4 {an or4 has one stack, every input low} -body {
+        dict get [::char::cell_plan otkeep_dor4_1] stacks
+    } -result {{A 0 B 0 C 0 D 0}}
 
     # picks
 

@@ -89,6 +89,29 @@ namespace eval ::otkeep::datasheets_test {
         }
     } -match glob -result {{rise 600.0 fall 700.0 energy 11.0} 1 {margins: *index_2: 0.0100002 is not a point of the table's index (0.0005, 0.01)}}
 
+    proc setups {name} {
+        attempt {
+            set library [::otkeep::datasheets::read_liberty [path $name]]
+            ::otkeep::datasheets::setups $library [path $name] otkeep_dand2_1
+        }
+    }
+
+    test datasheets-setup-good {each data pin gives a row for each data slew, in ps} -body {
+        setups datasheets_setup_good.lib
+    } -result {{0.0100000 0.1224740 1.5000000} {{A 10 0 12 250} {A 1500 0 0 125} {B 10 0 12 250} {B 1500 0 0 125}}}
+
+    test datasheets-setup-missing {a data pin without a setup fails} -body {
+        setups datasheets_setup_missing.lib
+    } -match glob -result {fail: datasheets: *pin B has no setup_rising timing group related to CLK}
+
+    test datasheets-setup-short-row {a setup row short of a value fails} -body {
+        setups datasheets_setup_short_row.lib
+    } -match glob -result {fail: datasheets: *pin B: a setup row has 2 values for 3 CLK slews}
+
+    test datasheets-setup-garbled {a garbled setup value fails} -body {
+        setups datasheets_setup_garbled.lib
+    } -match glob -result {fail: *0.0x0*}
+
     test datasheets-kit-no-cell {a kit cell missing from the Liberty fails} -body {
         attempt {::otkeep::datasheets::kit_cell [path datasheets_kit.lib] sky130_fd_sc_hd__and4_1}
     } -match glob -result {fail: datasheets: *datasheets_kit.lib has no cell (sky130_fd_sc_hd__and4_1)}

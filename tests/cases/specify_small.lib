@@ -1,5 +1,6 @@
 library ("specify_small") {
     /* Entry (r, c) of each table is base + r/100 + c/1000 + 0.0006, so row 4, column 4 holds base + 0.0446. */
+    /* Entry (r, c), counted from 0, of the setup of A is 0.1 + r/100 + c/1000, and of B 0.2 + r/100 + c/1000. The slew 0.1224740 ns is entry (2, 1) of A and (1, 2) of B, within 1 ppm. */
     delay_model : "table_lookup";
     time_unit : "1ns";
     voltage_unit : "1V";
@@ -16,17 +17,46 @@ library ("specify_small") {
         variable_1 : "related_pin_transition";
         index_1("1, 2, 3");
     }
+    lu_table_template ("constraint_3_3") {
+        variable_1 : "constrained_pin_transition";
+        variable_2 : "related_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
     cell ("otkeep_dand2_1") {
         area : 10.010000000;
         pin ("A") {
             capacitance : 0.0015000000;
             clock : "false";
             direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                fall_constraint ("constraint_3_3") {
+                    index_1("0.0100000000, 0.0500000000, 0.1224741000, 1.5000000000");
+                    index_2("0.0100000000, 0.1224740000, 1.5000000000");
+                    values("0.1000000000, 0.1010000000, 0.1020000000", \
+                           "0.1100000000, 0.1110000000, 0.1120000000", \
+                           "0.1200000000, 0.1210000000, 0.1220000000", \
+                           "0.1300000000, 0.1310000000, 0.1320000000");
+                }
+            }
         }
         pin ("B") {
             capacitance : 0.0015000000;
             clock : "false";
             direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                fall_constraint ("constraint_3_3") {
+                    index_1("0.0100000000, 0.1224739000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1224740000, 1.5000000000");
+                    values("0.2000000000, 0.2010000000, 0.2020000000, 0.2030000000", \
+                           "0.2100000000, 0.2110000000, 0.2120000000, 0.2130000000", \
+                           "0.2200000000, 0.2210000000, 0.2220000000, 0.2230000000");
+                }
+            }
         }
         pin ("CLK") {
             capacitance : 0.0015000000;
