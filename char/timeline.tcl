@@ -371,7 +371,7 @@ proc char::setup_timeline {plan trials} {
 # high.  CLK rises at the same time in every copy, longest after the
 # start of its fall in the copy with the longest pulse.
 namespace eval char {
-    variable pulse_discharge 7.0
+    variable pulse_discharge 10.0
     variable pulse_observe 5.0
 }
 
@@ -401,8 +401,10 @@ proc char::pulse_timeline {plan trials vectors} {
             SetInputs timeline $inputs [AllInputs $inputs 1] $t
             set t [expr {$t + $fast + $pulse_discharge}]
 
-            # the low pulse, the inputs falling at its fall
-            Measure timeline type level arc pulse at $t level 1
+            # The low pulse, the inputs falling at its fall.  X must have
+            # settled within 1% of VDD first: at the heaviest load a pulse
+            # after X at 98% is right where one after a settled X is not.
+            Measure timeline type level arc pulse at $t level 1 within 0.01
             set rise [expr {$t + $ramp / 2.0 + $longest}]
             set fall [expr {$rise - $width}]
             Pulse timeline CLK [expr {$fall - $ramp / 2.0}] $ramp $width

@@ -330,7 +330,8 @@ proc char::figures {timeline values vdd} {
             level {
                 set level [lindex $value 0]
                 set want [dict get $measure level]
-                if {($want && $level < 0.9 * $vdd) || (!$want && $level > 0.1 * $vdd)} {
+                set within [expr {[dict exists $measure within] ? [dict get $measure within] : 0.1}]
+                if {($want && $level < (1.0 - $within) * $vdd) || (!$want && $level > $within * $vdd)} {
                     dict lappend figures unsettled "[dict get $measure arc] at [format %.3f [dict get $measure at]] ns: [format %.3f $level] V"
                 }
             }

@@ -136,6 +136,19 @@ namespace eval ::otkeep::char_test {
         level_problems 0.179 0
     } -result {}
 
+    proc settled_problems {level} {
+        set measure [dict create type level arc pulse at 5.0 level 1 within 0.01]
+        return [dict get [::char::figures [dict create measures [list $measure]] [list [list $level]] 1.8] unsettled]
+    }
+
+    test char-level-settled-inside {a high output just above 99 % of VDD has settled within 1 %} -body {
+        settled_problems 1.7821
+    } -result {}
+
+    test char-level-settled-outside {a high output just below 99 % of VDD has not} -body {
+        llength [settled_problems 1.7819]
+    } -result 1
+
     test char-level-low-outside {a low output just above 10 % of VDD has not} -body {
         llength [level_problems 0.181 0]
     } -result 1
