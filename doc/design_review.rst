@@ -79,11 +79,12 @@ built yet.
      - signoff does not re-simulate the minimum precharge pulse width.
      - wrong result
      - A second simulation from the worst history checks the width.
-     - scripts/pulse.tcl, run as the pulse stage of `make test`. At
-       3e8dab3 all 24 cases (four cells, ss_n40 and ss_125, three slews)
-       are right at the Liberty width and wrong at 0.7 of it. Its reader
-       and verdict are tested in tests/pulse.test, and the characteriser's
-       search on known thresholds in tests/char.test.
+     - scripts/pulse.tcl, run as the pulse stage of `make test`. On the
+       Liberty of a94dabb all 24 cases (four cells, ss_n40 and ss_125,
+       three slews) are right at the Liberty width and wrong at 0.7 of it,
+       under the definition of DR-14. Its reader and verdict are tested in
+       tests/pulse.test, and the characteriser's search on known thresholds
+       in tests/char.test.
    * - DR-8
      - OpenROAD removes otkeep_ckdrv_4 from the block as a buffer.
      - blocks the release
@@ -108,6 +109,138 @@ built yet.
        checked in ngspice.
      - Open. The macro is not built yet.
 
+Review of the input timing, fingers and sizing changes
+------------------------------------------------------
+
+A later review read the changes to the plan for the falling-data setup,
+the minimum CLK-low width under charge sharing and the drive-2 cells. Its
+findings follow in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-11
+     - The characteriser tries every enabling vector as a side state, 255
+       for an eight-input OR, and the char stage would not fit the budget.
+     - blocks the release
+     - Evaluate arcs pick among the minimal enabling vectors, and the
+       precharge arc takes the all-on vector.
+     - Open. otkeep_dor8_2 is not drawn yet.
+   * - DR-12
+     - A setup of falling data searched alone, about -0.20 ns for B1 of
+       dao21_1 at ss_125, still lets a legal rise of A2 in the same
+       evaluate latch X.
+     - blocks the release
+     - The setup search opens every other stack at CLK's rise in the same
+       evaluate, tries every side state, and writes no setup below 0.
+     - tests/char.test, char-setup-* and char-stacks-*. Every side state of
+       every data pin is right at a lead of 0 at every slew and all five
+       corners, so every setup of lib/ at a94dabb is 0. scripts/pulse.tcl
+       simulates the setups of dand4_1 and dao21_1 again at ss_n40 and
+       ss_125. On the Liberty of a94dabb all 126 points are right at 0 for
+       every side state, and each is wrong when the pin falls 1 ns after
+       CLK's rise has ended. A lead 30 % short of 0 does not exist. The
+       arcs check of signoff notes that it does not simulate these setups.
+   * - DR-13
+     - Icarus Verilog 13.0 ignores timing checks, so a `$setup` alone sets
+       no X.
+     - wrong behaviour
+     - The limit goes into the specify block as `$setup` and into
+       parameters that a behavioural check in the model body reads.
+     - tests/verilog.test runs each domino model in iverilog with limits
+       from a test Liberty, with data falling 1 ps inside and 1 ps outside
+       the limit and after X has risen. tests/specify.test covers the
+       generated regions. The logic and liberty checks of signoff pass on
+       the models of a94dabb, whose limits are all 0.
+   * - DR-14
+     - The minimum CLK-low width was the cell's own output fall less a
+       setup-like margin, because the inputs fell one precharge delay
+       after CLK.
+     - wrong result
+     - The inputs fall at CLK's fall, and a width is accepted only when the
+       enabling evaluate and each stack's charge-sharing evaluate after it
+       are right.
+     - tests/char.test, char-enabling-* and char-kept-*, the widths of
+       lib/ at a94dabb in the table below, and scripts/pulse.tcl on that
+       Liberty, as DR-7 gives.
+   * - DR-15
+     - The trail-cover enumeration stops at ten transistors, and dor8_2 has
+       sixteen pull-down fingers.
+     - blocks the release
+     - The enumeration is bounded by edge classes.
+     - Open. The template does not draw fingers yet.
+
+The second review's case 2, as it stood before the fix, was run once in a
+probe deck, not kept: otkeep_dand4_1 at ss_n40, every input high in the
+previous evaluate, CLK low for the width of lib/ at 25f97f8, the inputs
+falling at CLK's fall, and A, B and C rising at CLK's rise with D low. At
+the lightest table load the peak of X in the evaluate was 26, 11 and 11 mV
+at the CLK slews 0.01, 0.122 and 1.5 ns. At the heaviest load X had not
+fallen when CLK rose (0.75, 0.81 and 0.99 V). At the two faster slews it
+then fell to 48 mV, but at 1.5 ns it stayed between 0.47 and 0.99 V, 29 to
+62 % of VDD, for about 30 ns, with dyn between 0.86 and 0.94 V, and fell
+only about 45 ns after CLK rose. With the heaviest load the keeper is still
+off when the stack opens, because X has not fallen.
+
+The table gives the minimum CLK-low width before and after DR-14, in ps,
+for the CLK slews 0.01, 0.122 and 1.5 ns. The earlier widths are those of
+lib/ at 25f97f8 and the new ones those of lib/ at a94dabb, both written by
+`tclsh char/characterise.tcl`. In every cell, at every corner and slew of
+that run, a charge-sharing evaluate sets the new width and the enabling
+evaluate is right at every width tried. The stack that sets it is A with B
+low in dand2_1, A, B and C with D low in dand4_1, A2 with A1 and B1 low in
+dao21_1, and in dor4_1, which has no internal node, the evaluate with every
+input low. At ff_n40 and ff_125 a second stack of dand2_1, dand4_1 or
+dao21_1 is wrong at the same trial at some slews. The widths of dand4_1 at
+ss_n40 grew, for the reason of the case above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 34 34
+
+   * - Cell
+     - Corner
+     - Before
+     - After
+   * - dand2_1
+     - tt_27
+     - 1006, 989, 1436
+     - 162, 269, 1006
+   * - dand4_1
+     - tt_27
+     - 1039, 1023, 1413
+     - 296, 376, 1167
+   * - dor4_1
+     - tt_27
+     - 1101, 1095, 1704
+     - 176, 269, 1046
+   * - dao21_1
+     - tt_27
+     - 1157, 1145, 1715
+     - 189, 283, 1073
+   * - dand2_1
+     - ss_n40
+     - 1497, 1464, 2061
+     - 376, 510, 2037
+   * - dand4_1
+     - ss_n40
+     - 1575, 1547, 2189
+     - 1662, 1729, 2653
+   * - dor4_1
+     - ss_n40
+     - 1637, 1609, 2206
+     - 363, 497, 2064
+   * - dao21_1
+     - ss_n40
+     - 1715, 1687, 2234
+     - 417, 551, 2091
+
 Changes to the plan
 -------------------
 
@@ -125,9 +258,10 @@ Second review
 -------------
 
 Four more cases came from a second reading of the plan and the
-specification. All four concern parts that are not built yet. Each rule
-below is part of that part's description, and each case is a row of
-signoff/pending until its part is built and the case is shown by
+specification. Each rule below is part of that part's description. Cases
+1 and 2 are built, as DR-12 and DR-14 above describe. Cases 3 and 4
+concern the decoder macro, which is not built yet, and each is a row of
+signoff/pending until the macro is built and the case is shown by
 simulation.
 
 .. list-table::

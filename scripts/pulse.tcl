@@ -1,13 +1,23 @@
 namespace eval ::otkeep::pulse {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {ss_n40 ss_125}
+    variable setup_cells {otkeep_dand4_1 otkeep_dao21_1}
 
     # stimulus, in ns and shares of VDD
-    variable precharge 5.0
-    variable evaluate 10.0
-    variable settle 20.0
+    variable fast 0.01
+    variable discharge 7.0
+    variable evaluate 5.0
+    variable setup_discharge 2.0
+    variable setup_precharge 5.0
+    variable setup_settle 5.0
+    variable late 1.0
+    variable push 0.1
     variable shorter 0.7
-    variable x_low 0.1
+    variable x_settled 0.9
+    variable x_enabled 0.5
+    variable x_fallen 0.1
+    variable x_low 0.25
+    variable dyn_low 0.1
     variable dyn_high 0.9
 
     variable startup {
@@ -71,14 +81,293 @@ namespace eval ::otkeep::pulse {
         return [dict create process $process vdd [dict get $entry vdd] temp [dict get $entry temp]]
     }
 
+    # Liberty functions
+
+    # Answers the tree of a function of names, & | ! and parentheses, each
+    # node {pin NAME}, {not TREE}, {and TREE ...} or {or TREE ...}.
+    proc parse_function {text} {
+        set tokens {}
+        foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $text] {
+            if {![regexp {^(?:[A-Za-z_][A-Za-z0-9_]*|[&|!()])$} $token]} {
+                fail "function \"$text\" holds '$token'; the check reads names, &, |, ! and parentheses"
+            }
+            lappend tokens $token
+        }
+        set at 0
+        set tree [function_sum $text $tokens at]
+        if {$at < [llength $tokens]} {
+            fail "function \"$text\" has '[lindex $tokens $at]' where it should end"
+        }
+        return $tree
+    }
+
+    proc function_sum {text tokens position} {
+        upvar 1 $position at
+        set terms [list [function_product $text $tokens at]]
+        while {[lindex $tokens $at] eq "|"} {
+            incr at
+            lappend terms [function_product $text $tokens at]
+        }
+        if {[llength $terms] == 1} {
+            return [lindex $terms 0]
+        }
+        return [list or {*}$terms]
+    }
+
+    proc function_product {text tokens position} {
+        upvar 1 $position at
+        set factors [list [function_factor $text $tokens at]]
+        while {[lindex $tokens $at] eq "&"} {
+            incr at
+            lappend factors [function_factor $text $tokens at]
+        }
+        if {[llength $factors] == 1} {
+            return [lindex $factors 0]
+        }
+        return [list and {*}$factors]
+    }
+
+    proc function_factor {text tokens position} {
+        upvar 1 $position at
+        set token [lindex $tokens $at]
+        incr at
+        if {$token eq "!"} {
+            return [list not [function_factor $text $tokens at]]
+        }
+        if {$token eq "("} {
+            set tree [function_sum $text $tokens at]
+            if {[lindex $tokens $at] ne ")"} {
+                fail "function \"$text\" misses a closing parenthesis"
+            }
+            incr at
+            return $tree
+        }
+        if {$token eq ""} {
+            fail "function \"$text\" ends where a name should be"
+        }
+        if {![regexp {^[A-Za-z_]} $token]} {
+            fail "function \"$text\" has '$token' where a name should be"
+        }
+        return [list pin $token]
+    }
+
+    proc function_value {tree values} {
+        switch -- [lindex $tree 0] {
+            pin {
+                return [dict get $values [lindex $tree 1]]
+            }
+            not {
+                return [expr {![function_value [lindex $tree 1] $values]}]
+            }
+            and {
+                foreach branch [lrange $tree 1 end] {
+                    if {![function_value $branch $values]} {
+                        return 0
+                    }
+                }
+                return 1
+            }
+            or {
+                foreach branch [lrange $tree 1 end] {
+                    if {[function_value $branch $values]} {
+                        return 1
+                    }
+                }
+                return 0
+            }
+        }
+    }
+
+    # the names of a tree in the order they first appear
+    proc function_pins {tree} {
+        if {[lindex $tree 0] eq "pin"} {
+            return [list [lindex $tree 1]]
+        }
+        set pins {}
+        foreach branch [lrange $tree 1 end] {
+            foreach pin [function_pins $branch] {
+                if {$pin ni $pins} {
+                    lappend pins $pin
+                }
+            }
+        }
+        return $pins
+    }
+
+    # every vector of count bits, counting up from all low
+    proc vectors {count} {
+        set found {}
+        for {set number 0} {$number < (1 << $count)} {incr number} {
+            lappend found [split [format %0${count}b $number] ""]
+        }
+        return $found
+    }
+
+    # Answers the data inputs in the order of the function and the table of
+    # the pull-down function f, X with CLK high, from each vector of the
+    # inputs to 0 or 1.
+    proc pulldown {text} {
+        set tree [parse_function $text]
+        set pins [function_pins $tree]
+        if {"CLK" ni $pins} {
+            fail "function \"$text\" does not hold CLK"
+        }
+        set inputs [lsearch -all -inline -not -exact $pins CLK]
+        if {[llength $inputs] == 0 || [llength $inputs] > 8} {
+            fail "function \"$text\" has [llength $inputs] data inputs, the check takes 1 to 8"
+        }
+        set table [dict create]
+        foreach vector [vectors [llength $inputs]] {
+            set values [dict create]
+            foreach input $inputs bit $vector {
+                dict set values $input $bit
+            }
+            if {[function_value $tree [dict replace $values CLK 0]]} {
+                fail "function \"$text\" is true with CLK low at [vector_text $inputs $vector]"
+            }
+            dict set table $vector [function_value $tree [dict replace $values CLK 1]]
+        }
+
+        # a pull-down network conducts more as inputs rise
+        dict for {vector value} $table {
+            foreach position [positions $vector 0] {
+                if {$value && ![dict get $table [lreplace $vector $position $position 1]]} {
+                    fail "function \"$text\" turns false when [lindex $inputs $position] rises at [vector_text $inputs $vector]"
+                }
+            }
+        }
+        set count [llength $inputs]
+        if {[dict get $table [lrepeat $count 0]] || ![dict get $table [lrepeat $count 1]]} {
+            fail "function \"$text\" with CLK high is not false with all inputs low and true with all high"
+        }
+        return [dict create inputs $inputs table $table]
+    }
+
+    # the positions that hold the bit
+    proc positions {vector bit} {
+        return [lsearch -all -exact $vector $bit]
+    }
+
+    proc vector_text {inputs vector} {
+        set words {}
+        foreach input $inputs bit $vector {
+            lappend words $input=$bit
+        }
+        return [join $words]
+    }
+
+    # the names of the high inputs
+    proc high_text {inputs vector} {
+        set high {}
+        foreach position [positions $vector 1] {
+            lappend high [lindex $inputs $position]
+        }
+        if {[llength $high] == 0} {
+            return "all low"
+        }
+        return [join $high &]
+    }
+
+    # vectors with f true that turn false when any one high input falls
+    proc enabling_paths {pulldown} {
+        set table [dict get $pulldown table]
+        set paths {}
+        dict for {vector value} $table {
+            if {!$value} continue
+            set single 1
+            foreach position [positions $vector 1] {
+                if {[dict get $table [lreplace $vector $position $position 0]]} {
+                    set single 0
+                }
+            }
+            if {$single} {
+                lappend paths $vector
+            }
+        }
+        return $paths
+    }
+
+    # vectors with f false that turn true when any one low input rises
+    proc stacks {pulldown} {
+        set table [dict get $pulldown table]
+        set found {}
+        dict for {vector value} $table {
+            if {$value} continue
+            set largest 1
+            foreach position [positions $vector 0] {
+                if {![dict get $table [lreplace $vector $position $position 1]]} {
+                    set largest 0
+                }
+            }
+            if {$largest} {
+                lappend found $vector
+            }
+        }
+        return $found
+    }
+
+    # Answers the side states of a data pin, each a pair of a precharge
+    # vector, with the pin high and alone deciding f, and an evaluate
+    # vector, a stack with the pin low and no other input lower.
+    proc side_states {pulldown pin} {
+        set table [dict get $pulldown table]
+        set position [lsearch -exact [dict get $pulldown inputs] $pin]
+        if {$position < 0} {
+            fail "$pin is no input of the pull-down function"
+        }
+        set stacks [stacks $pulldown]
+        set found {}
+        dict for {vector value} $table {
+            if {[lindex $vector $position] == 0 || !$value} continue
+            if {[dict get $table [lreplace $vector $position $position 0]]} continue
+            foreach stack $stacks {
+                if {[lindex $stack $position] != 0} continue
+                set higher 1
+                for {set index 0} {$index < [llength $vector]} {incr index} {
+                    if {$index != $position && [lindex $stack $index] < [lindex $vector $index]} {
+                        set higher 0
+                    }
+                }
+                if {$higher} {
+                    lappend found [list $vector $stack]
+                }
+            }
+        }
+        if {[llength $found] == 0} {
+            fail "data pin $pin has no side state"
+        }
+        return $found
+    }
+
+    # the other inputs before and after the evaluate, as A1,A2=00->10
+    proc side_text {inputs pin side} {
+        lassign $side before after
+        set position [lsearch -exact $inputs $pin]
+        set others [lreplace $inputs $position $position]
+        return "[join $others ,]=[join [lreplace $before $position $position] {}]->[join [lreplace $after $position $position] {}]"
+    }
+
     # Liberty, read by the procedures of scripts/liberty_reader.tcl
 
+    proc cell_group {library path cell} {
+        return [only [groups $library cell [list $cell]] "cell ($cell)" $path]
+    }
+
+    proc cell_function {library path cell} {
+        set group [cell_group $library $path $cell]
+        set pin [only [groups $group pin X] "pin (X)" "$path, cell $cell"]
+        set function [attribute $pin function]
+        if {$function eq ""} {
+            fail "$path, cell $cell, pin X has no function"
+        }
+        return $function
+    }
+
     # Answers a dict for each CLK slew of the min_pulse_width table, with the
-    # slew, the width w, and the precharge delay d at the heaviest load of
-    # cell_fall together with that load.
+    # slew, the width w and the heaviest load of cell_fall.
     proc cell_timing {library path cell} {
         set where "$path, cell $cell"
-        set group [only [groups $library cell [list $cell]] "cell ($cell)" $path]
+        set group [cell_group $library $path $cell]
 
         set pin [only [groups $group pin CLK] "pin (CLK)" $where]
         set found {}
@@ -95,40 +384,75 @@ namespace eval ::otkeep::pulse {
         if {[llength $slews] != [llength $widths]} {
             fail "$where_pulse fall_constraint has [llength $slews] slews and [llength $widths] values"
         }
-
-        set table [clock_table $library $path $cell cell_fall]
-        set where_fall [dict get $table where]
-        set index_slews [dict get $table slews]
-        set loads [dict get $table loads]
-        set rows [dict get $table rows]
-        set load [lindex $loads end]
-        foreach value $loads {
-            if {$value > $load} {
-                fail "$where_fall: the last load of index_2, $load pF, is not the heaviest"
-            }
-        }
+        set load [table_load $library $path $cell cell_fall heaviest]
 
         set points {}
         foreach slew $slews width $widths {
-            set found -1
-            set position 0
-            foreach candidate $index_slews {
-                if {abs($candidate - $slew) <= 1e-6 * abs($slew)} {
-                    set found $position
-                    break
-                }
-                incr position
+            if {$slew <= 0 || $width <= 0} {
+                fail "$where: slew $slew ns and width $width ns must both be positive"
             }
-            if {$found < 0} {
-                fail "$where: the CLK slew $slew ns of min_pulse_width is not a slew of cell_fall"
-            }
-            set delay [lindex $rows $found end]
-            if {$slew <= 0 || $width <= 0 || $delay <= 0} {
-                fail "$where: slew $slew ns, width $width ns and delay $delay ns must all be positive"
-            }
-            lappend points [dict create slew $slew w $width d $delay load $load]
+            lappend points [dict create slew $slew w $width load $load]
         }
         return $points
+    }
+
+    # the heaviest or the lightest load of a delay table from CLK to X,
+    # which must be the last or the first of its index_2
+    proc table_load {library path cell table which} {
+        set loads [dict get [clock_table $library $path $cell $table] loads]
+        set sorted [lsort -real $loads]
+        if {$which eq "heaviest"} {
+            lassign [list last [lindex $loads end] [lindex $sorted end]] place load wanted
+        } else {
+            lassign [list first [lindex $loads 0] [lindex $sorted 0]] place load wanted
+        }
+        if {$load != $wanted} {
+            fail "$path, cell $cell, pin X, $table: the $place load of index_2, $load pF, is not the $which"
+        }
+        if {$load <= 0} {
+            fail "$path, cell $cell, pin X, $table: load $load pF is not positive"
+        }
+        return $load
+    }
+
+    # Answers the setup_rising fall_constraint of a data pin as its data
+    # slews, CLK slews and rows of setups, one row for each data slew.
+    proc setup_table {library path cell pin} {
+        set where "$path, cell $cell"
+        set group [only [groups [cell_group $library $path $cell] pin [list $pin]] "pin ($pin)" $where]
+        set where "$where, pin $pin"
+        set found {}
+        foreach timing [groups $group timing] {
+            if {[attribute $timing related_pin] eq "CLK" && [attribute $timing timing_type] eq "setup_rising"} {
+                lappend found $timing
+            }
+        }
+        set timing [only $found "setup_rising timing group related to CLK" $where]
+        set where "$where, setup_rising"
+        set constraint [only [groups $timing fall_constraint] fall_constraint $where]
+        set where "$where fall_constraint"
+        set data [table_index $constraint index_1 $where]
+        set clock [table_index $constraint index_2 $where]
+        set rows [table_rows $constraint values $where]
+        if {[llength $rows] != [llength $data]} {
+            fail "$where has [llength $rows] rows of values for [llength $data] data slews"
+        }
+        foreach row $rows {
+            if {[llength $row] != [llength $clock]} {
+                fail "$where has a row of [llength $row] values for [llength $clock] CLK slews"
+            }
+            foreach value $row {
+                if {$value < 0} {
+                    fail "$where holds a setup of $value ns, below 0"
+                }
+            }
+        }
+        foreach slew [concat $data $clock] {
+            if {$slew <= 0} {
+                fail "$where has a slew of $slew ns"
+            }
+        }
+        return [dict create data_slews $data clock_slews $clock rows $rows]
     }
 
     # extracted netlists
@@ -168,42 +492,49 @@ namespace eval ::otkeep::pulse {
         return $inputs
     }
 
-    # stimulus
+    # waveforms
 
-    # Answers CLK as {time volts} pairs in ns.  Each ramp runs from 0 to 100%
-    # in slew / 0.6.  CLK starts to rise when the precharge ends, falls one
-    # evaluate after its rise with its midpoint at t_f, and rises again with
-    # its midpoint at t_f + width.  Below a full ramp the two ramps meet, and
-    # the runt's vertex is where they cross.
-    proc clock_points {vdd slew width} {
-        variable precharge
-        variable evaluate
-        set ramp [expr {$slew / 0.6}]
-        set fall [fall_time $slew]
-        if {$ramp >= $evaluate} {
-            fail "a CLK slew of $slew ns does not fit the $evaluate ns evaluate"
+    # Answers the {time volts} pairs in ns of a waveform that starts at
+    # level 0 or 1 and toggles at each edge {middle slew}.  Each edge is a
+    # straight ramp from rail to rail lasting slew / 0.6 with its 50% point
+    # at middle.  Where an edge starts before the previous one ends, the
+    # waveform turns back where the two ramps cross.
+    proc wave {vdd level edges} {
+        set points [list 0 [expr {$level * $vdd}]]
+        set turned 0
+        foreach edge $edges {
+            lassign $edge middle slew
+            set ramp [ramp $slew]
+            set begin [expr {$middle - $ramp / 2}]
+            set end [expr {$middle + $ramp / 2}]
+            set from [expr {$level * $vdd}]
+            set to [expr {(1 - $level) * $vdd}]
+            set last [lindex $points end-1]
+            if {$begin <= 0} {
+                fail "an edge at $middle ns with a slew of $slew ns starts before 0"
+            }
+            if {$begin > $last + 1e-6} {
+                lappend points $begin $from $end $to
+            } elseif {$begin >= $last - 1e-6} {
+                lappend points $end $to
+            } else {
+                # the previous ramp, from its start to its end
+                lassign [lrange $points end-3 end] start_time start_volts last_time last_volts
+                set previous [expr {$last_time - $start_time}]
+                if {$turned || $begin <= $start_time} {
+                    fail "the edge at $middle ns overlaps more than the previous ramp"
+                }
+                set cross [expr {(1 + $start_time / $previous + $begin / $ramp) / (1 / $previous + 1 / $ramp)}]
+                set volts [expr {$start_volts + ($last_volts - $start_volts) * ($cross - $start_time) / $previous}]
+                set points [lreplace $points end-1 end $cross $volts $end $to]
+                set turned 1
+                set level [expr {1 - $level}]
+                continue
+            }
+            set turned 0
+            set level [expr {1 - $level}]
         }
-        set points [list 0 0 $precharge 0 [expr {$precharge + $ramp}] $vdd [expr {$fall - $ramp / 2}] $vdd]
-        if {$width > $ramp} {
-            lappend points [expr {$fall + $ramp / 2}] 0 [expr {$fall + $width - $ramp / 2}] 0
-        } else {
-            lappend points [expr {$fall + $width / 2}] [expr {$vdd * ($ramp - $width) / (2 * $ramp)}]
-        }
-        lappend points [expr {$fall + $width + $ramp / 2}] $vdd
         return $points
-    }
-
-    proc fall_time {slew} {
-        variable precharge
-        variable evaluate
-        return [expr {$precharge + $slew / 0.6 / 2 + $evaluate}]
-    }
-
-    # every data input falls with the slew, its midpoint at t_f + delay
-    proc data_points {vdd slew delay} {
-        set ramp [expr {$slew / 0.6}]
-        set middle [expr {[fall_time $slew] + $delay}]
-        return [list 0 $vdd [expr {$middle - $ramp / 2}] $vdd [expr {$middle + $ramp / 2}] 0]
     }
 
     proc pwl {points} {
@@ -214,102 +545,368 @@ namespace eval ::otkeep::pulse {
         return "pwl([join $words])"
     }
 
-    proc check_time {slew width} {
-        variable settle
-        return [expr {[fall_time $slew] + $width + $settle}]
+    proc ramp {slew} {
+        return [expr {$slew / 0.6}]
     }
 
-    proc tag {cell index kind} {
-        return ${cell}_s${index}_$kind
+    # Answers the times of a width case: CLK's 50% fall t_f and rise, the
+    # end of its rise ramp and the check.
+    proc width_times {slew width} {
+        variable discharge
+        variable evaluate
+        set ramp [ramp $slew]
+        set fall [expr {$discharge + $ramp / 2}]
+        set rise [expr {$fall + $width}]
+        set end [expr {$rise + $ramp / 2}]
+        return [dict create start $discharge fall $fall rise $rise end $end check [expr {$end + $evaluate}]]
     }
 
-    # Answers the cases of one corner, one dict for each cell and CLK slew.
-    proc corner_cases {library path cells} {
-        set cases {}
-        foreach cell $cells {
-            set index 0
-            foreach point [cell_timing $library $path $cell] {
-                lappend cases [dict merge $point [dict create cell $cell index [incr index]]]
+    # Answers the waveform of CLK and of each input of a width case, all
+    # high until CLK falls, the inputs high in the vector rising again with
+    # CLK.
+    proc width_waves {vdd slew width inputs vector} {
+        variable fast
+        set times [width_times $slew $width]
+        set waves [dict create CLK [wave $vdd 1 [list [list [dict get $times fall] $slew] [list [dict get $times rise] $slew]]]]
+        foreach input $inputs bit $vector {
+            set edges [list [list [dict get $times fall] $fast]]
+            if {$bit} {
+                lappend edges [list [dict get $times rise] $fast]
+            }
+            dict set waves $input [wave $vdd 1 $edges]
+        }
+        return $waves
+    }
+
+    # Answers the times of a setup case: CLK's 50% fall, the start of its
+    # rise ramp and its 50% rise, the pin's 50% fall, and the end of the
+    # window in which the peak of X is taken.
+    proc setup_times {data_slew clock_slew lead} {
+        variable fast
+        variable setup_discharge
+        variable setup_precharge
+        variable setup_settle
+        set fall [expr {$setup_discharge + [ramp $fast] / 2}]
+        set start [expr {$fall + $setup_precharge}]
+        set rise [expr {$start + [ramp $clock_slew] / 2}]
+        set data [expr {$rise - $lead}]
+        if {$data - [ramp $data_slew] / 2 < $fall + [ramp $fast] / 2} {
+            fail "a lead of $lead ns with a data slew of $data_slew ns starts the fall before the precharge vector is set"
+        }
+        set end [expr {max($rise + [ramp $clock_slew] / 2, $data + [ramp $data_slew] / 2) + $setup_settle}]
+        return [dict create fall $fall start $start rise $rise data $data end $end]
+    }
+
+    # Answers the waveform of CLK and of each input of a setup case.  The
+    # inputs low in the precharge vector fall with CLK, the pin falls lead
+    # before CLK's rise, and the inputs that the stack raises rise with it.
+    proc setup_waves {vdd data_slew clock_slew lead inputs pin side} {
+        variable fast
+        set times [setup_times $data_slew $clock_slew $lead]
+        set fall [dict get $times fall]
+        set rise [dict get $times rise]
+        set waves [dict create CLK [wave $vdd 1 [list [list $fall $fast] [list $rise $clock_slew]]]]
+        lassign $side before after
+        foreach input $inputs precharged $before evaluated $after {
+            set edges {}
+            if {$input eq $pin} {
+                lappend edges [list [dict get $times data] $data_slew]
+            } elseif {!$precharged} {
+                lappend edges [list $fall $fast]
+                if {$evaluated} {
+                    lappend edges [list $rise $fast]
+                }
+            }
+            dict set waves $input [wave $vdd 1 $edges]
+        }
+        return $waves
+    }
+
+    # cases
+
+    # Answers the width points of one cell, one dict for each CLK slew, each
+    # with its enabling and charge-sharing evaluates.
+    proc width_points {library path cell pulldown} {
+        set inputs [dict get $pulldown inputs]
+        set evaluates {}
+        set count 0
+        foreach vector [enabling_paths $pulldown] {
+            lappend evaluates [dict create id p[incr count] kind enabling vector $vector \
+                label "path [high_text $inputs $vector]"]
+        }
+        set count 0
+        foreach vector [stacks $pulldown] {
+            lappend evaluates [dict create id c[incr count] kind sharing vector $vector \
+                label "stack [high_text $inputs $vector]"]
+        }
+        set points {}
+        set index 0
+        foreach point [cell_timing $library $path $cell] {
+            lappend points [dict merge $point [dict create cell $cell index [incr index] inputs $inputs evaluates $evaluates]]
+        }
+        return $points
+    }
+
+    # Answers the setup points of one cell, one dict for each data pin and
+    # point of its table, each with the side states of the pin.
+    proc setup_points {library path cell pulldown} {
+        set inputs [dict get $pulldown inputs]
+        set load [table_load $library $path $cell cell_rise lightest]
+        set points {}
+        foreach pin $inputs {
+            set sides {}
+            set count 0
+            foreach side [side_states $pulldown $pin] {
+                lappend sides [dict create id [incr count] side $side label [side_text $inputs $pin $side]]
+            }
+            set table [setup_table $library $path $cell $pin]
+            set row 0
+            foreach data_slew [dict get $table data_slews] values [dict get $table rows] {
+                incr row
+                set column 0
+                foreach clock_slew [dict get $table clock_slews] setup $values {
+                    incr column
+                    lappend points [dict create cell $cell pin $pin row $row column $column data_slew $data_slew \
+                        clock_slew $clock_slew s $setup load $load inputs $inputs sides $sides]
+                }
             }
         }
-        return $cases
+        return $points
     }
 
-    proc widths {case} {
+    proc widths {point} {
         variable shorter
-        set width [dict get $case w]
+        set width [dict get $point w]
         return [list full $width short [expr {$shorter * $width}]]
+    }
+
+    # Where s is 0 a lead 30 % short of it does not exist.  The late lead
+    # takes its place, at which the pin falls only 1 ns after CLK's rise
+    # ramp has ended, so that at least one side state must be wrong there.
+    proc leads {point} {
+        variable shorter
+        set setup [dict get $point s]
+        if {$setup == 0} {
+            return [list full 0 late [late_lead [dict get $point data_slew] [dict get $point clock_slew]]]
+        }
+        return [list full $setup short [expr {$shorter * $setup}]]
+    }
+
+    proc late_lead {data_slew clock_slew} {
+        variable late
+        return [expr {-([ramp $data_slew] / 2 + [ramp $clock_slew] / 2 + $late)}]
+    }
+
+    proc width_tag {point kind evaluate} {
+        return [dict get $point cell]_s[dict get $point index]_${kind}_[dict get $evaluate id]
+    }
+
+    proc setup_tag {point kind side} {
+        dict with point {}
+        return ${cell}_${pin}_r${row}c${column}_${kind}_[dict get $side id]
     }
 
     # the deck of one corner
 
-    proc deck {corner conditions cases netlists models} {
+    # the sources, instance and load of one cell under test
+    proc instance_lines {name cell ports waves load} {
+        set nets [dict create CLK clk_$name X out_$name VPWR vpwr VPB vpwr VGND 0 VNB 0]
+        set lines [list "vclk_$name clk_$name 0 [pwl [dict get $waves CLK]]"]
+        foreach port [data_ports $ports] {
+            if {![dict exists $waves $port]} {
+                fail "the netlist of $cell has input $port, which its function does not hold"
+            }
+            dict set nets $port in_${port}_$name
+            lappend lines "v${port}_$name in_${port}_$name 0 [pwl [dict get $waves $port]]"
+        }
+        lappend lines "x$name [join [lmap port $ports {dict get $nets $port}]] $cell"
+        lappend lines [format "c%s out_%s 0 %.10gp" $name $name $load]
+        return $lines
+    }
+
+    # Answers the lines of the evaluates of one width point at w and 0.7 w,
+    # and the last time they need.
+    #
+    # The charge-sharing evaluate watches y = X - push, where push rises
+    # from 0 to VDD right after the check.  y then falls below 10 % of VDD
+    # at least once after CLK's fall, so that the first fall of y below
+    # 10 % and its last fall below VDD/4 are always measured.  X stayed
+    # below VDD/4 from its first fall below 10 % to the check when that
+    # last fall comes before the first fall below 10 %.
+    proc width_lines {point vdd netlists} {
+        variable push
+        variable x_fallen
+        variable x_low
+        dict with point {}
+        set ports [dict get $netlists $cell ports]
+        set lines {}
+        set last 0
+        foreach {kind width} [widths $point] {
+            set times [width_times $slew $width]
+            set check [dict get $times check]
+            set start [dict get $times start]
+            foreach evaluate $evaluates {
+                set name [width_tag $point $kind $evaluate]
+                lappend lines "" [format "* %s, CLK slew %.4f ns, CLK low %.4f ns, %s" $cell $slew $width [dict get $evaluate label]]
+                set waves [width_waves $vdd $slew $width $inputs [dict get $evaluate vector]]
+                lappend lines {*}[instance_lines $name $cell $ports $waves $load]
+                lappend lines [format ".meas tran start_%s find v(out_%s) at=%.6fn" $name $name $start]
+                lappend lines [format ".meas tran x_%s find v(out_%s) at=%.6fn" $name $name $check]
+                lappend lines [format ".meas tran dyn_%s find v(x%s.dyn) at=%.6fn" $name $name $check]
+                set last [expr {max($last, $check)}]
+                if {[dict get $evaluate kind] eq "sharing"} {
+                    lappend lines "vpush_$name push_$name 0 [pwl [list 0 0 $check 0 [expr {$check + $push}] $vdd]]"
+                    lappend lines "ey_$name y_$name 0 out_$name push_$name 1"
+                    lappend lines [format ".meas tran first_%s when v(y_%s)=%.6g fall=1 td=%.6fn" $name $name [expr {$x_fallen * $vdd}] $start]
+                    lappend lines [format ".meas tran last_%s when v(y_%s)=%.6g fall=last" $name $name [expr {$x_low * $vdd}]]
+                    set last [expr {max($last, $check + $push)}]
+                }
+            }
+        }
+        return [list $lines $last]
+    }
+
+    # Answers the lines of the side states of one setup point at s and
+    # 0.7 s, or at 0 and the late lead, and the last time they need.
+    proc setup_lines {point vdd netlists} {
+        dict with point {}
+        set ports [dict get $netlists $cell ports]
+        set lines {}
+        set last 0
+        foreach {kind lead} [leads $point] {
+            set times [setup_times $data_slew $clock_slew $lead]
+            foreach side $sides {
+                set name [setup_tag $point $kind $side]
+                lappend lines "" [format "* %s, %s falling with %.4f ns %.4f ns before CLK rising with %.4f ns, %s" \
+                    $cell $pin $data_slew $lead $clock_slew [dict get $side label]]
+                set waves [setup_waves $vdd $data_slew $clock_slew $lead $inputs $pin [dict get $side side]]
+                lappend lines {*}[instance_lines $name $cell $ports $waves $load]
+                lappend lines [format ".meas tran peak_%s max v(out_%s) from=%.6fn to=%.6fn" \
+                    $name $name [dict get $times start] [dict get $times end]]
+                set last [expr {max($last, [dict get $times end])}]
+            }
+        }
+        return [list $lines $last]
+    }
+
+    proc deck {title conditions widths setups netlists models} {
         variable options
-        variable supplies
         dict with conditions {}
-        set lines [list "* minimum precharge pulse width of the domino cells at $corner"]
+        set lines [list "* $title"]
         lappend lines ".lib $models $process"
-        foreach cell [lsort -unique [lmap case $cases {dict get $case cell}]] {
+        set cells [lsort -unique [concat [lmap point $widths {dict get $point cell}] [lmap point $setups {dict get $point cell}]]]
+        foreach cell $cells {
             lappend lines ".include [dict get $netlists $cell path]"
         }
         lappend lines ".temp $temp" ".option seed=1" $options "" "vpwr vpwr 0 $vdd"
-
         set end 0
-        foreach case $cases {
-            dict with case {}
-            foreach {kind width} [widths $case] {
-                set name [tag $cell $index $kind]
-                set time [check_time $slew $width]
-                set end [expr {max($end, $time)}]
-                set nets [dict create CLK clk_$name X out_$name VPWR vpwr VPB vpwr VGND 0 VNB 0]
-                lappend lines "" [format "* %s, slew %.4f ns, CLK low %.4f ns, data falling %.4f ns after CLK" $cell $slew $width $d]
-                lappend lines "vclk_$name clk_$name 0 [pwl [clock_points $vdd $slew $width]]"
-                set ports [dict get $netlists $cell ports]
-                foreach port [data_ports $ports] {
-                    dict set nets $port in_${port}_$name
-                    lappend lines "v${port}_$name in_${port}_$name 0 [pwl [data_points $vdd $slew $d]]"
-                }
-                lappend lines "x$name [join [lmap port $ports {dict get $nets $port}]] $cell"
-                lappend lines [format "c%s out_%s 0 %.10gp" $name $name $load]
-                lappend lines [format ".meas tran x_%s find v(out_%s) at=%.6fn" $name $name $time]
-                lappend lines [format ".meas tran dyn_%s find v(x%s.dyn) at=%.6fn" $name $name $time]
-            }
+        foreach point $widths {
+            lassign [width_lines $point $vdd $netlists] more last
+            lappend lines {*}$more
+            set end [expr {max($end, $last)}]
+        }
+        foreach point $setups {
+            lassign [setup_lines $point $vdd $netlists] more last
+            lappend lines {*}$more
+            set end [expr {max($end, $last)}]
         }
         lappend lines "" [format ".tran 10p %.6fn" [expr {$end + 1}]] ".end"
         return [join $lines \n]\n
     }
 
-    # Starts one batch run with signoff's start-up file in its folder and
-    # answers the pipe of its log.
-    proc start_run {deck folder} {
-        variable startup
+    # Runs each {key deck folder} of runs in its folder with signoff's
+    # start-up file, at most limit at a time, and answers by key the text
+    # of each log.  Once a run has failed no other starts.  Runs start in
+    # their order, so the first failure in that order is reported, after
+    # the other started runs have ended, before any run that did not start.
+    proc run_decks {runs limit} {
+        variable ended
         if {[auto_execok ngspice] eq ""} {
             fail "ngspice is not on PATH"
         }
+        set ended {}
+        set results [dict create]
+        set waiting $runs
+        set running 0
+        set failed 0
+        while {1} {
+            while {!$failed && $running < $limit && [llength $waiting] > 0} {
+                set waiting [lassign $waiting run]
+                lassign $run key deck folder
+                start_run $key $deck $folder
+                incr running
+            }
+            if {$running == 0} {
+                break
+            }
+            vwait [namespace current]::ended
+            foreach {key status message} $ended {
+                dict set results $key [list $status $message]
+                incr running -1
+                if {$status} {
+                    set failed 1
+                }
+            }
+            set ended {}
+        }
+
+        set logs [dict create]
+        foreach run $runs {
+            lassign $run key deck folder
+            dict set logs $key [finish_run {*}[dict get $results $key] $folder]
+        }
+        return $logs
+    }
+
+    # Starts one batch run, whose output the event loop copies into run.log.
+    # The log is read through the pipe rather than written by a redirection,
+    # so that the end of the pipe tells that the run has ended.
+    proc start_run {key deck folder} {
+        variable startup
         file delete -force $folder
         file mkdir $folder
         write_text [file join $folder .spiceinit] [join $startup \n]\n
         write_text [file join $folder deck.sp] $deck
+        set log [open [file join $folder run.log] w]
         set saved [array get ::env SPICE_USERINIT_DIR]
         set ::env(SPICE_USERINIT_DIR) $folder
         set here [pwd]
         cd $folder
-        set status [catch {open "|ngspice -b deck.sp < /dev/null 2> stderr.log" r} pipe]
+        set status [catch {open |[list ngspice -b deck.sp 2> [file join $folder stderr.log]] r} pipe]
         cd $here
         unset ::env(SPICE_USERINIT_DIR)
         array set ::env $saved
         if {$status} {
+            close $log
             fail "ngspice did not start in $folder: $pipe"
         }
-        return $pipe
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list [namespace current]::collect $key $pipe $log]
     }
 
-    proc finish_run {pipe folder} {
-        set log [file join $folder run.log]
-        set errors [file join $folder stderr.log]
-        set text [read $pipe]
-        write_text $log $text
+    # copies what the run has written, and at its end records its status
+    proc collect {key pipe log} {
+        variable ended
+        if {[catch {puts -nonewline $log [read $pipe]} message]} {
+            fileevent $pipe readable {}
+            catch {close $pipe}
+            catch {close $log}
+            lappend ended $key 1 "its log could not be written: $message"
+            return
+        }
+        if {![eof $pipe]} {
+            return
+        }
+        fileevent $pipe readable {}
+        fconfigure $pipe -blocking 1
         set status [catch {close $pipe} message]
+        close $log
+        lappend ended $key $status $message
+    }
+
+    proc finish_run {status message folder} {
+        set errors [file join $folder stderr.log]
+        set text [read_text [file join $folder run.log]]
         set stderr [string trim [read_text $errors]]
         if {$status} {
             fail "ngspice failed ($message) in $folder: [lindex [split $stderr \n] 0]"
@@ -383,9 +980,9 @@ namespace eval ::otkeep::pulse {
                 }
                 continue
             }
-            if {$section eq "measures" && [regexp {^(\w+) *= *(\S+)$} $line -> name value]} {
-                if {![decimal $value]} {
-                    fail "measure $name is '$value' in $path"
+            if {$section eq "measures" && [regexp {^(\w+) *= *(\S+)(?: +at= *(\S+))?$} $line -> name value time]} {
+                if {![decimal $value] || ($time ne "" && ![decimal $time])} {
+                    fail "measure $name is '[string trim [string range $line [string first = $line]+1 end]]' in $path"
                 }
                 if {[dict exists $measures $name]} {
                     fail "measure $name is printed twice in $path"
@@ -408,84 +1005,319 @@ namespace eval ::otkeep::pulse {
 
     # verdict
 
-    # Answers each case with right_full, right_short, pass and problem.  The
-    # width passes when the next evaluate is right at w and wrong at 0.7 w.
-    proc judge {cases measures vdd path} {
+    proc measure {measures name path} {
+        set name [string tolower $name]
+        if {![dict exists $measures $name]} {
+            fail "measure $name is missing from $path"
+        }
+        return [dict get $measures $name]
+    }
+
+    # Each verdict below answers {right|wrong|undecided reason}.
+
+    # X settled high at the start of CLK's fall, or else the evaluate after
+    # it shows nothing about the width
+    proc settled_verdict {start vdd} {
+        variable x_settled
+        if {$start < $x_settled * $vdd} {
+            return [list undecided [format "X at %.3f V at the start of CLK's fall" $start]]
+        }
+        return {right ""}
+    }
+
+    # X above half of VDD and dyn low at the check.  X at the heaviest load
+    # may still be rising.
+    proc enabling_verdict {x dyn vdd} {
+        variable x_enabled
+        variable dyn_low
+        if {$x <= $x_enabled * $vdd} {
+            return [list wrong [format "X at %.3f V" $x]]
+        }
+        if {$dyn >= $dyn_low * $vdd} {
+            return [list wrong [format "dyn at %.3f V" $dyn]]
+        }
+        return {right ""}
+    }
+
+    # X first below 10 % of VDD after CLK's fall and then below VDD/4 to
+    # the check, and dyn high at the check.  first is the first fall of
+    # X - push below 10 % and last its last fall below VDD/4, in s, check
+    # in ns.
+    proc sharing_verdict {first last check x dyn vdd} {
         variable x_low
         variable dyn_high
+        if {$first * 1e9 >= $check} {
+            return {wrong "X never fell below 10 % of VDD"}
+        }
+        if {$last >= $first} {
+            return {wrong "X rose above VDD/4 after its fall below 10 % of VDD"}
+        }
+        if {$x >= $x_low * $vdd} {
+            return [list wrong [format "X at %.3f V" $x]]
+        }
+        if {$dyn <= $dyn_high * $vdd} {
+            return [list wrong [format "dyn at %.3f V" $dyn]]
+        }
+        return {right ""}
+    }
+
+    proc setup_verdict {peak vdd} {
+        variable x_low
+        if {$peak >= $x_low * $vdd} {
+            return [list wrong [format "X peaked at %.3f V" $peak]]
+        }
+        return {right ""}
+    }
+
+    # Answers each width point with the evaluates wrong at w and at 0.7 w,
+    # those undecided, pass and problem.  A width passes when every
+    # evaluate is right at w and at least one is wrong at 0.7 w.
+    proc judge_widths {points measures vdd path} {
         set judged {}
-        foreach case $cases {
-            foreach kind {full short} {
-                set name [tag [dict get $case cell] [dict get $case index] $kind]
-                foreach probe {x dyn} {
-                    set measure [string tolower ${probe}_$name]
-                    if {![dict exists $measures $measure]} {
-                        fail "measure $measure is missing from $path"
+        foreach point $points {
+            set wrong [dict create full {} short {}]
+            set undecided {}
+            foreach {kind width} [widths $point] {
+                set check [dict get [width_times [dict get $point slew] $width] check]
+                foreach evaluate [dict get $point evaluates] {
+                    set name [width_tag $point $kind $evaluate]
+                    set start [measure $measures start_$name $path]
+                    set x [measure $measures x_$name $path]
+                    set dyn [measure $measures dyn_$name $path]
+                    if {[dict get $evaluate kind] eq "enabling"} {
+                        lassign [enabling_verdict $x $dyn $vdd] verdict reason
+                    } else {
+                        lassign [sharing_verdict [measure $measures first_$name $path] \
+                            [measure $measures last_$name $path] $check $x $dyn $vdd] verdict reason
                     }
-                    set value($probe) [dict get $measures $measure]
+                    if {[lindex [settled_verdict $start $vdd] 0] ne "right"} {
+                        lassign [settled_verdict $start $vdd] verdict reason
+                    }
+                    set text "[dict get $evaluate label] ($reason)"
+                    if {$verdict eq "wrong"} {
+                        dict lappend wrong $kind $text
+                    } elseif {$verdict eq "undecided"} {
+                        lappend undecided "$text at [expr {$kind eq "full" ? "w" : "0.7 w"}]"
+                    }
                 }
-                set right($kind) [expr {$value(x) < $x_low * $vdd && $value(dyn) > $dyn_high * $vdd}]
             }
             set problem ""
-            if {!$right(full)} {
-                set problem "wrong at w"
-            } elseif {$right(short)} {
-                set problem "right at 0.7 w too, so w is not the minimum"
+            if {[llength $undecided] > 0} {
+                set problem "undecided: [join $undecided {; }]"
+            } elseif {[llength [dict get $wrong full]] > 0} {
+                set problem "wrong at w: [join [dict get $wrong full] {; }]"
+            } elseif {[llength [dict get $wrong short]] == 0} {
+                set problem "right at 0.7 w in every evaluate, so w is not the minimum"
             }
-            lappend judged [dict merge $case [dict create right_full $right(full) right_short $right(short) \
-                pass [expr {$problem eq ""}] problem $problem]]
+            lappend judged [dict merge $point [dict create wrong_full [dict get $wrong full] \
+                wrong_short [dict get $wrong short] pass [expr {$problem eq ""}] problem $problem]]
         }
         return $judged
     }
 
-    proc case_line {corner case} {
-        dict with case {}
-        set verdict [expr {$pass ? "pass" : "FAIL, $problem"}]
-        return [format "%-16s %-7s %9.4f %9.4f %9.4f %10.6f  %-6s %-8s %s" $cell $corner $slew $w $d $load \
-            [expr {$right_full ? "right" : "wrong"}] [expr {$right_short ? "right" : "wrong"}] $verdict]
+    # Answers each setup point with the side states wrong at s, at 0.7 s
+    # and at the late lead, pass and problem.  A setup above 0 passes when
+    # every side state is right at s and at least one is wrong at 0.7 s, a
+    # setup of 0 when every side state is right at 0 and at least one is
+    # wrong at the late lead.
+    proc judge_setups {points measures vdd path} {
+        set judged {}
+        foreach point $points {
+            set wrong [dict create full {} short {} late {}]
+            set late_lead ""
+            foreach {kind lead} [leads $point] {
+                if {$kind eq "late"} {
+                    set late_lead $lead
+                }
+                foreach side [dict get $point sides] {
+                    set peak [measure $measures peak_[setup_tag $point $kind $side] $path]
+                    lassign [setup_verdict $peak $vdd] verdict reason
+                    if {$verdict ne "right"} {
+                        dict lappend wrong $kind "[dict get $side label] ($reason)"
+                    }
+                }
+            }
+            set zero [expr {[dict get $point s] == 0}]
+            set problem ""
+            if {[llength [dict get $wrong full]] > 0} {
+                set problem "wrong at s: [join [dict get $wrong full] {; }]"
+            } elseif {$zero && [llength [dict get $wrong late]] == 0} {
+                set problem [format "right at the late lead of %.4f ns in every side state, so the bench shows no disturbance at this point" $late_lead]
+            } elseif {!$zero && [llength [dict get $wrong short]] == 0} {
+                set problem "right at 0.7 s in every side state, so s is not the minimum"
+            }
+            lappend judged [dict merge $point [dict create zero $zero late_lead $late_lead wrong_full [dict get $wrong full] \
+                wrong_short [dict get $wrong short] wrong_late [dict get $wrong late] pass [expr {$problem eq ""}] problem $problem]]
+        }
+        return $judged
     }
 
-    proc heading {} {
-        return [format "%-16s %-7s %9s %9s %9s %10s  %-6s %-8s %s" cell corner "slew ns" "w ns" "d ns" "load pF" "at w" "at 0.7 w" verdict]
+    # report
+
+    proc width_heading {} {
+        return [format "%-16s %-7s %9s %9s %10s  %-6s %-8s %s" cell corner "slew ns" "w ns" "load pF" "at w" "at 0.7 w" verdict]
+    }
+
+    proc width_line {corner point} {
+        dict with point {}
+        set notes {}
+        if {!$pass} {
+            lappend notes $problem
+        }
+        if {[llength $wrong_short] > 0} {
+            lappend notes "wrong at 0.7 w: [join $wrong_short {; }]"
+        }
+        return [format "%-16s %-7s %9.4f %9.4f %10.6f  %-6s %-8s %s, %s" $cell $corner $slew $w $load \
+            [expr {[llength $wrong_full] ? "wrong" : "right"}] [expr {[llength $wrong_short] ? "wrong" : "right"}] \
+            [expr {$pass ? "pass" : "FAIL"}] [join $notes "; "]]
+    }
+
+    proc setup_heading {} {
+        return [format "%-16s %-7s %-4s %9s %9s %9s %10s  %-6s %-8s %-7s %s" cell corner pin "data ns" "CLK ns" "s ns" "load pF" "at s" "at 0.7 s" "at late" verdict]
+    }
+
+    proc setup_line {corner point} {
+        dict with point {}
+        set notes {}
+        if {!$pass} {
+            lappend notes $problem
+        }
+        if {$zero} {
+            lappend notes "s = 0, so a lead 30 % short of s does not exist"
+            if {[llength $wrong_late] > 0} {
+                lappend notes [format "wrong at the late lead of %.4f ns: %s" $late_lead [join $wrong_late {; }]]
+            }
+            set short -
+            set late [expr {[llength $wrong_late] ? "wrong" : "right"}]
+        } else {
+            if {[llength $wrong_short] > 0} {
+                lappend notes "wrong at 0.7 s: [join $wrong_short {; }]"
+            }
+            set short [expr {[llength $wrong_short] ? "wrong" : "right"}]
+            set late -
+        }
+        return [format "%-16s %-7s %-4s %9.4f %9.4f %9.4f %10.6f  %-6s %-8s %-7s %s, %s" $cell $corner $pin $data_slew $clock_slew $s $load \
+            [expr {[llength $wrong_full] ? "wrong" : "right"}] $short $late [expr {$pass ? "pass" : "FAIL"}] [join $notes "; "]]
+    }
+
+    # Answers the verdict line of the judged points of every corner, given
+    # as corner and points.
+    proc verdict {widths setups} {
+        set width_total 0
+        set width_failed 0
+        foreach {corner points} $widths {
+            foreach point $points {
+                incr width_total
+                incr width_failed [expr {![dict get $point pass]}]
+            }
+        }
+        set setup_total 0
+        set setup_failed 0
+        set zero_total 0
+        set zero_failed 0
+        foreach {corner points} $setups {
+            foreach point $points {
+                if {[dict get $point zero]} {
+                    incr zero_total
+                    incr zero_failed [expr {![dict get $point pass]}]
+                } else {
+                    incr setup_total
+                    incr setup_failed [expr {![dict get $point pass]}]
+                }
+            }
+        }
+        if {$width_total == 0 || $setup_total + $zero_total == 0} {
+            fail "no point was judged"
+        }
+        if {$width_failed + $setup_failed + $zero_failed == 0} {
+            set above [expr {$setup_total ? "all $setup_total points above 0 right at s and wrong at 0.7 s" : "no point above 0"}]
+            set zeros [expr {$zero_total ? "all $zero_total points at s = 0 right at 0 and wrong at the late lead" : "no point at s = 0"}]
+            return "PULSE PASS, width: all $width_total points right at w and wrong at 0.7 w; setup: $above, and $zeros"
+        }
+        return "PULSE FAIL, width: $width_failed of $width_total points failed;\
+            setup: $setup_failed of $setup_total points above 0 and $zero_failed of $zero_total points at s = 0 failed"
+    }
+
+    proc processors {} {
+        if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+            fail "nproc gave no count of processors: $count"
+        }
+        return $count
     }
 
     proc main {arguments} {
         variable root
         variable corners
+        variable setup_cells
+        variable x_settled
+        variable x_enabled
+        variable x_fallen
         variable x_low
+        variable dyn_low
         variable dyn_high
-        variable settle
+        variable discharge
+        variable evaluate
+        variable setup_discharge
+        variable setup_precharge
+        variable setup_settle
+        variable late
+        variable fast
 
-        set given [dict create --lib [file join $root lib] --out [file join $root build pulse report.txt]]
+        set usage "usage: tclsh scripts/pulse.tcl ?--lib DIR? ?--out FILE? ?-j RUNS?"
+        set given [dict create --lib [file join $root lib] --out [file join $root build pulse report.txt] -j ""]
         if {[llength $arguments] % 2} {
-            fail "usage: tclsh scripts/pulse.tcl ?--lib DIR? ?--out FILE?"
+            fail $usage
         }
         foreach {option value} $arguments {
-            if {$option ni {--lib --out}} {
-                fail "usage: tclsh scripts/pulse.tcl ?--lib DIR? ?--out FILE?"
+            if {$option ni {--lib --out -j}} {
+                fail $usage
             }
             dict set given $option $value
         }
         set library [file normalize [dict get $given --lib]]
         set out [file normalize [dict get $given --out]]
+        set jobs [dict get $given -j]
+        if {$jobs eq ""} {
+            set jobs [processors]
+        } elseif {![string is integer -strict $jobs] || $jobs < 1} {
+            fail "-j takes a count of runs of at least 1, not '$jobs'"
+        }
 
         # Remove the report of an earlier run first, so that a run that stops
         # leaves none to be mistaken for its own.
         file delete $out
 
-        # cells, corners and timing
+        # cells and netlists
         set cells [domino_cells [file join $root signoff otkeep.toml]]
+        foreach cell $setup_cells {
+            if {$cell ni $cells} {
+                fail "signoff/otkeep.toml has no domino cell $cell, whose setup the check simulates"
+            }
+        }
         set netlists [dict create]
         foreach cell $cells {
             set path [file join $root build extracted $cell.spice]
             dict set netlists $cell [dict create path $path ports [subckt_ports $path $cell]]
         }
+
+        # corners, functions and timing
         foreach corner $corners {
             set conditions($corner) [corner_conditions [file join $root signoff otkeep.limits.toml] $corner]
             set path [file join $library otkeep__$corner.lib]
             set liberty [read_liberty $path]
             check_units $liberty $path
-            set cases($corner) [corner_cases $liberty $path $cells]
+            foreach cell $cells {
+                set function [cell_function $liberty $path $cell]
+                set pulldown [pulldown $function]
+                set ports [data_ports [dict get $netlists $cell ports]]
+                if {[lsort [dict get $pulldown inputs]] ne [lsort $ports]} {
+                    fail "$path: cell $cell has the function \"$function\", its netlist the inputs $ports"
+                }
+                set cases($corner,$cell,width) [width_points $liberty $path $cell $pulldown]
+                if {$cell in $setup_cells} {
+                    set cases($corner,$cell,setup) [setup_points $liberty $path $cell $pulldown]
+                }
+            }
         }
 
         # models
@@ -497,48 +1329,105 @@ namespace eval ::otkeep::pulse {
             fail "$models is missing"
         }
 
-        # one run a corner, the corners side by side
+        # One run for each cell and part at each corner, since the cost of a
+        # run grows with the product of its instances and time points.  The
+        # setup runs take the longest and start first.
         foreach corner $corners {
-            set folder($corner) [file join $root build pulse $corner]
-            set deck [deck $corner $conditions($corner) $cases($corner) $netlists $models]
-            set pipe($corner) [start_run $deck $folder($corner)]
+            file delete -force [file join $root build pulse $corner]
         }
-        set lines {}
-        set failed 0
-        set total 0
-        foreach corner $corners {
-            set vdd [dict get $conditions($corner) vdd]
-            set log [file join $folder($corner) run.log]
-            set results [read_log [finish_run $pipe($corner) $folder($corner)] $log]
-            if {[dict get $results temperature] != [dict get $conditions($corner) temp]} {
-                fail "$log ran at [dict get $results temperature] C, corner $corner is at [dict get $conditions($corner) temp] C"
-            }
-            foreach case [judge $cases($corner) [dict get $results measures] $vdd $log] {
-                lappend lines [case_line $corner $case]
-                incr total
-                if {![dict get $case pass]} {
-                    incr failed
+        set runs {}
+        foreach part {setup width} {
+            foreach corner $corners {
+                foreach cell $cells {
+                    set key $corner,$cell,$part
+                    if {![info exists cases($key)]} continue
+                    set folder($key) [file join $root build pulse $corner $cell-$part]
+                    if {$part eq "width"} {
+                        set deck [deck "minimum CLK-low width of $cell at $corner" $conditions($corner) $cases($key) {} $netlists $models]
+                    } else {
+                        set deck [deck "setup of falling data of $cell at $corner" $conditions($corner) {} $cases($key) $netlists $models]
+                    }
+                    lappend runs [list $key $deck $folder($key)]
                 }
             }
         }
+        set logs [run_decks $runs $jobs]
+
+        # verdict of each run
+        set judged_widths {}
+        set judged_setups {}
+        foreach corner $corners {
+            set vdd [dict get $conditions($corner) vdd]
+            set widths {}
+            set setups {}
+            foreach cell $cells {
+                foreach part {width setup} {
+                    set key $corner,$cell,$part
+                    if {![info exists cases($key)]} continue
+                    set log [file join $folder($key) run.log]
+                    set results [read_log [dict get $logs $key] $log]
+                    if {[dict get $results temperature] != [dict get $conditions($corner) temp]} {
+                        fail "$log ran at [dict get $results temperature] C, corner $corner is at [dict get $conditions($corner) temp] C"
+                    }
+                    set measures [dict get $results measures]
+                    if {$part eq "width"} {
+                        lappend widths {*}[judge_widths $cases($key) $measures $vdd $log]
+                    } else {
+                        lappend setups {*}[judge_setups $cases($key) $measures $vdd $log]
+                    }
+                }
+            }
+            lappend judged_widths $corner $widths
+            lappend judged_setups $corner $setups
+        }
 
         # verdict and report
-        if {$failed == 0} {
-            set verdict "PULSE PASS, right at w and wrong at 0.7 w in all $total cases"
-        } else {
-            set verdict "PULSE FAIL, $failed of $total cases failed"
+        set width_lines {}
+        foreach {corner points} $judged_widths {
+            foreach point $points {
+                lappend width_lines [width_line $corner $point]
+            }
         }
-        puts [heading]
-        puts [join $lines \n]
+        set setup_lines {}
+        foreach {corner points} $judged_setups {
+            foreach point $points {
+                lappend setup_lines [setup_line $corner $point]
+            }
+        }
+        set verdict [verdict $judged_widths $judged_setups]
+        puts [width_heading]
+        puts [join $width_lines \n]
+        puts [setup_heading]
+        puts [join $setup_lines \n]
         puts $verdict
+
         set report [list "made by tclsh scripts/pulse.tcl [join $arguments] at commit [commit $root]"]
-        lappend report "The Liberty is [file join $library otkeep__<corner>.lib], with one ngspice run a corner in build/pulse/<corner>."
-        lappend report [format "A case is right when, %g ns after CLK rises at t_f + w, v(X) is below %g%% and v(dyn) above %g%% of VDD, with X at the heaviest table load." \
-            $settle [expr {$x_low * 100}] [expr {$dyn_high * 100}]]
-        lappend report "" [heading] {*}$lines "" $verdict
+        lappend report "The Liberty is [file join $library otkeep__<corner>.lib]. Each cell and part runs in its own ngspice deck at each corner,\
+            in build/pulse/<corner>/<cell>-width and build/pulse/<corner>/<cell>-setup, [llength $runs] runs with at most $jobs at a time."
+        lappend report "" "Minimum CLK-low width" ""
+        lappend report [format "CLK and every input are high for %g ns, so that X settles high at the heaviest load of cell_fall. CLK falls with the table slew, every input with %g ns at the same 50%% point t_f, and CLK rises again with its 50%% point at t_f + w." \
+            $discharge $fast]
+        lappend report [format "An evaluate is undecided, which fails, when X is below %g%% of VDD at the start of CLK's fall." \
+            [expr {$x_settled * 100}]]
+        lappend report [format "An enabling evaluate raises the inputs of one single enabling path at CLK's 50%% rise and is right when, %g ns after CLK's rise ramp ends, dyn is below %g%% of VDD and X above %g%%." \
+            $evaluate [expr {$dyn_low * 100}] [expr {$x_enabled * 100}]]
+        lappend report [format "A charge-sharing evaluate raises the inputs high in one stack at CLK's 50%% rise and is right when X first falls below %g%% of VDD after CLK's fall and then stays below %g%% until %g ns after CLK's rise ramp ends, and dyn is then above %g%% of VDD." \
+            [expr {$x_fallen * 100}] [expr {$x_low * 100}] $evaluate [expr {$dyn_high * 100}]]
+        lappend report "A width passes when every evaluate is right at w and at least one is wrong at 0.7 w. Each line names the evaluates wrong at 0.7 w, a stack by its high inputs."
+        lappend report "" [width_heading] {*}$width_lines
+        lappend report "" "Setup of falling data, [join $setup_cells { and }]" ""
+        lappend report [format "CLK and every input are high for %g ns. CLK falls with %g ns as the inputs take the precharge vector, and begins to rise with its table slew %g ns after its 50%% fall. The pin falls with its slew, its 50%% point the lead before CLK's 50%% rise, and the inputs that the stack raises rise at CLK's 50%% rise, X at the lightest load of cell_rise." \
+            $setup_discharge $fast $setup_precharge]
+        lappend report [format "A side state is right when X stays below %g%% of VDD from the start of CLK's rise to %g ns after the later of the two ramps ends." \
+            [expr {$x_low * 100}] $setup_settle]
+        lappend report "A setup s above 0 passes when every side state is right at s and at least one is wrong at 0.7 s."
+        lappend report [format "A lead 30%% short of a setup of 0 does not exist. A setup of 0 passes when every side state is right at 0 and at least one is wrong at the late lead, the negative lead at which the pin begins to fall %g ns after CLK's rise ramp has ended, so that the bench is shown to be disturbed at that point." \
+            $late]
+        lappend report "Each side state is named by the other inputs of the cell before and after the evaluate."
+        lappend report "" [setup_heading] {*}$setup_lines "" $verdict
         write_text $out [join $report \n]\n
         puts "wrote $out"
-        return [expr {$failed > 0}]
+        return [string match "PULSE FAIL*" $verdict]
     }
 }
 

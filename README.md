@@ -140,7 +140,8 @@ signoff writes.
 | CLK rise to X rise | evaluate, the data inputs enabling through the slowest path |
 | CLK fall to X fall | precharge, the data inputs held in the enabling state that slows it most |
 | data rise to X rise | evaluate, the other inputs in the slowest state that lets this input decide |
-| minimum pulse width, CLK low | a search over the precharge width |
+| minimum pulse width, CLK low | a search over the precharge width, the inputs falling at CLK's fall |
+| setup of falling data, CLK rise | a search over the data's lead, with the worst charge sharing of every other stack |
 | A rise to X rise, A fall to X fall | otkeep_ckdrv_4 |
 
 Tables have the kit's seven input slews from 0.01 to 1.5 ns and the seven
@@ -170,21 +171,60 @@ less the load's C V^2. Input pins carry the energy of an edge that leaves
 X still. Leakage is a DC operating point in four states, with CLK low or
 high and the data inputs all low or all high.
 
-The minimum precharge pulse width is found by a search of four steps, each
-trying seven widths at once, at the slews 0.01, 0.122 and 1.5 ns with the
-heaviest table load. A pulse starts after an evaluate that discharged dyn
-and every internal node, and the data inputs fall one Liberty precharge
-delay of the same cell after CLK falls. It is right when X is below 10 % of
-VDD and dyn above 90 % of VDD 20 ns after CLK rises again. signoff does not
-judge this entry, because a low pulse on CLK leaves X = CLK & f where it
-was. `tclsh scripts/pulse.tcl` checks it with a second simulation at ss_n40
-and ss_125 for every domino cell, which must be right at the Liberty width
-and wrong at 0.7 of it.
+A data input that falls must lead CLK's rise by its setup. The setup is
+the least lead of the data's 50 % fall before CLK's 50 % rise for which X
+stays below VDD/4 through that evaluate, with X at the lightest table
+load. The previous evaluate was true with every input high, so that dyn
+and every internal node start discharged. At CLK's fall the other inputs
+take a state in which the falling pin alone decides, and at CLK's rise
+every input rises that opens another stack above an input that stays low,
+which is the worst charge sharing that the evaluate allows. Every such
+side state is tried, and the one that needs the longest lead is written.
+The setup is never below 0, because inputs may only rise during evaluate.
+Each data pin has a setup_rising table of fall_constraint values over
+three data slews and three CLK slews (0.01, 0.122 and 1.5 ns). Every point
+is first tried at a lead of 0 and at the top of its bracket, where the
+pin is low before CLK starts to rise and which must be right. A point
+right at 0 is written as 0, and any other is searched in four steps of
+seven leads each.
 
-`tclsh char/specify.tcl` fills the specify block of each Verilog model
-from lib/otkeep__tt_27.lib, with the delays at the fourth slew and the
-fourth load. The functional body above it is not generated and stays the
-independent statement of the cell's function.
+The minimum CLK-low width is the least width for which both evaluates
+after the short precharge are right. Every input is high for 10 ns while
+CLK is high, so that dyn and every internal node discharge and X settles
+within 1 % of VDD, and the inputs fall at CLK's fall. The run fails when
+X has not settled. At the heaviest load a precharge that starts with X at
+98 % of VDD can pass where one after a settled X fails. In the enabling evaluate the inputs of the CLK arc's
+slowest path rise at CLK's 50 % rise, and it is right when dyn ends below
+10 % of VDD and X above half of it. In each charge-sharing evaluate the
+inputs of one stack rise at CLK's 50 % rise, and it is right when X, once
+it has fallen below 10 % of VDD, stays below VDD/4 and dyn ends above 90 %
+of VDD. X is at the heaviest table load, and the search runs three steps
+of seven widths each up to 6 ns at the CLK slews 0.01, 0.122 and 1.5 ns.
+Every evaluate is judged 5 ns after CLK's rise ends. signoff does not
+judge this entry, because a low pulse on CLK leaves X = CLK & f where it
+was. `tclsh scripts/pulse.tcl` checks it with a second simulation at
+ss_n40 and ss_125 for every domino cell, which must be right at the
+Liberty width and wrong at 0.7 of it. The same script simulates the setup
+of otkeep_dand4_1 and otkeep_dao21_1 again at both corners. At a point
+whose setup s is above 0, every side state must be right at s and one
+must be wrong at 0.7 s. A lead 30 % short of a setup of 0 does not exist,
+so there every side state must be right at 0 and one must be wrong when
+the pin falls 1 ns after CLK's rise has ended. The script derives the
+vectors from the function of X in the Liberty, starts each deck from a DC
+solution with CLK and every input high, and runs one deck for each cell
+and part at each corner, at most `-j` at a time.
+
+`tclsh char/specify.tcl` fills two marked regions of each Verilog model
+from lib/otkeep__tt_27.lib. The specify block holds the delays at the
+fourth slew and the fourth load, and a `$setup(negedge PIN, posedge CLK,
+LIMIT)` line for each data pin, for simulators that run timing checks and
+for signoff's range check. The setup limit is the table's value with both
+slews at 0.122 ns. The same limits go into parameters at the top of the
+model, because Icarus Verilog ignores timing checks. The functional body
+is not generated and stays the independent statement of the cell's
+function. Once X has risen in an evaluate it stays high until CLK falls,
+as the circuit does, and X is x from a CLK rise that comes sooner than a
+data pin's limit after its last fall until CLK falls again.
 
 ## Margin tests
 
