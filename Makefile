@@ -109,7 +109,8 @@ block:
 block-test: block
 	tclsh tests/all.tcl tests/block
 
-# the minimum precharge pulse width of the committed Liberty, simulated again
+# the minimum CLK-low width and the falling-data setup of the committed
+# Liberty, simulated again
 pulse:
 	tclsh scripts/pulse.tcl --lib lib
 

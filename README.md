@@ -91,7 +91,7 @@ does nothing on a second run.
 | `make study-test` | the study, then its tests in tests/study |
 | `make sim CORNERS="tt_27 ss_125"` | extracts the cells and writes lib/ at the named corners, and the specify blocks when tt_27 is one of them |
 | `make corners` | `make sim` at all five corners |
-| `make pulse` | the second simulation of the minimum precharge pulse width on lib/ |
+| `make pulse` | the second simulation of the minimum CLK-low width and the falling-data setup on lib/ |
 | `make margins` | writes benches/margins.sp from the catalogue |
 | `make faults` | runs the fault matrix of the margin tests and writes doc/margins.rst, or the file that `OUT` names |
 | `make datasheets` | after a whole signoff run, simulates the central cells beside their kit cells and writes doc/datasheets, or the folder that `OUT` names |
