@@ -252,8 +252,8 @@ extracts each cell and its nearest kit cell with `signoff extract` and
 simulates both side by side in one ngspice session a corner, at tt_27 for
 the page and at ss_n40 and ff_125 as extra columns. Each page gives the
 pins, delays at 1, 5 and 20 fF, energy per cycle switching and idle,
-leakage, area, the margin figures and the minimum precharge width, and
-says in plain words where the cell is worse than its kit neighbour. The
+leakage, area, the margin figures, the minimum precharge width and the
+setup of each data pin at tt_27, and says in plain words where the cell is worse than its kit neighbour. The
 kit cell's delays and energy on the bench are compared with the kit's own
 Liberty on each page.
 
