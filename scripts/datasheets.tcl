@@ -532,29 +532,13 @@ proc ::otkeep::datasheets::setups {library path cell} {
     foreach pin [groups $group pin] {
         set name [lindex [dict get $pin args] 0]
         if {$name in {CLK X}} continue
-        set found {}
-        foreach timing [groups $pin timing] {
-            if {[attribute $timing timing_type] eq "setup_rising" && [attribute $timing related_pin] eq "CLK"} {
-                lappend found $timing
-            }
-        }
-        set where "$path, cell $cell, pin $name"
-        set timing [only $found "setup_rising timing group related to CLK" $where]
-        set table [only [groups $timing fall_constraint] fall_constraint $where]
-        set data [table_index $table index_1 $where]
-        set clock [table_index $table index_2 $where]
-        set values [table_rows $table values $where]
-        if {[llength $values] != [llength $data]} {
-            fail "$where: the setup has [llength $values] rows for [llength $data] data slews"
-        }
+        set table [setup_table $library $path $cell $name]
+        set clock [dict get $table clock_slews]
         if {$clocks ne "" && $clock ne $clocks} {
-            fail "$where: the setup's CLK slews differ from those of the cell's other pins"
+            fail "$path, cell $cell, pin $name: the setup's CLK slews differ from those of the cell's other pins"
         }
         set clocks $clock
-        foreach slew $data row $values {
-            if {[llength $row] != [llength $clock]} {
-                fail "$where: a setup row has [llength $row] values for [llength $clock] CLK slews"
-            }
+        foreach slew [dict get $table data_slews] row [dict get $table rows] {
             lappend rows [list $name [figure [expr {$slew * 1000}]] {*}[lmap value $row {figure [expr {$value * 1000}]}]]
         }
     }

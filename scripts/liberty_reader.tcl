@@ -277,3 +277,44 @@ proc clock_table {library path cell table} {
     }
     return [dict create slews $slews loads $loads rows $rows where $where]
 }
+
+# Answers the setup_rising fall_constraint of a data pin as its data
+# slews, CLK slews and rows of setups, one row for each data slew.
+proc setup_table {library path cell pin} {
+    set where "$path, cell $cell"
+    set cell_group [only [groups $library cell [list $cell]] "cell ($cell)" $path]
+    set group [only [groups $cell_group pin [list $pin]] "pin ($pin)" $where]
+    set where "$where, pin $pin"
+    set found {}
+    foreach timing [groups $group timing] {
+        if {[attribute $timing related_pin] eq "CLK" && [attribute $timing timing_type] eq "setup_rising"} {
+            lappend found $timing
+        }
+    }
+    set timing [only $found "setup_rising timing group related to CLK" $where]
+    set where "$where, setup_rising"
+    set constraint [only [groups $timing fall_constraint] fall_constraint $where]
+    set where "$where fall_constraint"
+    set data [table_index $constraint index_1 $where]
+    set clock [table_index $constraint index_2 $where]
+    set rows [table_rows $constraint values $where]
+    if {[llength $rows] != [llength $data]} {
+        fail "$where has [llength $rows] rows of values for [llength $data] data slews"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $clock]} {
+            fail "$where has a row of [llength $row] values for [llength $clock] CLK slews"
+        }
+        foreach value $row {
+            if {$value < 0} {
+                fail "$where holds a setup of $value ns, below 0"
+            }
+        }
+    }
+    foreach slew [concat $data $clock] {
+        if {$slew <= 0} {
+            fail "$where has a slew of $slew ns"
+        }
+    }
+    return [dict create data_slews $data clock_slews $clock rows $rows]
+}

@@ -106,7 +106,7 @@ namespace eval ::otkeep::datasheets_test {
 
     test datasheets-setup-short-row {a setup row short of a value fails} -body {
         setups datasheets_setup_short_row.lib
-    } -match glob -result {fail: datasheets: *pin B: a setup row has 2 values for 3 CLK slews}
+    } -match glob -result {fail: datasheets: *pin B, setup_rising fall_constraint has a row of 2 values for 3 CLK slews}
 
     test datasheets-setup-garbled {a garbled setup value fails} -body {
         setups datasheets_setup_garbled.lib
