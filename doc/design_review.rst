@@ -99,9 +99,9 @@ built yet.
      - blocks the release
      - One ngspice session per cell and corner (see the change below),
        seven loads per transient, and stage times printed by every run.
-     - doc/budget.rst, with `make test` timed on 8 cores at b7db839 and
-       under `taskset -c 0,1` at 32aa2b0, with the margins bench, the fault
-       and the datasheet stages.
+     - doc/budget.rst, with `make test` timed on 8 cores at 91af2f6 and
+       under `taskset -c 0,1` at 003bb7c, with the margins bench, the fault
+       and datasheet stages, and the setup search.
    * - DR-10
      - Characterising decode4 like a cell takes 16 to 50 core-hours a corner.
      - blocks the release
