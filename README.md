@@ -183,10 +183,10 @@ side state is tried, and the one that needs the longest lead is written.
 The setup is never below 0, because inputs may only rise during evaluate.
 Each data pin has a setup_rising table of fall_constraint values over
 three data slews and three CLK slews (0.01, 0.122 and 1.5 ns). Every point
-is first tried at a lead of 0 and at the top of its bracket, where the
-pin is low before CLK starts to rise and which must be right. A point
-right at 0 is written as 0, and any other is searched in four steps of
-seven leads each.
+is first tried at a lead of 0, and a point right there is written as 0.
+Any other point is tried at the top of its bracket, where the pin is low
+before CLK starts to rise and which must be right, and is then searched in
+four steps of seven leads each.
 
 The minimum CLK-low width is the least width for which both evaluates
 after the short precharge are right. Every input is high for 10 ns while
