@@ -11,13 +11,12 @@ proc rows {} {
         set entry [otkeep::entry $base]
         if {[dict get $entry kind] ne "domino"} continue
         set text [dict get $entry pulldown]
-        set covers [list best [otkeep::pulldown_cover $text best]]
-        if {![catch {otkeep::pulldown_cover $text flip} flipped]} {
-            lappend covers flip $flipped
-        }
         dict for {drive sizes} [dict get $entry drives] {
-            # the template draws no fingers yet, and a finger is a strip of its own
-            if {[dict get $sizes fingers] > 1} continue
+            set fingers [dict get $sizes fingers]
+            set covers [list best [otkeep::pulldown_cover $text best $fingers]]
+            if {![catch {otkeep::pulldown_cover $text flip $fingers} flipped]} {
+                lappend covers flip $flipped
+            }
             foreach {orient cover} $covers {
                 set name [otkeep::full_name $base $drive]
                 if {$orient eq "flip"} {

@@ -61,6 +61,10 @@ namespace eval otkeep {
     variable shortest 0.15
     variable keeper_shortest 0.65
     variable keeper_narrowest_default 0.84
+
+    # The n band holds one pull-down finger of 0.65 um, and the domino
+    # template draws one or two fingers of a device.
+    variable pulldown_fingers {1 2}
 }
 
 proc otkeep::bases {} {
@@ -74,6 +78,12 @@ proc otkeep::entry {base} {
         error "otkeep: unknown cell '$base'; the catalogue has [join [dict keys $catalogue] {, }]"
     }
     return [dict get $catalogue $base]
+}
+
+# The catalogue names the nearest kit cell of a base at one drive, and a
+# drive of the base is set beside the kit cell of the same drive.
+proc otkeep::nearest {base drive} {
+    return [regsub {_[0-9]+$} [dict get [entry $base] nearest] ""]_$drive
 }
 
 proc otkeep::full_name {base drive} {

@@ -211,19 +211,23 @@ proc otkeep::circuit {base args} {
                 error "otkeep: keeper length [format_um $keeper_length] um is under [format_um $keeper_shortest] um, where the ss model of a narrow hvt pfet is not monotonic in L"
             }
 
-            set cover [pulldown_cover [dict get $entry pulldown] [dict get $options orient]]
+            set cover [pulldown_cover [dict get $entry pulldown] [dict get $options orient] $fingers]
             if {[dict get $options orient] eq "flip"} {
                 append name _flip
             }
+
+            # each pull-down finger is a device of its own, with its own nodes
             set edges {}
             foreach input $inputs {
-                lappend edges [lsearch -inline -index 0 [dict get $cover edges] $input]
+                for {set finger 1} {$finger <= $fingers} {incr finger} {
+                    set edge_name [expr {$fingers > 1 ? "${input}_$finger" : $input}]
+                    set edge [lsearch -inline -index 0 [dict get $cover edges] $edge_name]
+                    lappend edges $edge
+                    lassign $edge -> top bottom
+                    lappend devices [Device pulldown_$edge_name n $top $input $bottom [dict get $sizes pulldown] $shortest 1 pulldown]
+                }
             }
             lassign [dict get $sizes inverter] inverter_p inverter_n
-            foreach edge $edges {
-                lassign $edge input top bottom
-                lappend devices [Device pulldown_$input n $top $input $bottom [dict get $sizes pulldown] $shortest $fingers pulldown]
-            }
             lappend devices [Device foot n foot CLK VGND [dict get $sizes foot] $shortest $fingers foot]
             lappend devices [Device precharge p dyn CLK VPWR [dict get $sizes precharge] $shortest 1 precharge]
             lappend devices [Device keeper p dyn X VPWR $keeper_width $keeper_length 1 keeper]

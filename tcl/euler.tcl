@@ -146,10 +146,10 @@ proc otkeep::trail_covers {edges} {
     if {[llength $edges] == 0} {
         error "otkeep: the pull-down has no transistor"
     }
-    if {[llength $edges] > 10} {
-        error "otkeep: the pull-down has [llength $edges] transistors; the trail cover is enumerated and takes at most 10"
-    }
     set classes [edge_classes $edges]
+    if {[dict size $classes] > 10} {
+        error "otkeep: the pull-down has [dict size $classes] edge classes, each the parallel transistors between two nodes; the trail cover is enumerated and takes at most 10"
+    }
     set counts [dict create]
     set incident [dict create]
     dict for {key names} $classes {
@@ -310,8 +310,42 @@ proc otkeep::pick {candidates {orient best}} {
     return $winner
 }
 
-proc otkeep::candidates {text} {
+# fingers
+#
+# A pull-down of several fingers is that many copies of the one-finger
+# network in parallel between dyn and foot, each copy with internal nodes
+# of its own.  Every copy keeps the stack order of the one-finger pick, so
+# that the fingers of an input stand at one depth in their stacks, as in
+# the drive-1 cell.  Edge A_2 is the second finger of input A.
+
+proc otkeep::finger_edges {edges fingers} {
+    set copies {}
+    for {set finger 1} {$finger <= $fingers} {incr finger} {
+        foreach edge $edges {
+            lassign $edge input top bottom
+            set copy [list ${input}_$finger]
+            foreach node [list $top $bottom] {
+                lappend copy [expr {$node in {dyn foot} ? $node : "${node}_$finger"}]
+            }
+            lappend copies $copy
+        }
+    }
+    return $copies
+}
+
+proc otkeep::candidates {text {fingers 1}} {
+    variable pulldown_fingers
+    if {![string is integer -strict $fingers] || $fingers ni $pulldown_fingers} {
+        error "otkeep: '$fingers' fingers for the pull-down '$text'; the catalogue allows [join $pulldown_fingers { or }]"
+    }
     set candidates {}
+    if {$fingers > 1} {
+        set edges [finger_edges [dict get [pick [candidates $text] best] edges] $fingers]
+        foreach strips [trail_covers $edges] {
+            lappend candidates [candidate $strips $edges]
+        }
+        return $candidates
+    }
     foreach edges [pulldown_graphs $text] {
         foreach strips [trail_covers $edges] {
             lappend candidates [candidate $strips $edges]
@@ -322,8 +356,8 @@ proc otkeep::candidates {text} {
 
 # Answers the chosen cover of the pull-down expression, or with flip the
 # rejected orientation, which must differ from the chosen one.
-proc otkeep::pulldown_cover {text {orient best}} {
-    set candidates [candidates $text]
+proc otkeep::pulldown_cover {text {orient best} {fingers 1}} {
+    set candidates [candidates $text $fingers]
     set best [pick $candidates best]
     if {$orient eq "best"} {
         return $best

@@ -346,8 +346,10 @@ proc otkeep::span_free {spans span} {
 
 # Answers each joined net's trunk and span of regions, and the regions
 # that rise to the channel row.  dyn on the low trunk runs on to the
-# riser right of the CLK column, so its span has no right end.
-proc otkeep::trunks {layout name} {
+# riser right of the CLK column, so its span has no right end.  Under
+# straps dyn must have a single region, which rises in met1 from the top
+# of its n strip to the grid line below row A; its track is metal.
+proc otkeep::trunks {layout name {under_straps 0}} {
     set regions [dict get $layout regions]
     set tracks [dict create low {} channel {}]
     set trunks [dict create]
@@ -359,6 +361,13 @@ proc otkeep::trunks {layout name} {
     }
     foreach net $nets {
         set indices [lsearch -all $regions $net]
+        if {$net eq "dyn" && $under_straps} {
+            if {[llength $indices] != 1} {
+                error "otkeep: $name has [llength $indices] dyn regions under the finger straps, and the domino template draws one"
+            }
+            dict set trunks dyn [dict create track metal span [list [lindex $indices 0] [lindex $indices 0]] regions $indices]
+            continue
+        }
         if {[llength $indices] < 2 && $net ne "dyn"} continue
         set span [list [lindex $indices 0] [lindex $indices end]]
         set choices [expr {$net eq "foot" ? {low} : {low channel}}]
@@ -404,6 +413,73 @@ proc otkeep::channel_allowed {trunks left right} {
     return 1
 }
 
+# finger joins
+#
+# The fingers of one input are joined where they stand.  Two fingers that
+# share a region take their poly contacts in rows A and B and are joined
+# by a li L, up the lower contact's column and along row B.  Fingers apart
+# are joined by a met1 strap on a line of the pin grid from row A to row
+# B, which each finger reaches by a li stub up or down its own column.
+# Straps take the highest free line, the shortest first.  The innermost
+# input keeps its pin on the line below row A, which only outer straps
+# pass above, and their landings stand at the far ends.
+
+proc otkeep::finger_joins {circuit layout} {
+    set gates [dict get $layout gates]
+    set joins [dict create]
+    set index 0
+    foreach spec $gates {
+        set device [device_of $circuit pulldown pulldown_[dict get $spec input]]
+        dict lappend joins [dict get $device g] $index
+        incr index
+    }
+    set result [dict create]
+    dict for {net indices} $joins {
+        if {[llength $indices] < 2} continue
+        if {[llength $indices] == 2 && [lindex $indices 1] - [lindex $indices 0] == 1
+                && [dict get [lindex $gates [lindex $indices 0]] right] == [dict get [lindex $gates [lindex $indices 1]] left]} {
+            dict set result $net [dict create kind pair gates $indices]
+        } else {
+            dict set result $net [dict create kind strap gates $indices]
+        }
+    }
+    return $result
+}
+
+proc otkeep::strap_tracks {joins} {
+    set rows [rows]
+    set pitch [lindex $otkeep::rules::pin_grid 3]
+    set lines {}
+    for {set y [dict get $rows A]} {$y <= [dict get $rows B] + 1e-6} {set y [round5 [expr {$y + $pitch}]]} {
+        lappend lines $y
+    }
+    set straps {}
+    dict for {net join} $joins {
+        if {[dict get $join kind] ne "strap"} continue
+        set indices [dict get $join gates]
+        lappend straps [list [expr {[lindex $indices end] - [lindex $indices 0]}] $net [lindex $indices 0] [lindex $indices end]]
+    }
+    set taken [dict create]
+    set tracks [dict create]
+    foreach strap [lsort -integer -index 0 $straps] {
+        lassign $strap length net first last
+        set placed 0
+        foreach y [lreverse $lines] {
+            set spans [expr {[dict exists $taken $y] ? [dict get $taken $y] : {}}]
+            if {[span_free $spans [list [expr {$first - 1}] [expr {$last + 1}]]]} {
+                dict lappend taken $y [list $first $last]
+                dict set tracks $net $y
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            error "otkeep: no line of the pin grid is free for the strap of input $net"
+        }
+    }
+    return $tracks
+}
+
 # domino cell placement
 #
 #   n:  pull-down strips ... foot |CLK| VGND        VGND |inverter| X
@@ -413,23 +489,39 @@ proc otkeep::channel_allowed {trunks left right} {
 # inverter's two devices share the dyn column.  The keeper's contact sits in
 # the channel over an empty stretch of the n row.  Coordinates are relative
 # to the CLK column here; plan_domino moves them onto the site grid.
+#
+# With two fingers the foot reads foot |CLK| VGND |CLK| foot, the precharge
+# device above the second, and the inverter reads VGND |dyn| X |dyn| VGND
+# over VPWR |dyn| X |dyn| VPWR.
 
 proc otkeep::place_domino {circuit} {
     set rows [rows]
-    if {[dict get [device_of $circuit foot] fingers] > 1} {
-        error "otkeep: [dict get $circuit name] has fingers, which the domino template does not draw yet"
-    }
-    set layout [strip_layout [dict get $circuit strips]]
-    set trunks [trunks $layout [dict get $circuit name]]
-    set regions [dict get $layout regions]
     set foot_device [device_of $circuit foot]
-    set precharge_device [device_of $circuit precharge]
-    set keeper_device [device_of $circuit keeper]
     set inverter_p_device [device_of $circuit inverter inverter_p]
     set inverter_n_device [device_of $circuit inverter inverter_n]
+    foreach device [list $foot_device $inverter_p_device $inverter_n_device] {
+        if {[dict get $device fingers] ni {1 2}} {
+            error "otkeep: [dict get $circuit name] has [dict get $device fingers] fingers of [dict get $device name], and the domino template draws one or two"
+        }
+    }
+    set layout [strip_layout [dict get $circuit strips]]
+    set joins [finger_joins $circuit $layout]
+    set tracks [strap_tracks $joins]
+    set trunks [trunks $layout [dict get $circuit name] [expr {[dict size $tracks] > 0}]]
+    set regions [dict get $layout regions]
+    set precharge_device [device_of $circuit precharge]
+    set keeper_device [device_of $circuit keeper]
 
+    # foot fingers, the last under the precharge device
     set foot [ndevice $foot_device 1 0 [dict get $foot_device w] foot VGND 1 channel]
     dict set foot regions [list [dict get $layout foot_region] {}]
+    set feet [list $foot]
+    if {[dict get $foot_device fingers] == 2} {
+        set second [ndevice $foot_device 2 0 [dict get $foot_device w] VGND foot 1 channel]
+        dict set foot x [round5 [expr {-[pitch $foot $second]}]]
+        set feet [list $foot $second]
+    }
+
     set precharge [pdevice $precharge_device 1 0 [dict get $precharge_device w] VPWR dyn 1]
     set keeper [pdevice $keeper_device 1 0 [dict get $keeper_device w] dyn VPWR 1]
     set inverter_p [pdevice $inverter_p_device 1 0 [dict get $inverter_p_device w] VPWR X 1]
@@ -438,6 +530,18 @@ proc otkeep::place_domino {circuit} {
     set inverter_x [round5 [expr {[dict get $keeper x] + [pitch $keeper $inverter_p]}]]
     dict set inverter_p x $inverter_x
     set inverter_n [ndevice $inverter_n_device 1 $inverter_x [dict get $inverter_n_device w] VGND X 1 channel]
+    set inverters [list $inverter_p $inverter_n]
+    if {[dict get $inverter_n_device fingers] == 2} {
+        set second_p [dict merge $inverter_p [pdevice $inverter_p_device 2 0 [dict get $inverter_p_device w] X VPWR 1]]
+        foreach key {y0 y1 contact_height} {
+            dict set second_p $key [dict get $inverter_p $key]
+        }
+        set second_n [ndevice $inverter_n_device 2 0 [dict get $inverter_n_device w] X VGND 1 channel]
+        set step [expr {max([pitch $inverter_n $second_n], [pitch $inverter_p $second_p])}]
+        dict set second_p x [round5 [expr {$inverter_x + $step}]]
+        dict set second_n x [round5 [expr {$inverter_x + $step}]]
+        lappend inverters $second_p $second_n
+    }
 
     # pull-down gates from the foot leftwards
     set specs [dict get $layout gates]
@@ -452,7 +556,7 @@ proc otkeep::place_domino {circuit} {
         set right_region [dict get $spec right]
         set beside_foot [expr {$index == $count - 1}]
         set device [device_of $circuit pulldown pulldown_$input]
-        if {$beside_foot && [dict get $layout joined] && [channel_allowed $trunks $left_region $right_region]} {
+        if {$beside_foot && [dict get $layout joined] && [dict size $tracks] == 0 && [channel_allowed $trunks $left_region $right_region]} {
             set row channel
         } else {
             set row [expr {$previous_row eq "B" ? "A" : "B"}]
@@ -474,6 +578,9 @@ proc otkeep::place_domino {circuit} {
                 set shared [expr {$distance - ([dict get $gate l] + [dict get $right l]) / 2.0}]
                 set distance [expr {$distance + [contact_gap $gate $right $shared] - $shared}]
             }
+            if {[dict size $tracks] > 0} {
+                set distance [expr {max($distance, 2 * [riser_from_gate])}]
+            }
         } else {
             set distance [pitch $gate $right]
             set distance [expr {max($distance, 0.085 + [gencell_value poly_surround] + [rule poly_space] + [dict get $gate l] / 2.0)}]
@@ -484,8 +591,15 @@ proc otkeep::place_domino {circuit} {
         set right $gate
         set previous_row $row
     }
-    return [dict create gates $gates foot $foot precharge $precharge keeper $keeper \
-        inverter_p $inverter_p inverter_n $inverter_n layout $layout trunks $trunks]
+    return [dict create gates $gates foot $foot feet $feet precharge $precharge keeper $keeper \
+        inverters $inverters layout $layout trunks $trunks joins $joins tracks $tracks]
+}
+
+# Where straps pass over the pull-down, dyn rises to the p row between
+# the last gate and the foot, clear of the last gate's strap landing on
+# one side and of the CLK pin's landing on the other.
+proc otkeep::riser_from_gate {} {
+    return [round5 [expr {0.145 + [rule met1_space] + [rule met1_width] / 2.0}]]
 }
 
 # buffer placement

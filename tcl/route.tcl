@@ -380,29 +380,38 @@ proc otkeep::common_y {strips} {
 # elevated poly contacts, where pins above and below keep their landings.
 # X joins the inverter's drains with a li bus right of the inverter's
 # contact and reaches the keeper's contact through met1 over the n row.
+# With two inverter fingers X is the middle column, joined by met1 over
+# the channel as in the buffer, and dyn joins the two contacts with li.
 
 proc otkeep::route_domino {placement} {
     set gates [dict get $placement gates]
+    set feet [dict get $placement feet]
     set foot [dict get $placement foot]
     set precharge [dict get $placement precharge]
     set keeper [dict get $placement keeper]
-    set inverter_p [dict get $placement inverter_p]
-    set inverter_n [dict get $placement inverter_n]
+    set inverters [dict get $placement inverters]
+    lassign $inverters inverter_p inverter_n
     set layout [dict get $placement layout]
     set trunks [dict get [dict get $placement trunks] trunks]
-    add_devices [concat $gates [list $foot $precharge $keeper $inverter_p $inverter_n]]
+    set joins [dict get $placement joins]
+    set tracks [dict get $placement tracks]
+    add_devices [concat $gates $feet [list $precharge $keeper] $inverters]
     set rows [rows]
     set channel [dict get $rows channel]
 
     # diffusion between neighbours that share a region
-    set neighbours [concat $gates [list $foot]]
+    set neighbours [concat $gates $feet]
     foreach left [lrange $neighbours 0 end-1] right [lrange $neighbours 1 end] {
-        if {[lindex [dict get $left regions] 1] == [lindex [dict get $right regions] 0]} {
-            bridge $left $right
-        }
+        if {[dict exists $left regions] && [dict exists $right regions]
+                && [lindex [dict get $left regions] 1] != [lindex [dict get $right regions] 0]} continue
+        bridge $left $right
     }
     bridge $precharge $keeper
     bridge $keeper $inverter_p
+    if {[llength $inverters] == 4} {
+        bridge $inverter_p [lindex $inverters 2]
+        bridge $inverter_n [lindex $inverters 3]
+    }
 
     # contact strip of each region
     set strips [dict create]
@@ -415,12 +424,22 @@ proc otkeep::route_domino {placement} {
     }
     dict set strips [dict get $layout foot_region] [strip_of $foot left]
 
+    # CLK contacts of two foot fingers
+    if {[llength $feet] == 2} {
+        set first [pad_of [lindex $feet 0]]
+        set second [pad_of [lindex $feet 1]]
+        li CLK [lindex $first 0] [lindex $first 1] [lindex $second 2] [lindex $first 3]
+    }
+
     # X bus and jogs
     set xn [strip_of $inverter_n right]
-    drain_bus X $inverter_n $inverter_p
+    if {[llength $inverters] == 2} {
+        drain_bus X $inverter_n $inverter_p
+    }
 
     # one mcon row for every low trunk and X
     set n_strips [list $xn]
+    set extra_foot {}
     dict for {net trunk} $trunks {
         if {[dict get $trunk track] eq "low"} {
             foreach region [dict get $trunk regions] {
@@ -428,15 +447,41 @@ proc otkeep::route_domino {placement} {
             }
         }
     }
+    if {[llength $feet] == 2} {
+        set extra_foot [strip_of [lindex $feet 1] right]
+        lappend n_strips $extra_foot
+    }
     set low_y [common_y $n_strips]
+    set wire_y $low_y
+
+    # Under straps dyn takes its mcon at the top of its n strip, so the low
+    # row drops as near the rail as it may and runs its wire lower still.
+    if {[dict get $trunks dyn track] eq "metal"} {
+        set dyn_strip [dict get $strips [lindex [dict get $trunks dyn regions] 0]]
+        set dyn_y [round5 [expr {[lindex $dyn_strip 3] - 0.085}]]
+        set low_y [round5 [expr {$otkeep::rules::met1_rail_width / 2.0 + [rule met1_space] + 0.115}]]
+        foreach strip [lrange $n_strips 1 end] {
+            if {$low_y - 0.085 < [lindex $strip 1] - 1e-6} {
+                error "otkeep: a contact strip of the low trunk ends above the low row at $low_y um"
+            }
+        }
+        set wire_y [round5 [expr {$low_y - 0.115 + [rule met1_width] / 2.0}]]
+        if {$wire_y + [rule met1_width] / 2.0 + [rule met1_space] > $dyn_y - 0.115 + 1e-6} {
+            error "otkeep: no room over the n row for the low trunk below dyn's contact"
+        }
+    }
 
     # X to the keeper's contact
     set keeper_pad [pad_of $keeper]
     set x_keeper [round5 [expr {[lindex $keeper_pad 2] - 0.085}]]
     set x_strip [centre_x $xn]
-    mcon X $x_strip $low_y h
+    if {[llength $inverters] == 4} {
+        set x_strip [round5 [expr {([dict get $inverter_n x] + [dict get [lindex $inverters 3] x]) / 2.0}]]
+    }
+    set x_y [expr {[dict get $trunks dyn track] eq "metal" ? [common_y [list $xn]] : $low_y}]
+    mcon X $x_strip $x_y h
     mcon X $x_keeper $channel v
-    met1_path X [list $x_strip $low_y $x_keeper $low_y $x_keeper $channel]
+    met1_path X [list $x_strip $x_y $x_keeper $x_y $x_keeper $channel]
 
     # dyn over the p row
     set keeper_dyn [strip_of $keeper left]
@@ -450,13 +495,28 @@ proc otkeep::route_domino {placement} {
             error "otkeep: the keeper's dyn strip does not reach the pin grid row at $high_y um"
         }
     }
+    if {[llength $inverters] == 2} {
+        set x_drop $x_inverter
+    } else {
+        # Drop onto the left end of the first contact, clear of the X column.
+        set first_pad [pad_of $inverter_n]
+        set last_pad [pad_of [lindex $inverters 3]]
+        li dyn [lindex $first_pad 0] [lindex $first_pad 1] [lindex $last_pad 2] [lindex $first_pad 3]
+        set x_drop [round5 [expr {[lindex $first_pad 0] + 0.085}]]
+        set xp [strip_of $inverter_p right]
+        mcon X $x_strip [common_y [list $xp]] v
+        met1_path X [list $x_strip $x_y $x_strip [common_y [list $xp]]]
+    }
     mcon dyn $x_dyn $high_y h
-    mcon dyn $x_inverter $channel v
-    met1_path dyn [list $x_dyn $high_y $x_inverter $high_y $x_inverter $channel]
+    mcon dyn $x_drop $channel v
+    met1_path dyn [list $x_dyn $high_y $x_drop $high_y $x_drop $channel]
 
     # trunks
     dict for {net trunk} $trunks {
         set xs [lmap region [dict get $trunk regions] {centre_x [dict get $strips $region]}]
+        if {$net eq "foot" && $extra_foot ne ""} {
+            lappend xs [centre_x $extra_foot]
+        }
         set leftmost [tcl::mathfunc::min {*}$xs]
         set rightmost [tcl::mathfunc::max {*}$xs]
         if {[dict get $trunk track] eq "low"} {
@@ -466,15 +526,20 @@ proc otkeep::route_domino {placement} {
             if {$net eq "dyn"} {
                 # rise clear of the CLK pin's landing wherever within half a
                 # site of the CLK column the pin grid puts it
-                set riser [round5 [expr {[dict get $foot x] + $otkeep::rules::site_width / 2.0 + 0.145 + [rule met1_space] + [rule met1_width] / 2.0}]]
+                set riser [round5 [expr {[dict get $precharge x] + $otkeep::rules::site_width / 2.0 + 0.145 + [rule met1_space] + [rule met1_width] / 2.0}]]
                 set limit [expr {$x_keeper - 0.115 - [rule met1_space] - [rule met1_width] / 2.0}]
                 if {$riser > $limit + 1e-6} {
                     error "otkeep: no room for the dyn riser between the CLK pin and the keeper's contact"
                 }
                 met1_path dyn [list $leftmost $low_y $riser $low_y $riser $high_y [expr {min($riser, $x_dyn)}] $high_y]
             } elseif {[llength $xs] > 1} {
-                met1_path $net [list $leftmost $low_y $rightmost $low_y]
+                met1_path $net [list $leftmost $wire_y $rightmost $wire_y]
             }
+        } elseif {[dict get $trunk track] eq "metal"} {
+            set line [round5 [expr {[dict get $rows A] - [lindex $otkeep::rules::pin_grid 3]}]]
+            set riser [round5 [expr {[dict get [lindex $gates end] x] + [riser_from_gate]}]]
+            mcon dyn $leftmost $dyn_y h
+            met1_path dyn [list $leftmost $dyn_y $leftmost $line $riser $line $riser $high_y $x_dyn $high_y]
         } else {
             set top [expr {$channel + 0.085}]
             foreach region [dict get $trunk regions] {
@@ -491,9 +556,66 @@ proc otkeep::route_domino {placement} {
         }
     }
 
+    # fingers of one input
+    route_joins $gates $joins $tracks [round5 [expr {[dict get $rows A] - [lindex $otkeep::rules::pin_grid 3]}]]
+
     set foot_strip [strip_of $foot left]
+    set pins {}
+    foreach gate $gates {
+        if {[dict get $gate gate] ni $pins} {
+            lappend pins [dict get $gate gate]
+        }
+    }
     return [dict create labels [list [list dyn {*}$keeper_dyn] [list foot {*}$foot_strip]] \
-        pins [concat [lmap gate $gates {dict get $gate gate}] CLK X]]
+        pins [concat $pins CLK X]]
+}
+
+# A pair under a strap has no pin point clear of the straps above it, so
+# its li reaches down the left finger's column to the grid line below
+# row A, where dyn's met1 passes only to the right.
+proc otkeep::route_joins {gates joins tracks line} {
+    set spans {}
+    dict for {net join} $joins {
+        if {[dict get $join kind] eq "strap"} {
+            lappend spans [list [lindex [dict get $join gates] 0] [lindex [dict get $join gates] end]]
+        }
+    }
+    dict for {net join} $joins {
+        set members [lmap index [dict get $join gates] {lindex $gates $index}]
+        if {[dict get $join kind] eq "pair"} {
+            lassign $members left right
+            set rows_used [list [dict get $left pad_row] [dict get $right pad_row]]
+            if {[lsort $rows_used] ne {A B}} {
+                error "otkeep: the fingers of input $net take contacts in rows $rows_used, and a pair is joined from row A to row B"
+            }
+            # up the left finger's column, along the right finger's row
+            set x [dict get $left x]
+            set own [pad_of $left]
+            set other [pad_of $right]
+            set bottom [expr {min([lindex $own 1], [lindex $other 1])}]
+            set top [expr {max([lindex $own 3], [lindex $other 3])}]
+            set first [lindex [dict get $join gates] 0]
+            if {![span_free $spans [list $first [expr {$first + 1}]]]} {
+                set bottom [expr {$line - 0.085}]
+            }
+            li $net [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top
+            li $net [expr {$x - 0.085}] [lindex $other 1] [lindex $other 2] [lindex $other 3]
+            continue
+        }
+        set y [dict get $tracks $net]
+        set xs {}
+        foreach gate $members {
+            set x [dict get $gate x]
+            set pad [pad_of $gate]
+            set centre [expr {([lindex $pad 1] + [lindex $pad 3]) / 2.0}]
+            if {abs($centre - $y) > 1e-6} {
+                li $net [expr {$x - 0.085}] [expr {min($centre, $y) - 0.085}] [expr {$x + 0.085}] [expr {max($centre, $y) + 0.085}]
+            }
+            mcon $net $x $y h
+            lappend xs $x
+        }
+        met1_path $net [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
+    }
 }
 
 # buffer routing
@@ -555,7 +677,8 @@ proc otkeep::plan {circuit} {
         domino {
             set placement [place_domino $circuit]
             set routing [route_domino $placement]
-            set devices [concat [dict get $placement gates] [lmap key {foot precharge keeper inverter_p inverter_n} {dict get $placement $key}]]
+            set devices [concat [dict get $placement gates] [dict get $placement feet] \
+                [lmap key {precharge keeper} {dict get $placement $key}] [dict get $placement inverters]]
         }
         buffer {
             set placement [place_buffer $circuit]

@@ -149,12 +149,15 @@ namespace eval ::otkeep::circuit_test {
     }
 
     # Sum the widths of each circuit device over its fingers, keyed by the
-    # device name without the finger number.
+    # device name without the finger number.  Internal nodes of the
+    # pull-down are all called n, since each copy has its own.
     proc totals {text} {
         set totals [dict create]
         foreach device [devices $text] {
             lassign $device name drain gate source bulk model width
             regsub {_[0-9]+$} $name {} base
+            regsub {^n[0-9]+$} $drain n drain
+            regsub {^n[0-9]+$} $source n source
             if {![dict exists $totals $base]} {
                 dict set totals $base [list $drain $gate $source $bulk $model 0 0.0]
             }
@@ -181,6 +184,42 @@ namespace eval ::otkeep::circuit_test {
             }
         }
         return [list [dict size $one] [dict size $two] $differences]
+    }
+
+    # Answer the internal nodes that the two copies of the dand4_2
+    # pull-down share, and each copy's path of nodes from dyn to foot.
+    proc copies {} {
+        set nodes [dict create 1 {} 2 {}]
+        set paths [dict create]
+        foreach device [devices [schematic_of dand4 -drive 2]] {
+            lassign $device name drain gate source
+            if {![regexp {^pulldown_([A-Z])_([12])$} $name -> input copy]} continue
+            dict lappend paths $copy [list $drain $gate $source]
+            foreach node [list $drain $source] {
+                if {$node ni {dyn foot}} {
+                    dict lappend nodes $copy $node
+                }
+            }
+        }
+        set shared {}
+        foreach node [dict get $nodes 1] {
+            if {$node in [dict get $nodes 2]} {
+                lappend shared $node
+            }
+        }
+        set chains {}
+        foreach copy {1 2} {
+            set here dyn
+            set chain dyn
+            foreach step [dict get $paths $copy] {
+                lassign $step drain gate source
+                if {$drain ne $here} break
+                lappend chain $gate $source
+                set here $source
+            }
+            lappend chains [lmap item $chain {regsub {^n[0-9]+$} $item n}]
+        }
+        return [list [lsort -unique $shared] {*}$chains]
     }
 
     # the catalogue
@@ -376,6 +415,10 @@ namespace eval ::otkeep::circuit_test {
     test circuit-drive-2-fingers {dand4_2 doubles the pull-down, foot and inverter with a second finger} -body {
         drive_two
     } -result {9 9 {}}
+
+    test circuit-drive-2-copies {the two copies of the dand4_2 pull-down share no internal node and each runs from dyn to foot} -body {
+        copies
+    } -result {{} {dyn A n B n C n D foot} {dyn A n B n C n D foot}}
 
     test circuit-drive-2-finger-names {each finger of dand4_2 is its own device line} -body {
         names [devices [schematic_of dand4 -drive 2]]

@@ -21,8 +21,8 @@ namespace eval ::otkeep::euler_test {
         return $message
     }
 
-    proc summary {text {orient best}} {
-        set cover [otkeep::pulldown_cover $text $orient]
+    proc summary {text {orient best} {fingers 1}} {
+        set cover [otkeep::pulldown_cover $text $orient $fingers]
         return [list [dict get $cover breaks] [dict get $cover dyn] [dict get $cover foot] \
             [otkeep::strip_text [dict get $cover strips]]]
     }
@@ -220,10 +220,48 @@ namespace eval ::otkeep::euler_test {
         {otkeep: malformed expression 'A & A': input A appears twice, and each input drives one transistor}
     } \n]
 
-    test euler-ten-edges {ten transistors are enumerated and eleven are refused} -body {
-        list [lindex [summary {A | B | C | D | E | F | G | H | I | J}] 1] \
-            [refusal otkeep::pulldown_cover {A | B | C | D | E | F | G | H | I | J | K}]
-    } -result {5 {otkeep: the pull-down has 11 transistors; the trail cover is enumerated and takes at most 10}}
+    test euler-ten-classes {ten edge classes are enumerated and eleven refused, while parallel transistors count once} -body {
+        list [lindex [summary {A & B & C & D & E & F & G & H & I & J}] 1] \
+            [refusal otkeep::pulldown_cover {A & B & C & D & E & F & G & H & I & J & K}] \
+            [lrange [summary {A | B | C | D | E | F | G | H | I | J | K}] 0 2]
+    } -result {1 {otkeep: the pull-down has 11 edge classes, each the parallel transistors between two nodes; the trail cover is enumerated and takes at most 10} {0 6 6}}
+
+    # fingers
+
+    proc fingered {text fingers} {
+        set result {}
+        foreach orient {best flip} {
+            set cover [otkeep::pulldown_cover $text $orient $fingers]
+            lappend result $orient [dict get $cover breaks] [dict get $cover dyn] \
+                [llength [dict get $cover edges]] [cover_faults [dict get $cover edges] [dict get $cover strips]]
+        }
+        return $result
+    }
+
+    test euler-fingers-dand4 {dand4_2 shares one dyn region between both A fingers, and the flip has two} -body {
+        list [summary {A & B & C & D} best 2] [summary {A & B & C & D} flip 2]
+    } -result {{0 1 2 {foot D_1 n1 C_1 n2 B_1 n3 A_1 dyn A_2 n4 B_2 n5 C_2 n6 D_2 foot}} {0 2 1 {dyn A_1 n1 B_1 n2 C_1 n3 D_1 foot D_2 n4 C_2 n5 B_2 n6 A_2 dyn}}}
+
+    test euler-fingers-five-stack {a two-finger five-stack, ten classes, is one strip with one dyn region, two flipped} -body {
+        fingered {A & B & C & D & E} 2
+    } -result {best 0 1 10 {} flip 0 2 10 {}}
+
+    test euler-fingers-sixteen {the sixteen fingers of an eight-input OR are one class, with eight dyn regions and nine flipped} -body {
+        list [fingered {A | B | C | D | E | F | G | H} 2] \
+            [dict size [otkeep::edge_classes [otkeep::finger_edges [dict get [otkeep::pulldown_cover {A | B | C | D | E | F | G | H}] edges] 2]]]
+    } -result {{best 0 8 16 {} flip 0 9 16 {}} 1}
+
+    test euler-fingers-copies {each copy keeps the stack order of the one-finger pick, with nodes of its own} -body {
+        otkeep::finger_edges {{A dyn n1} {B n1 foot}} 2
+    } -result {{A_1 dyn n1_1} {B_1 n1_1 foot} {A_2 dyn n1_2} {B_2 n1_2 foot}}
+
+    test euler-fingers-refused {a finger count that the catalogue does not allow is refused} -body {
+        join [lmap count {0 3 two} {refusal otkeep::pulldown_cover {A & B} best $count}] \n
+    } -result [join {
+        {otkeep: '0' fingers for the pull-down 'A & B'; the catalogue allows 1 or 2}
+        {otkeep: '3' fingers for the pull-down 'A & B'; the catalogue allows 1 or 2}
+        {otkeep: 'two' fingers for the pull-down 'A & B'; the catalogue allows 1 or 2}
+    } \n]
 
     test euler-pick-refusals {an empty candidate list and an unknown orientation are refused} -body {
         list [refusal otkeep::pick {}] [refusal otkeep::pick [list [otkeep::pulldown_cover {A & B}]] sideways]

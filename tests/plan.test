@@ -12,12 +12,15 @@ namespace eval ::otkeep::plan_test {
     }
     variable plans [dict create]
 
-    proc plan {base} {
+    # a plan by base name, or by base and drive as in dand4:2
+    proc plan {key} {
         variable plans
-        if {![dict exists $plans $base]} {
-            dict set plans $base [otkeep::plan [otkeep::circuit $base]]
+        if {![dict exists $plans $key]} {
+            lassign [split $key :] base drive
+            set options [expr {$drive eq "" ? {} : [list -drive $drive]}]
+            dict set plans $key [otkeep::plan [otkeep::circuit $base {*}$options]]
         }
-        return [dict get $plans $base]
+        return [dict get $plans $key]
     }
 
     proc near {a b} {
@@ -141,8 +144,9 @@ namespace eval ::otkeep::plan_test {
 
     # plans of the central cells
 
-    foreach base {dand2 dand4 dor4 dao21 ckdrv} devices {7 9 9 8 10} \
-            signals {{A B CLK X} {A B C CLK D X} {A B C CLK D X} {A1 A2 B1 CLK X} {A X}} {
+    foreach base {dand2 dand4 dor4 dao21 ckdrv dand4:2 dor8:2} devices {7 9 9 8 10 16 24} \
+            signals {{A B CLK X} {A B C CLK D X} {A B C CLK D X} {A1 A2 B1 CLK X} {A X}
+                {A B C CLK D X} {A B C CLK D E F G H X}} {
         test plan-$base-spacing "the $base plan has shapes and no spacing conflict" -body [list conflicts $base] \
             -result {1 {}}
 
@@ -196,6 +200,58 @@ namespace eval ::otkeep::plan_test {
             -result [otkeep::strip_text [dict get [otkeep::pulldown_cover [dict get [otkeep::entry $base] pulldown]] strips]]
     }
 
+    # a finger's gate is its input, A for edge A_2
+    foreach base {dand4 dor8} {
+        set strips [dict get [otkeep::pulldown_cover [dict get [otkeep::entry $base] pulldown] best 2] strips]
+        test plan-$base-2-cover "the ${base}_2 pull-down is drawn in the chosen cover's order" -body \
+            [list drawn_strips $base -drive 2] -result [regsub -all {_[12]\M} [otkeep::strip_text $strips] {}]
+    }
+    unset strips
+
+    # finger joins
+
+    proc joins {key} {
+        set plan [plan $key]
+        set straps {}
+        foreach shape [dict get $plan shapes] {
+            lassign $shape layer net x1 y1 x2 y2
+            if {$layer eq "met1" && $net in {A B C D E F G H} && $x2 - $x1 > 1.0} {
+                lappend straps [list $net [expr {($y1 + $y2) / 2.0}]]
+            }
+        }
+        return [lsort -unique $straps]
+    }
+
+    test plan-joins-dand4-2 {dand4_2 joins B, C and D by straps, the innermost highest, and A as a pair} -body {
+        list [joins dand4:2] [dict get [otkeep::finger_joins [otkeep::circuit dand4 -drive 2] \
+            [otkeep::strip_layout [dict get [otkeep::circuit dand4 -drive 2] strips]]] A kind]
+    } -result {{{B 2.21} {C 1.87} {D 1.53}} pair}
+
+    test plan-joins-dor8-2 {dor8_2 joins every input as a pair and needs no strap} -body {
+        joins dor8:2
+    } -result {}
+
+    # straps over a span of gates {first last}, nested as in a folded stack
+    proc straps {spans} {
+        set joins [dict create]
+        foreach span $spans name [lrange {B C D E} 0 [llength $spans]-1] {
+            dict set joins $name [dict create kind strap gates $span]
+        }
+        return [otkeep::strap_tracks $joins]
+    }
+
+    test plan-straps-three {three nested straps take the three lines, the shortest highest, in either order} -body {
+        list [straps {{2 5} {1 6} {0 7}}] [straps {{0 7} {1 6} {2 5}}]
+    } -result {{B 2.21 C 1.87 D 1.53} {D 2.21 C 1.87 B 1.53}}
+
+    test plan-straps-four {a fourth nested strap finds no line} -body {
+        refusal straps {{3 4} {2 5} {1 6} {0 7}}
+    } -result {otkeep: no line of the pin grid is free for the strap of input E}
+
+    test plan-straps-apart {straps whose spans do not meet share a line} -body {
+        straps {{0 2} {4 6}}
+    } -result {B 2.21 C 2.21}
+
     proc flip_conflicts {} {
         return [otkeep::spacing_conflicts [dict get [otkeep::plan [otkeep::circuit dao21 -orient flip]] shapes]]
     }
@@ -206,8 +262,8 @@ namespace eval ::otkeep::plan_test {
 
     # trunks
 
-    proc tracks {strips} {
-        set trunks [dict get [otkeep::trunks [otkeep::strip_layout $strips] test] trunks]
+    proc tracks {strips {under_straps 0}} {
+        set trunks [dict get [otkeep::trunks [otkeep::strip_layout $strips] test $under_straps] trunks]
         return [lsort [lmap {net trunk} $trunks {list $net [dict get $trunk track] [dict get $trunk regions]}]]
     }
 
@@ -232,6 +288,11 @@ namespace eval ::otkeep::plan_test {
     test plan-trunks-apart {nets whose spans do not overlap share a trunk} -body {
         tracks {{n1 A dyn B n1 C foot D n2 E foot F n2}}
     } -result {{dyn channel 1} {foot low {3 5 7}} {n1 low {0 2}} {n2 channel {4 6}}}
+
+    test plan-trunks-straps {under straps dyn rises in metal from its one region, and two regions are refused} -body {
+        list [tracks {{foot D_1 n1 A_1 dyn A_2 n2 D_2 foot}} 1] \
+            [refusal otkeep::trunks [otkeep::strip_layout {{foot A dyn B foot C dyn D foot}}] test 1]
+    } -result {{{dyn metal 2} {foot low {0 4}}} {otkeep: test has 2 dyn regions under the finger straps, and the domino template draws one}}
 
     # the spacing check
 
