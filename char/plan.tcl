@@ -5,7 +5,9 @@ namespace eval char {
     variable loads {
         and2_1 {0.0005000 0.0013055 0.0034085 0.0088993 0.0232356 0.0606665 0.1583960}
         and4_1 {0.0005000 0.0013092 0.0034281 0.0089762 0.0235034 0.0615419 0.1611430}
+        and4_2 {0.0005000 0.0014523 0.0042186 0.0122536 0.0355929 0.1033860 0.3003030}
         or4_1 {0.0005000 0.0013178 0.0034729 0.0091529 0.0241225 0.0635748 0.1675510}
+        or4_2 {0.0005000 0.0014604 0.0042652 0.0124574 0.0363842 0.1062670 0.3103740}
         a21o_1 {0.0005000 0.0013306 0.0035412 0.0094240 0.0250797 0.0667436 0.1776220}
         clkbuf_4 {0.0005000 0.0015901 0.0050570 0.0160823 0.0511456 0.1626550 0.5172830}
     }
@@ -55,9 +57,8 @@ proc char::vectors {inputs} {
     return $vectors
 }
 
-# Answers the data vectors that make the pull-down conduct, for the CLK
-# arcs, and for a data pin those of the other inputs under which that pin
-# alone decides.
+# Answers the data vectors that make the pull-down conduct, and for a data
+# pin those of the other inputs under which that pin alone decides.
 proc char::enabling {tree inputs} {
     set found {}
     foreach vector [vectors $inputs] {
@@ -141,12 +142,26 @@ proc char::setup_sides {tree inputs pin} {
     return $found
 }
 
+# The precharge arc takes the all-on vector alone.  With every input high
+# the precharge charges dyn together with every internal node of the
+# pull-down.
+proc char::all_on {inputs} {
+    set vector {}
+    foreach pin $inputs {
+        dict set vector $pin 1
+    }
+    return $vector
+}
+
 proc char::liberty_function {text} {
     return "([string map {{ } {}} $text])"
 }
 
 # Answers the characterisation plan of one library cell: its pins, loads
-# and arcs, each arc with the side states to try.
+# and arcs, each arc with the side states to try.  The CLK evaluate arc
+# tries the single enabling paths and the precharge arc the all-on vector,
+# rather than every enabling vector, so that an eight-input OR needs nine
+# candidates rather than 255 (design review DR-11).
 proc char::cell_plan {name} {
     variable loads
     if {![regexp {^otkeep_([a-z0-9]+)_([0-9]+)$} $name -> base drive]} {
@@ -156,7 +171,7 @@ proc char::cell_plan {name} {
     if {![dict exists $entry drives $drive]} {
         error "char: $base has no drive $drive in the catalogue"
     }
-    set nearest [dict get $entry nearest]
+    set nearest [otkeep::nearest $base $drive]
     if {![dict exists $loads $nearest]} {
         error "char: no load index for $nearest, the nearest kit cell of $name"
     }
@@ -168,9 +183,8 @@ proc char::cell_plan {name} {
     switch -- [dict get $entry kind] {
         domino {
             set tree [otkeep::parse_expression [dict get $entry pulldown]]
-            set enabling [enabling $tree $inputs]
-            set arcs [list [dict create pin CLK edge rise role evaluate sides $enabling]]
-            lappend arcs [dict create pin CLK edge fall role precharge sides $enabling]
+            set arcs [list [dict create pin CLK edge rise role evaluate sides [single_paths $tree $inputs]]]
+            lappend arcs [dict create pin CLK edge fall role precharge sides [list [all_on $inputs]]]
             foreach pin $inputs {
                 lappend arcs [dict create pin $pin edge rise role data sides [sensitising $tree $inputs $pin]]
             }

@@ -404,7 +404,7 @@ proc char::slowest {values} {
         error "char: no value to pick the slowest from"
     }
     set best 0
-    for {set index 1} {$index < [llength $values]} {incr index} {
+    for {set index 0} {$index < [llength $values]} {incr index} {
         if {![string is double -strict [lindex $values $index]]} {
             error "char: '[lindex $values $index]' is not a delay"
         }
@@ -413,6 +413,88 @@ proc char::slowest {values} {
         }
     }
     return $best
+}
+
+# side-state pick
+#
+# The copies of each cell try the candidates of every arc in turn, one
+# candidate a copy in each round.
+
+proc char::pick_rounds {plans} {
+    variable copies
+    set rounds 0
+    foreach plan $plans {
+        foreach arc [dict get $plan arcs] {
+            set count [llength [dict get $arc sides]]
+            if {$count > 1} {
+                set rounds [expr {max($rounds, ($count + $copies - 1) / $copies)}]
+            }
+        }
+    }
+    return $rounds
+}
+
+# Runs the pick at the slowest slew and the lightest load and answers by
+# cell and arc the delay of each candidate, in the order of the arc's
+# sides.  When no arc has more than one candidate, no transient runs and
+# the answer is empty.
+proc char::pick_delays {sessionName layout vdd plans counts window} {
+    upvar $sessionName session
+    variable slews
+    set pins 0
+    foreach plan $plans {
+        set pins [expr {max($pins, [llength [dict get $plan inputs]])}]
+    }
+    set rounds [pick_rounds $plans]
+    set started [clock milliseconds]
+    set picked {}
+    for {set round 0} {$round < $rounds} {incr round} {
+        lappend picked {*}[settled_run session $layout $vdd [list ::char::PickJobs $plans $counts [lindex $slews end] $pins $round] $window "the side-state pick"]
+    }
+    puts [dict get $session log] "# side-state pick of $rounds rounds: [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    set delays {}
+    if {$rounds == 0} {
+        return $delays
+    }
+    set index 0
+    foreach plan $plans {
+        set arcs [dict get $plan arcs]
+        for {set arc 0} {$arc < [llength $arcs]} {incr arc} {
+            set values {}
+            for {set candidate 0} {$candidate < [llength [dict get [lindex $arcs $arc] sides]]} {incr candidate} {
+                lappend values [dict get [lindex $picked [PickIndex $plans $counts $index $candidate]] arcs $arc delay]
+            }
+            dict set delays [dict get $plan name] $arc $values
+        }
+        incr index
+    }
+    return $delays
+}
+
+# Answers the side state of each arc, its only candidate or the one of
+# the largest delay.  A tie goes to the first, so a shorter list that
+# keeps the order of a longer one resolves it the same way.
+proc char::pick_sides {arcs delays} {
+    set chosen {}
+    for {set arc 0} {$arc < [llength $arcs]} {incr arc} {
+        set sides [dict get [lindex $arcs $arc] sides]
+        if {[llength $sides] == 0} {
+            error "char: arc $arc has no side state"
+        }
+        if {[llength $sides] == 1} {
+            dict set chosen $arc [lindex $sides 0]
+            continue
+        }
+        if {![dict exists $delays $arc]} {
+            error "char: arc $arc has no pick delays for its [llength $sides] side states"
+        }
+        set values [dict get $delays $arc]
+        if {[llength $values] != [llength $sides]} {
+            error "char: arc $arc has [llength $values] pick delays for [llength $sides] side states"
+        }
+        dict set chosen $arc [lindex $sides [slowest $values]]
+    }
+    return $chosen
 }
 
 # Runs one transient of timelines built by a command prefix, which is
@@ -510,25 +592,16 @@ proc char::liberty_time {ns} {
 
 # one corner
 
-proc char::run_corner {corner plans folder extracted} {
-    variable slews
+# Writes one corner's deck with every copy of every cell into folder and
+# answers its session, with the layout and the copy counts that the jobs
+# of its transients name.
+proc char::open_corner {corner plans folder extracted} {
     variable copies
-    variable first_window
-    variable pulse_slews
-    variable pulse_steps
-    variable pulse_longest
-    variable setup_steps
     file mkdir $folder
-    set vdd [dict get $corner vdd]
-
     set counts {}
     set layout {}
-    set rounds 1
     set index 0
     foreach plan $plans {
-        foreach arc [dict get $plan arcs] {
-            set rounds [expr {max($rounds, ([llength [dict get $arc sides]] + $copies - 1) / $copies)}]
-        }
         dict set counts [dict get $plan name] $copies
         dict set layout $index [list $copies [dict get $plan pins]]
         incr index
@@ -542,6 +615,21 @@ proc char::run_corner {corner plans folder extracted} {
     set deck [file join $folder characterise.sp]
     write_deck $deck $corner $plans $counts $extracted
     set session [open_session $deck $folder [file join $folder ngspice.log]]
+    return [dict create session $session layout $layout counts $counts]
+}
+
+proc char::run_corner {corner plans folder extracted} {
+    variable slews
+    variable first_window
+    variable pulse_slews
+    variable pulse_steps
+    variable pulse_longest
+    variable setup_steps
+    set vdd [dict get $corner vdd]
+    set opened [open_corner $corner $plans $folder $extracted]
+    set session [dict get $opened session]
+    set layout [dict get $opened layout]
+    set counts [dict get $opened counts]
 
     set window $first_window
     set pins 0
@@ -571,29 +659,16 @@ proc char::run_corner {corner plans folder extracted} {
         dict set results cells $name leakage_mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
     }
 
-    # slowest side state of each arc at the slowest slew and lightest load,
-    # the copies trying the candidates in turn
-    set slowest_slew [lindex $slews end]
-    set picked {}
-    for {set round 0} {$round < $rounds} {incr round} {
-        lappend picked {*}[settled_run session $layout $vdd [list ::char::PickJobs $plans $counts $slowest_slew $pins $round] $window "the side-state pick"]
-    }
-    set index 0
+    # slowest side state of each arc at the slowest slew and lightest load
+    set delays [pick_delays session $layout $vdd $plans $counts $window]
     foreach plan $plans {
         set name [dict get $plan name]
-        set chosen {}
-        set arcs [dict get $plan arcs]
-        for {set arc 0} {$arc < [llength $arcs]} {incr arc} {
-            set sides [dict get [lindex $arcs $arc] sides]
-            set delays {}
-            for {set candidate 0} {$candidate < [llength $sides]} {incr candidate} {
-                lappend delays [dict get [lindex $picked [PickIndex $plans $counts $index $candidate]] arcs $arc delay]
-            }
-            dict set chosen $arc [lindex $sides [slowest $delays]]
-            dict set results cells $name picks $arc $delays
+        set measured {}
+        if {[dict exists $delays $name]} {
+            set measured [dict get $delays $name]
+            dict set results cells $name picks $measured
         }
-        dict set results cells $name sides $chosen
-        incr index
+        dict set results cells $name sides [pick_sides [dict get $plan arcs] $measured]
     }
 
     # tables, slowest slew first, each window sized from the slower slew

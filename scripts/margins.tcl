@@ -36,7 +36,7 @@ proc ::otkeep::margins::vectors {cell} {
     set inputs [dict get $entry inputs]
     set tree [::otkeep::parse_expression [dict get $entry pulldown]]
     return [dict create inputs $inputs paths [::char::single_paths $tree $inputs] stacks [::char::stacks $tree $inputs] \
-        load [lindex [dict get $::char::loads [dict get $entry nearest]] 0]]
+        load [lindex [dict get $::char::loads [::otkeep::nearest $base $drive]] 0]]
 }
 
 proc ::otkeep::margins::ns {value} {

@@ -329,6 +329,190 @@ namespace eval ::otkeep::char_test {
         verdict {::char::slowest {0.135 n/a}}
     } -match glob -result {fail: char: 'n/a' is not a delay}
 
+    test char-slowest-garbled-first {a first delay that is no number fails} -body {
+        verdict {::char::slowest {n/a 0.135}}
+    } -match glob -result {fail: char: 'n/a' is not a delay}
+
+    # side states of the CLK arcs (design review DR-11)
+
+    proc clock_sides {cell} {
+        set arcs [dict get [::char::cell_plan $cell] arcs]
+        return [list [dict get [lindex $arcs 0] sides] [dict get [lindex $arcs 1] sides]]
+    }
+
+    test char-clock-sides-dor8 {the evaluate of an eight-input OR tries each single input, the precharge all on} -body {
+        clock_sides otkeep_dor8_2
+    } -result {{{A 0 B 0 C 0 D 0 E 0 F 0 G 0 H 1} {A 0 B 0 C 0 D 0 E 0 F 0 G 1 H 0} {A 0 B 0 C 0 D 0 E 0 F 1 G 0 H 0} {A 0 B 0 C 0 D 0 E 1 F 0 G 0 H 0} {A 0 B 0 C 0 D 1 E 0 F 0 G 0 H 0} {A 0 B 0 C 1 D 0 E 0 F 0 G 0 H 0} {A 0 B 1 C 0 D 0 E 0 F 0 G 0 H 0} {A 1 B 0 C 0 D 0 E 0 F 0 G 0 H 0}} {{A 1 B 1 C 1 D 1 E 1 F 1 G 1 H 1}}}
+
+    test char-clock-sides-dao21 {the evaluate of dao21 tries B1 alone and A1 with A2, the precharge all on} -body {
+        clock_sides otkeep_dao21_1
+    } -result {{{A1 0 A2 0 B1 1} {A1 1 A2 1 B1 0}} {{A1 1 A2 1 B1 1}}}
+
+    # Answers whether each cell's evaluate candidates keep the order that
+    # they have among every enabling vector, so that a tie goes the same way.
+    proc ordered {cells} {
+        lmap cell $cells {
+            set plan [::char::cell_plan $cell]
+            set full [::char::enabling [dict get $plan tree] [dict get $plan inputs]]
+            set places [lmap side [dict get [lindex [dict get $plan arcs] 0] sides] {lsearch -exact $full $side}]
+            expr {-1 ni $places && $places eq [lsort -integer $places]}
+        }
+    }
+
+    test char-clock-sides-order {the evaluate candidates keep the order of every enabling vector} -body {
+        ordered {otkeep_dor8_2 otkeep_dor4_1 otkeep_dao21_1 otkeep_dand4_1}
+    } -result {1 1 1 1}
+
+    proc rounds_of {count} {
+        return [::char::pick_rounds [list [dict create arcs [list [dict create sides [lrepeat $count {}]]]]]]
+    }
+
+    test char-pick-rounds-copies {an arc of as many candidates as copies takes one round} -body {
+        rounds_of $::char::copies
+    } -result 1
+
+    test char-pick-rounds-past {an arc of one candidate more than copies takes two rounds} -body {
+        rounds_of [expr {$::char::copies + 1}]
+    } -result 2
+
+    test char-pick-rounds-single {arcs of one candidate each take no round} -body {
+        lmap cell {otkeep_dand2_1 otkeep_dand4_1 otkeep_ckdrv_4} {::char::pick_rounds [list [::char::cell_plan $cell]]}
+    } -result {0 0 0}
+
+    test char-pick-rounds-cells {dor8_2 takes two rounds, dor4_1 and dao21_1 one} -body {
+        lmap cell {otkeep_dor8_2 otkeep_dor4_1 otkeep_dao21_1} {::char::pick_rounds [list [::char::cell_plan $cell]]}
+    } -result {2 1 1}
+
+    proc two_sides {delays} {
+        return [::char::pick_sides [list [dict create sides {first second}]] $delays]
+    }
+
+    test char-pick-sides-last {the slower candidate wins when it comes last} -body {
+        two_sides {0 {0.120 0.135}}
+    } -result {0 second}
+
+    test char-pick-sides-first {the slower candidate wins when it comes first} -body {
+        two_sides {0 {0.135 0.120}}
+    } -result {0 first}
+
+    test char-pick-sides-tie {of equal delays the first candidate wins} -body {
+        two_sides {0 {0.135 0.135}}
+    } -result {0 first}
+
+    test char-pick-sides-single {an arc of one candidate takes it without a delay} -body {
+        ::char::pick_sides [list [dict create sides {only}] [dict create sides {first second}]] {1 {0.120 0.135}}
+    } -result {0 only 1 second}
+
+    test char-pick-sides-missing {an arc of several candidates without delays fails} -body {
+        verdict {two_sides {}}
+    } -result {fail: char: arc 0 has no pick delays for its 2 side states}
+
+    test char-pick-sides-short {fewer delays than candidates fail} -body {
+        verdict {two_sides {0 {0.120}}}
+    } -result {fail: char: arc 0 has 1 pick delays for 2 side states}
+
+    test char-pick-sides-garbled {a delay that is no number fails} -body {
+        verdict {two_sides {0 {0.120 0.1x}}}
+    } -result {fail: char: '0.1x' is not a delay}
+
+    test char-pick-sides-none {an arc without side states fails} -body {
+        verdict {::char::pick_sides [list [dict create sides {}]] {}}
+    } -result {fail: char: arc 0 has no side state}
+
+    # the reduced pick against the full one, on the delays of a full pick
+    # of otkeep_dor4_1 at tt_27 (tests/cases/char_full_pick.tcl)
+
+    proc pick_fixture {name} {
+        set path [case $name]
+        if {![file exists $path]} {
+            error "char test: pick fixture $name is missing"
+        }
+        set found {}
+        foreach line [split [read_case $name] \n] {
+            if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+            if {[catch {llength $line} count] || $count != 6} {
+                error "char test: unreadable pick line: $line"
+            }
+            lassign $line arc pin edge role side delay
+            if {![string is integer -strict $arc] || ![string is double -strict $delay] || [catch {dict size $side}]} {
+                error "char test: unreadable pick line: $line"
+            }
+            dict set found $arc [lsort -stride 2 $side] $delay
+        }
+        if {[dict size $found] == 0} {
+            error "char test: pick fixture $name holds no delay"
+        }
+        return $found
+    }
+
+    # Answers by arc the fixture's delays in the order of the arc's sides.
+    proc fixture_delays {arcs fixture} {
+        set delays {}
+        for {set arc 0} {$arc < [llength $arcs]} {incr arc} {
+            foreach side [dict get [lindex $arcs $arc] sides] {
+                set key [lsort -stride 2 $side]
+                if {![dict exists $fixture $arc $key]} {
+                    error "char test: the pick fixture has no delay of arc $arc under $side"
+                }
+                dict lappend delays $arc [dict get $fixture $arc $key]
+            }
+        }
+        return $delays
+    }
+
+    # every enabling vector a candidate of both CLK arcs, as before DR-11
+    proc full_arcs {plan} {
+        set full [::char::enabling [dict get $plan tree] [dict get $plan inputs]]
+        set arcs [dict get $plan arcs]
+        foreach arc {0 1} {
+            lset arcs $arc [dict replace [lindex $arcs $arc] sides $full]
+        }
+        return $arcs
+    }
+
+    # Answers the count of arcs picked and each arc where the reduced pick
+    # differs from the full one.
+    proc pick_differences {name} {
+        set plan [::char::cell_plan otkeep_dor4_1]
+        set fixture [pick_fixture $name]
+        set full [full_arcs $plan]
+        set reduced [dict get $plan arcs]
+        set from_full [::char::pick_sides $full [fixture_delays $full $fixture]]
+        set from_reduced [::char::pick_sides $reduced [fixture_delays $reduced $fixture]]
+        set differences {}
+        dict for {arc side} $from_full {
+            if {[lsort -stride 2 $side] ne [lsort -stride 2 [dict get $from_reduced $arc]]} {
+                lappend differences "arc $arc: full $side, reduced [dict get $from_reduced $arc]"
+            }
+        }
+        return [list [dict size $from_full] $differences]
+    }
+
+    test char-pick-reduced-dor4 {the reduced pick chooses the same side states as the full pick for dor4_1 at tt_27} -body {
+        pick_differences char_full_pick_dor4_1.txt
+    } -result {6 {}}
+
+    proc clock_candidates {name} {
+        set fixture [pick_fixture $name]
+        return [list [dict size [dict get $fixture 0]] [dict size [dict get $fixture 1]]]
+    }
+
+    test char-pick-fixture-full {the fixture holds every enabling vector of both CLK arcs of dor4_1} -body {
+        clock_candidates char_full_pick_dor4_1.txt
+    } -result {15 15}
+
+    test char-pick-fixture-missing-file {a missing pick fixture fails} -body {
+        verdict {pick_differences char_full_pick_nokit.txt}
+    } -result {fail: char test: pick fixture char_full_pick_nokit.txt is missing}
+
+    test char-pick-fixture-garbled {a pick line with a delay that is no number fails} -body {
+        verdict {pick_differences char_full_pick_garbled.txt}
+    } -match glob -result {fail: char test: unreadable pick line: 0 CLK rise evaluate *0.39873x}
+
+    test char-pick-fixture-lacking {a fixture without a candidate of the reduced list fails} -body {
+        verdict {pick_differences char_full_pick_lacking.txt}
+    } -result {fail: char test: the pick fixture has no delay of arc 0 under A 1 B 0 C 0 D 0}
+
     test char-sides-dao21 {B1 of dao21 decides under every A1 A2 but both high} -body {
         dict get [lindex [dict get [::char::cell_plan otkeep_dao21_1] arcs] 4] sides
     } -result {{A1 0 A2 0 B1 0} {A1 0 A2 1 B1 0} {A1 1 A2 0 B1 0}}
