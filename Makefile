@@ -74,7 +74,7 @@ margins:
 # one page a central cell beside its kit neighbour, after a whole signoff
 # run has given the areas and margin figures
 datasheets:
-	tclsh scripts/datasheets.tcl $(if $(OUT),--out $(OUT))
+	tclsh scripts/datasheets.tcl -j $(JOBS) $(if $(OUT),--out $(OUT))
 
 # every planted fault against every margin test on every domino cell, with
 # the clean design alongside, written to doc/margins.rst

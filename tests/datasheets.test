@@ -115,6 +115,101 @@ namespace eval ::otkeep::datasheets_test {
     test datasheets-kit-no-cell {a kit cell missing from the Liberty fails} -body {
         attempt {::otkeep::datasheets::kit_cell [path datasheets_kit.lib] sky130_fd_sc_hd__and4_1}
     } -match glob -result {fail: datasheets: *datasheets_kit.lib has no cell (sky130_fd_sc_hd__and4_1)}
+
+    # the static composite beside otkeep_dor8_2, with the kit cells' ports
+    # as signoff extract writes them
+    proc kit_path {} {
+        return [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    }
+
+    proc composite {} {
+        set pair [::otkeep::datasheets::pair otkeep_dor8_2 [kit_path]]
+        return [list $pair [::otkeep::datasheets::side_of $pair static]]
+    }
+
+    proc composite_run {name} {
+        attempt {
+            lassign [composite] pair side
+            set ports [dict create sky130_fd_sc_hd__nor4_1 {A B C D VGND VNB VPB VPWR Y} \
+                sky130_fd_sc_hd__nand2_1 {A B VGND VNB VPB VPWR Y} \
+                composite_dor8_2 [::otkeep::datasheets::composite_ports $side]]
+            lassign [::otkeep::datasheets::side_probes $pair $side 1.80 $ports] lines measures
+            set names [::otkeep::datasheets::measure_names [join $measures \n]]
+            set measured [::otkeep::datasheets::results [::otkeep::datasheets::read_text [path $name]] [path $name] $names]
+            set figures [::otkeep::datasheets::side_figures $pair $side $measured 1.80]
+            lassign [dict get $figures delay 5] delay edge pin
+            list [llength $names] [format %.1f $delay] $edge $pin
+        }
+    }
+
+    test datasheets-slowest {the slowest input and its slower edge are picked with unequal delays in both orders} -body {
+        list [::otkeep::datasheets::slowest {A {100.0 150.0} E {120.0 110.0}}] \
+            [::otkeep::datasheets::slowest {A {120.0 110.0} E {100.0 150.0}}] \
+            [::otkeep::datasheets::slowest {A {160.0 150.0} E {100.0 155.0}}] \
+            [::otkeep::datasheets::slowest {E {100.0 155.0} A {160.0 150.0}}]
+    } -result {{150.0 fall A} {150.0 fall E} {160.0 rise A} {160.0 rise A}}
+
+    test datasheets-composite-function {the composite computes the pull-down of otkeep_dor8_2, and each input decides with the others low} -body {
+        attempt {
+            lassign [composite] pair side
+            list [dict get $side cells] [::otkeep::datasheets::deciding [dict get $side truth] [dict get $side inputs] E]
+        }
+    } -result {{sky130_fd_sc_hd__nor4_1 sky130_fd_sc_hd__nor4_1 sky130_fd_sc_hd__nand2_1} {{A 0 B 0 C 0 D 0 F 0 G 0 H 0 E 0} 1}}
+
+    test datasheets-composite-opinions {the second opinion takes or4_2 and each kit cell of the composite once, the inverting ones rising on a falling input} -body {
+        attempt {
+            set pair [::otkeep::datasheets::pair otkeep_dor8_2 [kit_path]]
+            lmap opinion [dict get $pair opinions] {
+                set truth [list ::otkeep::datasheets::function_truth [dict get $opinion function]]
+                list [dict get $opinion kit] [dict get $opinion pin] [dict get $opinion output] \
+                    [lindex [::otkeep::datasheets::deciding $truth [dict get $opinion inputs] [dict get $opinion pin]] 1]
+            }
+        }
+    } -result {{sky130_fd_sc_hd__or4_2 A X 1} {sky130_fd_sc_hd__nor4_1 A Y 0} {sky130_fd_sc_hd__nand2_1 A Y 0}}
+
+    test datasheets-function-garbled {a Liberty function that the bench cannot read fails} -body {
+        list [attempt {::otkeep::datasheets::function_truth {(A&B} {A 1 B 1}}] \
+            [attempt {::otkeep::datasheets::function_truth {A'} {A 1}}] \
+            [attempt {::otkeep::datasheets::function_truth {(A&C)} {A 1 B 1}}]
+    } -match glob -result {{fail: datasheets: the function '(A&B' is malformed} {fail: datasheets: the function 'A'' holds *} {fail: datasheets: the function '(A&C)' names C, *}}
+
+    # The good log holds the composite's lines of a bench run's tt_27 log.
+    # The missing one lacks d_static_dor8_2_e_5_fall, and the garbled one
+    # prints it as 1.2.3e-10.
+    test datasheets-composite-good {a composite run gives its slowest input and edge at 5 fF} -body {
+        composite_run datasheets_composite_good.log
+    } -result {53 392.9 fall A}
+
+    test datasheets-composite-missing {a composite run that lacks a measure fails} -body {
+        composite_run datasheets_composite_missing.log
+    } -match glob -result {fail: margins: measure d_static_dor8_2_e_5_fall is missing from *datasheets_composite_missing.log}
+
+    test datasheets-composite-garbled {a composite run with a garbled measure fails} -body {
+        composite_run datasheets_composite_garbled.log
+    } -match glob -result {fail: margins: *prints d_static_dor8_2_e_5_fall as '1.2.3e-10', not a number}
+
+    # sky130_fd_sc_hd.lef gives nor4_1 2.30 by 2.72 um, 6.256 um2, and
+    # nand2_1 1.38 by 2.72 um, 3.7536 um2: 2 x 6.256 + 3.7536 = 16.2656 um2.
+    test datasheets-composite-area {the composite's area is the sum of its three kit cells' areas in the kit's LEF} -body {
+        attempt {
+            lassign [composite] pair side
+            set lef [::otkeep::datasheets::read_text [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]
+            format %.4f [::otkeep::datasheets::side_area $side $lef]
+        }
+    } -result 16.2656
+
+    test datasheets-lacking {a cell without its netlist, Liberty or signoff figures is named with what it lacks} -body {
+        attempt {
+            lassign [composite] pair side
+            set library [::otkeep::datasheets::read_liberty [path datasheets_setup_good.lib]]
+            set report [dict create path report.json figures [dict create otkeep_dor8_2.area_um2 30.0 spec.keeper_hold_dor8_2 1.0]]
+            ::otkeep::datasheets::lacking $pair [path ""] $library datasheets_setup_good.lib $report
+        }
+    } -match glob -result {{*/tests/cases/otkeep_dor8_2.spice (make extract)} {a cell in datasheets_setup_good.lib (make sim)} {spec.keeper_contention_dor8_2, spec.charge_sharing_dor8_2 in report.json (signoff run signoff/otkeep.toml)}}
+
+    test datasheets-arguments {a worker count below 1 and an unknown option fail before any run} -body {
+        list [attempt {::otkeep::datasheets::main {-j 0}}] [attempt {::otkeep::datasheets::main {--corners tt_27}}]
+    } -result {{fail: datasheets: -j wants a positive count, not '0'} {fail: datasheets: usage: tclsh scripts/datasheets.tcl ?-j N? ?--cells "CELL ..."? ?--out DIR?}}
 }
 
 cleanupTests
