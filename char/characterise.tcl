@@ -3,7 +3,7 @@ namespace eval otkeep {}
 foreach part {catalogue circuit} {
     source [file join $root tcl $part.tcl]
 }
-foreach part {limits plan timeline session worker liberty} {
+foreach part {limits plan timeline session worker liberty models} {
     source [file join $root char $part.tcl]
 }
 

@@ -140,7 +140,7 @@ proc char::History {timelineName inputs start} {
 # input ramp that the output has to settle, and pins the most data inputs
 # of any cell.
 
-proc char::domino_timeline {plan slew window sides pins} {
+proc char::domino_timeline {plan slew window sides pins {quiet 1}} {
     variable fast
     variable gap
     variable history_hold
@@ -216,6 +216,10 @@ proc char::domino_timeline {plan slew window sides pins} {
 
     # CLK with the pull-down off, and each data input during precharge:
     # the input pins' own energy and capacitance with X still
+    if {!$quiet} {
+        dict set timeline stop [expr {$t + 0.1}]
+        return $timeline
+    }
     set quiet [concat CLK $inputs]
     for {set slot 0} {$slot <= $pins} {incr slot} {
         if {$slot >= [llength $quiet]} {

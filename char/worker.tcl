@@ -53,7 +53,7 @@ proc char::write_deck {path corner plans copies extracted} {
     variable options
     set vdd [dict get $corner vdd]
     set lines [list "* otkeep characterisation at [dict get $corner name]"]
-    lappend lines ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice [dict get $corner process]"
+    lappend lines {*}[models_section [dict get $corner process]]
     foreach plan $plans {
         lappend lines ".include [file normalize [file join $extracted [dict get $plan name].spice]]"
     }
@@ -420,6 +420,23 @@ proc char::slowest {values} {
 # The copies of each cell try the candidates of every arc in turn, one
 # candidate a copy in each round.
 
+# The pick runs the CLK arcs and the data slots up to the last data arc
+# with more than one side state, and no quiet slots, since an arc of one
+# candidate takes it without a delay.
+proc char::pick_slots {plans} {
+    set slots 0
+    foreach plan $plans {
+        if {[dict get $plan kind] ne "domino"} continue
+        set arcs [dict get $plan arcs]
+        for {set arc 2} {$arc < [llength $arcs]} {incr arc} {
+            if {[llength [dict get [lindex $arcs $arc] sides]] > 1} {
+                set slots [expr {max($slots, $arc - 1)}]
+            }
+        }
+    }
+    return $slots
+}
+
 proc char::pick_rounds {plans} {
     variable copies
     set rounds 0
@@ -441,10 +458,7 @@ proc char::pick_rounds {plans} {
 proc char::pick_delays {sessionName layout vdd plans counts window} {
     upvar $sessionName session
     variable slews
-    set pins 0
-    foreach plan $plans {
-        set pins [expr {max($pins, [llength [dict get $plan inputs]])}]
-    }
+    set pins [pick_slots $plans]
     set rounds [pick_rounds $plans]
     set started [clock milliseconds]
     set picked {}
@@ -460,6 +474,7 @@ proc char::pick_delays {sessionName layout vdd plans counts window} {
     foreach plan $plans {
         set arcs [dict get $plan arcs]
         for {set arc 0} {$arc < [llength $arcs]} {incr arc} {
+            if {[llength [dict get [lindex $arcs $arc] sides]] < 2} continue
             set values {}
             for {set candidate 0} {$candidate < [llength [dict get [lindex $arcs $arc] sides]]} {incr candidate} {
                 lappend values [dict get [lindex $picked [PickIndex $plans $counts $index $candidate]] arcs $arc delay]
@@ -830,11 +845,11 @@ proc char::PickIndex {plans counts cell candidate} {
     return [expr {$round * $total + $before + $copy}]
 }
 
-proc char::Timeline_of {plan slew window sides pins} {
+proc char::Timeline_of {plan slew window sides pins {quiet 1}} {
     if {[dict get $plan kind] eq "buffer"} {
         return [buffer_timeline $plan $slew $window $sides $pins]
     }
-    return [domino_timeline $plan $slew $window $sides $pins]
+    return [domino_timeline $plan $slew $window $sides $pins $quiet]
 }
 
 proc char::PickJobs {plans counts slew pins round window} {
@@ -852,7 +867,7 @@ proc char::PickJobs {plans counts slew pins round window} {
                 }
             }
             lappend jobs [dict create name $name cell $index copy $copy load [lindex [dict get $plan loads] 0] \
-                timeline [Timeline_of $plan $slew $window $sides $pins]]
+                timeline [Timeline_of $plan $slew $window $sides $pins 0]]
         }
         incr index
     }

@@ -8,7 +8,7 @@ namespace eval ::otkeep::char_test {
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
     namespace eval ::otkeep {}
-    foreach part {tcl/catalogue tcl/circuit char/limits char/plan char/timeline char/session char/worker char/liberty} {
+    foreach part {tcl/catalogue tcl/circuit char/limits char/plan char/timeline char/session char/worker char/liberty char/models} {
         uplevel #0 [list source [file join $root $part.tcl]]
     }
 
@@ -591,6 +591,50 @@ namespace eval ::otkeep::char_test {
     test char-energy-fall {a falling output loses only the leakage} -body {
         format %.6f [::char::InternalEnergy 0.010 fall precharge 0.002 1.8 1000.0 1.0]
     } -result 0.009000
+
+    # the model section of a corner
+
+    proc section {process} {
+        variable root
+        set saved $::env(PDK_ROOT)
+        set ::env(PDK_ROOT) [file join $root tests cases models_kit]
+        try {
+            return [char::models_section $process]
+        } finally {
+            set ::env(PDK_ROOT) $saved
+        }
+    }
+
+    test char-models-section {a corner's section comes with its includes made absolute} -body {
+        variable root
+        string map [list [file join $root tests cases models_kit] KIT] [section tt]
+    } -result {{.param corner_factor=1} {.include KIT/sky130A/libs.tech/combined/continuous/parameters_tt.spice} {.include KIT/sky130A/libs.tech/combined/corners/tt.spice}}
+
+    test char-models-missing {a missing section, one without .endl, one that calls another and a garbled include fail} -body {
+        variable root
+        set messages {}
+        foreach process {nokit open nested garbled} {
+            catch {section $process} message
+            lappend messages [regsub { \S*sky130.lib.spice} $message { LIBRARY}]
+        }
+        join $messages \n
+    } -result [join {
+        {char: LIBRARY has no section nokit}
+        {char: section open of LIBRARY has no .endl}
+        {char: section nested of LIBRARY calls another section, which the decks do not follow: .lib other.spice tt}
+        {char: unreadable include in section garbled of LIBRARY: .include}
+    } \n]
+
+    test char-models-kit {the kit's own tt section includes the fet models} -body {
+        expr {[lsearch -glob [char::models_section tt] {.include */continuous/models_fet.spice}] >= 0}
+    } -result 1
+
+    # data slots of the pick
+
+    test char-pick-slots {the pick runs no data slot for dor8_2 and up to the last data arc with a choice for dao21_1} -body {
+        list [char::pick_slots [list [char::cell_plan otkeep_dor8_2]]] [char::pick_slots [list [char::cell_plan otkeep_dao21_1]]] \
+            [char::pick_slots [list [char::cell_plan otkeep_dor8_2] [char::cell_plan otkeep_dao21_1]]]
+    } -result {0 3 3}
 }
 
 cleanupTests

@@ -5,7 +5,7 @@ namespace eval otkeep {}
 foreach part {catalogue circuit} {
     source [file join tcl $part.tcl]
 }
-foreach part {limits plan timeline session worker} {
+foreach part {limits plan timeline session worker models} {
     source [file join char $part.tcl]
 }
 
