@@ -2,12 +2,12 @@ module otkeep_block (
     input        clk,
     input        rst_n,
     input  [7:0] in,
-    output [5:0] out
+    output [7:0] out
 );
 
     wire       dclk;
     wire [7:0] q;
-    wire       a, b, c, d, e, f;
+    wire       a, b, c, d, e, f, g, h;
 
     // domino clock
     otkeep_ckdrv_4 clock_driver (.A(clk), .X(dclk));
@@ -27,11 +27,14 @@ module otkeep_block (
     otkeep_dand4_1 and4_first (.CLK(dclk), .A(q[0]), .B(q[1]), .C(q[2]), .D(q[3]), .X(b));
     otkeep_dor4_1 or4_first (.CLK(dclk), .A(q[4]), .B(q[5]), .C(q[6]), .D(q[7]), .X(c));
     otkeep_dao21_1 ao21_first (.CLK(dclk), .A1(q[2]), .A2(q[5]), .B1(q[7]), .X(d));
+    otkeep_dand4_2 and4_strong (.CLK(dclk), .A(q[4]), .B(q[5]), .C(q[6]), .D(q[7]), .X(g));
+    otkeep_dor8_2 or8_strong (.CLK(dclk), .A(q[0]), .B(q[1]), .C(q[2]), .D(q[3]),
+        .E(q[4]), .F(q[5]), .G(q[6]), .H(q[7]), .X(h));
 
     // second level, fed by the first within the same evaluate
     otkeep_dand2_1 and2_second (.CLK(dclk), .A(a), .B(c), .X(e));
     otkeep_dao21_1 ao21_second (.CLK(dclk), .A1(b), .A2(c), .B1(d), .X(f));
-    otkeep_dand2_1 and2_third (.CLK(dclk), .A(a), .B(b), .X(g));
+    otkeep_dand2_1 and2_third (.CLK(dclk), .A(a), .B(b), .X(third));
 
     // capture at the end of the evaluate
     sky130_fd_sc_hd__dfrtn_1 capture0 (.CLK_N(dclk), .RESET_B(rst_n), .D(a), .Q(out[0]));
@@ -40,5 +43,7 @@ module otkeep_block (
     sky130_fd_sc_hd__dfrtn_1 capture3 (.CLK_N(dclk), .RESET_B(rst_n), .D(d), .Q(out[3]));
     sky130_fd_sc_hd__dfrtn_1 capture4 (.CLK_N(dclk), .RESET_B(rst_n), .D(e), .Q(out[4]));
     sky130_fd_sc_hd__dfrtn_1 capture5 (.CLK_N(dclk), .RESET_B(rst_n), .D(f), .Q(out[5]));
+    sky130_fd_sc_hd__dfrtn_1 capture6 (.CLK_N(dclk), .RESET_B(rst_n), .D(g), .Q(out[6]));
+    sky130_fd_sc_hd__dfrtn_1 capture7 (.CLK_N(dclk), .RESET_B(rst_n), .D(h), .Q(out[7]));
 
 endmodule
