@@ -749,11 +749,11 @@ namespace eval ::otkeep::pulse {
         return [list $lines $last]
     }
 
-    proc deck {title conditions widths setups netlists models} {
+    proc deck {title conditions widths setups netlists} {
         variable options
         dict with conditions {}
         set lines [list "* $title"]
-        lappend lines ".lib $models $process"
+        lappend lines {*}[::char::models_section $process]
         set cells [lsort -unique [concat [lmap point $widths {dict get $point cell}] [lmap point $setups {dict get $point cell}]]]
         foreach cell $cells {
             lappend lines ".include [dict get $netlists $cell path]"
@@ -1280,15 +1280,6 @@ namespace eval ::otkeep::pulse {
             }
         }
 
-        # models
-        if {![info exists ::env(PDK_ROOT)]} {
-            fail "PDK_ROOT is not set"
-        }
-        set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-        if {![file exists $models]} {
-            fail "$models is missing"
-        }
-
         # One run for each cell and part at each corner, since the cost of a
         # run grows with the product of its instances and time points.  The
         # setup runs take the longest and start first.
@@ -1303,9 +1294,9 @@ namespace eval ::otkeep::pulse {
                     if {![info exists cases($key)]} continue
                     set folder($key) [file join $root build pulse $corner $cell-$part]
                     if {$part eq "width"} {
-                        set deck [deck "minimum CLK-low width of $cell at $corner" $conditions($corner) $cases($key) {} $netlists $models]
+                        set deck [deck "minimum CLK-low width of $cell at $corner" $conditions($corner) $cases($key) {} $netlists]
                     } else {
-                        set deck [deck "setup of falling data of $cell at $corner" $conditions($corner) {} $cases($key) $netlists $models]
+                        set deck [deck "setup of falling data of $cell at $corner" $conditions($corner) {} $cases($key) $netlists]
                     }
                     lappend runs [list $key $deck $folder($key)]
                 }
@@ -1391,6 +1382,7 @@ namespace eval ::otkeep::pulse {
     }
 }
 
+uplevel #0 [list source [file join $::otkeep::pulse::root char models.tcl]]
 namespace eval ::otkeep::pulse {
     source [file join $root scripts commit.tcl]
     source [file join $root scripts text_files.tcl]

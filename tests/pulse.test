@@ -538,7 +538,7 @@ otkeep_dao21_1   ss_n40  B1      0.0100    1.5000    0.0000   0.000500  right  -
         set netlists [dict create otkeep_dand2_1 [dict create path $path ports [subckt_ports $path otkeep_dand2_1]]]
         set library [liberty pulse_good.lib]
         set points [width_points $library [case pulse_good.lib] otkeep_dand2_1 [pulldown "(A&B&CLK)"]]
-        set text [deck "ss_n40" {process ss vdd 1.60 temp -40} [lrange $points 0 0] {} $netlists sky130.lib.spice]
+        set text [deck "ss_n40" {process ss vdd 1.60 temp -40} [lrange $points 0 0] {} $netlists]
         return [regexp -all -inline -line "^\[^*\].*_s1_full_$evaluate.*\$" $text]
     }
 

@@ -41,8 +41,7 @@ proc line_index {lines pattern} {
 lassign [case_points $here] widths setups
 set path [file join $root build extracted otkeep_dao21_1.spice]
 set netlists [dict create otkeep_dao21_1 [dict create path $path ports [::otkeep::pulse::subckt_ports $path otkeep_dao21_1]]]
-set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-set deck [::otkeep::pulse::deck "case at ss_n40" {process ss vdd 1.60 temp -40} $widths $setups $netlists $models]
+set deck [::otkeep::pulse::deck "case at ss_n40" {process ss vdd 1.60 temp -40} $widths $setups $netlists]
 set folder [file join $root build tests pulse_logs]
 set text [dict get [::otkeep::pulse::run_decks [list [list case $deck $folder]] 1] case]
 
