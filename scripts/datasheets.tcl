@@ -123,6 +123,7 @@ proc ::otkeep::datasheets::deciding {truth inputs pin} {
 # figures are compared with the kit's own Liberty.
 proc ::otkeep::datasheets::pair {cell kit_path} {
     variable composites
+    variable slew
     if {![regexp {^otkeep_([a-z0-9]+)_([0-9]+)$} $cell -> base drive]} {
         fail "$cell is not an otkeep cell name"
     }
@@ -188,15 +189,17 @@ proc ::otkeep::datasheets::pair {cell kit_path} {
     dict set pair sides $sides
 
     # the kit cells of the second opinion, each from its first input at
-    # the load of its own table nearest the energy load
+    # the load of its own table nearest the energy load, with the kit's
+    # figures read before any run
     set opinions {}
     foreach member $compared {
         set library [dict get $libraries $member]
         set pin [lindex [dict get $logic $member inputs] 0]
         set output [dict get $logic $member output]
+        set load [kit_load $library $kit_path $member $pin $output]
         lappend opinions [dict create kit $member pin $pin output $output \
             inputs [dict get $logic $member inputs] function [dict get $logic $member function] library $library \
-            load [kit_load $library $kit_path $member $pin $output]]
+            load $load liberty [kit_figures $library $kit_path $member $pin $slew $load $output]]
     }
     dict set pair opinions $opinions
     return $pair
@@ -694,8 +697,8 @@ proc ::otkeep::datasheets::kit_logic {library path cell} {
 }
 
 # The kit's delays and energy for the arc from pin to the output at a
-# grid point: cell_rise and cell_fall in ps, and rise_power plus
-# fall_power in fJ.
+# grid point: cell_rise and cell_fall in ps, and the output's rise_power
+# plus fall_power in fJ.
 proc ::otkeep::datasheets::kit_point {library path cell pin slew load {output X}} {
     set where "$path, cell $cell"
     set group [only [groups $library cell [list $cell]] "cell ($cell)" $path]
@@ -714,6 +717,9 @@ proc ::otkeep::datasheets::kit_point {library path cell pin slew load {output X}
         }
     }
     set power [only $found "internal_power group related to $pin" "$where, pin $output"]
+    if {[attribute $power when] ne ""} {
+        fail "$where, pin $output: the internal_power group related to $pin holds when \"[attribute $power when]\", which the bench does not read"
+    }
     set values [dict create]
     foreach {group table} [list $timing cell_rise $timing cell_fall $power rise_power $power fall_power] {
         set inner [only [groups $group $table] $table "$where, pin $output"]
@@ -727,6 +733,67 @@ proc ::otkeep::datasheets::kit_point {library path cell pin slew load {output X}
     }
     return [dict create rise [dict get $values cell_rise] fall [dict get $values cell_fall] \
         energy [expr {[dict get $values rise_power] + [dict get $values fall_power]}]]
+}
+
+# Answers whether each edge of the pin switches the output, whatever the
+# other inputs hold.
+proc ::otkeep::datasheets::always_switches {function inputs pin} {
+    set others [lsearch -all -inline -not -exact $inputs $pin]
+    foreach vector [::char::vectors $others] {
+        if {[function_truth $function [dict merge $vector [list $pin 0]]]
+                == [function_truth $function [dict merge $vector [list $pin 1]]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Answers the energy that the kit books on the pin's own internal_power
+# for one rise and one fall at the slew, in fJ, and whether the pin has
+# that group.  The kit keeps this part of each edge's energy out of the
+# output's tables, so a switching cycle spends both.  The kit gives a pin
+# no internal_power of its own only where each edge of the pin switches
+# the output, and then its output's tables hold the whole energy.
+proc ::otkeep::datasheets::kit_input_energy {library path cell pin slew} {
+    set where "$path, cell $cell"
+    set group [only [groups $library cell [list $cell]] "cell ($cell)" $path]
+    set pin_group [only [groups $group pin [list $pin]] "pin ($pin)" $where]
+    set where "$where, pin $pin"
+    set powers [groups $pin_group internal_power]
+    if {[llength $powers] == 0} {
+        set logic [kit_logic $library $path $cell]
+        if {![always_switches [dict get $logic function] [dict get $logic inputs] $pin]} {
+            fail "$where has no internal_power, yet it can switch without [dict get $logic output]"
+        }
+        return [list 0.0 0]
+    }
+    set power [only $powers internal_power $where]
+    if {[attribute $power when] ne ""} {
+        fail "$where: internal_power holds when \"[attribute $power when]\", which the bench does not read"
+    }
+    set energy 0.0
+    foreach table {rise_power fall_power} {
+        set inner [only [groups $power $table] $table "$where, internal_power"]
+        set slews [table_index $inner index_1 "$where, $table"]
+        set row [table_index $inner values "$where, $table"]
+        if {[llength $row] != [llength $slews]} {
+            fail "$where, $table has [llength $row] values for [llength $slews] slews"
+        }
+        set value [lindex $row [::otkeep::margins_post::position $slews $slew "$where, $table, index_1" 1e-5]]
+        set energy [expr {$energy + $value * 1000.0}]
+    }
+    return [list $energy 1]
+}
+
+# The kit's figures of the arc for the second opinion: the delays, and
+# the energy of a cycle, which is the output's part for the arc plus the
+# input pin's own, each in fJ.
+proc ::otkeep::datasheets::kit_figures {library path cell pin slew load output} {
+    set point [kit_point $library $path $cell $pin $slew $load $output]
+    lassign [kit_input_energy $library $path $cell $pin $slew] input booked
+    return [dict create rise [dict get $point rise] fall [dict get $point fall] \
+        energy [expr {[dict get $point energy] + $input}] output_energy [dict get $point energy] \
+        input_energy $input input_booked $booked]
 }
 
 # the kit table's load nearest the energy load
@@ -1063,6 +1130,15 @@ proc ::otkeep::datasheets::opinion_section {opinion} {
     lappend lines [format "The bench's figures of %s for the arc from %s at %g ps and %g fF, at tt_27, are compared with the kit's own Liberty, %s, at tt and 25 C. Delays must agree within %g%% and energy within %g%%, which a factor of 2 leaves outside." \
         $kit [dict get $opinion pin] [expr {$slew * 1000}] [expr {[dict get $opinion load] * 1000}] $kit_liberty \
         [expr {$delay_tolerance * 100}] [expr {$energy_tolerance * 100}]] ""
+    set pin [dict get $opinion pin]
+    set liberty [dict get $opinion liberty]
+    if {[dict get $liberty input_booked]} {
+        lappend lines [format "The kit books part of the energy of each edge of %s on the internal_power of %s itself and leaves it out of that of %s. The Liberty's energy per cycle is therefore the rise_power and fall_power of %s for %s, %.4g fJ, plus those of %s, %.4g fJ." \
+            $pin $pin $output $output $pin [dict get $liberty output_energy] $pin [dict get $liberty input_energy]] ""
+    } else {
+        lappend lines [format "%s has no internal_power of its own, as each of its edges switches %s, so the Liberty's energy per cycle is the rise_power and fall_power of %s for %s." \
+            $pin $output $output $pin] ""
+    }
     set rows {}
     foreach {key words} [list rise "$output rise (ps)" fall "$output fall (ps)" energy "energy per cycle (fJ)"] {
         lappend rows [list $words [figure [dict get $opinion bench $key]] [figure [dict get $opinion liberty $key]] \
@@ -1179,7 +1255,6 @@ proc ::otkeep::datasheets::usage {} {
 proc ::otkeep::datasheets::main {arguments} {
     variable root
     variable corners
-    variable slew
     variable kit_liberty
     if {[llength $arguments] % 2} {
         usage
@@ -1291,11 +1366,9 @@ proc ::otkeep::datasheets::main {arguments} {
             set found {}
             foreach opinion [dict get $pair opinions] {
                 set name [opinion_name $pair $opinion]
-                set kit [dict get $opinion kit]
-                set liberty [kit_point [dict get $opinion library] $kit_path $kit [dict get $opinion pin] $slew [dict get $opinion load] [dict get $opinion output]]
                 set bench [dict create rise [measured $measures d_${name}_rise] fall [measured $measures d_${name}_fall] \
                     supply [measured $measures qp_$name]]
-                lappend found [dict merge $opinion [opinion [dict get $opinion pin] [dict get $opinion load] $bench $liberty $vdd]]
+                lappend found [dict merge $opinion [opinion [dict get $opinion pin] [dict get $opinion load] $bench [dict get $opinion liberty] $vdd]]
             }
             dict set opinions $cell $found
         }

@@ -89,6 +89,57 @@ namespace eval ::otkeep::datasheets_test {
         }
     } -match glob -result {{rise 600.0 fall 700.0 energy 11.0} 1 {margins: *index_2: 0.0100002 is not a point of the table's index (0.0005, 0.01)}}
 
+    proc input_energy {cell {slew 0.1224740}} {
+        attempt {
+            set library [::otkeep::datasheets::kit_cell [path datasheets_kit_power.lib] $cell]
+            lassign [::otkeep::datasheets::kit_input_energy $library [path datasheets_kit_power.lib] $cell A $slew] energy booked
+            list [format %.4f $energy] $booked
+        }
+    }
+
+    # -0.0040 + 0.0060 pJ at 0.1224740 ns is 2 fJ.
+    test datasheets-input-good {an input pin's own rise_power plus fall_power is read at the slew, in fJ} -body {
+        input_energy case_nand2_good
+    } -result {2.0000 1}
+
+    test datasheets-input-off {a slew 10 ppm off the input table's index still names its point, 20 ppm off fails} -body {
+        list [input_energy case_nand2_good 0.1224752] [input_energy case_nand2_good 0.1224765]
+    } -match glob -result {{2.0000 1} {fail: margins: *pin A, rise_power, index_1: 0.1224765 is not a point of the table's index (0.0100000, 0.1224740)}}
+
+    test datasheets-input-no-fall {an input pin's internal_power without its fall_power fails} -body {
+        input_energy case_nand2_no_fall
+    } -match glob -result {fail: datasheets: *cell case_nand2_no_fall, pin A, internal_power has no fall_power}
+
+    test datasheets-input-no-power {an input pin without internal_power fails where it can toggle without the output} -body {
+        input_energy case_nand2_no_power
+    } -match glob -result {fail: datasheets: *cell case_nand2_no_power, pin A has no internal_power, yet it can switch without Y}
+
+    test datasheets-input-buffer {an input pin without internal_power adds nothing where each of its edges switches the output} -body {
+        input_energy case_buf_no_power
+    } -result {0.0000 0}
+
+    test datasheets-input-when {an input pin's internal_power under a when condition fails} -body {
+        input_energy case_nand2_when
+    } -match glob -result {fail: datasheets: *pin A: internal_power holds when "!B", which the bench does not read}
+
+    test datasheets-input-garbled {a garbled or short input power table fails} -body {
+        list [input_energy case_nand2_garbled] [input_energy case_nand2_short]
+    } -match glob -result {{fail: datasheets: *pin A, fall_power: values holds '0.00x6000', not a number} {fail: datasheets: *pin A, fall_power has 1 values for 2 slews}}
+
+    test datasheets-output-when {an output's internal_power under a when condition fails} -body {
+        attempt {
+            set library [::otkeep::datasheets::kit_cell [path datasheets_kit_power.lib] case_and2_output_when]
+            ::otkeep::datasheets::kit_point $library [path datasheets_kit_power.lib] case_and2_output_when A 0.1224740 0.01
+        }
+    } -match glob -result {fail: datasheets: *cell case_and2_output_when, pin X: the internal_power group related to A holds when "B", which the bench does not read}
+
+    test datasheets-always-switches {a pin switches the output in every state, or in all states but one} -body {
+        list [::otkeep::datasheets::always_switches A {A} A] \
+            [::otkeep::datasheets::always_switches {A ^ (B & C)} {A B C} A] \
+            [::otkeep::datasheets::always_switches {A | (B & C)} {A B C} A] \
+            [::otkeep::datasheets::always_switches {(!A) | (!B)} {A B} A]
+    } -result {1 1 0 0}
+
     proc setups {name} {
         attempt {
             set library [::otkeep::datasheets::read_liberty [path $name]]
@@ -148,6 +199,37 @@ namespace eval ::otkeep::datasheets_test {
             [::otkeep::datasheets::slowest {A {160.0 150.0} E {100.0 155.0}}] \
             [::otkeep::datasheets::slowest {E {100.0 155.0} A {160.0 150.0}}]
     } -result {{150.0 fall A} {150.0 fall E} {160.0 rise A} {160.0 rise A}}
+
+    # The kit's tt_025C_1v80 Liberty at 0.1224740 ns (0.1224745 in the
+    # output's power tables) and 0.0034665930 pF gives nand2_1's Y
+    # rise_power 0.0081208 and fall_power -0.0030612 for A, 5.0596 fJ, and
+    # A's own rise_power -0.0038845 and fall_power 0.0048257, 0.9412 fJ:
+    # 6.0008 fJ in all.  clkbuf_4's A has no internal_power, and its X
+    # gives 0.0281061 and 0.0152887 at 0.0050569580 pF, 43.3948 fJ.
+    test datasheets-kit-figures {the kit's energy of a cycle is the output's rise and fall power plus the input pin's own} -body {
+        attempt {
+            set path [kit_path]
+            lmap {cell output load} {sky130_fd_sc_hd__nand2_1 Y 0.0034665930 sky130_fd_sc_hd__clkbuf_4 X 0.0050569580} {
+                set library [::otkeep::datasheets::kit_cell $path $cell]
+                set figures [::otkeep::datasheets::kit_figures $library $path $cell A 0.1224740 $load $output]
+                list [format %.4f [dict get $figures output_energy]] [format %.4f [dict get $figures input_energy]] \
+                    [format %.4f [dict get $figures energy]] [dict get $figures input_booked]
+            }
+        }
+    } -result {{5.0596 0.9412 6.0008 1} {43.3948 0.0000 43.3948 0}}
+
+    test datasheets-composite-kit-energy {the pair of otkeep_dor8_2 reads nand2_1's energy as that of Y for A plus A's own} -body {
+        attempt {
+            set pair [::otkeep::datasheets::pair otkeep_dor8_2 [kit_path]]
+            set found "no opinion on nand2_1"
+            foreach opinion [dict get $pair opinions] {
+                if {[dict get $opinion kit] eq "sky130_fd_sc_hd__nand2_1"} {
+                    set found [format "%.4f %.4f" [dict get $opinion load] [dict get $opinion liberty energy]]
+                }
+            }
+            set found
+        }
+    } -result {0.0035 6.0008}
 
     test datasheets-composite-function {the composite computes the pull-down of otkeep_dor8_2, and each input decides with the others low} -body {
         attempt {
