@@ -184,8 +184,11 @@ proc char::domino_timeline {plan slew window sides pins {quiet 1}} {
     SetInputs timeline $inputs [AllInputs $inputs 0] $t
     set t [expr {$t + $gap}]
 
-    # each data input last, the others enabling
+    # Each data input last, the others enabling.  The history of the next
+    # data slot starts as CLK falls, so that its inputs stay high through
+    # the precharge of this one.
     set arcs [dict get $plan arcs]
+    set held 0
     for {set slot 0} {$slot < $pins} {incr slot} {
         set index [expr {$slot + 2}]
         set length [expr {$history_hold + 3 * $gap + 2 * $fast + $ramp + 2 * $window}]
@@ -194,7 +197,9 @@ proc char::domino_timeline {plan slew window sides pins {quiet 1}} {
             continue
         }
         set pin [dict get [lindex $arcs $index] pin]
-        set t [History timeline $inputs $t]
+        if {!$held} {
+            set t [History timeline $inputs $t]
+        }
         SetInputs timeline $inputs [dict get $sides $index] $t
         set t [expr {$t + $gap}]
         Edge timeline CLK $t $fast 1
@@ -208,10 +213,15 @@ proc char::domino_timeline {plan slew window sides pins {quiet 1}} {
         Measure timeline type level arc $index at $end level 1
         set t $end
         Edge timeline CLK $t $fast 0
-        set t [expr {$t + $fast + $window}]
-        Measure timeline type level arc $index at $t level 0
-        SetInputs timeline $inputs [AllInputs $inputs 0] $t
-        set t [expr {$t + $gap}]
+        set precharged [expr {$t + $fast + $window}]
+        Measure timeline type level arc $index at $precharged level 0
+        set held [expr {$slot + 1 < $pins && $index + 1 < [llength $arcs]}]
+        if {$held} {
+            set t [expr {max([History timeline $inputs [expr {$t + $fast}]], $precharged)}]
+            continue
+        }
+        SetInputs timeline $inputs [AllInputs $inputs 0] $precharged
+        set t [expr {$precharged + $gap}]
     }
 
     # CLK with the pull-down off, and each data input during precharge:

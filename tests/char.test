@@ -635,6 +635,69 @@ namespace eval ::otkeep::char_test {
         list [char::pick_slots [list [char::cell_plan otkeep_dor8_2]]] [char::pick_slots [list [char::cell_plan otkeep_dao21_1]]] \
             [char::pick_slots [list [char::cell_plan otkeep_dor8_2] [char::cell_plan otkeep_dao21_1]]]
     } -result {0 3 3}
+
+    # the history of the data slots
+
+    # Answer a pin's level at a time from its events {start duration level}.
+    proc level_at {timeline pin time} {
+        set level 0
+        if {[dict exists $timeline events $pin]} {
+            foreach event [dict get $timeline events $pin] {
+                lassign $event start duration target
+                if {$start + $duration <= $time} {
+                    set level $target
+                }
+            }
+        }
+        return $level
+    }
+
+    # Answer, for each CLK fall after a data arc of dand4_1 but the last,
+    # the inputs that are high at its end and do not fall until the hold
+    # has passed, and the levels of the inputs after the last one's
+    # precharge.
+    proc data_history {} {
+        set plan [char::cell_plan otkeep_dand4_1]
+        set sides {}
+        set index 0
+        foreach arc [dict get $plan arcs] {
+            dict set sides $index [lindex [dict get $arc sides] 0]
+            incr index
+        }
+        set timeline [char::domino_timeline $plan 0.1224740 2.0 $sides 4]
+        set falls {}
+        foreach event [dict get $timeline events CLK] {
+            lassign $event start duration level
+            if {$level == 0} {
+                lappend falls [expr {$start + $duration}]
+            }
+        }
+        # the CLK falls of the data arcs, the quiet slot's last
+        set result {}
+        foreach fall [lrange $falls 2 end-2] {
+            set high {}
+            foreach pin {A B C D} {
+                set falling 0
+                foreach event [dict get $timeline events $pin] {
+                    lassign $event start duration level
+                    if {$level == 0 && $start > $fall - 1e-9 && $start < $fall + $char::history_hold} {
+                        set falling 1
+                    }
+                }
+                if {!$falling && [level_at $timeline $pin [expr {$fall + 0.02}]]} {
+                    lappend high $pin
+                }
+            }
+            lappend result $high
+        }
+        set last [lindex $falls end-1]
+        lappend result [lmap pin {A B C D} {level_at $timeline $pin [expr {$last + 2.0 + $char::gap}]}]
+        return $result
+    }
+
+    test char-history-in-precharge {every input stays high through the precharge after a data arc until the next, and falls after the last} -body {
+        data_history
+    } -result {{A B C D} {A B C D} {A B C D} {0 0 0 0}}
 }
 
 cleanupTests
