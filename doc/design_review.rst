@@ -131,7 +131,16 @@ findings follow in the same form.
      - blocks the release
      - Evaluate arcs pick among the minimal enabling vectors, and the
        precharge arc takes the all-on vector.
-     - Open. otkeep_dor8_2 is not drawn yet.
+     - tests/char.test, char-clock-sides-* with the candidate lists of
+       dor8_2 and dao21_1, char-pick-*, and char-pick-reduced-dor4, which feeds
+       the delays of a full pick of dor4_1 at tt_27
+       (tests/cases/char_full_pick_dor4_1.txt) to both lists and finds the
+       same side state on all six arcs. The evaluate single paths of an OR
+       tie within 0.1 fs, and in a probe run, not kept, a live reduced pick
+       chose B where the full pick had chosen C, while no delay of the
+       Liberty moved by more than 0.09 ps. The pick now runs only the arcs
+       with a choice. The runs of doc/budget.rst give the char stage on 8
+       and on 2 cores.
    * - DR-12
      - A setup of falling data searched alone, about -0.20 ns for B1 of
        dao21_1 at ss_125, still lets a legal rise of A2 in the same
@@ -174,7 +183,12 @@ findings follow in the same form.
        sixteen pull-down fingers.
      - blocks the release
      - The enumeration is bounded by edge classes.
-     - Open. The template does not draw fingers yet.
+     - tests/euler.test, euler-ten-classes and euler-fingers-*: one dyn
+       region for dand4_2 chosen and two flipped, eight and nine for
+       dor8_2, a two-finger five-stack of ten classes, and the refusal of
+       eleven classes and of a finger count outside the catalogue. Both
+       cells are drawn as picked and pass the drc and lvs checks of
+       signoff, and reports/junctions.txt gives them.
 
 The second review's case 2, as it stood before the fix, was run once in a
 probe deck, not kept: otkeep_dand4_1 at ss_n40, every input high in the
