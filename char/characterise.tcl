@@ -79,10 +79,18 @@ set jobs [dict get $options -j]
 if {![string is integer -strict $jobs] || $jobs < 1} {
     error "char: -j wants a positive count, not $jobs"
 }
+# A worker's time grows with its netlist and its count of inputs, and the
+# longest start first, so that none starts last.
+set sized {}
+foreach cell $cells plan $plans {
+    set path [file join [dict get $options --extracted] $cell.spice]
+    set size [expr {[file exists $path] ? [file size $path] : 0}]
+    lappend sized [list $cell [expr {$size * [llength [dict get $plan inputs]]}]]
+}
 set waiting {}
-foreach name $names {
-    foreach cell $cells {
-        lappend waiting [list $name $cell]
+foreach entry [lsort -integer -decreasing -index 1 $sized] {
+    foreach name $names {
+        lappend waiting [list $name [lindex $entry 0]]
     }
 }
 set running {}
