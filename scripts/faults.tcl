@@ -70,8 +70,9 @@ proc ::otkeep::faults::limits {path} {
 # figures
 
 # Answers a row's figure at its worst corner, the greatest, with that
-# corner, and whether it fails its limit at any of its corners.  A negative
-# figure fails, as signoff fails a lone max met only by being negative.
+# corner, whether it fails its limit at any of its corners, and the corners
+# where it is negative.  A negative figure fails, as signoff fails a lone
+# max met only by being negative.
 proc ::otkeep::faults::judge {values row limit} {
     set worst ""
     foreach corner [dict get $limit corners] {
@@ -84,13 +85,33 @@ proc ::otkeep::faults::judge {values row limit} {
         }
     }
     set failing 0
+    set negative {}
     foreach corner [dict get $limit corners] {
         set value [dict get $values $row $corner]
         if {$value > [dict get $limit max] || $value < 0} {
             set failing 1
         }
+        if {$value < 0} {
+            lappend negative $corner
+        }
     }
-    return [list {*}$worst $failing]
+    return [list {*}$worst $failing $negative]
+}
+
+# One entry of the matrix.  A figure that fails only by being negative at
+# a corner other than the worst one would read as a catch at the worst
+# corner, so the entry names the corners where it is negative.
+proc ::otkeep::faults::verdict {variant judged} {
+    lassign $judged value corner failing negative
+    if {$variant eq "clean"} {
+        set words [expr {$failing ? "fails" : "passes"}]
+    } else {
+        set words [expr {$failing ? "caught" : "not caught"}]
+    }
+    if {[llength $negative] > 0} {
+        append words ", negative at [join $negative {, }]"
+    }
+    return "[format %.4g $value] at $corner, $words"
 }
 
 # runs
@@ -293,6 +314,26 @@ proc ::otkeep::faults::cell_names {path} {
     return $names
 }
 
+# Answers the cells whose only charge-sharing vector leaves every input
+# low, those without an internal node between dyn and the foot.
+proc ::otkeep::faults::flat {cells} {
+    set found {}
+    foreach cell $cells {
+        set stacks [dict get [::otkeep::margins::vectors $cell] stacks]
+        if {[llength $stacks] == 1 && [lsort -unique [dict values [lindex $stacks 0]]] eq "0"} {
+            lappend found $cell
+        }
+    }
+    return $found
+}
+
+proc ::otkeep::faults::sentence_list {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
 # the [[fault]] entries of the configuration, by patch and row
 proc ::otkeep::faults::entries {path} {
     set found [dict create]
@@ -347,9 +388,14 @@ of one largest vector that leaves the pull-down off rise with the fastest
 table slew. Each such vector opens the top of a stack above an input that
 stays low, and has its own instance. The figure is the highest v(X) from
 that rise to the end of the transient, over every vector of the cell, in %
-of VDD. otkeep_dor4_1 has no internal node between dyn and the foot, so
-its only vector leaves every input low.
+of VDD.
     }] \n]
+    set flat [flat $cells]
+    if {[llength $flat] == 1} {
+        lappend lines "[lindex $flat 0] has no internal node between dyn and the foot, so its only vector leaves every input low."
+    } elseif {[llength $flat] > 1} {
+        lappend lines "[sentence_list $flat] have no internal node between dyn and the foot, so their only vector leaves every input low."
+    }
     lappend lines ""
 
     # clean figures
@@ -377,12 +423,15 @@ its only vector leaves every input low.
 Each fault is a patch in tests/faults that begins with the words
 "deliberate test bug". keeper_removed erases the keeper's channel and
 drops the keeper from the schematic, keeper_halved halves the keeper's
-width from 0.84 to 0.42 um, and foot_removed fills the foot's channel with
-n diffusion and ties the pull-down's bottom to VGND. Each entry gives the
-figure at the row's worst corner with that corner, and whether the row
-fails, which catches the fault. The matrix is a score. The [[fault]]
-entries of signoff/otkeep.toml, named in the last column, are the nine
-that signoff runs.
+width from 0.84 to 0.42 um, and foot_removed fills the channel of every
+foot finger with n diffusion and ties the pull-down's bottom to VGND. All
+three act on every domino cell, the drive-2 cells included. Each entry
+gives the figure at the row's worst corner with that corner, and whether
+the row fails, which catches the fault. A negative figure fails, as it
+fails in signoff, and its entry names the corners where it is negative. The
+matrix is a score. The
+[[fault]] entries of signoff/otkeep.toml, named in the last column, are
+the nine that signoff runs.
     }] \n]
     lappend lines ""
     foreach cell $cells {
@@ -392,9 +441,7 @@ that signoff runs.
             set entry [list $variant]
             foreach {test words} $tests {
                 set row ${test}_$short
-                lassign [judge [dict get $figures $variant] $row [dict get $rows $row]] value corner failing
-                set verdict [expr {$variant eq "clean" ? ($failing ? "fails" : "passes") : ($failing ? "caught" : "not caught")}]
-                lappend entry "[format %.4g $value] at $corner, $verdict"
+                lappend entry [verdict $variant [judge [dict get $figures $variant] $row [dict get $rows $row]]]
             }
             set named {}
             if {[dict exists $entries $variant]} {

@@ -54,6 +54,14 @@ namespace eval ::otkeep::margins_test {
         sets otkeep_dor4_1
     } -result {{D C B A} {{}}}
 
+    test margins-vectors-or8 {dor8_2 has eight single-input paths and one stack with every input low} -body {
+        sets otkeep_dor8_2
+    } -result {{H G F E D C B A} {{}}}
+
+    test margins-vectors-drive {dand4_2 has the vectors of dand4_1, as drive leaves the function alone} -body {
+        sets otkeep_dand4_2
+    } -result {ABCD {BCD ACD ABD ABC}}
+
     test margins-vectors-ao {dao21_1 has the paths B1 and A1 A2, and the stacks A2 and A1} -body {
         sets otkeep_dao21_1
     } -result {{B1 A1A2} {A2 A1}}
@@ -62,12 +70,12 @@ namespace eval ::otkeep::margins_test {
         attempt {::otkeep::margins::vectors otkeep_ckdrv_4}
     } -result {fail: margins: otkeep_ckdrv_4 is not a domino cell}
 
-    test margins-deck-current {benches/margins.sp is the deck that scripts/margins.tcl writes for the four central cells} -body {
+    test margins-deck-current {benches/margins.sp is the deck that scripts/margins.tcl writes for the six drawn domino cells} -body {
         variable root
         set channel [open [file join $root benches margins.sp]]
         set committed [read $channel]
         close $channel
-        expr {$committed eq [::otkeep::margins::deck {otkeep_dand2_1 otkeep_dand4_1 otkeep_dor4_1 otkeep_dao21_1}]}
+        expr {$committed eq [::otkeep::margins::deck {otkeep_dand2_1 otkeep_dand4_1 otkeep_dor4_1 otkeep_dao21_1 otkeep_dand4_2 otkeep_dor8_2}]}
     } -result 1
 
     # Liberty lookup
@@ -144,23 +152,49 @@ namespace eval ::otkeep::margins_test {
 
     test margins-judge-past {a figure 0.001 over the limit fails at its worst corner} -body {
         judged keeper_hold_dor4_1 {tt_27 ff_125}
-    } -result {10.001 ff_125 1}
+    } -result {10.001 ff_125 1 {}}
 
     test margins-judge-order {the worst corner is found in either order} -body {
         list [judged charge_sharing_dand4_1 {ss_n40 ff_125}] [judged charge_sharing_dand4_1 {ff_125 ss_n40}]
-    } -result {{4.0 ff_125 0} {4.0 ff_125 0}}
+    } -result {{4.0 ff_125 0 {}} {4.0 ff_125 0 {}}}
 
     test margins-judge-corners {a row is judged only at its own corners} -body {
         judged keeper_hold_dor4_1 tt_27
-    } -result {0.2 tt_27 0}
+    } -result {0.2 tt_27 0 {}}
 
     test margins-judge-negative {a negative figure fails, as signoff fails it} -body {
         ::otkeep::faults::judge [dict create r [dict create a -0.01]] r [dict create max 10 corners a]
-    } -result {-0.01 a 1}
+    } -result {-0.01 a 1 a}
+
+    proc negative_elsewhere {corners} {
+        set values [dict create r [dict create a 0.5 b -1e-8 c -2e-8]]
+        ::otkeep::faults::judge $values r [dict create max 10 corners $corners]
+    }
+
+    test margins-judge-negative-elsewhere {a figure negative at a corner other than the worst fails and names that corner, in either order} -body {
+        list [negative_elsewhere {a b c}] [negative_elsewhere {c b a}]
+    } -result {{0.5 a 1 {b c}} {0.5 a 1 {c b}}}
+
+    test margins-verdict {the matrix entries of a clean design and of a fault, with a negative figure named} -body {
+        list [::otkeep::faults::verdict clean {0.00086 ff_125 0 {}}] \
+            [::otkeep::faults::verdict keeper_removed {3.528 ff_125 0 {}}] \
+            [::otkeep::faults::verdict keeper_removed {10.2 ff_125 1 {}}] \
+            [::otkeep::faults::verdict keeper_removed {0.0004625 ff_125 1 ss_125}] \
+            [::otkeep::faults::verdict clean {-0.01 tt_27 1 tt_27}]
+    } -result {{0.00086 at ff_125, passes} {3.528 at ff_125, not caught} {10.2 at ff_125, caught} {0.0004625 at ff_125, caught, negative at ss_125} {-0.01 at tt_27, fails, negative at tt_27}}
 
     test margins-judge-missing {a corner without a value fails} -body {
         attempt {judged keeper_hold_dor4_1 ss_125}
     } -result {fail: faults: row keeper_hold_dor4_1 has no value at ss_125}
+
+    test margins-flat {the cells whose only charge-sharing vector leaves every input low, in the order given} -body {
+        list [::otkeep::faults::flat {otkeep_dand4_2 otkeep_dor8_2 otkeep_dao21_1 otkeep_dor4_1}] \
+            [::otkeep::faults::flat {otkeep_dand2_1 otkeep_dand4_1}]
+    } -result {{otkeep_dor8_2 otkeep_dor4_1} {}}
+
+    test margins-sentence-list {cell names joined for a sentence} -body {
+        list [::otkeep::faults::sentence_list a] [::otkeep::faults::sentence_list {a b}] [::otkeep::faults::sentence_list {a b c}]
+    } -result {a {a and b} {a, b and c}}
 
     # hand check
 
