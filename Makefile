@@ -43,9 +43,9 @@ test: setup
 	$(STAGE) char $(MAKE) --no-print-directory char
 	$(STAGE) block $(MAKE) --no-print-directory block-test
 	$(STAGE) pulse $(MAKE) --no-print-directory pulse
-	$(STAGE) faults $(MAKE) --no-print-directory faults OUT=build/faults/margins.rst
 	$(STAGE) study $(MAKE) --no-print-directory study-test
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
+	$(STAGE) faults $(MAKE) --no-print-directory faults OUT=build/faults/margins.rst
 	$(STAGE) datasheets $(MAKE) --no-print-directory datasheets OUT=build/datasheets/pages
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
@@ -77,7 +77,8 @@ datasheets:
 	tclsh scripts/datasheets.tcl -j $(JOBS) $(if $(OUT),--out $(OUT))
 
 # every planted fault against every margin test on every domino cell, with
-# the clean design alongside, written to doc/margins.rst
+# the clean design alongside, read from the last whole signoff run and
+# written to doc/margins.rst
 faults:
 	tclsh scripts/faults.tcl $(if $(OUT),--out $(OUT))
 

@@ -18,7 +18,7 @@ namespace eval ::otkeep::faults {
 
     # the hand check of the no-keeper droop, with the current that charges
     # dyn for its capacitance and the swing it is measured over
-    variable hand_cell otkeep_dor4_1
+    variable hand_cell otkeep_dor8_2
     variable hand_corner ff_125
     variable hand_current 1e-6
     variable hand_swing 0.1
@@ -30,6 +30,7 @@ namespace eval ::otkeep::faults {
 }
 
 source [file join $::otkeep::faults::root benches margins_post.tcl]
+source [file join $::otkeep::faults::root char models.tcl]
 
 namespace eval ::otkeep::faults {
     source [file join $root scripts text_files.tcl]
@@ -115,6 +116,33 @@ proc ::otkeep::faults::verdict {variant judged} {
 }
 
 # runs
+#
+# signoff runs the bench on the clean design at every corner, and each
+# [[fault]] entry runs it on a patched copy at the corners of its row.
+# The charge-sharing rows take every corner, so the entries of one patch
+# cover them all, and the matrix reads those logs rather than simulating
+# the same trees again.
+
+proc ::otkeep::faults::signoff_folder {{folder ""}} {
+    variable root
+    if {$folder eq ""} {
+        set folder [file join $root build signoff otkeep]
+    }
+    set path [file join $folder report.json]
+    if {![file exists $path]} {
+        fail "$path is missing; run signoff run signoff/otkeep.toml first"
+    }
+    set text [read_text $path]
+    if {![regexp {"not_run"\s*:\s*\[([^\]]*)\]} $text -> skipped]} {
+        fail "$path has no list of checks not run"
+    }
+    foreach check {spec faults} {
+        if {[string match "*\"$check\"*" $skipped]} {
+            fail "the signoff run of $path did not run $check; run the whole signoff run signoff/otkeep.toml first"
+        }
+    }
+    return $folder
+}
 
 proc ::otkeep::faults::run {folder log args} {
     if {[catch {exec {*}$args >& $log} message]} {
@@ -122,35 +150,35 @@ proc ::otkeep::faults::run {folder log args} {
     }
 }
 
-# Copies the project's tracked files into a tree of its own, applies the
-# patch, rebuilds the GDS and runs the margins bench at every corner.
-proc ::otkeep::faults::variant {name patch} {
-    variable root
-    set tree [file join $root build faults $name]
-    file delete -force $tree
-    file mkdir $tree/build
-    set files [split [exec git -C $root ls-files] \n]
-    exec tar -C $root -cf - {*}$files | tar -C $tree -xf -
-    if {$patch ne ""} {
-        run $tree $tree/build/patch.log patch -p1 -d $tree -i [file join $root $patch]
+# Answers each corner's bench folder of one design.
+proc ::otkeep::faults::bench_folders {folder variant patch names corners} {
+    set found [dict create]
+    foreach corner $corners {
+        if {$variant eq "clean"} {
+            set candidates [list [file join $folder spec margins $corner]]
+        } else {
+            set candidates [lmap name $names {file join $folder faults $name run spec margins $corner}]
+        }
+        foreach candidate $candidates {
+            if {[file exists [file join $candidate run.log]]} {
+                dict set found $corner $candidate
+                break
+            }
+        }
+        if {![dict exists $found $corner]} {
+            fail "no signoff run of $variant ([expr {$patch eq {} ? {the clean design} : $patch}]) holds the margins bench at $corner under $folder"
+        }
     }
-    run $tree $tree/build/rebuild.log make -C $tree --no-print-directory rebuild
-    # signoff sim exits with an error while rows of cells not drawn yet
-    # give no value, so the figures are read from each corner's logs, where
-    # a missing one fails
-    cd $tree
-    catch {exec signoff sim signoff/otkeep.toml margins >& $tree/build/margins.log}
-    cd $root
-    return $tree
+    return $found
 }
 
 # Answers every corner's figure of each test and cell from the logs of the
 # bench and of its post script, including corners where no row judges it.
-proc ::otkeep::faults::corner_figures {tree corners cells} {
+proc ::otkeep::faults::corner_figures {folders corners cells} {
     variable tests
     set figures [dict create]
     foreach corner $corners {
-        set run [file join $tree build signoff otkeep.sim.margins spec margins $corner]
+        set run [dict get $folders $corner]
         set text "[read_text [file join $run run.log]]\n[read_text [file join $run post.log]]"
         foreach cell $cells {
             set short [string range $cell [string length otkeep_] end]
@@ -183,7 +211,7 @@ proc ::otkeep::faults::with_dyn {text cell path} {
 # device, from DC points with dyn held at each of the levels, and the
 # capacitance of dyn, from the time that a current takes to pull it from
 # VDD down by the swing, all with CLK high and the data inputs low.
-proc ::otkeep::faults::hand_deck {cell ports conditions models levels} {
+proc ::otkeep::faults::hand_deck {cell ports conditions levels} {
     variable hand_current
     variable hand_swing
     set vdd [dict get $conditions vdd]
@@ -213,7 +241,7 @@ proc ::otkeep::faults::hand_deck {cell ports conditions models levels} {
     }
     set low [expr {$vdd * (1.0 - $hand_swing)}]
     return [join [list "* hand check of the no-keeper droop of $cell" \
-        ".lib $models [dict get $conditions process]" ".include cell.spice" \
+        {*}[::char::models_section [dict get $conditions process]] ".include cell.spice" \
         ".temp [dict get $conditions temp]" ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15" \
         "vpwr vpwr 0 $vdd" {*}$instances {*}$sources \
         "ipulled dyn_pulled 0 $hand_current" ".ic v(dyn_pulled)=$vdd" \
@@ -240,7 +268,7 @@ proc ::otkeep::faults::fall_time {levels currents capacitance} {
     return $time
 }
 
-proc ::otkeep::faults::hand_check {tree} {
+proc ::otkeep::faults::hand_check {run} {
     variable root
     variable hand_cell
     variable hand_corner
@@ -248,7 +276,6 @@ proc ::otkeep::faults::hand_check {tree} {
     variable hand_swing
     variable hand_band
     set short [string range $hand_cell [string length otkeep_] end]
-    set run [file join $tree build signoff otkeep.sim.margins spec margins $hand_corner]
     set netlist [read_text [file join $run cells.spice]]
     set text [with_dyn $netlist $hand_cell [file join $run cells.spice]]
     regexp -nocase {^\.subckt\s+\S+\s+([^\n]*)} $text -> ports
@@ -268,8 +295,7 @@ proc ::otkeep::faults::hand_check {tree} {
     for {set index 0} {$index <= 8} {incr index} {
         lappend levels [format %.6f [expr {$start + ($end - $start) * $index / 8.0}]]
     }
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    write_text [file join $folder hand.sp] [hand_deck $hand_cell $ports $conditions $models $levels]
+    write_text [file join $folder hand.sp] [hand_deck $hand_cell $ports $conditions $levels]
     cd $folder
     run $folder [file join $folder hand.log] ngspice -b hand.sp
     cd $root
@@ -335,6 +361,17 @@ proc ::otkeep::faults::sentence_list {words} {
 }
 
 # the [[fault]] entries of the configuration, by patch and row
+# the [[fault]] entries of one patch, in the order of the file
+proc ::otkeep::faults::fault_names {path patch} {
+    set names {}
+    foreach values [toml_array [read_toml $path] fault] {
+        if {[dict get $values patch] eq $patch} {
+            lappend names [dict get $values name]
+        }
+    }
+    return $names
+}
+
 proc ::otkeep::faults::entries {path} {
     set found [dict create]
     foreach values [toml_array [read_toml $path] fault] {
@@ -488,7 +525,7 @@ times the bench's microsecond, which a factor of 2 in I or C leaves.
     lappend lines [expr {[dict get $hand pass] ? "The check passes." : "The check fails."}] ""
 
     lappend lines "Runs" "----" "" \
-        "``make faults`` at commit $commit ran every design in its own tree under build/faults with \`\`make rebuild\`\` and \`\`signoff sim signoff/otkeep.toml margins\`\`, and made every figure above."
+        "``make faults`` at commit $commit read every figure above from the bench logs of the last \`\`signoff run signoff/otkeep.toml\`\`, the clean design from its margins bench and each planted fault from the runs of its \[\[fault\]\] entries, which together cover every corner. It ran the DC points and the current pull of the hand check itself."
     return [join $lines \n]\n
 }
 
@@ -506,12 +543,15 @@ proc ::otkeep::faults::main {arguments} {
     set limits [limits [file join $root signoff otkeep.limits.toml]]
     set cells [cell_names [file join $root signoff otkeep.toml]]
     set entries [entries [file join $root signoff otkeep.toml]]
+    set folder [signoff_folder]
     set figures [dict create]
+    set runs [dict create]
     foreach {variant patch} $variants {
-        puts "faults: $variant"
-        dict set figures $variant [corner_figures [variant $variant $patch] [dict get $limits corners] $cells]
+        set names [fault_names [file join $root signoff otkeep.toml] $patch]
+        dict set runs $variant [bench_folders $folder $variant $patch $names [dict get $limits corners]]
+        dict set figures $variant [corner_figures [dict get $runs $variant] [dict get $limits corners] $cells]
     }
-    set hand [hand_check [file join $root build faults keeper_removed]]
+    set hand [hand_check [dict get $runs keeper_removed $::otkeep::faults::hand_corner]]
     write_text $out [report $figures $limits $cells $entries $hand $commit]
     puts "wrote $out"
     if {![dict get $hand pass]} {

@@ -210,6 +210,84 @@ namespace eval ::otkeep::margins_test {
         list [attempt {::otkeep::faults::fall_time {2.0 1.9} {1e-9 0} 2e-15}] \
             [attempt {::otkeep::faults::fall_time {2.0 1.9} {1e-9} 2e-15}]
     } -result {{fail: faults: a leakage current of 1e-9 or 0 A does not pull dyn down} {fail: faults: the hand check needs two levels or more, each with its current}}
+
+    # bench folders of the signoff run
+
+    # Build a signoff output folder under build/tests with a run.log at
+    # each named place, and answer it.
+    proc signoff_tree {name places} {
+        variable root
+        set folder [file join $root build tests faults_runs $name]
+        file delete -force $folder
+        foreach place $places {
+            file mkdir [file join $folder $place]
+            set channel [open [file join $folder $place run.log] w]
+            puts $channel "droop_pct_dor8_2 = 1.0"
+            close $channel
+        }
+        return $folder
+    }
+
+    proc relative {folder found} {
+        set result {}
+        dict for {corner path} $found {
+            lappend result $corner [string range $path [string length $folder/] end]
+        }
+        return $result
+    }
+
+    test margins-folders-clean {the clean design reads signoff's own bench at each corner} -body {
+        set folder [signoff_tree clean {spec/margins/tt_27 spec/margins/ff_125}]
+        relative $folder [::otkeep::faults::bench_folders $folder clean {} {} {tt_27 ff_125}]
+    } -result {tt_27 spec/margins/tt_27 ff_125 spec/margins/ff_125}
+
+    test margins-folders-patch {a fault reads the first of its entries that ran each corner, in either order of the entries} -body {
+        set folder [signoff_tree patch {faults/a_hold/run/spec/margins/ff_125 faults/a_sharing/run/spec/margins/ff_125 faults/a_sharing/run/spec/margins/tt_27}]
+        list [relative $folder [::otkeep::faults::bench_folders $folder a a.patch {a_hold a_sharing} {tt_27 ff_125}]] \
+            [relative $folder [::otkeep::faults::bench_folders $folder a a.patch {a_sharing a_hold} {tt_27 ff_125}]]
+    } -result {{tt_27 faults/a_sharing/run/spec/margins/tt_27 ff_125 faults/a_hold/run/spec/margins/ff_125} {tt_27 faults/a_sharing/run/spec/margins/tt_27 ff_125 faults/a_sharing/run/spec/margins/ff_125}}
+
+    test margins-folders-missing {a corner that no entry of the fault ran fails} -body {
+        set folder [signoff_tree missing {faults/a_hold/run/spec/margins/ff_125}]
+        catch {::otkeep::faults::bench_folders $folder a a.patch {a_hold} {tt_27 ff_125}} message
+        string map [list $folder FOLDER] $message
+    } -result {faults: no signoff run of a (a.patch) holds the margins bench at tt_27 under FOLDER}
+
+    proc report_folder {name text} {
+        variable root
+        set folder [file join $root build tests faults_runs $name]
+        file delete -force $folder
+        file mkdir $folder
+        if {$text ne ""} {
+            set channel [open [file join $folder report.json] w]
+            puts $channel $text
+            close $channel
+        }
+        return $folder
+    }
+
+    test margins-signoff-whole {a whole signoff run is taken, one that left out the faults or has no list, or none at all, fails} -body {
+        set results {}
+        foreach {name text} {
+            whole {{"verdict": "open", "not_run": []}}
+            partial {{"verdict": "partial", "not_run": ["faults", "routed"]}}
+            garbled {{"verdict": "open"}}
+            none {}
+        } {
+            set folder [report_folder $name $text]
+            if {[catch {::otkeep::faults::signoff_folder $folder} message]} {
+                lappend results [string map [list $folder FOLDER] $message]
+            } else {
+                lappend results [expr {$message eq $folder}]
+            }
+        }
+        join $results \n
+    } -result [join {
+        1
+        {faults: the signoff run of FOLDER/report.json did not run faults; run the whole signoff run signoff/otkeep.toml first}
+        {faults: FOLDER/report.json has no list of checks not run}
+        {faults: FOLDER/report.json is missing; run signoff run signoff/otkeep.toml first}
+    } \n]
 }
 
 cleanupTests

@@ -21,6 +21,8 @@ low or stable during evaluate and may only rise.
 | otkeep_dor4_1 | CLK & (A \| B \| C \| D) | 11 | 13.763 | or4_1 | 7.5072 |
 | otkeep_dao21_1 | CLK & (A1 & A2 \| B1) | 10 | 12.512 | a21o_1 | 7.5072 |
 | otkeep_ckdrv_4 | A | 8 | 10.01 | clkbuf_4 | 7.5072 |
+| otkeep_dand4_2 | CLK & A & B & C & D | 18 | 22.522 | and4_2 | 10.0096 |
+| otkeep_dor8_2 | CLK & (A \| B \| C \| D \| E \| F \| G \| H) | 26 | 32.531 | or4_2 | 8.7584 |
 
 The areas are the `area_um2` figures that `signoff run signoff/otkeep.toml`
 prints in `make test` at 447b33c. The other cells of the first release are listed in
@@ -109,7 +111,7 @@ does nothing on a second run.
 | command | result |
 |---|---|
 | `make` | set-up, then every cell drawn with its GDS in build/gds and its LEF and schematic in lef/ and cells/ |
-| `make test` | set-up, unit tests, a rebuild of every cell from source into build/, characterisation of every corner into build/lib, the block and its tests, the pulse-width check, the fault matrix into build/faults, the orientation study, `signoff run signoff/otkeep.toml`, and the datasheets into build/datasheets; it prints signoff/pending and the wall time of each stage, and fails when any stage fails |
+| `make test` | set-up, unit tests, a rebuild of every cell from source into build/, characterisation of every corner into build/lib, the block and its tests, the pulse-width check, the orientation study, `signoff run signoff/otkeep.toml`, the fault matrix into build/faults, and the datasheets into build/datasheets; it prints signoff/pending and the wall time of each stage, and fails when any stage fails |
 | `make rules` | reads the kit's cells again and rewrites tcl/rules.tcl |
 | `make study` | draws otkeep_dao21_1 in both orientations under build/study, extracts them and runs the orientation bench |
 | `make study-test` | the study, then its tests in tests/study |
@@ -117,7 +119,7 @@ does nothing on a second run.
 | `make corners` | `make sim` at all five corners |
 | `make pulse` | the second simulation of the minimum CLK-low width and the falling-data setup on lib/ |
 | `make margins` | writes benches/margins.sp from the catalogue |
-| `make faults` | runs the fault matrix of the margin tests and writes doc/margins.rst, or the file that `OUT` names |
+| `make faults` | after a whole signoff run, tabulates the fault matrix of the margin tests from its bench logs, runs the hand check and writes doc/margins.rst, or the file that `OUT` names |
 | `make datasheets` | after a whole signoff run, simulates the central cells beside their kit cells and writes doc/datasheets, or the folder that `OUT` names |
 | `make block` | places and routes the block with OpenROAD-flow-scripts, checks that it keeps the library's cells, and copies it to build/block |
 | `make reports` | runs the study and rewrites reports/junctions.txt and reports/orientation.txt |
@@ -271,10 +273,13 @@ deck from the catalogue.
 Three patches in tests/faults plant the faults that the tests must face:
 the keeper removed, the keeper's width halved and the foot removed. The
 nine [[fault]] entries of signoff/otkeep.toml run each patch against one
-row. `make faults` runs every patch against every test on every domino
-cell with the clean design alongside, checks the no-keeper droop against a
-hand calculation, and writes doc/margins.rst, which describes each test and
-holds every figure.
+row, and the three entries of each patch together run the bench at every
+corner. `make faults` reads those runs and signoff's own run of the clean
+design rather than simulating the same trees again, sets every patch
+against every test on every domino cell with the clean design alongside,
+checks the no-keeper droop of otkeep_dor8_2 against a hand calculation,
+and writes doc/margins.rst, which describes each test and holds every
+figure.
 
 ## Datasheets
 
