@@ -224,13 +224,16 @@ proc char::domino_timeline {plan slew window sides pins {quiet 1}} {
         set t [expr {$precharged + $gap}]
     }
 
-    # CLK with the pull-down off, and each data input during precharge:
-    # the input pins' own energy and capacitance with X still
+    # Each data input during precharge, then CLK with the pull-down off:
+    # the input pins' own energy and capacitance with X still.  The inputs
+    # go first, while the foot is still charged from the last data arc's
+    # precharge, so that no input pays for charging it, and CLK last, once
+    # dyn has settled from that precharge.
     if {!$quiet} {
         dict set timeline stop [expr {$t + 0.1}]
         return $timeline
     }
-    set quiet [concat CLK $inputs]
+    set quiet [concat $inputs CLK]
     for {set slot 0} {$slot <= $pins} {incr slot} {
         if {$slot >= [llength $quiet]} {
             set t [expr {$t + 2 * ($ramp + $gap)}]
