@@ -227,8 +227,7 @@ proc char::domino_timeline {plan slew window sides pins {quiet 1}} {
     # Each data input during precharge, then CLK with the pull-down off:
     # the input pins' own energy and capacitance with X still.  The inputs
     # go first, while the foot is still charged from the last data arc's
-    # precharge, so that no input pays for charging it, and CLK last, once
-    # dyn has settled from that precharge.
+    # precharge, so that no input pays for charging it.
     if {!$quiet} {
         dict set timeline stop [expr {$t + 0.1}]
         return $timeline
@@ -240,6 +239,15 @@ proc char::domino_timeline {plan slew window sides pins {quiet 1}} {
             continue
         }
         set pin [lindex $quiet $slot]
+        if {$pin eq "CLK"} {
+            # An unmeasured clock pulse discharges the foot first, so that
+            # the measured one is that of a clock running with the inputs
+            # low.
+            foreach level {1 0} {
+                Edge timeline CLK $t $fast $level
+                set t [expr {$t + $fast + $gap}]
+            }
+        }
         foreach level {1 0} edge {rise fall} {
             Edge timeline $pin $t $ramp $level
             set end [expr {$t + $ramp + $gap}]

@@ -672,9 +672,10 @@ namespace eval ::otkeep::char_test {
                 lappend falls [expr {$start + $duration}]
             }
         }
-        # the CLK falls of the data arcs, the quiet slot's last
+        # the CLK falls of the data arcs, after those of the two CLK arcs
+        set data [lrange $falls 2 [expr {[llength [dict get $plan arcs]] - 1}]]
         set result {}
-        foreach fall [lrange $falls 2 end-2] {
+        foreach fall [lrange $data 0 end-1] {
             set high {}
             foreach pin {A B C D} {
                 set falling 0
@@ -690,7 +691,7 @@ namespace eval ::otkeep::char_test {
             }
             lappend result $high
         }
-        set last [lindex $falls end-1]
+        set last [lindex $data end]
         lappend result [lmap pin {A B C D} {level_at $timeline $pin [expr {$last + 2.0 + $char::gap}]}]
         return $result
     }
@@ -698,6 +699,40 @@ namespace eval ::otkeep::char_test {
     test char-history-in-precharge {every input stays high through the precharge after a data arc until the next, and falls after the last} -body {
         data_history
     } -result {{A B C D} {A B C D} {A B C D} {0 0 0 0}}
+
+    # Answer the pins of dand4_1's quiet measures in the order of their
+    # start, and the CLK edges after the last data arc up to CLK's own.
+    proc quiet_order {} {
+        set plan [char::cell_plan otkeep_dand4_1]
+        set sides {}
+        set index 0
+        foreach arc [dict get $plan arcs] {
+            dict set sides $index [lindex [dict get $arc sides] 0]
+            incr index
+        }
+        set timeline [char::domino_timeline $plan 0.1224740 2.0 $sides 4]
+        set starts {}
+        foreach measure [dict get $timeline measures] {
+            if {[dict get $measure type] eq "pin" && [dict get $measure edge] eq "rise"} {
+                lappend starts [list [dict get $measure from] [dict get $measure pin]]
+            }
+        }
+        set order [lmap entry [lsort -real -index 0 $starts] {lindex $entry 1}]
+        set first [lindex [lsort -real -index 0 $starts] 0 0]
+        set clock [lindex [lsort -real -index 0 $starts] end 0]
+        set edges {}
+        foreach event [dict get $timeline events CLK] {
+            lassign $event start duration level
+            if {$start > $first && $start <= $clock} {
+                lappend edges $level
+            }
+        }
+        return [list $order $edges]
+    }
+
+    test char-quiet-order {the data pins' own energy comes before CLK's, which follows an unmeasured clock pulse} -body {
+        quiet_order
+    } -result {{A B C D CLK} {1 0 1}}
 }
 
 cleanupTests
