@@ -25,7 +25,7 @@ low or stable during evaluate and may only rise.
 | otkeep_dor8_2 | CLK & (A \| B \| C \| D \| E \| F \| G \| H) | 26 | 32.531 | or4_2 | 8.7584 |
 
 The areas are the `area_um2` figures that `signoff run signoff/otkeep.toml`
-prints in `make test` at 447b33c. The other cells of the first release are listed in
+prints in `make test` at 8651af1. The other cells of the first release are listed in
 signoff/pending until they are drawn.
 
 ## Pull-down order
@@ -202,7 +202,10 @@ Pin capacitance is the charge drawn through the pin's source over its
 swing while X stays still, at the fourth slew. Energy per arc is the
 charge drawn from VPWR times VDD, less leakage and, on a rising output,
 less the load's C V^2. Input pins carry the energy of an edge that leaves
-X still. Leakage is a DC operating point in four states, with CLK low or
+X still. The data pins are measured during a precharge with the foot
+still charged from the last data arc, and CLK after an unmeasured clock
+pulse has discharged the foot, so that each is the energy of a cell that
+keeps its state, as signoff's arcs check simulates it. Leakage is a DC operating point in four states, with CLK low or
 high and the data inputs all low or all high.
 
 A data input that falls must lead CLK's rise by its setup. The setup is
@@ -301,7 +304,7 @@ the input pin's own internal_power tables and leaves it out of the
 output's, so the Liberty figure is the sum of both.
 
 The table gives the ratios of each cell to its kit cell at tt_27 and 5 fF,
-from `make datasheets` at 32aa2b0. A ratio above 1 is worse. An idle domino
+from the datasheet stage of `make test` at 8651af1. A ratio above 1 is worse. An idle domino
 cell still charges its CLK pin every cycle, while an idle static cell only
 leaks, hence the idle energy ratios.
 
@@ -312,14 +315,18 @@ leaks, hence the idle energy ratios.
 | otkeep_dor4_1 | or4_1 | 0.378 | 0.372 | 2.07 | 2.55e+04 | 1.83 |
 | otkeep_dao21_1 | a21o_1 | 1.02 | 1.03 | 2.04 | 3.79e+04 | 1.67 |
 | otkeep_ckdrv_4 | clkbuf_4 | 0.995 |  | 1.02 | 1 | 1.33 |
+| otkeep_dand4_2 | and4_2 | 0.794 | 0.78 | 2.74 | 5.29e+04 | 2.25 |
+| otkeep_dor8_2 | or4_2 | 0.239 | 0.242 | 2.68 | 3.21e+04 | 3.71 |
+| otkeep_dor8_2 | 2 nor4_1 + nand2_1 | 0.448 | 0.453 | 2.77 | 2.03e+04 | 2 |
 
 ## Block
 
 block/otkeep_block.v is a small domino pipeline that places every cell of
 the library in a real block. Eight kit flip-flops (dfrtn_1), clocked on the
-falling edge, launch the data into the precharge. Four domino cells
-evaluate them, two more evaluate the first four's outputs in the same
-evaluate, and six flip-flops capture the results at the falling edge.
+falling edge, launch the data into the precharge. Six domino cells
+evaluate them, otkeep_dor8_2 taking all eight, two more evaluate the
+first cells' outputs in the same evaluate, and eight flip-flops capture
+the results at the falling edge.
 otkeep_ckdrv_4 drives the whole clock net dclk, flip-flops included.
 
 `make block` runs OpenROAD-flow-scripts on the sky130hd platform with the
@@ -343,12 +350,14 @@ signoff. tests/block checks block/check.tcl on that block.
 | otkeep_dor4_1 | 1 |
 | otkeep_dao21_1 | 2 |
 | otkeep_ckdrv_4 | 1 |
+| otkeep_dand4_2 | 1 |
+| otkeep_dor8_2 | 1 |
 
-The die is 40.09 um square with a core of 37.26 by 35.36 um. The flow
-keeps all 21 instances of the netlist as written. It adds 15
+The die is 44.45 um square with a core of 41.86 by 38.08 um. The flow
+keeps all 25 instances of the netlist as written. It adds 17
 clkdlybuf4s50_1 buffers on the data and reset inputs and the outputs,
-which it adds to every block's ports, and 15 tapvpwrvgnd_1 taps and fill.
-These figures are from build/block/report.txt of `make test` at 447b33c.
+which it adds to every block's ports, and 24 tapvpwrvgnd_1 taps and fill.
+These figures are from build/block/report.txt of `make test` at 8651af1.
 
 ## Sign-off
 
