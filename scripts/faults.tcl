@@ -458,9 +458,9 @@ of VDD.
     lappend lines "Planted faults" "--------------" ""
     lappend lines {*}[split [string trim {
 Each fault is a patch in tests/faults that begins with the words
-"deliberate test bug". keeper_removed erases the keeper's channel and
-drops the keeper from the schematic, keeper_halved halves the keeper's
-width from 0.84 to 0.42 um, and foot_removed fills the channel of every
+"deliberate test bug". keeper_removed erases the channel of each keeper
+device and drops the keeper from the schematic, keeper_halved halves the
+keeper's width at the same length, and foot_removed fills the channel of every
 foot finger with n diffusion and ties the pull-down's bottom to VGND. All
 three act on every domino cell, the drive-2 cells included. Each entry
 gives the figure at the row's worst corner with that corner, and whether

@@ -1,48 +1,49 @@
 namespace eval otkeep {
     variable prefix otkeep
 
-    # Widths and lengths are in um.  pulldown is the pull-down expression
-    # between dyn and foot.  Each drive lists its device sizes; drive 2 doubles
-    # the inverter and the pull-down with a second finger.
+    # Widths and lengths are in um, and a keeper is its form, width and
+    # length as otkeep::parse_keeper reads them.  pulldown is the pull-down
+    # expression between dyn and foot.  Each drive lists its device sizes;
+    # drive 2 doubles the inverter and the pull-down with a second finger.
     variable catalogue {
         dand2 {
             kind domino group central nearest and2_1
             function {CLK & A & B} pulldown {A & B} inputs {A B}
-            drives {1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {0.84 0.65} inverter {1.0 0.42} fingers 1}}
+            drives {1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {single 0.84 0.65} inverter {1.0 0.42} fingers 1}}
         }
         dand4 {
             kind domino group central nearest and4_1
             function {CLK & A & B & C & D} pulldown {A & B & C & D} inputs {A B C D}
             drives {
-                1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {0.84 0.65} inverter {1.0 0.42} fingers 1}
-                2 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {0.84 0.65} inverter {1.0 0.42} fingers 2}
+                1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {single 0.84 0.65} inverter {1.0 0.42} fingers 1}
+                2 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {single 0.84 0.65} inverter {1.0 0.42} fingers 2}
             }
         }
         dor4 {
             kind domino group central nearest or4_1
             function {CLK & (A | B | C | D)} pulldown {A | B | C | D} inputs {A B C D}
-            drives {1 {pulldown 0.42 foot 0.65 precharge 0.42 keeper {0.84 0.65} inverter {1.0 0.42} fingers 1}}
+            drives {1 {pulldown 0.42 foot 0.65 precharge 0.42 keeper {single 0.84 0.65} inverter {1.0 0.42} fingers 1}}
         }
         dor8 {
             kind domino group second nearest or4_2
             function {CLK & (A | B | C | D | E | F | G | H)} pulldown {A | B | C | D | E | F | G | H}
             inputs {A B C D E F G H}
-            drives {2 {pulldown 0.42 foot 0.65 precharge 0.42 keeper {0.84 0.65} inverter {1.0 0.42} fingers 2}}
+            drives {2 {pulldown 0.42 foot 0.65 precharge 0.42 keeper {single 0.84 0.65} inverter {1.0 0.42} fingers 2}}
         }
         dao21 {
             kind domino group central nearest a21o_1
             function {CLK & (A1 & A2 | B1)} pulldown {A1 & A2 | B1} inputs {A1 A2 B1}
-            drives {1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {0.84 0.65} inverter {1.0 0.42} fingers 1}}
+            drives {1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {single 0.84 0.65} inverter {1.0 0.42} fingers 1}}
         }
         dao22 {
             kind domino group second nearest a22o_1
             function {CLK & (A1 & A2 | B1 & B2)} pulldown {A1 & A2 | B1 & B2} inputs {A1 A2 B1 B2}
-            drives {1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {0.84 0.65} inverter {1.0 0.42} fingers 1}}
+            drives {1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {single 0.84 0.65} inverter {1.0 0.42} fingers 1}}
         }
         doa22 {
             kind domino group second nearest o22a_1
             function {CLK & (A1 | A2) & (B1 | B2)} pulldown {(A1 | A2) & (B1 | B2)} inputs {A1 A2 B1 B2}
-            drives {1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {0.84 0.65} inverter {1.0 0.42} fingers 1}}
+            drives {1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {single 0.84 0.65} inverter {1.0 0.42} fingers 1}}
         }
         ckdrv {
             kind buffer group central nearest clkbuf_4
@@ -61,6 +62,7 @@ namespace eval otkeep {
     variable shortest 0.15
     variable keeper_shortest 0.65
     variable keeper_narrowest_default 0.84
+    variable keeper_forms {single split}
 
     # The n band holds one pull-down finger of 0.65 um, and the domino
     # template draws one or two fingers of a device.

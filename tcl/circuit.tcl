@@ -130,17 +130,34 @@ proc otkeep::NetworkEdges {tree top bottom counterName} {
 
 # options and sizes
 
+# A keeper is a form with its width and length.  W/L names the single pfet
+# gated by X, and split:W/L the short pfet gated by X in series with a pfet
+# of length L gated by VGND, both W wide.
 proc otkeep::parse_keeper {text} {
-    if {![regexp {^([0-9]*\.?[0-9]+)/([0-9]*\.?[0-9]+)$} $text -> width length]} {
-        error "otkeep: malformed -keeper '$text'; give the width and length in um as W/L, for example 0.84/0.65"
+    variable keeper_forms
+    set form single
+    set size $text
+    if {[regexp {^([^:/]*):(.*)$} $text -> form size]} {
+        if {$form ni $keeper_forms} {
+            error "otkeep: unknown keeper form '$form' in -keeper '$text'; use W/L for the single pfet or split:W/L"
+        }
     }
-    return [list [expr {double($width)}] [expr {double($length)}]]
+    if {![regexp {^([0-9]*\.?[0-9]+)/([0-9]*\.?[0-9]+)$} $size -> width length]} {
+        error "otkeep: malformed -keeper '$text'; give the width and length in um as W/L or split:W/L, for example 0.84/0.65"
+    }
+    return [list $form [expr {double($width)}] [expr {double($length)}]]
+}
+
+proc otkeep::format_keeper {keeper} {
+    lassign $keeper form width length
+    set size [format_um $width]/[format_um $length]
+    return [expr {$form eq "single" ? $size : "$form:$size"}]
 }
 
 proc otkeep::cell_options {base arguments} {
     set entry [entry $base]
     set drives [dict keys [dict get $entry drives]]
-    set options [dict create drive [lindex $drives 0] keeper {} orient best]
+    set options [dict create drive [lindex $drives 0] keeper {} orient best study {}]
     if {[llength $arguments] % 2 != 0} {
         error "otkeep: options of '$base' come in pairs: $arguments"
     }
@@ -167,8 +184,14 @@ proc otkeep::cell_options {base arguments} {
                 }
                 dict set options orient $value
             }
+            -study {
+                if {![regexp {^[a-z0-9_]+$} $value]} {
+                    error "otkeep: bad -study '$value'; use lower-case letters, digits and underscores"
+                }
+                dict set options study $value
+            }
             default {
-                error "otkeep: unknown option '$option'; use -drive, -keeper or -orient"
+                error "otkeep: unknown option '$option'; use -drive, -keeper, -orient or -study"
             }
         }
     }
@@ -206,7 +229,7 @@ proc otkeep::circuit {base args} {
             if {$keeper eq ""} {
                 set keeper [dict get $sizes keeper]
             }
-            lassign $keeper keeper_width keeper_length
+            lassign $keeper keeper_form keeper_width keeper_length
             if {$keeper_length < $keeper_shortest} {
                 error "otkeep: keeper length [format_um $keeper_length] um is under [format_um $keeper_shortest] um, where the ss model of a narrow hvt pfet is not monotonic in L"
             }
@@ -214,6 +237,9 @@ proc otkeep::circuit {base args} {
             set cover [pulldown_cover [dict get $entry pulldown] [dict get $options orient] $fingers]
             if {[dict get $options orient] eq "flip"} {
                 append name _flip
+            }
+            if {[dict get $options study] ne ""} {
+                append name _[dict get $options study]
             }
 
             # each pull-down finger is a device of its own, with its own nodes
@@ -230,10 +256,15 @@ proc otkeep::circuit {base args} {
             lassign [dict get $sizes inverter] inverter_p inverter_n
             lappend devices [Device foot n foot CLK VGND [dict get $sizes foot] $shortest $fingers foot]
             lappend devices [Device precharge p dyn CLK VPWR [dict get $sizes precharge] $shortest 1 precharge]
-            lappend devices [Device keeper p dyn X VPWR $keeper_width $keeper_length 1 keeper]
+            if {$keeper_form eq "single"} {
+                lappend devices [Device keeper p dyn X VPWR $keeper_width $keeper_length 1 keeper]
+            } else {
+                lappend devices [Device keeper p dyn X keep $keeper_width $shortest 1 keeper]
+                lappend devices [Device keeper_long p keep VGND VPWR $keeper_width $keeper_length 1 keeper]
+            }
             lappend devices [Device inverter_p p X dyn VPWR $inverter_p $shortest $fingers inverter]
             lappend devices [Device inverter_n n X dyn VGND $inverter_n $shortest $fingers inverter]
-            set internal {dyn foot}
+            set internal [expr {$keeper_form eq "single" ? {dyn foot} : {dyn foot keep}}]
             foreach edge $edges {
                 foreach node [lrange $edge 1 2] {
                     if {$node ni $internal} {
@@ -255,6 +286,7 @@ proc otkeep::circuit {base args} {
             set internal {mid}
             set pulldown {}
             set strips {}
+            set keeper {}
         }
     }
 
@@ -272,7 +304,7 @@ proc otkeep::circuit {base args} {
     set ports [concat [lsort [concat $inputs [expr {[dict get $entry kind] eq "domino" ? "CLK" : ""}]]] {VGND VNB VPB VPWR X}]
     return [dict create name $name base $base drive $drive kind [dict get $entry kind] \
         function [dict get $entry function] inputs $inputs ports $ports internal $internal \
-        devices $devices pulldown $pulldown strips $strips]
+        devices $devices pulldown $pulldown strips $strips keeper $keeper]
 }
 
 proc otkeep::Device {name type drain gate source width length fingers role} {

@@ -484,10 +484,12 @@ proc otkeep::strap_tracks {joins} {
 #
 #   n:  pull-down strips ... foot |CLK| VGND        VGND |inverter| X
 #   p:                      VPWR |CLK| dyn |keeper| VPWR |inverter| X
+#   split keeper:           VPWR |CLK| dyn |X| keep |VGND| VPWR |inverter| X
 #
 # The foot device and the precharge device share the CLK column, and the
 # inverter's two devices share the dyn column.  The keeper's contact sits in
-# the channel over an empty stretch of the n row.  Coordinates are relative
+# the channel over an empty stretch of the n row, and the long device of a
+# split keeper takes VGND there from the rail.  Coordinates are relative
 # to the CLK column here; plan_domino moves them onto the site grid.
 #
 # With two fingers the foot reads foot |CLK| VGND |CLK| foot, the precharge
@@ -523,11 +525,34 @@ proc otkeep::place_domino {circuit} {
     }
 
     set precharge [pdevice $precharge_device 1 0 [dict get $precharge_device w] VPWR dyn 1]
-    set keeper [pdevice $keeper_device 1 0 [dict get $keeper_device w] dyn VPWR 1]
     set inverter_p [pdevice $inverter_p_device 1 0 [dict get $inverter_p_device w] VPWR X 1]
-    lassign [level $keeper $inverter_p] keeper inverter_p
-    dict set keeper x [round5 [pitch $precharge $keeper]]
-    set inverter_x [round5 [expr {[dict get $keeper x] + [pitch $keeper $inverter_p]}]]
+    if {[dict get $keeper_device s] eq "VPWR"} {
+        set keeper [pdevice $keeper_device 1 0 [dict get $keeper_device w] dyn VPWR 1]
+        lassign [level $keeper $inverter_p] keeper inverter_p
+        dict set keeper x [round5 [pitch $precharge $keeper]]
+        set keepers [list $keeper]
+    } else {
+        # The long device shares VPWR with the inverter and the short one
+        # stands at its height, so that keep is one contact column.
+        set long_device [device_of $circuit keeper keeper_long]
+        set keeper [pdevice $keeper_device 1 0 [dict get $keeper_device w] dyn keep 1]
+        set long [pdevice $long_device 1 0 [dict get $long_device w] keep VPWR 1]
+        lassign [level $long $inverter_p] long inverter_p
+        lassign [level $long $keeper] long keeper
+        dict set inverter_p contact_height [dict get $long contact_height]
+        dict set keeper x [round5 [pitch $precharge $keeper]]
+
+        # X lands on the short device's narrow pad, so on the low trunk the
+        # keeper moves right until that landing clears the dyn riser
+        if {[dict get $trunks trunks dyn track] eq "low"} {
+            set reach [expr {[pad_contact_width [dict get $keeper l]] / 2.0 + [gencell_value poly_surround] - 0.085}]
+            set least [expr {[dyn_riser] + 0.115 + [rule met1_space] + [rule met1_width] / 2.0 - $reach}]
+            dict set keeper x [round5 [expr {max([dict get $keeper x], ceil($least * 200.0 - 1e-6) / 200.0)}]]
+        }
+        dict set long x [round5 [expr {[dict get $keeper x] + [pitch $keeper $long]}]]
+        set keepers [list $keeper $long]
+    }
+    set inverter_x [round5 [expr {[dict get [lindex $keepers end] x] + [pitch [lindex $keepers end] $inverter_p]}]]
     dict set inverter_p x $inverter_x
     set inverter_n [ndevice $inverter_n_device 1 $inverter_x [dict get $inverter_n_device w] VGND X 1 channel]
     set inverters [list $inverter_p $inverter_n]
@@ -591,8 +616,14 @@ proc otkeep::place_domino {circuit} {
         set right $gate
         set previous_row $row
     }
-    return [dict create gates $gates foot $foot feet $feet precharge $precharge keeper $keeper \
+    return [dict create gates $gates foot $foot feet $feet precharge $precharge keeper $keeper keepers $keepers \
         inverters $inverters layout $layout trunks $trunks joins $joins tracks $tracks]
+}
+
+# On the low trunk dyn rises to the p row clear of the CLK pin's landing,
+# wherever within half a site of the CLK column the pin grid puts it.
+proc otkeep::dyn_riser {} {
+    return [round5 [expr {$otkeep::rules::site_width / 2.0 + 0.145 + [rule met1_space] + [rule met1_width] / 2.0}]]
 }
 
 # Where straps pass over the pull-down, dyn rises to the p row between

@@ -380,6 +380,7 @@ proc otkeep::common_y {strips} {
 # elevated poly contacts, where pins above and below keep their landings.
 # X joins the inverter's drains with a li bus right of the inverter's
 # contact and reaches the keeper's contact through met1 over the n row.
+# The long device of a split keeper reaches the VGND rail through li.
 # With two inverter fingers X is the middle column, joined by met1 over
 # the channel as in the buffer, and dyn joins the two contacts with li.
 
@@ -395,7 +396,8 @@ proc otkeep::route_domino {placement} {
     set trunks [dict get [dict get $placement trunks] trunks]
     set joins [dict get $placement joins]
     set tracks [dict get $placement tracks]
-    add_devices [concat $gates $feet [list $precharge $keeper] $inverters]
+    set keepers [dict get $placement keepers]
+    add_devices [concat $gates $feet [list $precharge] $keepers $inverters]
     set rows [rows]
     set channel [dict get $rows channel]
 
@@ -407,7 +409,9 @@ proc otkeep::route_domino {placement} {
         bridge $left $right
     }
     bridge $precharge $keeper
-    bridge $keeper $inverter_p
+    foreach left $keepers right [concat [lrange $keepers 1 end] [list $inverter_p]] {
+        bridge $left $right
+    }
     if {[llength $inverters] == 4} {
         bridge $inverter_p [lindex $inverters 2]
         bridge $inverter_n [lindex $inverters 3]
@@ -483,6 +487,12 @@ proc otkeep::route_domino {placement} {
     mcon X $x_keeper $channel v
     met1_path X [list $x_strip $x_y $x_keeper $x_y $x_keeper $channel]
 
+    # the long keeper device's gate to the VGND rail
+    if {[llength $keepers] == 2} {
+        set long_x [dict get [lindex $keepers 1] x]
+        li VGND [expr {$long_x - 0.085}] [expr {$otkeep::rules::li_rail_width / 2.0}] [expr {$long_x + 0.085}] $channel
+    }
+
     # dyn over the p row
     set keeper_dyn [strip_of $keeper left]
     set x_dyn [centre_x $keeper_dyn]
@@ -524,9 +534,7 @@ proc otkeep::route_domino {placement} {
                 mcon $net $x $low_y h
             }
             if {$net eq "dyn"} {
-                # rise clear of the CLK pin's landing wherever within half a
-                # site of the CLK column the pin grid puts it
-                set riser [round5 [expr {[dict get $precharge x] + $otkeep::rules::site_width / 2.0 + 0.145 + [rule met1_space] + [rule met1_width] / 2.0}]]
+                set riser [round5 [expr {[dict get $precharge x] + [dyn_riser]}]]
                 set limit [expr {$x_keeper - 0.115 - [rule met1_space] - [rule met1_width] / 2.0}]
                 if {$riser > $limit + 1e-6} {
                     error "otkeep: no room for the dyn riser between the CLK pin and the keeper's contact"
@@ -566,7 +574,11 @@ proc otkeep::route_domino {placement} {
             lappend pins [dict get $gate gate]
         }
     }
-    return [dict create labels [list [list dyn {*}$keeper_dyn] [list foot {*}$foot_strip]] \
+    set labels [list [list dyn {*}$keeper_dyn] [list foot {*}$foot_strip]]
+    if {[llength $keepers] == 2} {
+        lappend labels [list keep {*}[strip_of $keeper right]]
+    }
+    return [dict create labels $labels \
         pins [concat $pins CLK X]]
 }
 
@@ -678,7 +690,7 @@ proc otkeep::plan {circuit} {
             set placement [place_domino $circuit]
             set routing [route_domino $placement]
             set devices [concat [dict get $placement gates] [dict get $placement feet] \
-                [lmap key {precharge keeper} {dict get $placement $key}] [dict get $placement inverters]]
+                [list [dict get $placement precharge]] [dict get $placement keepers] [dict get $placement inverters]]
         }
         buffer {
             set placement [place_buffer $circuit]

@@ -100,8 +100,13 @@ proc otkeep::views {name args} {
         set name ${prefix}_$name
     }
     set build [file join $root build]
-    if {[string match *_flip $name] && [string first $build/ [file normalize $out]/] != 0} {
-        error "otkeep: $name is the rejected orientation, drawn for the orientation study only; give -out under $build"
+    if {[string first $build/ [file normalize $out]/] != 0} {
+        if {[string match *_flip $name]} {
+            error "otkeep: $name is the rejected orientation, drawn for the orientation study only; give -out under $build"
+        }
+        if {[dict exists $circuits $name] && $name ni [release_cells]} {
+            error "otkeep: $name is a study candidate, not a library cell; give -out under $build"
+        }
     }
     if {![dict exists $circuits $name]} {
         error "otkeep: $name was not drawn in this session; run otkeep::cell first"

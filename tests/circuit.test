@@ -35,8 +35,17 @@ namespace eval ::otkeep::circuit_test {
     }
 
     proc keeper_of {args} {
-        set device [otkeep::device_of [otkeep::circuit {*}$args] keeper]
-        return [list [dict get $device w] [dict get $device l]]
+        return [dict get [otkeep::circuit {*}$args] keeper]
+    }
+
+    proc keeper_devices {args} {
+        set circuit [otkeep::circuit {*}$args]
+        set devices {}
+        foreach device [dict get $circuit devices] {
+            if {[dict get $device role] ne "keeper"} continue
+            lappend devices [lmap key {name d g s w l} {dict get $device $key}]
+        }
+        return [list $devices [dict get $circuit internal]]
     }
 
     proc edges {text} {
@@ -91,12 +100,12 @@ namespace eval ::otkeep::circuit_test {
             set entry [otkeep::entry $base]
             if {[dict get $entry kind] ne "domino"} continue
             dict for {drive defaults} [dict get $entry drives] {
-                lassign [dict get $defaults keeper] width length
+                lassign [dict get $defaults keeper] form width length
                 incr checked
-                if {$width < 0.84 - 1e-9 || $length < 0.65 - 1e-9} {
-                    lappend short "${base}_$drive $width/$length"
+                if {$form ni {single split} || $width < 0.84 - 1e-9 || $length < 0.65 - 1e-9} {
+                    lappend short "${base}_$drive $form:$width/$length"
                 }
-                if {[keeper_of $base -drive $drive] ne [list [expr {double($width)}] [expr {double($length)}]]} {
+                if {[keeper_of $base -drive $drive] ne [list $form [expr {double($width)}] [expr {double($length)}]]} {
                     lappend short "${base}_$drive builds another keeper"
                 }
             }
@@ -254,13 +263,13 @@ namespace eval ::otkeep::circuit_test {
     test circuit-keeper-malformed {each malformed -keeper is refused with the expected form} -body {
         refusals otkeep::circuit dand2 -keeper {0.84x 0.84 /0.65 0.84/0.65/1 {} 0.84/ 0.84/0.65x}
     } -result [join {
-        {otkeep: malformed -keeper '0.84x'; give the width and length in um as W/L, for example 0.84/0.65}
-        {otkeep: malformed -keeper '0.84'; give the width and length in um as W/L, for example 0.84/0.65}
-        {otkeep: malformed -keeper '/0.65'; give the width and length in um as W/L, for example 0.84/0.65}
-        {otkeep: malformed -keeper '0.84/0.65/1'; give the width and length in um as W/L, for example 0.84/0.65}
-        {otkeep: malformed -keeper ''; give the width and length in um as W/L, for example 0.84/0.65}
-        {otkeep: malformed -keeper '0.84/'; give the width and length in um as W/L, for example 0.84/0.65}
-        {otkeep: malformed -keeper '0.84/0.65x'; give the width and length in um as W/L, for example 0.84/0.65}
+        {otkeep: malformed -keeper '0.84x'; give the width and length in um as W/L or split:W/L, for example 0.84/0.65}
+        {otkeep: malformed -keeper '0.84'; give the width and length in um as W/L or split:W/L, for example 0.84/0.65}
+        {otkeep: malformed -keeper '/0.65'; give the width and length in um as W/L or split:W/L, for example 0.84/0.65}
+        {otkeep: malformed -keeper '0.84/0.65/1'; give the width and length in um as W/L or split:W/L, for example 0.84/0.65}
+        {otkeep: malformed -keeper ''; give the width and length in um as W/L or split:W/L, for example 0.84/0.65}
+        {otkeep: malformed -keeper '0.84/'; give the width and length in um as W/L or split:W/L, for example 0.84/0.65}
+        {otkeep: malformed -keeper '0.84/0.65x'; give the width and length in um as W/L or split:W/L, for example 0.84/0.65}
     } \n]
 
     test circuit-keeper-width-041 {a keeper 0.41 um wide is refused (DR-2)} -body {
@@ -273,7 +282,60 @@ namespace eval ::otkeep::circuit_test {
 
     test circuit-keeper-width-042 {a keeper 0.42/1.0 is accepted as an override (DR-2, DR-3)} -body {
         keeper_of dand2 -keeper 0.42/1.0
-    } -result {0.42 1.0}
+    } -result {single 0.42 1.0}
+
+    test circuit-keeper-single {W/L draws the single pfet gated by X from dyn to VPWR (DR-17)} -body {
+        keeper_devices dand2 -keeper 0.42/1.0
+    } -result {{{keeper dyn X VPWR 0.42 1.0}} {dyn foot n1}}
+
+    test circuit-keeper-split {split:W/L draws a short pfet on X in series with a long one on VGND, both W wide (DR-17)} -body {
+        keeper_devices dand2 -keeper split:0.84/1.3
+    } -result {{{keeper dyn X keep 0.84 0.15} {keeper_long keep VGND VPWR 0.84 1.3}} {dyn foot keep n1}}
+
+    test circuit-keeper-single-spelled {single:W/L is the single pfet, as W/L is} -body {
+        keeper_of dand2 -keeper single:0.84/0.8
+    } -result {single 0.84 0.8}
+
+    test circuit-keeper-unknown-form {an unknown keeper form is refused by name} -body {
+        refusals otkeep::circuit dand2 -keeper {double:0.84/0.65 Split:0.84/0.65 :0.84/0.65}
+    } -result [join {
+        {otkeep: unknown keeper form 'double' in -keeper 'double:0.84/0.65'; use W/L for the single pfet or split:W/L}
+        {otkeep: unknown keeper form 'Split' in -keeper 'Split:0.84/0.65'; use W/L for the single pfet or split:W/L}
+        {otkeep: unknown keeper form '' in -keeper ':0.84/0.65'; use W/L for the single pfet or split:W/L}
+    } \n]
+
+    test circuit-keeper-split-malformed {a split keeper without its size is refused as malformed} -body {
+        refusals otkeep::circuit dand2 -keeper {split: split:0.84 split:0.84/0.65/1}
+    } -result [join {
+        {otkeep: malformed -keeper 'split:'; give the width and length in um as W/L or split:W/L, for example 0.84/0.65}
+        {otkeep: malformed -keeper 'split:0.84'; give the width and length in um as W/L or split:W/L, for example 0.84/0.65}
+        {otkeep: malformed -keeper 'split:0.84/0.65/1'; give the width and length in um as W/L or split:W/L, for example 0.84/0.65}
+    } \n]
+
+    test circuit-keeper-split-width-041 {a split keeper 0.41 um wide is refused before drawing} -body {
+        refusal otkeep::circuit dand2 -keeper split:0.41/1.0
+    } -match glob -result {otkeep: device keeper of otkeep_dand2_1 is 0.41 um wide, under the 0.42 um *}
+
+    test circuit-keeper-split-length-0649 {a split keeper whose long device is 0.649 um long is refused (DR-4)} -body {
+        refusal otkeep::circuit dand2 -keeper split:0.84/0.649
+    } -match glob -result {otkeep: keeper length 0.649 um is under 0.65 um, *}
+
+    test circuit-keeper-split-length-065 {a split keeper whose long device is 0.65 um long is accepted} -body {
+        keeper_of dand2 -keeper split:0.84/0.65
+    } -result {split 0.84 0.65}
+
+    test circuit-study-name {-study names a candidate after its cell} -body {
+        dict get [otkeep::circuit dand4 -keeper split:1.0/0.8 -study split_100_080] name
+    } -result {otkeep_dand4_1_split_100_080}
+
+    test circuit-study-bad {a -study tag outside lower-case letters, digits and underscores is refused} -body {
+        refusals otkeep::circuit dand2 -study {{} Split a-b {a b}}
+    } -result [join {
+        {otkeep: bad -study ''; use lower-case letters, digits and underscores}
+        {otkeep: bad -study 'Split'; use lower-case letters, digits and underscores}
+        {otkeep: bad -study 'a-b'; use lower-case letters, digits and underscores}
+        {otkeep: bad -study 'a b'; use lower-case letters, digits and underscores}
+    } \n]
 
     test circuit-keeper-length-050 {a keeper 0.50 um long is refused (DR-4)} -body {
         refusal otkeep::circuit dand2 -keeper 0.84/0.50
@@ -285,11 +347,11 @@ namespace eval ::otkeep::circuit_test {
 
     test circuit-keeper-length-065 {a keeper 0.65 um long is accepted} -body {
         keeper_of dand2 -keeper 0.84/0.65
-    } -result {0.84 0.65}
+    } -result {single 0.84 0.65}
 
     test circuit-unknown-option {an unknown option is refused by name} -body {
         refusal otkeep::circuit dand2 -size 2
-    } -result {otkeep: unknown option '-size'; use -drive, -keeper or -orient}
+    } -result {otkeep: unknown option '-size'; use -drive, -keeper, -orient or -study}
 
     test circuit-option-without-value {an option without its value is refused} -body {
         refusal otkeep::circuit dand2 -drive
@@ -335,6 +397,22 @@ namespace eval ::otkeep::circuit_test {
     test circuit-flip-views {the rejected orientation's views are refused outside build/} -body {
         list [flip_views] [flip_views buildings] [flip_views build study]
     } -result {{otkeep: otkeep_dao21_1_flip is the rejected orientation, drawn for the orientation study only; give -out under ROOT/build} {otkeep: otkeep_dao21_1_flip is the rejected orientation, drawn for the orientation study only; give -out under ROOT/build} {otkeep: otkeep_dao21_1_flip was not drawn in this session; run otkeep::cell first}}
+
+    proc study_views {args} {
+        variable root
+        set child [interp create]
+        $child eval [list namespace eval otkeep [list variable root $root]]
+        $child eval {namespace eval otkeep {variable prefix otkeep; variable circuits {otkeep_dand2_1_split_084_065 {}}}}
+        $child eval [list source [file join $root tcl catalogue.tcl]]
+        $child eval [list source [file join $root tcl views.tcl]]
+        catch {$child eval [list otkeep::views otkeep_dand2_1_split_084_065 -out [file join $root {*}$args]]} message
+        interp delete $child
+        return [string map [list $root ROOT] $message]
+    }
+
+    test circuit-study-views {a study candidate's views are refused outside build/} -body {
+        list [study_views] [study_views lef]
+    } -result {{otkeep: otkeep_dand2_1_split_084_065 is a study candidate, not a library cell; give -out under ROOT/build} {otkeep: otkeep_dand2_1_split_084_065 is a study candidate, not a library cell; give -out under ROOT/build}}
 
     # The chosen cover puts A2 next to dyn, so the schematic's stack runs
     # dyn, A2, n1, A1, foot, as drawn.

@@ -267,6 +267,35 @@ namespace eval ::otkeep::plan_test {
         return [lsort [lmap {net trunk} $trunks {list $net [dict get $trunk track] [dict get $trunk regions]}]]
     }
 
+    # a split keeper's devices in order, with the VGND strip under the long gate
+    proc split_keeper {base keeper} {
+        set plan [otkeep::plan [otkeep::circuit $base -keeper $keeper]]
+        set devices [lmap device [dict get $plan devices] {
+            if {[dict get $device role] ni {precharge keeper inverter}} continue
+            dict get $device name
+        }]
+        set long [lsearch -inline -index 0 [lmap device [dict get $plan devices] {list [dict get $device name] $device}] keeper_long]
+        set x [dict get [lindex $long 1] x]
+        set strip 0
+        foreach shape [dict get $plan shapes] {
+            lassign $shape layer net x1 y1 x2 y2
+            if {$layer eq "li" && $net eq "VGND" && $x1 <= $x - 0.085 + 1e-6 && $x2 >= $x + 0.085 - 1e-6
+                    && $y1 <= $otkeep::rules::li_rail_width / 2.0 + 1e-6 && $y2 >= [dict get [otkeep::rows] channel] - 1e-6} {
+                set strip 1
+            }
+        }
+        set keep [lsearch -inline -index 0 [dict get $plan labels] keep]
+        return [list $devices $strip [expr {$keep ne ""}] [llength [otkeep::spacing_conflicts [dict get $plan shapes]]]]
+    }
+
+    test plan-split-keeper-chain {a split keeper on dand2 stands between the precharge and the inverter, its long gate on VGND} -body {
+        split_keeper dand2 split:0.84/0.65
+    } -result {{precharge keeper keeper_long inverter_p inverter_n} 1 1 0}
+
+    test plan-split-keeper-or {a split keeper on dor4 with the longest candidate length plans the same way} -body {
+        split_keeper dor4 split:1.0/1.3
+    } -result {{precharge keeper keeper_long inverter_p inverter_n} 1 1 0}
+
     test plan-trunks-chain {a chain's dyn runs on the low trunk and foot needs none} -body {
         tracks {{dyn A n1 B foot}}
     } -result {{dyn low 0}}
