@@ -19,7 +19,7 @@ JOBS = $(shell nproc)
 
 export PYTHON_EXE
 
-.PHONY: all setup rules cells test unit rebuild extract sim corners char block block-test pulse margins faults datasheets study study-test reports signoff
+.PHONY: all setup rules cells test unit rebuild extract sim corners char block block-test pulse margins noise faults datasheets study study-test reports signoff
 
 all: setup cells
 
@@ -70,6 +70,10 @@ extract:
 # the margin tests' deck, generated from the catalogue for the domino cells
 margins:
 	tclsh scripts/margins.tcl --cells "$(filter-out otkeep_ckdrv_%,$(LIBRARY))"
+
+# the noise-hold deck, generated from the catalogue for the domino cells
+noise:
+	tclsh scripts/noise.tcl --cells "$(filter-out otkeep_ckdrv_%,$(LIBRARY))"
 
 # one page a central cell beside its kit neighbour, after a whole signoff
 # run has given the areas and margin figures

@@ -87,6 +87,30 @@ both take the smaller of their two contact heights, so that they share one
 VPWR contact. The precharge and keeper contacts on dyn stand apart, and so
 do those of a pull-down device narrower than the foot device beside it.
 
+## Keeper
+
+The keeper holds dyn at VPWR while X is low. It comes in two forms, and
+every pfet of either is a pfet_01v8_hvt from the kit's generator.
+
+| form | `-keeper` | devices from dyn to VPWR |
+|---|---|---|
+| single | `W/L` | one pfet W wide and L long, gated by X |
+| split | `split:W/L` | a pfet W wide and 0.15 um long gated by X, in series with a pfet W wide and L long gated by VGND |
+
+The split form loads X with the short gate only, so it costs less delay
+than a single pfet of the same strength. Its middle node is named keep.
+The long device takes VGND from the rail through li under its gate
+contact, and the keeper as a whole needs one more site than the single
+form of the same length. The same W/L names different strengths in the
+two forms, so each catalogue entry carries the form with its size and each
+datasheet gives the form and the keeper's measured current.
+
+The width is at least 0.42 um and the long device at least 0.65 um, and a
+catalogue keeper is at least 0.84 um wide so that the planted fault that
+halves it still draws a legal device. An unknown form, a size out of range
+or a garbled value is refused with one error before anything is drawn.
+doc/keeper.rst gives the keeper study that chose each cell's keeper.
+
 ## Tools
 
 The flow needs these tools on the machine.
@@ -134,10 +158,14 @@ otkeep::views dand2_1
 
 `otkeep::cell` builds the circuit from the catalogue, refuses a bad cell,
 drive or size before anything is drawn, and draws the cell. `-keeper W/L`
-overrides the keeper size in um. `-orient flip` draws the rejected
-orientation of the pull-down under the name with the suffix `_flip`, for
-the orientation study only. No device may be narrower than 0.42 um and
-no keeper shorter than 0.65 um. `otkeep::views` writes the GDS under
+and `-keeper split:W/L` override the keeper with a single or split one of
+that size in um, under the cell's own name. `-orient flip` draws the
+rejected orientation of the pull-down under the name with the suffix
+`_flip`, for the orientation study only, and `-study TAG` draws a study
+candidate under the name with the suffix `_TAG`. No device may be narrower
+than 0.42 um and no keeper shorter than 0.65 um. The views of a rejected
+orientation or a study candidate are written only under build/.
+`otkeep::views` writes the GDS under
 build/gds and the LEF and the schematic under the project root, or under the
 folder that `-out` names. The LEF carries the cell's mcon cuts as
 obstructions, which Magic 8.3.629 does not write, so that a router keeps
