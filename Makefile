@@ -19,7 +19,7 @@ JOBS = $(shell nproc)
 
 export PYTHON_EXE
 
-.PHONY: all setup rules cells test unit rebuild extract sim corners char block block-test pulse margins noise faults datasheets study study-test reports signoff
+.PHONY: all setup rules cells test unit rebuild extract sim corners char block block-test pulse margins noise faults datasheets study study-test keeper reports signoff
 
 all: setup cells
 
@@ -128,6 +128,11 @@ study: setup
 
 study-test: study
 	tclsh tests/all.tcl tests/study
+
+# keeper candidates of every domino cell under build/keeper, never library
+# cells, and doc/keeper.rst from their figures
+keeper: setup
+	tclsh scripts/keeper.tcl -j $(JOBS) --magic "$(MAGIC)"
 
 # committed reports, from source and from the study's run
 reports: study

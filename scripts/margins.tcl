@@ -19,14 +19,19 @@ namespace eval ::otkeep::margins {
 uplevel #0 [list source [file join $::otkeep::margins::root otkeep.tcl]]
 uplevel #0 [list source [file join $::otkeep::margins::root char plan.tcl]]
 
+# The short name of a library cell otkeep_BASE_DRIVE, or of a study cell
+# otkeep_BASE_DRIVE_TAG drawn from the same base and drive.
 proc ::otkeep::margins::short {cell} {
+    if {![regexp {^otkeep_[a-z0-9]+_[0-9]+(?:_[a-z0-9_]+)?$} $cell]} {
+        error "margins: $cell is not an otkeep cell name"
+    }
     return [string range $cell [string length otkeep_] end]
 }
 
 # The data vectors of each test.  Contention takes every single enabling
 # path and charge sharing every stack, as the characteriser defines them.
 proc ::otkeep::margins::vectors {cell} {
-    if {![regexp {^otkeep_([a-z0-9]+)_([0-9]+)$} $cell -> base drive]} {
+    if {![regexp {^otkeep_([a-z0-9]+)_([0-9]+)(?:_[a-z0-9_]+)?$} $cell -> base drive]} {
         error "margins: $cell is not an otkeep cell name"
     }
     set entry [::otkeep::entry $base]
@@ -134,7 +139,8 @@ proc ::otkeep::margins::deck {cells} {
         }
         lappend lines ""
     }
-    lappend lines "* one transient with the characteriser's largest step" ".tran 10p [ns $stop] 0 100p" ""
+    lappend lines "* One transient.  The microsecond of the hold is quiet, so the step may grow" \
+        "* to 1 ns, and the edges before it are resolved by the step control." ".tran 10p [ns $stop] 0 1n" ""
     lappend lines "* Droop counts only the fall of dyn below VDD.  The rise of CLK lifts dyn" \
         "* above VDD, where a cell without a keeper may stay for the whole hold." \
         "* Charge-sharing peaks start at the rise of the inputs that open a stack." ""

@@ -2,8 +2,9 @@ namespace eval otkeep {
     variable prefix otkeep
 
     # Widths and lengths are in um, and a keeper is its form, width and
-    # length as otkeep::parse_keeper reads them.  pulldown is the pull-down
-    # expression between dyn and foot.  Each drive lists its device sizes;
+    # length as otkeep::parse_keeper reads them, chosen by the keeper study
+    # for the drawn cells.  pulldown is the pull-down expression between dyn
+    # and foot.  Each drive lists its device sizes;
     # drive 2 doubles the inverter and the pull-down with a second finger.
     variable catalogue {
         dand2 {
@@ -15,8 +16,8 @@ namespace eval otkeep {
             kind domino group central nearest and4_1
             function {CLK & A & B & C & D} pulldown {A & B & C & D} inputs {A B C D}
             drives {
-                1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {single 0.84 0.65} inverter {1.0 0.42} fingers 1}
-                2 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {single 0.84 0.65} inverter {1.0 0.42} fingers 2}
+                1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {single 0.84 0.8} inverter {1.0 0.42} fingers 1}
+                2 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {single 1.0 0.65} inverter {1.0 0.42} fingers 2}
             }
         }
         dor4 {
@@ -28,7 +29,7 @@ namespace eval otkeep {
             kind domino group second nearest or4_2
             function {CLK & (A | B | C | D | E | F | G | H)} pulldown {A | B | C | D | E | F | G | H}
             inputs {A B C D E F G H}
-            drives {2 {pulldown 0.42 foot 0.65 precharge 0.42 keeper {single 0.84 0.65} inverter {1.0 0.42} fingers 2}}
+            drives {2 {pulldown 0.42 foot 0.65 precharge 0.42 keeper {single 1.0 0.65} inverter {1.0 0.42} fingers 2}}
         }
         dao21 {
             kind domino group central nearest a21o_1

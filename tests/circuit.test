@@ -185,6 +185,7 @@ namespace eval ::otkeep::circuit_test {
         set two [totals [schematic_of dand4 -drive 2]]
         set differences {}
         dict for {name entry} $one {
+            if {$name eq "keeper"} continue
             set fingers [expr {[string match pulldown_* $name] || $name in {foot inverter_p inverter_n} ? 2 : 1}]
             lset entry 5 $fingers
             lset entry 6 [otkeep::format_um [expr {$fingers * [lindex $entry 6]}]]
@@ -490,7 +491,7 @@ namespace eval ::otkeep::circuit_test {
         schematic_alone
     } -result {planner {} same 1}
 
-    test circuit-drive-2-fingers {dand4_2 doubles the pull-down, foot and inverter with a second finger} -body {
+    test circuit-drive-2-fingers {dand4_2 doubles the pull-down, foot and inverter with a second finger, and takes its own keeper} -body {
         drive_two
     } -result {9 9 {}}
 

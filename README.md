@@ -143,6 +143,8 @@ does nothing on a second run.
 | `make corners` | `make sim` at all five corners |
 | `make pulse` | the second simulation of the minimum CLK-low width and the falling-data setup on lib/ |
 | `make margins` | writes benches/margins.sp from the catalogue |
+| `make noise` | writes benches/noise.sp from the catalogue |
+| `make keeper` | draws, extracts and simulates every keeper candidate under build/keeper, runs the keeper fault matrix and the hand check, and writes doc/keeper.rst |
 | `make faults` | after a whole signoff run, tabulates the fault matrix of the margin tests from its bench logs, runs the hand check and writes doc/margins.rst, or the file that `OUT` names |
 | `make datasheets` | after a whole signoff run, simulates the central cells beside their kit cells and writes doc/datasheets, or the folder that `OUT` names |
 | `make block` | places and routes the block with OpenROAD-flow-scripts, checks that it keeps the library's cells, and copies it to build/block |
@@ -311,6 +313,25 @@ against every test on every domino cell with the clean design alongside,
 checks the no-keeper droop of otkeep_dor8_2 against a hand calculation,
 and writes doc/margins.rst, which describes each test and holds every
 figure.
+
+## Noise hold
+
+benches/noise.sp holds every input of every drawn domino cell at VDD/4,
+the largest glitch that the specification lets a domino output pass to the
+next stage, through a 1 us evaluate that follows the worst history. It
+prints the droop of dyn below VDD and the peak of X, each as a share of
+VDD. The library's own bounds are a droop under 10% and a peak of X under
+25% at every corner. signoff runs the deck as the bench noise, and the
+bounds stand as the project's own rows noise_droop_CELL and noise_xpeak_CELL
+in signoff/otkeep.toml, not in the locked specification. The same bounds
+are written as [[goal]] entries too, which signoff 1.6c cannot judge on a
+bench figure, so signoff/pending holds them open with that reason.
+
+Two [[fault]] entries plant the keeper removed against the droop of
+otkeep_dor4_1 and the keeper halved against the droop of otkeep_dor8_2.
+The foot is not removed on this bench, because it conducts through the
+whole evaluate in which the noise acts. `make noise` generates the deck
+from the catalogue.
 
 ## Datasheets
 
