@@ -1,6 +1,11 @@
 namespace eval ::otkeep::datasheets {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {tt_27 ss_n40 ff_125}
+
+    # the keeper's own current, at these corners and with dyn held at these
+    # shares of VDD
+    variable keeper_corners {ss_n40 ff_125}
+    variable keeper_levels {90 0.9 50 0.5}
     variable supplies {VPWR VPB VGND VNB}
 
     # stimulus: one table slew, in ns from 20 to 80%, three loads in pF, the
@@ -47,6 +52,7 @@ namespace eval ::otkeep::datasheets {
     source [file join $root scripts rst.tcl]
     source [file join $root scripts toml_reader.tcl]
     source [file join $root scripts commit.tcl]
+    source [file join $root scripts keeper_probe.tcl]
 }
 source [file join $::otkeep::datasheets::root scripts margins.tcl]
 source [file join $::otkeep::datasheets::root benches margins_post.tcl]
@@ -187,6 +193,9 @@ proc ::otkeep::datasheets::pair {cell kit_path} {
             instances [dict get $composite instances]]
     }
     dict set pair sides $sides
+    if {$domino} {
+        dict set pair keeper [dict get [::otkeep::circuit $base -drive $drive] keeper]
+    }
 
     # the kit cells of the second opinion, each from its first input at
     # the load of its own table nearest the energy load, with the kit's
@@ -468,16 +477,44 @@ proc ::otkeep::datasheets::netlists {pair} {
     return $subckts
 }
 
+# The keeper's own current at DC, from a copy of the cell whose keeper
+# terminal on dyn is the port kdyn: CLK high, the inputs and X low, and dyn
+# and kdyn held at each level, so that the source on kdyn carries only the
+# keeper's current.
+proc ::otkeep::datasheets::keeper_probes {pair vdd ports} {
+    variable keeper_levels
+    set cell [dict get $pair cell]
+    set lines [list "vkeeper_supply keeper_supply 0 $vdd"]
+    set measures {}
+    foreach {level share} $keeper_levels {
+        set held [format %g [expr {$share * $vdd}]]
+        set nets {}
+        foreach port $ports {
+            switch -- $port {
+                VPWR - VPB - CLK { lappend nets keeper_supply }
+                default { lappend nets 0 }
+            }
+        }
+        lappend lines "vkeeper_dyn_$level keeper_dyn_$level 0 $held" "vkeeper_k_$level keeper_k_$level 0 $held" \
+            "xkeeper_$level [join $nets] keeper_dyn_$level keeper_k_$level ${cell}_probe"
+        lappend measures "let keeper_$level = i(vkeeper_k_$level)" "print keeper_$level"
+    }
+    return [list $lines $measures]
+}
+
 # The deck of one pair at one corner.  op comes first, so that every
 # leakage instance is read at its DC point, and the transient runs every
 # other instance.  opinions adds the kit cells of the second opinion.
-proc ::otkeep::datasheets::deck {pair conditions extracted models ports opinions} {
+proc ::otkeep::datasheets::deck {pair conditions extracted models ports opinions {probe ""}} {
     variable period
     set vdd [dict get $conditions vdd]
     set lines [list "* datasheet bench of [dict get $pair cell] beside its kit neighbours" \
         ".lib $models [dict get $conditions process]"]
     foreach subckt [netlists $pair] {
         lappend lines ".include [file join $extracted $subckt.spice]"
+    }
+    if {$probe ne ""} {
+        lappend lines ".include $probe"
     }
     foreach side [dict get $pair sides] {
         if {[dict get $side side] eq "static"} {
@@ -496,6 +533,9 @@ proc ::otkeep::datasheets::deck {pair conditions extracted models ports opinions
         foreach opinion [dict get $pair opinions] {
             lappend probes [opinion_probes $pair $opinion $vdd $ports]
         }
+    }
+    if {$probe ne ""} {
+        lappend probes [keeper_probes $pair $vdd [dict get $ports [dict get $pair cell]]]
     }
     foreach probe $probes {
         lassign $probe instances measures
@@ -1148,6 +1188,34 @@ proc ::otkeep::datasheets::opinion_section {opinion} {
     return $lines
 }
 
+# The keeper's form, its size as -keeper spells it, and its measured current.
+proc ::otkeep::datasheets::keeper_section {pair results} {
+    variable keeper_corners
+    variable keeper_levels
+    lassign [dict get $pair keeper] form width length
+    set size "[::otkeep::format_um $width]/[::otkeep::format_um $length] um"
+    if {$form eq "single"} {
+        set words "a single pfet of $size gated by X"
+    } else {
+        set words "a split keeper of $size, a pfet 0.15 um long gated by X in series with a pfet of length [::otkeep::format_um $length] um gated by VGND, both [::otkeep::format_um $width] um wide"
+    }
+    set lines [heading Keeper -]
+    lappend lines "The keeper is $words, which -keeper spells [::otkeep::format_keeper [dict get $pair keeper]]. Its current below is its own drain current at DC with CLK high, the inputs and X at 0 V, and dyn held at the share of VDD given, measured on the extracted cell in the bench runs of this page." ""
+    set rows {}
+    foreach {level share} $keeper_levels {
+        set row [list "[format %g [expr {$share * 100}]]% of VDD"]
+        foreach corner $keeper_corners {
+            if {![dict exists $results $corner keeper $level]} {
+                fail "[dict get $pair cell] has no keeper current at $corner"
+            }
+            lappend row [figure [expr {[dict get $results $corner keeper $level] * 1e6}]]
+        }
+        lappend rows $row
+    }
+    lappend lines {*}[table [concat dyn [lmap corner $keeper_corners {format "%s (uA)" $corner}]] $rows]
+    return $lines
+}
+
 proc ::otkeep::datasheets::page {pair results report library library_path areas opinions commit} {
     set cell [dict get $pair cell]
     set short [dict get $pair short]
@@ -1172,11 +1240,14 @@ proc ::otkeep::datasheets::page {pair results report library library_path areas 
     }
 
     if {$domino} {
+        lappend lines {*}[keeper_section $pair $results]
         lappend lines {*}[heading Margins -] "These are the figures of the specification's margin rows in signoff's run, at the corner where each is judged, or at the worst corner." ""
         set rows {}
         foreach {row words limit} [list keeper_hold "keeper hold, droop of dyn (%)" "at most 10 at ff_125" \
                 keeper_contention "keeper contention, ratio" "at most 1 at ss_n40" \
-                charge_sharing "charge sharing, peak of X (%)" "at most 25 at every corner"] {
+                charge_sharing "charge sharing, peak of X (%)" "at most 25 at every corner" \
+                noise_droop "noise hold, droop of dyn (%)" "under 10 at every corner, the library's own bound" \
+                noise_xpeak "noise hold, peak of X (%)" "under 25 at every corner, the library's own bound"] {
             lappend rows [list $words [figure [reported $report spec.${row}_$short]] $limit]
         }
         lappend lines {*}[table {row figure limit} $rows]
@@ -1216,7 +1287,7 @@ proc ::otkeep::datasheets::lacking {pair extracted library library_path report} 
     }
     set names [list $cell.area_um2]
     if {[dict get $pair kind] eq "domino"} {
-        foreach row {keeper_hold keeper_contention charge_sharing} {
+        foreach row {keeper_hold keeper_contention charge_sharing noise_droop noise_xpeak} {
             lappend names spec.${row}_[dict get $pair short]
         }
     }
@@ -1255,6 +1326,8 @@ proc ::otkeep::datasheets::usage {} {
 proc ::otkeep::datasheets::main {arguments} {
     variable root
     variable corners
+    variable keeper_corners
+    variable keeper_levels
     variable kit_liberty
     if {[llength $arguments] % 2} {
         usage
@@ -1333,13 +1406,29 @@ proc ::otkeep::datasheets::main {arguments} {
         }
     }
 
+    # copies of the domino cells with the keeper's terminal on dyn brought out
+    set probes [dict create]
+    foreach pair $pairs {
+        if {[dict get $pair kind] ne "domino"} continue
+        set cell [dict get $pair cell]
+        set path [file join $extracted $cell.spice]
+        set probe [file join $work probes $cell.spice]
+        file mkdir [file dirname $probe]
+        write_text $probe [dict get [rewritten [read_text $path] $path $cell] text]
+        dict set probes $cell $probe
+    }
+
     # one run for each cell and corner, the second opinion at tt_27
     set jobs {}
     set decks [dict create]
     foreach pair $pairs {
         set cell [dict get $pair cell]
         foreach corner $corners {
-            set deck [deck $pair [corner_of $limits $corner] $extracted $models $ports [expr {$corner eq "tt_27"}]]
+            set probe ""
+            if {[dict exists $probes $cell] && $corner in $keeper_corners} {
+                set probe [dict get $probes $cell]
+            }
+            set deck [deck $pair [corner_of $limits $corner] $extracted $models $ports [expr {$corner eq "tt_27"}] $probe]
             dict set decks $cell $corner $deck
             lappend jobs [list "$cell $corner" [file join $work $cell $corner] $deck]
         }
@@ -1362,6 +1451,11 @@ proc ::otkeep::datasheets::main {arguments} {
             set measures [results [read_text $log] $log [measure_names [dict get $decks $cell $corner]]]
             set vdd [dict get [corner_of $limits $corner] vdd]
             dict set results $cell $corner [figures $pair $measures $vdd]
+            if {[dict exists $probes $cell] && $corner in $keeper_corners} {
+                foreach {level share} $keeper_levels {
+                    dict set results $cell $corner keeper $level [measured $measures keeper_$level]
+                }
+            }
             if {$corner ne "tt_27"} continue
             set found {}
             foreach opinion [dict get $pair opinions] {

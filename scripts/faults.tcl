@@ -373,9 +373,11 @@ proc ::otkeep::faults::fault_names {path patch} {
 }
 
 proc ::otkeep::faults::entries {path} {
+    variable tests
     set found [dict create]
     foreach values [toml_array [read_toml $path] fault] {
         if {![regexp {^spec:(.+)$} [dict get $values fails] -> row]} continue
+        if {![regexp {^(.+)_[a-z0-9]+_[0-9]+$} $row -> test] || ![dict exists $tests $test]} continue
         dict set found [file rootname [file tail [dict get $values patch]]] $row [dict get $values name]
     }
     return $found

@@ -287,7 +287,38 @@ namespace eval ::otkeep::datasheets_test {
             set report [dict create path report.json figures [dict create otkeep_dor8_2.area_um2 30.0 spec.keeper_hold_dor8_2 1.0]]
             ::otkeep::datasheets::lacking $pair [path ""] $library datasheets_setup_good.lib $report
         }
-    } -match glob -result {{*/tests/cases/otkeep_dor8_2.spice (make extract)} {a cell in datasheets_setup_good.lib (make sim)} {spec.keeper_contention_dor8_2, spec.charge_sharing_dor8_2 in report.json (signoff run signoff/otkeep.toml)}}
+    } -match glob -result {{*/tests/cases/otkeep_dor8_2.spice (make extract)} {a cell in datasheets_setup_good.lib (make sim)} {spec.keeper_contention_dor8_2, spec.charge_sharing_dor8_2, spec.noise_droop_dor8_2, spec.noise_xpeak_dor8_2 in report.json (signoff run signoff/otkeep.toml)}}
+
+    # the keeper probe's lines and measures for dor8_2 at 1.8 V
+    proc keeper_probe {} {
+        lassign [composite] pair side
+        lassign [::otkeep::datasheets::keeper_probes $pair 1.8 {A B C CLK D E F G H VGND VNB VPB VPWR X}] lines measures
+        return [list $lines [::otkeep::datasheets::measure_names [join $measures \n]]]
+    }
+
+    test datasheets-keeper-probe {the keeper probe holds dyn and kdyn at 90 and 50% of VDD with CLK high and X low, and reads the source on kdyn} -body {
+        keeper_probe
+    } -result [list [list {vkeeper_supply keeper_supply 0 1.8} \
+        {vkeeper_dyn_90 keeper_dyn_90 0 1.62} {vkeeper_k_90 keeper_k_90 0 1.62} \
+        {xkeeper_90 0 0 0 keeper_supply 0 0 0 0 0 0 0 keeper_supply keeper_supply 0 keeper_dyn_90 keeper_k_90 otkeep_dor8_2_probe} \
+        {vkeeper_dyn_50 keeper_dyn_50 0 0.9} {vkeeper_k_50 keeper_k_50 0 0.9} \
+        {xkeeper_50 0 0 0 keeper_supply 0 0 0 0 0 0 0 keeper_supply keeper_supply 0 keeper_dyn_50 keeper_k_50 otkeep_dor8_2_probe}] \
+        {keeper_90 keeper_50}]
+
+    proc keeper_page {results} {
+        lassign [composite] pair side
+        return [join [::otkeep::datasheets::keeper_section $pair $results] \n]
+    }
+
+    test datasheets-keeper-section {the page gives the keeper's form, its -keeper spelling and its current in uA at ss_n40 and ff_125} -body {
+        set text [keeper_page {ss_n40 {keeper {90 6.5e-06 50 1.2e-05}} ff_125 {keeper {90 1.5e-05 50 2.75e-05}}}]
+        list [regexp {a single pfet of 1/0.65 um gated by X, which -keeper spells 1/0.65} $text] \
+            [regexp {\* - 90% of VDD\n     - 6.5\n     - 15\n} $text] [regexp {\* - 50% of VDD\n     - 12\n     - 27.5\n} $text]
+    } -result {1 1 1}
+
+    test datasheets-keeper-missing {a page without the keeper current at ff_125 fails} -body {
+        attempt {keeper_page {ss_n40 {keeper {90 6.5e-06 50 1.2e-05}}}}
+    } -result {fail: datasheets: otkeep_dor8_2 has no keeper current at ff_125}
 
     test datasheets-arguments {a worker count below 1 and an unknown option fail before any run} -body {
         list [attempt {::otkeep::datasheets::main {-j 0}}] [attempt {::otkeep::datasheets::main {--corners tt_27}}]

@@ -288,6 +288,10 @@ namespace eval ::otkeep::margins_test {
         {faults: FOLDER/report.json has no list of checks not run}
         {faults: FOLDER/report.json is missing; run signoff run signoff/otkeep.toml first}
     } \n]
+    test margins-faults-entries {the fault matrix takes the entries of the margin rows and leaves the noise-hold entries out} -body {
+        ::otkeep::faults::entries [path margins_faults.toml]
+    } -result {keeper_removed {keeper_hold_dor8_2 keeper_removed_keeper_hold} keeper_halved {charge_sharing_dand4_1 keeper_halved_charge_sharing}}
+
 }
 
 cleanupTests

@@ -100,10 +100,25 @@ every pfet of either is a pfet_01v8_hvt from the kit's generator.
 The split form loads X with the short gate only, so it costs less delay
 than a single pfet of the same strength. Its middle node is named keep.
 The long device takes VGND from the rail through li under its gate
-contact, and the keeper as a whole needs one more site than the single
-form of the same length. The same W/L names different strengths in the
-two forms, so each catalogue entry carries the form with its size and each
-datasheet gives the form and the keeper's measured current.
+contact. In every candidate of the keeper study the split form took one
+site more than the single form of the same size. The same W/L names
+different strengths in the two forms, so each catalogue entry carries the
+form with its size and each datasheet gives the form and the keeper's
+measured current.
+
+The keeper study (doc/keeper.rst) chose a single keeper for every drawn
+cell, because the fastest split keeper of each cell was less than 10%
+faster than the best single keeper on fewer sites, and the library spends
+a site only for 10% of delay.
+
+| cell | keeper |
+|---|---|
+| otkeep_dand2_1 | 0.84/0.65 |
+| otkeep_dand4_1 | 0.84/0.8 |
+| otkeep_dor4_1 | 0.84/0.65 |
+| otkeep_dao21_1 | 0.84/0.65 |
+| otkeep_dand4_2 | 1.0/0.65 |
+| otkeep_dor8_2 | 1.0/0.65 |
 
 The width is at least 0.42 um and the long device at least 0.65 um, and a
 catalogue keeper is at least 0.84 um wide so that the planted fault that
