@@ -132,6 +132,8 @@ study-test: study
 # keeper candidates of every domino cell under build/keeper, never library
 # cells, and doc/keeper.rst from their figures
 keeper: setup
+	tclsh scripts/keeper_faults.tcl -j $(JOBS) --out build/keeper/faults.txt
+	tclsh scripts/keeper_hand.tcl --cell otkeep_dor4_1 --corner ff_125 --out build/keeper/hand.txt
 	tclsh scripts/keeper.tcl -j $(JOBS) --magic "$(MAGIC)"
 
 # committed reports, from source and from the study's run
