@@ -6,94 +6,96 @@ CI budget
 cell from source, the characterisation of every cell at every corner into
 build/lib, the block with its tests, the second simulation of the minimum
 CLK-low width and of the falling-data setup, the orientation study with
-its tests, `signoff run signoff/otkeep.toml`, which runs the margins bench
-at every corner and the nine planted faults, the fault matrix of the
-margin tests, read from that signoff run, and the datasheet bench into
-build/datasheets.
+its tests, `signoff run signoff/otkeep.toml`, which runs the margins and
+noise-hold benches at every corner and the eleven planted faults, the
+fault matrix of the margin tests, read from that signoff run, and the
+datasheet bench into build/datasheets. `make keeper` is not a stage.
 
 Runs
 ----
 
-Both runs were made at 8651af1 on a clean clone of main with shared/
-beside it, by ``HOME=$(mktemp -d) CI=true bash .ci/run``, on this machine
-with 8 cores. The 8-core run started at 15:42 and ended with SIGNOFF OPEN,
-the open items being those of signoff/pending. The 2-core run put
-``taskset -c 0,1`` before ``bash`` and started at 16:07, while the 8-core
-run was in its signoff stage. From then on the 8-core run's processes were
-held to the other six cores, so the last part of its signoff stage, the
-[[fault]] runs, and its fault and datasheet stages ran on six cores.
+The 8-core column is `make test` at 43d9d15 in the working tree on this
+machine with 8 cores and nothing else running. Its signoff stage failed on
+the keeper_halved_noise_hold fault, which was not yet listed in
+signoff/pending, so the signoff, fault and datasheet stages were run again
+by their make targets at 818d65d, which adds only that row. The table
+gives those three stages from the second run. The 2-core column is the
+run at 8651af1 under ``taskset -c 0,1``, beside other work on the other
+six cores, which did not reach its last three stages within 60 minutes.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - Stage
-     - 8 cores (s)
-     - 2 cores (s)
+     - 8 cores (s), 43d9d15 and 818d65d
+     - 2 cores (s), 8651af1
    * - unit
-     - 50.2
+     - 51.9
      - 57.2
    * - rebuild
-     - 5.0
+     - 5.3
      - 5.2
    * - char
-     - 577.8
+     - 593.1
      - 2245.9
    * - block
-     - 101.1
+     - 137.5
      - 117.4
    * - pulse
-     - 139.2
+     - 143.3
      - 372.7
    * - study
-     - 15.6
+     - 14.9
      - 14.7
    * - signoff
-     - 838.9, of which 693.7 for the nine faults
-     - not finished, see below
+     - 281, of which 208.6 for the eleven faults and 43.2 for the margins and noise benches
+     - not finished within 60 min
    * - faults
-     - 39.2
+     - 39
      - not reached
    * - datasheets
-     - 275.6
+     - 282
      - not reached
-   * - whole run, by ``time``
-     - 2043
-     - not finished, over 60 min
+   * - whole run
+     - 1548, the sum of the stages
+     - over 60 min
 
-The 2-core run had not finished when this page was written. Its first six
-stages took 2813 s, 46.9 min, and its signoff stage, which took 839 s on
-8 cores, was still running 60 minutes after the run began. The 8-core run
-shared the machine with it from 16:07 to 16:16, on cores 2 to 7, and so
-did a last run at bb18a89 from 16:25, so its figures are those of two
-cores beside other work, not of a machine with two cores alone.
+The signoff stage fell from 839 s at 8651af1 to 281 s, although it now
+runs the noise-hold bench and two more faults. benches/margins.sp lets
+its step grow to 1 ns rather than 100 ps. The keeper hold's microsecond
+after CLK rises is quiet, and the edges before it are resolved by the
+step control at their breakpoints. One run of the deck at ss_n40 took
+46 s against 171 s, on the machine shared with other work. In that run
+and one at ff_125 the contention delays of every cell agreed within
+0.01 ps and the charge-sharing peaks within 0.5% of their values, and the
+keeper-hold droops, all under 0.03% of VDD, within 0.0012% of VDD.
 
-The library grew from five cells to seven with otkeep_dand4_2 and
-otkeep_dor8_2. Their characterisation takes 2840 of the 4493 s that the
-8-core run's 35 workers printed, and their instances in benches/margins.sp
-carry the signoff stage, 839 s against 178 s at 91af2f6. These changes since the runs at 91af2f6 and 003bb7c cut the work
-of each stage.
+Noise-hold bench
+----------------
 
-- The CLK evaluate arc picks among the single enabling paths and the
-  precharge arc takes the all-on vector (design review DR-11). The pick
-  runs only the CLK arcs and the data arcs with a choice, 9 s for
-  otkeep_dor8_2 at tt_27 against 89 s with every arc, in two runs of that
-  worker.
-- Every deck of the characteriser, the pulse-width check and the hand
-  check takes the corner's section of the kit's model library by its
-  lines. ngspice reads every section of a file named by `.lib`, about 8 s
-  a session.
-- The history of each data slot but the first starts at the fall of CLK
-  after the last one, so each data slot is shorter by a window and a gap.
-  otkeep_dand4_1's first table transient at tt_27 fell from 219 to 188 ns.
-- The characterisation workers start with the longest, those of
-  otkeep_dor8_2, so that no long worker starts last. The char stage took
-  922 s on 8 cores in a run at ea5e417, which started them corner by
-  corner while other work shared the machine.
-- The fault matrix reads the margins bench runs of the signoff stage
-  rather than running the bench again in four trees of its own.
-- The datasheet bench runs one cell and corner a worker, and its second
-  opinion on the kit cell runs at tt_27 alone, where it is read.
+benches/noise.sp holds the six domino cells for 1 us at a largest step of
+1 ns. Its cost in the signoff stage is one run a corner in the spec check
+and the two faults that name its rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Run
+     - 8 cores (s)
+     - ``taskset -c 0,1`` (s)
+   * - ``signoff sim signoff/otkeep.toml noise``, five corners with signoff's extraction of the cells
+     - 10.7
+     - 14.3
+   * - the two noise-hold [[fault]] entries alone, ``signoff run --only faults`` on a copy of the configuration without the other nine
+     - 88.4
+     - 205.7
+
+Both were run at 818d65d on this machine with nothing else running. A
+fault copies the project, rebuilds the cells with `make rebuild`, extracts
+them and runs the bench at every corner, so the rebuild and extraction of
+the copy take most of its time.
 
 Against the budget
 ------------------
@@ -107,37 +109,33 @@ Against the budget
      - Measured
    * - CI, 2 cores
      - 60 min
-     - over, 46.9 min before the signoff stage began, and past 60 min inside it
+     - over at 8651af1, 46.9 min before the signoff stage began, and past 60 min inside it
    * - CI, 8 cores
      - 30 min
-     - 34.0 min, over
+     - 25.8 min, the sum of the stages above
    * - one cell drawn in Magic
      - 20 s
-     - the seven cells together in 5.0 s, the whole rebuild stage
+     - the seven cells together in 5.3 s, the whole rebuild stage
    * - characterisation, all row cells, one corner, one core
      - 8 min
-     - 15.0 min, over
+     - 15.3 min, over
    * - ORFS block, 8 cores
      - 8 min
-     - 1.7 min, the whole block stage
+     - 2.3 min, the whole block stage
    * - signoff run, 8 cores
      - 10 min
-     - 14.0 min, over
+     - 4.7 min
 
 The characterisation figure is the sum of the 35 worker times that the
-8-core run printed, 4493 s, divided by the five corners. A corner takes
-358 s for otkeep_dor8_2 and 210 s for otkeep_dand4_2 on average, against
-120, 81, 78, 45 and 7 s for otkeep_dand4_1, otkeep_dor4_1, otkeep_dao21_1,
+char stage printed, 4580 s, divided by the five corners. A corner takes
+340 s for otkeep_dor8_2 and 221 s for otkeep_dand4_2 on average, against
+124, 85, 84, 56 and 7 s for otkeep_dand4_1, otkeep_dao21_1, otkeep_dor4_1,
 otkeep_dand2_1 and otkeep_ckdrv_4. The workers shared the 8 cores with
 each other, so a worker alone would take less.
 
-The 8-core run passes its budget by 4 minutes, and the signoff stage
-passes its own by 4. The [[fault]] runs take 694 s of the signoff stage:
-benches/margins.sp runs every instance, 37 with the drive-2 cells, for
-1020 ns at the characteriser's largest step of 100 ps, and each of the
-nine faults runs it at one or five corners. A larger step over the keeper
-hold's quiet microsecond is the next step to try, with its figures
-compared to those of this run. Each fault's runs are signoff's and are
-not cut.
+The 2-core run was not made again after the noise-hold bench and the
+larger step. Its characterisation alone took 2246 s at 8651af1, and the
+characterisers' work has not changed since, so the 2-core budget is still
+over.
 
 Nothing that signoff judges was cut.

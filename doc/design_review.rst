@@ -39,15 +39,17 @@ built yet.
        accepted as an override.
      - tests/circuit.test, circuit-default-keepers, and the three
        keeper_halved [[fault]] entries of signoff/otkeep.toml, whose patch
-       halves the catalogue's 0.84 um keepers to 0.42 um.
+       halves every keeper at the same length, 0.84 um to 0.42 um and
+       1.0 um to 0.5 um in the catalogue.
    * - DR-4
      - The ss model of a narrow hvt pfet is not monotonic in L between 0.38
        and 0.60 um, so a keeper sweep there finds a false limit.
      - wrong result
-     - Keeper lengths of 0.65 um or more. The keeper study will first show
+     - Keeper lengths of 0.65 um or more. The keeper study first shows
        that drain current falls with L.
-     - tests/circuit.test, circuit-keeper-length-050, -0649 and -065. The
-       keeper study is open.
+     - tests/circuit.test, circuit-keeper-length-050, -0649 and -065, and
+       the current table of doc/keeper.rst, whose run fails unless the
+       current falls with L at every corner in each form and width.
    * - DR-5
      - The margin tests catch few of the nine planted faults, and nothing
        bounds the keeper.
@@ -59,7 +61,7 @@ built yet.
        central cells in doc/margins.rst, from `make faults` at 6fe2785.
        foot_removed fails the contention row of every cell, and the other
        eight entries are pending rows with their figures and reasons. The
-       keeper study is open.
+       keeper study in doc/keeper.rst sizes the keeper.
    * - DR-6
      - The contention ratio compares the Liberty with itself and passes or
        fails by rounding.
@@ -189,6 +191,52 @@ findings follow in the same form.
        eleven classes and of a finger count outside the catalogue. Both
        cells are drawn as picked and pass the drc and lvs checks of
        signoff, and reports/junctions.txt gives them.
+   * - DR-16
+     - The keeper's gate loads X. On the extracted dand4_1 at tt_27 and
+       5 fF the 0.84/0.65 um keeper cost 31% of the data-to-X delay in a
+       probe, and a keeper made weak by length was slower still.
+     - cost
+     - The keeper study draws a split keeper, a 0.15 um pfet gated by X in
+       series with a pfet of length L gated by VGND, beside the single
+       pfet, and takes for each cell the least delay penalty whose noise
+       hold stays within the library's bounds, spending a site only where
+       it buys 10% of delay. The split form cut the penalty in every cell
+       but took one site more than the single form of the same size, and
+       the fastest split keeper was only 9.2 to 9.9% faster than the best
+       single keeper on fewer sites. Every cell therefore keeps a single
+       keeper. dand4_1 takes 0.84/0.8 um, and dand4_2 and dor8_2 take
+       1.0/0.65 um, one site narrower than 0.84/0.65 um, whose 3 to 4%
+       less delay does not buy that site.
+     - The delay-penalty and noise-hold tables of doc/keeper.rst, from
+       `make keeper` at 1deada3, and tests/keeper.test for the
+       choice rule.
+   * - DR-17
+     - If the catalogue gave a cell the split form, `-keeper 0.42/1.0`
+       would name two strengths, and a datasheet giving the keeper as W/L
+       would state a strength that is not the keeper's.
+     - wrong figure in a view
+     - `-keeper W/L` always means the single pfet and `-keeper split:W/L`
+       the split form. The catalogue entry carries the form, and each
+       datasheet gives the form and the keeper's measured current at
+       ss_n40 and ff_125.
+     - tests/circuit.test, circuit-keeper-single, -split, -single-spelled,
+       -unknown-form and -split-malformed, tests/datasheets.test,
+       datasheets-keeper-probe, -section and -missing, and the current
+       table of doc/keeper.rst. There the split 0.84/0.65 um keeper sources
+       0.75 to 0.85 of the single keeper's current over the six cells, the
+       five corners and both levels of dyn, against 0.72 to 0.77 in the
+       probe of the plan.
+   * - DR-18
+     - Two of three noise-hold faults cannot fail by physics. The foot
+       conducts through the whole evaluate in which the noise acts, and on
+       dor4_1 a halved keeper stays far inside the bound.
+     - cost, and pending rows known before any run
+     - The faults name their rows before any run. keeper_removed_noise_hold
+       fails the row noise_droop_dor4_1 and keeper_halved_noise_hold the
+       row noise_droop_dor8_2, and no foot fault is planted on the noise
+       hold.
+     - The faults check of `signoff run signoff/otkeep.toml` in `make test`
+       at 818d65d, and the fault matrix of doc/keeper.rst.
 
 The second review's case 2, as it stood before the fix, was run once in a
 probe deck, not kept: otkeep_dand4_1 at ss_n40, every input high in the

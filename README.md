@@ -21,11 +21,11 @@ low or stable during evaluate and may only rise.
 | otkeep_dor4_1 | CLK & (A \| B \| C \| D) | 11 | 13.763 | or4_1 | 7.5072 |
 | otkeep_dao21_1 | CLK & (A1 & A2 \| B1) | 10 | 12.512 | a21o_1 | 7.5072 |
 | otkeep_ckdrv_4 | A | 8 | 10.01 | clkbuf_4 | 7.5072 |
-| otkeep_dand4_2 | CLK & A & B & C & D | 18 | 22.522 | and4_2 | 10.0096 |
-| otkeep_dor8_2 | CLK & (A \| B \| C \| D \| E \| F \| G \| H) | 26 | 32.531 | or4_2 | 8.7584 |
+| otkeep_dand4_2 | CLK & A & B & C & D | 17 | 21.27 | and4_2 | 10.0096 |
+| otkeep_dor8_2 | CLK & (A \| B \| C \| D \| E \| F \| G \| H) | 25 | 31.28 | or4_2 | 8.7584 |
 
 The areas are the `area_um2` figures that `signoff run signoff/otkeep.toml`
-prints in `make test` at 8651af1. The other cells of the first release are listed in
+prints in `make test` at 818d65d. The other cells of the first release are listed in
 signoff/pending until they are drawn.
 
 ## Pull-down order
@@ -360,28 +360,30 @@ beside a static eight-input OR of two nor4_1 into one nand2_1, whose delay
 is the slowest input and edge to X through both levels and whose area is
 the sum of the three. Each page gives the
 pins, delays at 1, 5 and 20 fF, energy per cycle switching and idle,
-leakage, area, the margin figures, the minimum precharge width and the
-setup of each data pin at tt_27, and says in plain words where the cell is worse than its kit neighbour. The
+leakage, area, the keeper's form and its own current at ss_n40 and
+ff_125, the margin and noise-hold figures, the minimum precharge width and
+the setup of each data pin at tt_27, and says in plain words where the cell
+is worse than its kit neighbour. The
 kit cell's delays and energy on the bench are compared with the kit's own
 Liberty on each page. The kit books part of the energy of an input edge on
 the input pin's own internal_power tables and leaves it out of the
 output's, so the Liberty figure is the sum of both.
 
 The table gives the ratios of each cell to its kit cell at tt_27 and 5 fF,
-from the datasheet stage of `make test` at 8651af1. A ratio above 1 is worse. An idle domino
+from the datasheet stage of `make test` at 818d65d. A ratio above 1 is worse. An idle domino
 cell still charges its CLK pin every cycle, while an idle static cell only
 leaks, hence the idle energy ratios.
 
 | cell | kit cell | delay, slowest input | delay, CLK | energy, switching | energy, idle | area |
 |---|---|---|---|---|---|---|
 | otkeep_dand2_1 | and2_1 | 1.13 | 1.12 | 2.67 | 5.31e+04 | 1.8 |
-| otkeep_dand4_1 | and4_1 | 1.31 | 1.3 | 2.83 | 5.31e+04 | 1.57 |
+| otkeep_dand4_1 | and4_1 | 1.31 | 1.3 | 2.89 | 5.31e+04 | 1.57 |
 | otkeep_dor4_1 | or4_1 | 0.378 | 0.372 | 2.07 | 2.55e+04 | 1.83 |
 | otkeep_dao21_1 | a21o_1 | 1.02 | 1.03 | 2.04 | 3.79e+04 | 1.67 |
 | otkeep_ckdrv_4 | clkbuf_4 | 0.995 |  | 1.02 | 1 | 1.33 |
-| otkeep_dand4_2 | and4_2 | 0.794 | 0.78 | 2.74 | 5.29e+04 | 2.25 |
-| otkeep_dor8_2 | or4_2 | 0.239 | 0.242 | 2.68 | 3.21e+04 | 3.71 |
-| otkeep_dor8_2 | 2 nor4_1 + nand2_1 | 0.448 | 0.453 | 2.77 | 2.03e+04 | 2 |
+| otkeep_dand4_2 | and4_2 | 0.828 | 0.813 | 2.85 | 5.28e+04 | 2.12 |
+| otkeep_dor8_2 | or4_2 | 0.248 | 0.25 | 2.77 | 3.21e+04 | 3.57 |
+| otkeep_dor8_2 | 2 nor4_1 + nand2_1 | 0.463 | 0.468 | 2.87 | 2.03e+04 | 1.92 |
 
 ## Block
 
@@ -417,11 +419,11 @@ signoff. tests/block checks block/check.tcl on that block.
 | otkeep_dand4_2 | 1 |
 | otkeep_dor8_2 | 1 |
 
-The die is 44.45 um square with a core of 41.86 by 38.08 um. The flow
+The die is 44.35 um square with a core of 41.86 by 38.08 um. The flow
 keeps all 25 instances of the netlist as written. It adds 17
 clkdlybuf4s50_1 buffers on the data and reset inputs and the outputs,
 which it adds to every block's ports, and 24 tapvpwrvgnd_1 taps and fill.
-These figures are from build/block/report.txt of `make test` at 8651af1.
+These figures are from build/block/report.txt of `make test` at 43d9d15.
 
 ## Sign-off
 
