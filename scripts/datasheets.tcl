@@ -53,6 +53,7 @@ namespace eval ::otkeep::datasheets {
     source [file join $root scripts toml_reader.tcl]
     source [file join $root scripts commit.tcl]
     source [file join $root scripts keeper_probe.tcl]
+    source [file join $root scripts sessions.tcl]
 }
 source [file join $::otkeep::datasheets::root scripts margins.tcl]
 source [file join $::otkeep::datasheets::root benches margins_post.tcl]
@@ -1339,13 +1340,7 @@ proc ::otkeep::datasheets::main {arguments} {
         }
         dict set options $key $value
     }
-    set workers [dict get $options -j]
-    if {$workers eq "" && [catch {exec nproc} workers]} {
-        fail "nproc failed ($workers); give -j"
-    }
-    if {![string is integer -strict $workers] || $workers < 1} {
-        fail "-j wants a positive count, not '$workers'"
-    }
+    set workers [worker_count [dict get $options -j]]
     set out [file normalize [dict get $options --out]]
     cd $root
     set commit [commit $root]

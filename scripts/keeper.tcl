@@ -79,6 +79,7 @@ namespace eval ::otkeep::keeper {
     source [file join $root scripts rst.tcl]
     source [file join $root scripts commit.tcl]
     source [file join $root scripts keeper_probe.tcl]
+    source [file join $root scripts sessions.tcl]
 }
 
 # candidates
@@ -490,20 +491,8 @@ proc ::otkeep::keeper::run_sessions {runs workers} {
 
 proc ::otkeep::keeper::start_session {key folder} {
     variable startup
-    write_text [file join $folder .spiceinit] [join $startup \n]\n
+    set pipe [start_ngspice $folder main.sp $startup]
     set log [open [file join $folder run.log] w]
-    set saved [array get ::env SPICE_USERINIT_DIR]
-    set ::env(SPICE_USERINIT_DIR) $folder
-    set here [pwd]
-    cd $folder
-    set status [catch {open |[list ngspice -b main.sp 2> [file join $folder stderr.log]] r} pipe]
-    cd $here
-    unset ::env(SPICE_USERINIT_DIR)
-    array set ::env $saved
-    if {$status} {
-        close $log
-        fail "ngspice did not start in $folder: $pipe"
-    }
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list [namespace current]::collect $key $pipe $log [clock milliseconds]]
 }
@@ -1222,13 +1211,7 @@ proc ::otkeep::keeper::main {arguments} {
                 fail "$limits has no corner $corner"
             }
         }
-        set workers [dict get $options -j]
-        if {$workers eq "" && [catch {exec nproc} workers]} {
-            fail "nproc failed ($workers); give -j"
-        }
-        if {![string is integer -strict $workers] || $workers < 1} {
-            fail "-j wants a positive count, not '$workers'"
-        }
+        set workers [worker_count [dict get $options -j]]
         set magic [dict get $options --magic]
         if {$magic eq ""} {
             fail "--magic gives the Magic command; make keeper passes it"

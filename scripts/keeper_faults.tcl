@@ -28,6 +28,7 @@ uplevel #0 [list source [file join $::otkeep::keeper_faults::root scripts faults
 namespace eval ::otkeep::keeper_faults {
     source [file join $root scripts text_files.tcl]
     source [file join $root scripts commit.tcl]
+    source [file join $root scripts sessions.tcl]
 }
 
 # Sources the noise deck and the measure reader, which the tool needs only
@@ -275,13 +276,7 @@ proc ::otkeep::keeper_faults::main {arguments} {
         }
         dict set options $key $value
     }
-    set workers [dict get $options -j]
-    if {$workers eq "" && [catch {exec nproc} workers]} {
-        fail "nproc failed ($workers); give -j"
-    }
-    if {![string is integer -strict $workers] || $workers < 1} {
-        fail "-j wants a positive count, not '$workers'"
-    }
+    set workers [worker_count [dict get $options -j]]
     set out [file normalize [dict get $options --out]]
     foreach tool $tools {
         if {[auto_execok $tool] eq ""} {

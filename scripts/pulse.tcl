@@ -825,21 +825,9 @@ namespace eval ::otkeep::pulse {
         variable startup
         file delete -force $folder
         file mkdir $folder
-        write_text [file join $folder .spiceinit] [join $startup \n]\n
         write_text [file join $folder deck.sp] $deck
+        set pipe [start_ngspice $folder deck.sp $startup]
         set log [open [file join $folder run.log] w]
-        set saved [array get ::env SPICE_USERINIT_DIR]
-        set ::env(SPICE_USERINIT_DIR) $folder
-        set here [pwd]
-        cd $folder
-        set status [catch {open |[list ngspice -b deck.sp 2> [file join $folder stderr.log]] r} pipe]
-        cd $here
-        unset ::env(SPICE_USERINIT_DIR)
-        array set ::env $saved
-        if {$status} {
-            close $log
-            fail "ngspice did not start in $folder: $pipe"
-        }
         fconfigure $pipe -blocking 0
         fileevent $pipe readable [list [namespace current]::collect $key $pipe $log]
     }
@@ -1388,6 +1376,7 @@ namespace eval ::otkeep::pulse {
     source [file join $root scripts text_files.tcl]
     source [file join $root scripts liberty_reader.tcl]
     source [file join $root scripts toml_reader.tcl]
+    source [file join $root scripts sessions.tcl]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
