@@ -71,6 +71,12 @@ and one at ff_125 the contention delays of every cell agreed within
 0.01 ps and the charge-sharing peaks within 0.5% of their values, and the
 keeper-hold droops, all under 0.03% of VDD, within 0.0012% of VDD.
 
+``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone of main at
+283e46c, with shared/ beside it and nothing else running on the 8 cores,
+took 27.4 min and ended with SIGNOFF OPEN. Its stages took 58.3, 5.6,
+709.5, 103.3, 147.3, 14.2, 268.9, 44.5 and 292.6 s in the order of the
+table above.
+
 Noise-hold bench
 ----------------
 
@@ -112,7 +118,7 @@ Against the budget
      - over at 8651af1, 46.9 min before the signoff stage began, and past 60 min inside it
    * - CI, 8 cores
      - 30 min
-     - 25.8 min, the sum of the stages above
+     - 27.4 min by ``time`` for ``.ci/run`` at 283e46c
    * - one cell drawn in Magic
      - 20 s
      - the seven cells together in 5.3 s, the whole rebuild stage
