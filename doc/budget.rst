@@ -19,9 +19,10 @@ machine with 8 cores and nothing else running. Its signoff stage failed on
 the keeper_halved_noise_hold fault, which was not yet listed in
 signoff/pending, so the signoff, fault and datasheet stages were run again
 by their make targets at 818d65d, which adds only that row. The table
-gives those three stages from the second run. The 2-core column is the
-run at 8651af1 under ``taskset -c 0,1``, beside other work on the other
-six cores, which did not reach its last three stages within 60 minutes.
+gives those three stages from the second run. The 2-core column is
+``.ci/run`` on a clean clone of main at 30ec4fa with an empty HOME under
+``taskset -c 0,1``, with nothing else running on the machine. It ended
+with SIGNOFF OPEN after 79.1 min.
 
 .. list-table::
    :header-rows: 1
@@ -29,37 +30,37 @@ six cores, which did not reach its last three stages within 60 minutes.
 
    * - Stage
      - 8 cores (s), 43d9d15 and 818d65d
-     - 2 cores (s), 8651af1
+     - 2 cores (s), 30ec4fa
    * - unit
      - 51.9
-     - 57.2
+     - 60.6
    * - rebuild
      - 5.3
-     - 5.2
+     - 5.6
    * - char
      - 593.1
-     - 2245.9
+     - 2475.5
    * - block
      - 137.5
-     - 117.4
+     - 130.8
    * - pulse
      - 143.3
-     - 372.7
+     - 416.8
    * - study
      - 14.9
-     - 14.7
+     - 16.3
    * - signoff
      - 281, of which 208.6 for the eleven faults and 43.2 for the margins and noise benches
-     - not finished within 60 min
+     - 730.6
    * - faults
      - 39
-     - not reached
+     - 49.4
    * - datasheets
      - 282
-     - not reached
+     - 862.0
    * - whole run
      - 1548, the sum of the stages
-     - over 60 min
+     - 4747.6, the sum of the stages
 
 The signoff stage fell from 839 s at 8651af1 to 281 s, although it now
 runs the noise-hold bench and two more faults. benches/margins.sp lets
@@ -115,7 +116,7 @@ Against the budget
      - Measured
    * - CI, 2 cores
      - 60 min
-     - over at 8651af1, 46.9 min before the signoff stage began, and past 60 min inside it
+     - 79.1 min at 30ec4fa, over
    * - CI, 8 cores
      - 30 min
      - 27.4 min by ``time`` for ``.ci/run`` at 283e46c
@@ -139,9 +140,8 @@ char stage printed, 4580 s, divided by the five corners. A corner takes
 otkeep_dand2_1 and otkeep_ckdrv_4. The workers shared the 8 cores with
 each other, so a worker alone would take less.
 
-The 2-core run was not made again after the noise-hold bench and the
-larger step. Its characterisation alone took 2246 s at 8651af1, and the
-characterisers' work has not changed since, so the 2-core budget is still
-over.
+On 2 cores the characterisation alone takes 41.3 min and the datasheet
+bench 14.4 min, so the 2-core run exceeds its budget by 19 min although its
+signoff stage fell to 12.2 min.
 
 Nothing that signoff judges was cut.
