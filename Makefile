@@ -69,11 +69,11 @@ extract:
 
 # the margin tests' deck, generated from the catalogue for the domino cells
 margins:
-	tclsh scripts/margins.tcl --cells "$(filter-out otkeep_ckdrv_%,$(LIBRARY))"
+	tclsh benches/margins.tcl --cells "$(filter-out otkeep_ckdrv_%,$(LIBRARY))"
 
 # the noise-hold deck, generated from the catalogue for the domino cells
 noise:
-	tclsh scripts/noise.tcl --cells "$(filter-out otkeep_ckdrv_%,$(LIBRARY))"
+	tclsh benches/noise.tcl --cells "$(filter-out otkeep_ckdrv_%,$(LIBRARY))"
 
 # one page a central cell beside its kit neighbour, after a whole signoff
 # run has given the areas and margin figures
@@ -84,7 +84,7 @@ datasheets:
 # the clean design alongside, read from the last whole signoff run and
 # written to doc/margins.rst
 faults:
-	tclsh scripts/faults.tcl $(if $(OUT),--out $(OUT))
+	tclsh checks/fault_matrix.tcl $(if $(OUT),--out $(OUT))
 
 # committed Liberty of the named corners, and the specify delays with tt_27
 sim: extract
@@ -117,14 +117,14 @@ block-test: block
 # the minimum CLK-low width and the falling-data setup of the committed
 # Liberty, simulated again
 pulse:
-	tclsh scripts/pulse.tcl --lib lib
+	tclsh checks/widths_setups.tcl --lib lib
 
 # dao21_1 in both orientations under build/study, the rejected one never a library cell
 study: setup
 	mkdir -p build/study
 	CELLS="dao21:1 dao21:1:flip" OUT=build/study $(MAGIC) scripts/build_cells.tcl </dev/null > build/study/draw.log 2>&1 || { cat build/study/draw.log; exit 1; }
 	signoff extract signoff/study.toml otkeep_dao21_1 otkeep_dao21_1_flip
-	tclsh scripts/orientation.tcl --out build/study/orientation.txt
+	tclsh studies/orientation.tcl --out build/study/orientation.txt
 
 study-test: study
 	tclsh tests/all.tcl tests/study
@@ -132,9 +132,9 @@ study-test: study
 # keeper candidates of every domino cell under build/keeper, never library
 # cells, and doc/keeper.rst from their figures
 keeper: setup
-	tclsh scripts/keeper_faults.tcl -j $(JOBS) --out build/keeper/faults.txt
-	tclsh scripts/keeper_hand.tcl --cell otkeep_dor4_1 --corner ff_125 --out build/keeper/hand.txt
-	tclsh scripts/keeper.tcl -j $(JOBS) --magic "$(MAGIC)"
+	tclsh studies/keeper_faults.tcl -j $(JOBS) --out build/keeper/faults.txt
+	tclsh studies/keeper_hand.tcl --cell otkeep_dor4_1 --corner ff_125 --out build/keeper/hand.txt
+	tclsh studies/keeper.tcl -j $(JOBS) --magic "$(MAGIC)"
 
 # committed reports, from source and from the study's run
 reports: study

@@ -8,9 +8,9 @@ namespace eval ::otkeep::margins_post {
 }
 
 namespace eval ::otkeep::margins_post {
-    source [file join $root scripts text_files.tcl]
-    source [file join $root scripts liberty_reader.tcl]
-    source [file join $root scripts margins.tcl]
+    source [file join $root common text_files.tcl]
+    source [file join $root common liberty_reader.tcl]
+    source [file join $root benches margins.tcl]
 }
 
 # Answers, for each cell of the deck, the names of its contention delays

@@ -4,7 +4,7 @@
 * $PDK_ROOT in the path itself.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* scripts/orientation.tcl runs this deck in its run folder with signoff's
+* studies/orientation.tcl runs this deck in its run folder with signoff's
 * start-up file (num_threads=1, ngbehavior=hsa) and writes there these
 * copies of build/extracted with dyn added as the last port.
 .include otkeep_dao21_1.spice

@@ -81,7 +81,7 @@ built yet.
      - signoff does not re-simulate the minimum precharge pulse width.
      - wrong result
      - A second simulation from the worst history checks the width.
-     - scripts/pulse.tcl, run as the pulse stage of `make test`. On the
+     - checks/widths_setups.tcl, run as the pulse stage of `make test`. On the
        Liberty of a94dabb all 24 cases (four cells, ss_n40 and ss_125,
        three slews) are right at the Liberty width and wrong at 0.7 of it,
        under the definition of DR-14. Its reader and verdict are tested in
@@ -152,7 +152,7 @@ findings follow in the same form.
        evaluate, tries every side state, and writes no setup below 0.
      - tests/char.test, char-setup-* and char-stacks-*. Every side state of
        every data pin is right at a lead of 0 at every slew and all five
-       corners, so every setup of lib/ at a94dabb is 0. scripts/pulse.tcl
+       corners, so every setup of lib/ at a94dabb is 0. checks/widths_setups.tcl
        simulates the setups of dand4_1 and dao21_1 again at ss_n40 and
        ss_125. On the Liberty of a94dabb all 126 points are right at 0 for
        every side state, and each is wrong when the pin falls 1 ns after
@@ -178,7 +178,7 @@ findings follow in the same form.
        enabling evaluate and each stack's charge-sharing evaluate after it
        are right.
      - tests/char.test, char-enabling-* and char-kept-*, the widths of
-       lib/ at a94dabb in the table below, and scripts/pulse.tcl on that
+       lib/ at a94dabb in the table below, and checks/widths_setups.tcl on that
        Liberty, as DR-7 gives.
    * - DR-15
      - The trail-cover enumeration stops at ten transistors, and dor8_2 has

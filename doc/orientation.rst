@@ -72,7 +72,7 @@ divided by that swing, C = I (t90 - t10) / (0.8 VDD).
 
 The node n1 floats in both orientations.
 
-dyn is an internal net of the extracted netlist. scripts/orientation.tcl
+dyn is an internal net of the extracted netlist. studies/orientation.tcl
 copies each netlist from build/extracted into its run folder,
 build/study/orientation, adds dyn as the last port, and runs ngspice in batch
 mode there. The start-up file and the transient options are those of the
@@ -120,7 +120,7 @@ Results
 -------
 
 The figures below come from ``make reports``, which ran
-``tclsh scripts/orientation.tcl --out build/study/orientation.txt`` at commit
+``tclsh studies/orientation.tcl --out build/study/orientation.txt`` at commit
 25f97f8 and copied the report to reports/orientation.txt.
 
 .. list-table::

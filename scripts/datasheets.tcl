@@ -47,15 +47,17 @@ uplevel #0 [list source [file join $::otkeep::datasheets::root otkeep.tcl]]
 uplevel #0 [list source [file join $::otkeep::datasheets::root char plan.tcl]]
 
 namespace eval ::otkeep::datasheets {
-    source [file join $root scripts text_files.tcl]
-    source [file join $root scripts liberty_reader.tcl]
-    source [file join $root scripts rst.tcl]
-    source [file join $root scripts toml_reader.tcl]
-    source [file join $root scripts commit.tcl]
-    source [file join $root scripts keeper_probe.tcl]
-    source [file join $root scripts sessions.tcl]
+    source [file join $root common text_files.tcl]
+    source [file join $root common liberty_reader.tcl]
+    source [file join $root common rst.tcl]
+    source [file join $root common toml_reader.tcl]
+    source [file join $root common commit.tcl]
+    source [file join $root studies keeper_probe.tcl]
+    source [file join $root common sessions.tcl]
+    source [file join $root common pool.tcl]
+    source [file join $root common options.tcl]
 }
-source [file join $::otkeep::datasheets::root scripts margins.tcl]
+source [file join $::otkeep::datasheets::root benches margins.tcl]
 source [file join $::otkeep::datasheets::root benches margins_post.tcl]
 
 # logic
@@ -905,44 +907,31 @@ proc ::otkeep::datasheets::start {folder deck} {
     file mkdir $folder
     write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
     write_text [file join $folder bench.sp] $deck
-    return [open "|sh -c [list "cd [list $folder] && ngspice -b bench.sp > bench.log 2>&1"]" r]
+    return [open |[list sh -c "cd [list $folder] && ngspice -b bench.sp 2>&1"] r]
 }
 
 # Runs each job {name folder deck}, at most workers at a time, the decks
 # with the most instances first, and answers the names of the jobs whose
 # ngspice failed.  After a failure no further job starts.
 proc ::otkeep::datasheets::run {jobs workers} {
-    variable pool
-    set waiting [lsort -decreasing -integer -index 0 [lmap job $jobs {list [regexp -all -line {^x} [lindex $job 2]] {*}$job}]]
-    set pool [dict create running 0 failed {}]
-    while {1} {
-        while {[dict get $pool running] < $workers && [llength $waiting] > 0 && [llength [dict get $pool failed]] == 0} {
-            lassign [lindex $waiting 0] size name folder deck
-            set waiting [lrange $waiting 1 end]
-            set pipe [start $folder $deck]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list ::otkeep::datasheets::finished $pipe $name [clock milliseconds]]
-            dict incr pool running
+    set ordered [lsort -decreasing -integer -index 0 [lmap job $jobs {list [regexp -all -line {^x} [lindex $job 2]] {*}$job}]]
+    set results [run_jobs [lmap job $ordered {
+        lassign $job size name folder deck
+        dict create name $name log [file join $folder bench.log] start [list start $folder $deck]
+    }] $workers]
+    set failed {}
+    foreach job $ordered {
+        set name [lindex $job 1]
+        if {![dict exists $results $name]} continue
+        set seconds [format %.1f [dict get $results $name seconds]]
+        if {[dict get $results $name status]} {
+            puts "$name: ngspice failed after $seconds s"
+            lappend failed $name
+        } else {
+            puts "$name: $seconds s"
         }
-        if {[dict get $pool running] == 0} break
-        vwait ::otkeep::datasheets::pool
     }
-    return [dict get $pool failed]
-}
-
-proc ::otkeep::datasheets::finished {pipe name started} {
-    variable pool
-    read $pipe
-    if {![eof $pipe]} return
-    fconfigure $pipe -blocking 1
-    set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
-    if {[catch {close $pipe}]} {
-        puts "$name: ngspice failed after $seconds s"
-        dict lappend pool failed $name
-    } else {
-        puts "$name: $seconds s"
-    }
-    dict incr pool running -1
+    return $failed
 }
 
 # pages
@@ -1254,7 +1243,7 @@ proc ::otkeep::datasheets::page {pair results report library library_path areas 
         lappend lines {*}[table {row figure limit} $rows]
         lassign [pulse_widths $library $library_path $cell] slews widths
         lappend lines {*}[heading "Minimum precharge width" -]
-        lappend lines "lib/otkeep__tt_27.lib gives the minimum CLK low width below. signoff does not judge this entry. scripts/pulse.tcl checks it with a second simulation at ss_n40 and ss_125." ""
+        lappend lines "lib/otkeep__tt_27.lib gives the minimum CLK low width below. signoff does not judge this entry. checks/widths_setups.tcl checks it with a second simulation at ss_n40 and ss_125." ""
         set rows {}
         foreach value $slews width $widths {
             lappend rows [list [figure [expr {$value * 1000}]] [figure [expr {$width * 1000}]]]
@@ -1263,7 +1252,7 @@ proc ::otkeep::datasheets::page {pair results report library library_path areas 
 
         lassign [setups $library $library_path $cell] clocks rows
         lappend lines {*}[heading "Setup of falling data" -]
-        lappend lines "lib/otkeep__tt_27.lib gives the setup below, the least lead of a data input's 50% fall before CLK's 50% rise for which X stays below VDD/4 through that evaluate, with the worst charge sharing of the other stacks. It is never below 0, because inputs may only rise during evaluate. signoff does not simulate it. scripts/pulse.tcl checks the setups of otkeep_dand4_1 and otkeep_dao21_1 with a second simulation at ss_n40 and ss_125." ""
+        lappend lines "lib/otkeep__tt_27.lib gives the setup below, the least lead of a data input's 50% fall before CLK's 50% rise for which X stays below VDD/4 through that evaluate, with the worst charge sharing of the other stacks. It is never below 0, because inputs may only rise during evaluate. signoff does not simulate it. checks/widths_setups.tcl checks the setups of otkeep_dand4_1 and otkeep_dao21_1 with a second simulation at ss_n40 and ss_125." ""
         set columns [list pin "data slew (ps)"]
         foreach clock $clocks {
             lappend columns "CLK slew [figure [expr {$clock * 1000}]] ps"
@@ -1330,16 +1319,7 @@ proc ::otkeep::datasheets::main {arguments} {
     variable keeper_corners
     variable keeper_levels
     variable kit_liberty
-    if {[llength $arguments] % 2} {
-        usage
-    }
-    set options [dict create -j "" --cells "" --out [file join $root doc datasheets]]
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            usage
-        }
-        dict set options $key $value
-    }
+    set options [read_options $arguments [dict create -j "" --cells "" --out [file join $root doc datasheets]]]
     set workers [worker_count [dict get $options -j]]
     set out [file normalize [dict get $options --out]]
     cd $root

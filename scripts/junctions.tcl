@@ -3,7 +3,7 @@ namespace eval otkeep {}
 foreach part {catalogue circuit euler} {
     source [file join $root tcl $part.tcl]
 }
-source [file join $root scripts commit.tcl]
+source [file join $root common commit.tcl]
 
 proc rows {} {
     set rows {}

@@ -7,7 +7,7 @@ namespace eval ::otkeep::keeper_test {
     namespace import ::tcltest::*
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    source [file join $root scripts keeper.tcl]
+    source [file join $root studies keeper.tcl]
 
     # the corners and rows of the choice cases
     variable corners {tt_27 ss_n40}

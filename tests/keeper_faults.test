@@ -7,7 +7,7 @@ namespace eval ::otkeep::keeper_faults_test {
     namespace import ::tcltest::*
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    source [file join $root scripts keeper_faults.tcl]
+    source [file join $root studies keeper_faults.tcl]
     ::otkeep::keeper_faults::require_noise
 
     variable cells {otkeep_dor4_1 otkeep_dor8_2}
@@ -176,7 +176,7 @@ namespace eval ::otkeep::keeper_faults_test {
         file delete -force $folder
         file mkdir $folder
         set answer [attempt {
-            ::otkeep::keeper_faults::run_jobs [list \
+            ::otkeep::keeper_faults::run_commands [list \
                 [dict create name first folder $folder log first.log stage "" command $first] \
                 [dict create name second folder $folder log second.log stage "" command "echo ran > second.txt"]] $workers
             return [file exists [file join $folder second.txt]]
@@ -191,7 +191,7 @@ namespace eval ::otkeep::keeper_faults_test {
 
     test keeper-faults-jobs-failed {a failing job fails the tool, and no job starts after it} -body {
         jobs "exit 3" 1
-    } -match glob -result "fail: keeper faults: first failed; see *first.log"
+    } -match glob -result "fail: keeper faults: first failed (child process exited abnormally); see *first.log"
 
     test keeper-faults-build-name {a cell that is not an otkeep cell is refused before any build} -body {
         attempt {::otkeep::keeper_faults::build_command {otkeep_dor4_1 nokit_inv_1}}

@@ -7,7 +7,7 @@ namespace eval ::otkeep::keeper_hand_test {
     namespace import ::tcltest::*
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    source [file join $root scripts keeper_hand.tcl]
+    source [file join $root studies keeper_hand.tcl]
 
     proc path {name} {
         variable root

@@ -8,7 +8,7 @@ namespace eval ::otkeep::margins_test {
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
     source [file join $root benches margins_post.tcl]
-    source [file join $root scripts faults.tcl]
+    source [file join $root checks fault_matrix.tcl]
 
     proc path {name} {
         variable root
@@ -70,7 +70,7 @@ namespace eval ::otkeep::margins_test {
         attempt {::otkeep::margins::vectors otkeep_ckdrv_4}
     } -result {fail: margins: otkeep_ckdrv_4 is not a domino cell}
 
-    test margins-deck-current {benches/margins.sp is the deck that scripts/margins.tcl writes for the six drawn domino cells} -body {
+    test margins-deck-current {benches/margins.sp is the deck that benches/margins.tcl writes for the six drawn domino cells} -body {
         variable root
         set channel [open [file join $root benches margins.sp]]
         set committed [read $channel]

@@ -7,8 +7,8 @@ namespace eval ::otkeep::noise_test {
     namespace import ::tcltest::*
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    source [file join $root scripts noise.tcl]
-    source [file join $root scripts measures.tcl]
+    source [file join $root benches noise.tcl]
+    source [file join $root common measures.tcl]
 
     variable drawn {otkeep_dand2_1 otkeep_dand4_1 otkeep_dor4_1 otkeep_dao21_1 otkeep_dand4_2 otkeep_dor8_2}
 
@@ -35,7 +35,7 @@ namespace eval ::otkeep::noise_test {
         return [expr {$text eq [::otkeep::noise::deck $drawn]}]
     }
 
-    test noise-deck-current {benches/noise.sp is the deck that scripts/noise.tcl writes for the six drawn domino cells} -body {
+    test noise-deck-current {benches/noise.sp is the deck that benches/noise.tcl writes for the six drawn domino cells} -body {
         committed
     } -result 1
 

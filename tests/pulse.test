@@ -7,7 +7,7 @@ namespace eval ::otkeep::pulse_test {
     namespace import ::tcltest::*
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    source [file join $root scripts pulse.tcl]
+    source [file join $root checks widths_setups.tcl]
     namespace path ::otkeep::pulse
 
     proc path {args} {
@@ -573,7 +573,7 @@ ey_otkeep_dand2_1_s1_full_c1 y_otkeep_dand2_1_s1_full_c1 0 out_otkeep_dand2_1_s1
         set out [path build tests pulse report.txt]
         file mkdir [file dirname $out]
         close [open $out w]
-        set status [catch {exec tclsh [path scripts pulse.tcl] --lib [case pulse_absent] --out $out 2>@1} output]
+        set status [catch {exec tclsh [path checks widths_setups.tcl] --lib [case pulse_absent] --out $out 2>@1} output]
         regsub {\nchild process exited abnormally$} $output {} output
         return [list $status [file exists $out] [lindex [split $output \n] end]]
     }
@@ -584,15 +584,15 @@ ey_otkeep_dand2_1_s1_full_c1 y_otkeep_dand2_1_s1_full_c1 0 out_otkeep_dand2_1_s1
 
     test pulse-command-usage {an unknown option fails} -body {
         verdict_of {main {--corner ss_n40}}
-    } -result {fail: pulse: usage: tclsh scripts/pulse.tcl ?--lib DIR? ?--out FILE? ?-j RUNS?}
+    } -result {fail: pulse: usage: tclsh checks/widths_setups.tcl ?--lib DIR? ?--out FILE? ?-j RUNS?}
 
     test pulse-command-runs-zero {-j 0 fails} -body {
         verdict_of {main {-j 0}}
-    } -result {fail: pulse: -j takes a count of runs of at least 1, not '0'}
+    } -result {fail: pulse: -j wants a positive count, not '0'}
 
     test pulse-command-runs-garbled {-j that is not a count fails} -body {
         verdict_of {main {-j 2x}}
-    } -result {fail: pulse: -j takes a count of runs of at least 1, not '2x'}
+    } -result {fail: pulse: -j wants a positive count, not '2x'}
 
     # the runs
 

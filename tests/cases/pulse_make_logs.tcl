@@ -12,7 +12,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-source [file join $root scripts pulse.tcl]
+source [file join $root checks widths_setups.tcl]
 namespace path ::otkeep::pulse
 
 proc case_points {here} {

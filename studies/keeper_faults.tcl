@@ -23,21 +23,23 @@ namespace eval ::otkeep::keeper_faults {
     }
 }
 
-uplevel #0 [list source [file join $::otkeep::keeper_faults::root scripts faults.tcl]]
+uplevel #0 [list source [file join $::otkeep::keeper_faults::root checks fault_matrix.tcl]]
 
 namespace eval ::otkeep::keeper_faults {
-    source [file join $root scripts text_files.tcl]
-    source [file join $root scripts commit.tcl]
-    source [file join $root scripts sessions.tcl]
+    source [file join $root common text_files.tcl]
+    source [file join $root common commit.tcl]
+    source [file join $root common sessions.tcl]
+    source [file join $root common pool.tcl]
+    source [file join $root common options.tcl]
 }
 
 # Sources the noise deck and the measure reader, which the tool needs only
 # when it runs the noise bench.
 proc ::otkeep::keeper_faults::require_noise {} {
     variable root
-    foreach {name procedure} {noise.tcl ::otkeep::noise::deck measures.tcl ::otkeep::measures::read_log} {
+    foreach {name procedure} {benches/noise.tcl ::otkeep::noise::deck common/measures.tcl ::otkeep::measures::read_log} {
         if {[info commands $procedure] ne ""} continue
-        set path [file join $root scripts $name]
+        set path [file join $root $name]
         if {![file exists $path]} {
             fail "$path is missing; the noise bench needs $procedure"
         }
@@ -151,54 +153,34 @@ proc ::otkeep::keeper_faults::check_log {text path temp} {
 # that writes its folder first, or none), at most workers at a time in the
 # order given, and answers each job's seconds.  After a failure no further
 # job starts, and the tool fails once the running ones end.
-proc ::otkeep::keeper_faults::run_jobs {jobs workers} {
-    variable pool
-    set waiting $jobs
-    set pool [dict create running 0 failed {} seconds {}]
-    while {1} {
-        while {[dict get $pool running] < $workers && [llength $waiting] > 0 && [llength [dict get $pool failed]] == 0} {
-            set job [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            start $job
+proc ::otkeep::keeper_faults::run_commands {jobs workers} {
+    set results [run_jobs [lmap job $jobs {
+        dict create name [dict get $job name] log [file join [dict get $job folder] [dict get $job log]] \
+            start [list start_command [dict get $job folder] [dict get $job command] [dict get $job stage]]
+    }] $workers]
+    set seconds [dict create]
+    set failed {}
+    foreach job $jobs {
+        set name [dict get $job name]
+        if {![dict exists $results $name]} continue
+        set time [format %.1f [dict get $results $name seconds]]
+        dict set seconds $name [dict get $results $name seconds]
+        if {[dict get $results $name status]} {
+            puts "$name: failed after $time s"
+            lappend failed "$name failed ([dict get $results $name message]); see [file join [dict get $job folder] [dict get $job log]]"
+        } else {
+            puts "$name: $time s"
         }
-        if {[dict get $pool running] == 0} break
-        vwait ::otkeep::keeper_faults::pool
     }
-    if {[llength [dict get $pool failed]] > 0} {
-        fail "[join [dict get $pool failed] {; }]"
+    if {[llength $failed] > 0} {
+        fail [join $failed {; }]
     }
-    return [dict get $pool seconds]
+    return $seconds
 }
 
-proc ::otkeep::keeper_faults::start {job} {
-    variable pool
-    set name [dict get $job name]
-    set folder [dict get $job folder]
-    if {[catch {uplevel #0 [dict get $job stage]} message]} {
-        dict lappend pool failed "$name: $message"
-        return
-    }
-    set log [file join $folder [dict get $job log]]
-    set pipe [open "|sh -c [list "cd '$folder' && ([dict get $job command]) > '$log' 2>&1"]" r]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list ::otkeep::keeper_faults::finished $pipe $name $log [clock milliseconds]]
-    dict incr pool running
-}
-
-proc ::otkeep::keeper_faults::finished {pipe name log started} {
-    variable pool
-    read $pipe
-    if {![eof $pipe]} return
-    fconfigure $pipe -blocking 1
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    if {[catch {close $pipe}]} {
-        puts "$name: failed after [format %.1f $seconds] s"
-        dict lappend pool failed "$name failed; see $log"
-    } else {
-        puts "$name: [format %.1f $seconds] s"
-    }
-    dict set pool seconds $name $seconds
-    dict incr pool running -1
+proc ::otkeep::keeper_faults::start_command {folder command stage} {
+    uplevel #0 $stage
+    return [open |[list sh -c "cd '$folder' && ($command) 2>&1"] r]
 }
 
 # figures
@@ -260,22 +242,13 @@ proc ::otkeep::keeper_faults::lines {figures} {
 # the tool
 
 proc ::otkeep::keeper_faults::usage {} {
-    fail "usage: tclsh scripts/keeper_faults.tcl ?-j N? ?--out FILE?"
+    fail "usage: tclsh studies/keeper_faults.tcl ?-j N? ?--out FILE?"
 }
 
 proc ::otkeep::keeper_faults::main {arguments} {
     variable root
     variable tools
-    if {[llength $arguments] % 2} {
-        usage
-    }
-    set options [dict create -j "" --out [file join $root build keeper faults.txt]]
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            usage
-        }
-        dict set options $key $value
-    }
+    set options [read_options $arguments [dict create -j "" --out [file join $root build keeper faults.txt]]]
     set workers [worker_count [dict get $options -j]]
     set out [file normalize [dict get $options --out]]
     foreach tool $tools {
@@ -312,7 +285,7 @@ proc ::otkeep::keeper_faults::main {arguments} {
         lappend jobs [dict create name "$variant build" folder $tree log build/build.log stage "" \
             command [build_command $cells]]
     }
-    set seconds [run_jobs $jobs $workers]
+    set seconds [run_commands $jobs $workers]
     set jobs {}
     foreach bench {margins noise} {
         dict for {variant tree} $trees {
@@ -325,7 +298,7 @@ proc ::otkeep::keeper_faults::main {arguments} {
             }
         }
     }
-    set seconds [dict merge $seconds [run_jobs $jobs $workers]]
+    set seconds [dict merge $seconds [run_commands $jobs $workers]]
 
     # figures
     set figures [dict create]
@@ -346,7 +319,7 @@ proc ::otkeep::keeper_faults::main {arguments} {
             dict set figures $variant $corner [dict merge [dict get $figures $variant $corner] [noise_figures $log $cells]]
         }
     }
-    set header "# generated by tclsh scripts/keeper_faults.tcl at commit $commit; do not edit"
+    set header "# generated by tclsh studies/keeper_faults.tcl at commit $commit; do not edit"
     write_text $out [join [list $header {*}[lines $figures]] \n]\n
 
     set simulated 0.0

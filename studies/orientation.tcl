@@ -3,7 +3,7 @@ namespace eval otkeep {}
 foreach part {catalogue circuit euler} {
     source [file join $root tcl $part.tcl]
 }
-source [file join $root scripts commit.tcl]
+source [file join $root common commit.tcl]
 
 set base dao21
 set drive 1
@@ -16,7 +16,7 @@ proc fail {message} {
     error "orientation: $message"
 }
 
-source [file join $root scripts text_files.tcl]
+source [file join $root common text_files.tcl]
 
 # extracted netlist
 
@@ -301,10 +301,10 @@ proc junction_capacitance {terminals parameters kelvin low high} {
 proc main {arguments} {
     global root base drive tolerance bench folder
     if {[llength $arguments] != 2 || [lindex $arguments 0] ne "--out"} {
-        fail "usage: tclsh scripts/orientation.tcl --out REPORT"
+        fail "usage: tclsh studies/orientation.tcl --out REPORT"
     }
     set out [file normalize [lindex $arguments 1]]
-    set made "made by tclsh scripts/orientation.tcl [join $arguments] at commit [commit $root]"
+    set made "made by tclsh studies/orientation.tcl [join $arguments] at commit [commit $root]"
 
     # cells and their strips
     set expression [dict get [otkeep::entry $base] pulldown]

@@ -29,3 +29,27 @@ proc start_ngspice {folder deck startup} {
     }
     return $pipe
 }
+
+# Fails on the first of runs, {key folder} each in their order, that did
+# not start, failed or wrote to its stderr.log, from the results of
+# run_jobs.  A run that did not start follows a failed one, so the failure
+# is named first.
+proc check_ngspice {runs results} {
+    foreach run $runs {
+        lassign $run key folder
+        if {![dict exists $results $key]} {
+            fail "run $key did not start, because an earlier run failed"
+        }
+        set errors [file join $folder stderr.log]
+        set stderr ""
+        if {[file exists $errors]} {
+            set stderr [string trim [read_text $errors]]
+        }
+        if {[dict get $results $key status]} {
+            fail "ngspice failed ([dict get $results $key message]) in $folder: [lindex [split $stderr \n] 0]"
+        }
+        if {$stderr ne ""} {
+            fail "ngspice wrote to stderr: [lindex [split $stderr \n] 0]; see $errors"
+        }
+    }
+}

@@ -30,7 +30,7 @@ namespace eval ::otkeep::pulse {
         error "pulse: $message"
     }
 
-    # TOML, read by the procedures of scripts/toml_reader.tcl
+    # TOML, read by the procedures of common/toml_reader.tcl
 
     # cells with a precharge on CLK low
     proc domino_cells {path} {
@@ -347,7 +347,7 @@ namespace eval ::otkeep::pulse {
         return "[join $others ,]=[join [lreplace $before $position $position] {}]->[join [lreplace $after $position $position] {}]"
     }
 
-    # Liberty, read by the procedures of scripts/liberty_reader.tcl
+    # Liberty, read by the procedures of common/liberty_reader.tcl
 
     proc cell_group {library path cell} {
         return [only [groups $library cell [list $cell]] "cell ($cell)" $path]
@@ -780,89 +780,32 @@ namespace eval ::otkeep::pulse {
     # their order, so the first failure in that order is reported, after
     # the other started runs have ended, before any run that did not start.
     proc run_decks {runs limit} {
-        variable ended
         if {[auto_execok ngspice] eq ""} {
             fail "ngspice is not on PATH"
         }
-        set ended {}
-        set results [dict create]
-        set waiting $runs
-        set running 0
-        set failed 0
-        while {1} {
-            while {!$failed && $running < $limit && [llength $waiting] > 0} {
-                set waiting [lassign $waiting run]
-                lassign $run key deck folder
-                start_run $key $deck $folder
-                incr running
-            }
-            if {$running == 0} {
-                break
-            }
-            vwait [namespace current]::ended
-            foreach {key status message} $ended {
-                dict set results $key [list $status $message]
-                incr running -1
-                if {$status} {
-                    set failed 1
-                }
-            }
-            set ended {}
-        }
-
+        set jobs [lmap run $runs {
+            lassign $run key deck folder
+            dict create name $key log [file join $folder run.log] start [list start_run $deck $folder]
+        }]
+        set results [run_jobs $jobs $limit]
+        check_ngspice [lmap run $runs {list [lindex $run 0] [lindex $run 2]}] $results
         set logs [dict create]
         foreach run $runs {
             lassign $run key deck folder
-            dict set logs $key [finish_run {*}[dict get $results $key] $folder]
+            dict set logs $key [read_text [file join $folder run.log]]
         }
         return $logs
     }
 
-    # Starts one batch run, whose output the event loop copies into run.log.
-    # The log is read through the pipe rather than written by a redirection,
-    # so that the end of the pipe tells that the run has ended.
-    proc start_run {key deck folder} {
+    # Starts one batch run in a folder of its own, and answers the pipe of
+    # its output.  The log is read through the pipe rather than written by a
+    # redirection, so that the end of the pipe tells that the run has ended.
+    proc start_run {deck folder} {
         variable startup
         file delete -force $folder
         file mkdir $folder
         write_text [file join $folder deck.sp] $deck
-        set pipe [start_ngspice $folder deck.sp $startup]
-        set log [open [file join $folder run.log] w]
-        fconfigure $pipe -blocking 0
-        fileevent $pipe readable [list [namespace current]::collect $key $pipe $log]
-    }
-
-    # copies what the run has written, and at its end records its status
-    proc collect {key pipe log} {
-        variable ended
-        if {[catch {puts -nonewline $log [read $pipe]} message]} {
-            fileevent $pipe readable {}
-            catch {close $pipe}
-            catch {close $log}
-            lappend ended $key 1 "its log could not be written: $message"
-            return
-        }
-        if {![eof $pipe]} {
-            return
-        }
-        fileevent $pipe readable {}
-        fconfigure $pipe -blocking 1
-        set status [catch {close $pipe} message]
-        close $log
-        lappend ended $key $status $message
-    }
-
-    proc finish_run {status message folder} {
-        set errors [file join $folder stderr.log]
-        set text [read_text [file join $folder run.log]]
-        set stderr [string trim [read_text $errors]]
-        if {$status} {
-            fail "ngspice failed ($message) in $folder: [lindex [split $stderr \n] 0]"
-        }
-        if {$stderr ne ""} {
-            fail "ngspice wrote to stderr: [lindex [split $stderr \n] 0]; see $errors"
-        }
-        return $text
+        return [start_ngspice $folder deck.sp $startup]
     }
 
     # Every line of the log must be a measure, a node of the initial
@@ -1186,11 +1129,8 @@ namespace eval ::otkeep::pulse {
             setup: $setup_failed of $setup_total points above 0 and $zero_failed of $zero_total points at s = 0 failed"
     }
 
-    proc processors {} {
-        if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-            fail "nproc gave no count of processors: $count"
-        }
-        return $count
+    proc usage {} {
+        fail "usage: tclsh checks/widths_setups.tcl ?--lib DIR? ?--out FILE? ?-j RUNS?"
     }
 
     proc main {arguments} {
@@ -1211,25 +1151,10 @@ namespace eval ::otkeep::pulse {
         variable late
         variable fast
 
-        set usage "usage: tclsh scripts/pulse.tcl ?--lib DIR? ?--out FILE? ?-j RUNS?"
-        set given [dict create --lib [file join $root lib] --out [file join $root build pulse report.txt] -j ""]
-        if {[llength $arguments] % 2} {
-            fail $usage
-        }
-        foreach {option value} $arguments {
-            if {$option ni {--lib --out -j}} {
-                fail $usage
-            }
-            dict set given $option $value
-        }
+        set given [read_options $arguments [dict create --lib [file join $root lib] --out [file join $root build pulse report.txt] -j ""]]
         set library [file normalize [dict get $given --lib]]
         set out [file normalize [dict get $given --out]]
-        set jobs [dict get $given -j]
-        if {$jobs eq ""} {
-            set jobs [processors]
-        } elseif {![string is integer -strict $jobs] || $jobs < 1} {
-            fail "-j takes a count of runs of at least 1, not '$jobs'"
-        }
+        set jobs [worker_count [dict get $given -j]]
 
         # Remove the report of an earlier run first, so that a run that stops
         # leaves none to be mistaken for its own.
@@ -1340,7 +1265,7 @@ namespace eval ::otkeep::pulse {
         puts [join $setup_lines \n]
         puts $verdict
 
-        set report [list "made by tclsh scripts/pulse.tcl [join $arguments] at commit [commit $root]"]
+        set report [list "made by tclsh checks/widths_setups.tcl [join $arguments] at commit [commit $root]"]
         lappend report "The Liberty is [file join $library otkeep__<corner>.lib]. Each cell and part runs in its own ngspice deck at each corner,\
             in build/pulse/<corner>/<cell>-width and build/pulse/<corner>/<cell>-setup, [llength $runs] runs with at most $jobs at a time."
         lappend report "" "Minimum CLK-low width" ""
@@ -1372,11 +1297,13 @@ namespace eval ::otkeep::pulse {
 
 uplevel #0 [list source [file join $::otkeep::pulse::root char models.tcl]]
 namespace eval ::otkeep::pulse {
-    source [file join $root scripts commit.tcl]
-    source [file join $root scripts text_files.tcl]
-    source [file join $root scripts liberty_reader.tcl]
-    source [file join $root scripts toml_reader.tcl]
-    source [file join $root scripts sessions.tcl]
+    source [file join $root common commit.tcl]
+    source [file join $root common text_files.tcl]
+    source [file join $root common liberty_reader.tcl]
+    source [file join $root common toml_reader.tcl]
+    source [file join $root common sessions.tcl]
+    source [file join $root common pool.tcl]
+    source [file join $root common options.tcl]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

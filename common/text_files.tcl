@@ -17,3 +17,17 @@ proc write_text {path text} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# Answers {number line} for each line of a file that is neither blank nor a
+# comment, trimmed, with its line number from 1.
+proc read_lines {path} {
+    set lines {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend lines [list $number $line]
+    }
+    return $lines
+}

@@ -69,7 +69,7 @@ proc rewritten {text path name} {
     set probe [lreplace $body $index $index [lreplace $device $terminal $terminal kdyn]]
     set tied [lreplace $body $index $index [lreplace $device 2 2 VPWR]]
     set ports [dict get $subckt ports]
-    set lines [list "* copies of $name from $path, written by scripts/keeper_probe.tcl"]
+    set lines [list "* copies of $name from $path, written by studies/keeper_probe.tcl"]
     lappend lines ".subckt ${name}_probe [join $ports] dyn kdyn" {*}[lmap words $probe {join $words}] ".ends ${name}_probe"
     lappend lines ".subckt ${name}_tied [join $ports]" {*}[lmap words $tied {join $words}] ".ends ${name}_tied"
     return [dict create ports $ports text [join $lines \n]\n]

@@ -284,7 +284,7 @@ of VDD. X is at the heaviest table load, and the search runs three steps
 of seven widths each up to 6 ns at the CLK slews 0.01, 0.122 and 1.5 ns.
 Every evaluate is judged 5 ns after CLK's rise ends. signoff does not
 judge this entry, because a low pulse on CLK leaves X = CLK & f where it
-was. `tclsh scripts/pulse.tcl` checks it with a second simulation at
+was. `tclsh checks/widths_setups.tcl` checks it with a second simulation at
 ss_n40 and ss_125 for every domino cell, which must be right at the
 Liberty width and wrong at 0.7 of it. The same script simulates the setup
 of otkeep_dand4_1 and otkeep_dao21_1 again at both corners. At a point
@@ -338,9 +338,9 @@ prints the droop of dyn below VDD and the peak of X, each as a share of
 VDD. The library's own bounds are a droop under 10% and a peak of X under
 25% at every corner. signoff runs the deck as the bench noise, and the
 bounds stand as the project's own rows noise_droop_CELL and noise_xpeak_CELL
-in signoff/otkeep.toml, not in the locked specification. The same bounds
-are written as [[goal]] entries too, which signoff 1.6c cannot judge on a
-bench figure, so signoff/pending holds them open with that reason.
+in signoff/otkeep.toml, not in the locked specification. They are not
+[[goal]] entries, because signoff's goals check reads only the figures that
+other checks report and never sees a bench figure (design review DR-19).
 
 Two [[fault]] entries plant the keeper removed against the droop of
 otkeep_dor4_1 and the keeper halved against the droop of otkeep_dor8_2.
@@ -439,14 +439,17 @@ No release is made while it holds a row.
 |---|---|
 | otkeep.tcl | entry point, sources tcl/ into namespace otkeep |
 | tcl/ | catalogue, circuit builder, Euler procedure, placement, routing, Magic drawing, views, and rules.tcl (generated) |
-| scripts/ | the rule-table reader, the cell build run by Magic, the junction report, the orientation study's runner, the pulse-width check, the margins deck generator, the fault matrix, the datasheet bench, the Liberty, TOML and file readers they share, set-up and stage timing |
 | char/ | the characteriser, its Liberty writer and the specify filler |
+| benches/ | the margins, noise and orientation decks, the Tcl that writes the margins and noise decks, and the margins bench's post script |
+| studies/ | the keeper study (keeper.tcl, with keeper_draw.tcl, keeper_faults.tcl, keeper_hand.tcl and keeper_probe.tcl) and the orientation study (orientation.tcl) |
+| checks/ | the project's own checks of what signoff does not judge: widths_setups.tcl, the second simulation of the minimum CLK-low widths and the falling-data setups, and fault_matrix.tcl, the fault matrix of the margin tests |
+| scripts/ | flow steps: the cell build run by Magic, the rule-table reader, set-up, the stage timer, the junction report and the datasheet bench |
+| common/ | the Tcl that the above share: the Liberty, TOML and text readers, the reST writer, the commit reader, the option loop, ngspice sessions, measure parsing and the job pool |
 | cells/, lef/, verilog/, lib/ | committed schematics, LEF abstracts, Verilog models and Liberty at each corner |
 | block/ | the block's structural Verilog, SDC, flow configuration and the scripts that keep and check the library's cells |
 | signoff/ | sign-off configuration, locked limits, the pending list, and study.toml, which lists the study's cells for `signoff extract` and is never signed off |
-| benches/ | the margins bench with its post script, and the orientation bench |
 | reports/ | generated reports, each naming the command and commit that made it |
-| doc/ | design review table, the margin tests, the datasheets, the orientation study and the CI budget |
+| doc/ | design review table, the margin tests, the datasheets, the keeper and orientation studies and the CI budget |
 | tests/ | tcltest suites, cases and fixtures, and the fault patches in tests/faults; tests/study holds the study's suite, run by `make study-test` |
 
 build/ holds GDS, logs and sign-off runs and is never committed.
