@@ -237,6 +237,20 @@ findings follow in the same form.
        hold.
      - The faults check of `signoff run signoff/otkeep.toml` in `make test`
        at 818d65d, and the fault matrix of doc/keeper.rst.
+   * - DR-19
+     - The twelve noise-hold [[goal]] entries named bench figures, which
+       signoff's goals check never reads, so each ended with "this run
+       measured no figure" and stood open under a 'tool:' row of
+       signoff/pending.
+     - blocks the release
+     - The bounds stand only as the library's own spec rows
+       noise_droop_CELL and noise_xpeak_CELL of signoff/otkeep.toml. The
+       goals and their pending row are removed, and signoff's goals check
+       has nothing to judge.
+     - The spec check of `signoff run signoff/otkeep.toml` in `.ci/run` at
+       108b2f2, which judged both rows of every drawn domino cell at every
+       corner, and the faults keeper_removed_noise_hold and
+       keeper_halved_noise_hold of the same run.
 
 The second review's case 2, as it stood before the fix, was run once in a
 probe deck, not kept: otkeep_dand4_1 at ss_n40, every input high in the

@@ -121,7 +121,7 @@ Results
 
 The figures below come from ``make reports``, which ran
 ``tclsh studies/orientation.tcl --out build/study/orientation.txt`` at commit
-25f97f8 and copied the report to reports/orientation.txt.
+108b2f2 and copied the report to reports/orientation.txt.
 
 .. list-table::
    :header-rows: 1
