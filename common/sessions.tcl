@@ -31,9 +31,9 @@ proc start_ngspice {folder deck startup} {
 }
 
 # Fails on the first of runs, {key folder} each in their order, that did
-# not start, failed or wrote to its stderr.log, from the results of
-# run_jobs.  A run that did not start follows a failed one, so the failure
-# is named first.
+# not start, failed, wrote to its stderr.log or has none, from the results
+# of run_jobs.  A run that did not start follows a failed one, so the
+# failure is named first.
 proc check_ngspice {runs results} {
     foreach run $runs {
         lassign $run key folder
@@ -41,13 +41,15 @@ proc check_ngspice {runs results} {
             fail "run $key did not start, because an earlier run failed"
         }
         set errors [file join $folder stderr.log]
-        set stderr ""
-        if {[file exists $errors]} {
-            set stderr [string trim [read_text $errors]]
-        }
         if {[dict get $results $key status]} {
+            # a run whose start failed may have no stderr.log
+            set stderr ""
+            if {[file exists $errors]} {
+                set stderr [string trim [read_text $errors]]
+            }
             fail "ngspice failed ([dict get $results $key message]) in $folder: [lindex [split $stderr \n] 0]"
         }
+        set stderr [string trim [read_text $errors]]
         if {$stderr ne ""} {
             fail "ngspice wrote to stderr: [lindex [split $stderr \n] 0]; see $errors"
         }

@@ -19,6 +19,7 @@ namespace eval ::otkeep::common_test {
     source [file join $root common text_files.tcl]
     source [file join $root common options.tcl]
     source [file join $root common pool.tcl]
+    source [file join $root common sessions.tcl]
 
     proc path {args} {
         variable root
@@ -141,6 +142,50 @@ namespace eval ::otkeep::common_test {
     test common-pool-workers {a count of workers that is not positive fails} -body {
         list [attempt {run_jobs {} 0}] [attempt {run_jobs {} two}]
     } -result {{fail: common: the job pool wants a positive count of workers, not '0'} {fail: common: the job pool wants a positive count of workers, not 'two'}}
+
+    # the ngspice run check
+
+    # Writes a run folder for each {key status stderr} of runs, where stderr
+    # is the text of stderr.log or "none" for no file, and answers the check.
+    proc checked {runs} {
+        set folder [path build tests common checked]
+        file delete -force $folder
+        set list {}
+        set results [dict create]
+        foreach run $runs {
+            lassign $run key status stderr
+            set run_folder [file join $folder $key]
+            file mkdir $run_folder
+            if {$stderr ne "none"} {
+                write_text [file join $run_folder stderr.log] $stderr
+            }
+            lappend list [list $key $run_folder]
+            if {$status ne "unstarted"} {
+                dict set results $key [dict create status $status message "child process exited abnormally" seconds 1.0]
+            }
+        }
+        return [attempt {check_ngspice $list $results; return passed}]
+    }
+
+    test common-ngspice-clean {runs that ended well with an empty stderr.log pass} -body {
+        checked {{one 0 {}} {two 0 {}}}
+    } -result passed
+
+    test common-ngspice-failed {a failed run fails with the first line of its stderr.log} -body {
+        checked {{one 0 {}} {two 1 "deck is broken\nmore"} {three unstarted none}}
+    } -match glob -result {fail: common: ngspice failed (child process exited abnormally) in */checked/two: deck is broken}
+
+    test common-ngspice-stderr {a run that wrote to stderr fails though it ended well} -body {
+        checked {{one 0 "warning: singular matrix"}}
+    } -match glob -result {fail: common: ngspice wrote to stderr: warning: singular matrix; see */checked/one/stderr.log}
+
+    test common-ngspice-no-stderr {a run that ended well but left no stderr.log fails} -body {
+        checked {{one 0 none}}
+    } -match glob -result {fail: common: */checked/one/stderr.log is missing}
+
+    test common-ngspice-not-started {a run with no result fails as not started} -body {
+        checked {{one unstarted none}}
+    } -result {fail: common: run one did not start, because an earlier run failed}
 }
 
 cleanupTests
