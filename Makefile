@@ -19,7 +19,7 @@ JOBS = $(shell nproc)
 
 export PYTHON_EXE
 
-.PHONY: all setup rules cells test unit rebuild extract sim corners char block block-test pulse margins noise faults datasheets study study-test keeper reports signoff
+.PHONY: all setup rules cells test unit rebuild extract sim corners char history history-test block block-test pulse margins noise faults datasheets study study-test keeper reports signoff
 
 all: setup cells
 
@@ -41,6 +41,7 @@ test: setup
 	$(STAGE) unit $(MAKE) --no-print-directory unit
 	$(STAGE) rebuild $(MAKE) --no-print-directory rebuild
 	$(STAGE) char $(MAKE) --no-print-directory char
+	$(STAGE) history $(MAKE) --no-print-directory history-test
 	$(STAGE) block $(MAKE) --no-print-directory block-test
 	$(STAGE) pulse $(MAKE) --no-print-directory pulse
 	$(STAGE) study $(MAKE) --no-print-directory study-test
@@ -98,6 +99,15 @@ corners:
 char: extract
 	tclsh char/characterise.tcl -j $(JOBS) --out build/lib
 
+# the keeper hold of every domino cell at ff_125 from each single held input
+# and each set of all inputs but one, on the netlists of make extract, and
+# the test that the margins bench's history droops the most
+history:
+	tclsh studies/hold_history.tcl -j $(JOBS)
+
+history-test: history
+	tclsh tests/all.tcl tests/history
+
 # every library cell placed and routed by OpenROAD-flow-scripts on sky130hd,
 # from the GDS under build/gds and the committed LEF and tt_27 Liberty
 block:
@@ -136,7 +146,9 @@ keeper: setup
 	tclsh studies/keeper_hand.tcl --cell otkeep_dor4_1 --corner ff_125 --out build/keeper/hand.txt
 	tclsh studies/keeper.tcl -j $(JOBS) --magic "$(MAGIC)"
 
-# committed reports, from source and from the study's run
-reports: study
+# committed reports, from source and from the runs of the study and of the
+# hold-history sweep, which needs the netlists of make extract
+reports: study history
 	tclsh scripts/junctions.tcl reports/junctions.txt
 	cp build/study/orientation.txt reports/orientation.txt
+	cp build/history/sweep.txt reports/hold_history.txt

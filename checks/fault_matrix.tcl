@@ -9,11 +9,19 @@ namespace eval ::otkeep::faults {
         foot_removed tests/faults/foot_removed.patch
     }
 
-    # each margin test with the prefix of its rows
+    # each margin test with the prefix of its rows, the words of its table
+    # and the bench's figure
     variable tests {
         keeper_hold {droop of dyn, %}
+        precharge {dyn as CLK starts to rise, %}
         keeper_contention {contention ratio}
         charge_sharing {charge-sharing peak of X, %}
+    }
+    variable figure_names {
+        keeper_hold droop_pct
+        precharge precharge_pct
+        keeper_contention contention_ratio
+        charge_sharing glitch_pct
     }
 
     # the hand check of the no-keeper droop, with the current that charges
@@ -24,12 +32,17 @@ namespace eval ::otkeep::faults {
     variable hand_swing 0.1
     variable hand_band {0.5 2.0}
 
+    # the noise hold under three histories
+    variable noise_cell otkeep_dor8_2
+    variable noise_corner ff_125
+
     proc fail {message} {
         error "faults: $message"
     }
 }
 
 source [file join $::otkeep::faults::root benches margins_post.tcl]
+source [file join $::otkeep::faults::root benches noise.tcl]
 source [file join $::otkeep::faults::root char models.tcl]
 
 namespace eval ::otkeep::faults {
@@ -39,29 +52,38 @@ namespace eval ::otkeep::faults {
     source [file join $root common toml_reader.tcl]
     source [file join $root common commit.tcl]
     source [file join $root common options.tcl]
+    source [file join $root common sessions.tcl]
 }
 
 # limits
 
-# Answers each [[spec]] row of the margin tests with its figure's limit and
-# corners, and the names of all corners.
-proc ::otkeep::faults::limits {path} {
+# Answers each [[spec]] row of the margin tests with its figure's limits
+# and corners, and the names of all corners, from the limits file and the
+# files that add the library's own rows.
+proc ::otkeep::faults::limits {path args} {
     variable tests
-    set entries [read_toml $path]
-    set corners [lmap values [toml_array $entries corner] {dict get $values name}]
+    set corners [lmap values [toml_array [read_toml $path] corner] {dict get $values name}]
     set rows [dict create]
-    foreach values [toml_array $entries spec] {
-        set name [dict get $values name]
-        set test [lsearch -inline -exact [dict keys $tests] [regsub {_[a-z0-9]+_[0-9]+$} $name ""]]
-        if {$test eq ""} continue
-        if {![dict exists $values max]} {
-            fail "$path: row $name has no max"
+    foreach file [concat [list $path] $args] {
+        foreach values [toml_array [read_toml $file] spec] {
+            set name [dict get $values name]
+            set test [lsearch -inline -exact [dict keys $tests] [regsub {_[a-z0-9]+_[0-9]+$} $name ""]]
+            if {$test eq ""} continue
+            if {![dict exists $values max] && ![dict exists $values min]} {
+                fail "$file: row $name has no max or min"
+            }
+            set where $corners
+            if {[dict exists $values corners]} {
+                set where [dict get $values corners]
+            }
+            set limit [dict create test $test corners $where]
+            foreach key {max min} {
+                if {[dict exists $values $key]} {
+                    dict set limit $key [dict get $values $key]
+                }
+            }
+            dict set rows $name $limit
         }
-        set where $corners
-        if {[dict exists $values corners]} {
-            set where [dict get $values corners]
-        }
-        dict set rows $name [dict create test $test max [dict get $values max] corners $where]
     }
     if {[dict size $rows] == 0} {
         fail "$path has no row of the margin tests"
@@ -71,18 +93,20 @@ proc ::otkeep::faults::limits {path} {
 
 # figures
 
-# Answers a row's figure at its worst corner, the greatest, with that
-# corner, whether it fails its limit at any of its corners, and the corners
-# where it is negative.  A negative figure fails, as signoff fails a lone
-# max met only by being negative.
+# Answers a row's figure at its worst corner, the greatest under a max
+# and the least under a lone min, with that corner, whether it fails its
+# limit at any of its corners, and the corners where it is negative.  A
+# negative figure fails a lone max, as signoff fails a max met only by
+# being negative.
 proc ::otkeep::faults::judge {values row limit} {
+    set least [expr {![dict exists $limit max]}]
     set worst ""
     foreach corner [dict get $limit corners] {
         if {![dict exists $values $row $corner]} {
             fail "row $row has no value at $corner"
         }
         set value [dict get $values $row $corner]
-        if {$worst eq "" || $value > [lindex $worst 0]} {
+        if {$worst eq "" || ($least ? $value < [lindex $worst 0] : $value > [lindex $worst 0])} {
             set worst [list $value $corner]
         }
     }
@@ -90,10 +114,14 @@ proc ::otkeep::faults::judge {values row limit} {
     set negative {}
     foreach corner [dict get $limit corners] {
         set value [dict get $values $row $corner]
-        if {$value > [dict get $limit max] || $value < 0} {
+        if {[dict exists $limit max] && $value > [dict get $limit max]} {
             set failing 1
         }
-        if {$value < 0} {
+        if {[dict exists $limit min] && $value < [dict get $limit min]} {
+            set failing 1
+        }
+        if {!$least && ![dict exists $limit min] && $value < 0} {
+            set failing 1
             lappend negative $corner
         }
     }
@@ -103,7 +131,11 @@ proc ::otkeep::faults::judge {values row limit} {
 # One entry of the matrix.  A figure that fails only by being negative at
 # a corner other than the worst one would read as a catch at the worst
 # corner, so the entry names the corners where it is negative.
-proc ::otkeep::faults::verdict {variant judged} {
+#
+# A keeper-hold entry that passes while the same design fails the
+# precharge row of the cell says so, since its droop counts from VDD and
+# holds the incomplete precharge as well.
+proc ::otkeep::faults::verdict {variant judged {precharge 0}} {
     lassign $judged value corner failing negative
     if {$variant eq "clean"} {
         set words [expr {$failing ? "fails" : "passes"}]
@@ -112,6 +144,9 @@ proc ::otkeep::faults::verdict {variant judged} {
     }
     if {[llength $negative] > 0} {
         append words ", negative at [join $negative {, }]"
+    }
+    if {!$failing && $precharge} {
+        append words ", only the precharge row fails"
     }
     return "[format %.4g $value] at $corner, $words"
 }
@@ -152,13 +187,13 @@ proc ::otkeep::faults::run {folder log args} {
 }
 
 # Answers each corner's bench folder of one design.
-proc ::otkeep::faults::bench_folders {folder variant patch names corners} {
+proc ::otkeep::faults::bench_folders {folder variant patch names corners {bench margins}} {
     set found [dict create]
     foreach corner $corners {
         if {$variant eq "clean"} {
-            set candidates [list [file join $folder spec margins $corner]]
+            set candidates [list [file join $folder spec $bench $corner]]
         } else {
-            set candidates [lmap name $names {file join $folder faults $name run spec margins $corner}]
+            set candidates [lmap name $names {file join $folder faults $name run spec $bench $corner}]
         }
         foreach candidate $candidates {
             if {[file exists [file join $candidate run.log]]} {
@@ -167,7 +202,7 @@ proc ::otkeep::faults::bench_folders {folder variant patch names corners} {
             }
         }
         if {![dict exists $found $corner]} {
-            fail "no signoff run of $variant ([expr {$patch eq {} ? {the clean design} : $patch}]) holds the margins bench at $corner under $folder"
+            fail "no signoff run of $variant ([expr {$patch eq {} ? {the clean design} : $patch}]) holds the $bench bench at $corner under $folder"
         }
     }
     return $found
@@ -176,16 +211,16 @@ proc ::otkeep::faults::bench_folders {folder variant patch names corners} {
 # Answers every corner's figure of each test and cell from the logs of the
 # bench and of its post script, including corners where no row judges it.
 proc ::otkeep::faults::corner_figures {folders corners cells} {
-    variable tests
+    variable figure_names
     set figures [dict create]
     foreach corner $corners {
         set run [dict get $folders $corner]
         set text "[read_text [file join $run run.log]]\n[read_text [file join $run post.log]]"
         foreach cell $cells {
             set short [string range $cell [string length otkeep_] end]
-            set names [list droop_pct_$short contention_ratio_$short glitch_pct_$short]
+            set names [lmap prefix [dict values $figure_names] {string cat $prefix _ $short}]
             set found [::otkeep::margins_post::measures $text $run $names]
-            foreach test [dict keys $tests] name $names {
+            foreach test [dict keys $figure_names] name $names {
                 dict set figures ${test}_$short $corner [dict get $found $name]
             }
         }
@@ -287,9 +322,22 @@ proc ::otkeep::faults::hand_check {run} {
     write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
 
     set log [file join $run run.log]
-    set bench [::otkeep::margins_post::measures [read_text $log] $log [list dyn_start_$short dyn_end_$short]]
-    set start [dict get $bench dyn_start_$short]
-    set end [dict get $bench dyn_end_$short]
+    set count [llength [::otkeep::margins::held $hand_cell]]
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        foreach prefix {droop_pct dyn_rise dyn_settled dyn_end} {
+            lappend names ${prefix}_${short}_$index
+        }
+    }
+    set bench [::otkeep::margins_post::measures [read_text $log] $log $names]
+    set droops {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend droops [dict get $bench droop_pct_${short}_$index]
+    }
+    set index [greatest_index $droops]
+    set start [dict get $bench dyn_settled_${short}_$index]
+    set end [dict get $bench dyn_end_${short}_$index]
+    set step [expr {[dict get $bench dyn_rise_${short}_$index] - $start}]
 
     set conditions [corner_of [file join $root signoff otkeep.limits.toml] $hand_corner]
     set levels {}
@@ -311,22 +359,134 @@ proc ::otkeep::faults::hand_check {run} {
     set capacitance [expr {$hand_current * ([dict get $measures t_end] - [dict get $measures t_start]) / ($vdd * ($hand_swing - 0.001))}]
     set time [fall_time $levels $currents $capacitance]
     set fall [expr {$start - $end}]
-    set ratio [expr {$time / 1e-6}]
+    set span [expr {($::otkeep::margins::hold - $::otkeep::margins::settle) * 1e-9}]
+    set ratio [expr {$time / $span}]
     lassign $hand_band low high
-    return [dict create levels $levels currents $currents capacitance $capacitance time $time \
-        start $start end $end fall $fall ratio $ratio vdd $vdd pass [expr {$ratio >= $low && $ratio <= $high}]]
+    return [dict create levels $levels currents $currents capacitance $capacitance time $time span $span \
+        instance $index step $step start $start end $end fall $fall ratio $ratio vdd $vdd pass [expr {$ratio >= $low && $ratio <= $high}]]
 }
 
-proc ::otkeep::faults::corner_of {path name} {
-    foreach values [toml_array [read_toml $path] corner] {
-        if {[dict get $values name] eq $name} {
-            return [dict create process [dict get $values process] vdd [dict get $values vdd] temp [dict get $values temp]]
+# Answers the place, from 1, of the greatest of values, the first of
+# equals.
+proc ::otkeep::faults::greatest_index {values} {
+    if {[llength $values] == 0} {
+        fail "no value to take the greatest of"
+    }
+    set found 1
+    set index 0
+    foreach value $values {
+        incr index
+        if {$value > [lindex $values $found-1]} {
+            set found $index
         }
     }
-    fail "$path has no \[\[corner\]\] named $name"
+    return $found
+}
+
+# noise hold and history
+
+# Answers a deck of the noise hold of one cell under three histories, each
+# on an instance of its own: the bench's, a DC precharge with every input
+# at VDD/4, and a DC precharge with input held high until gap before CLK
+# rises.
+proc ::otkeep::faults::noise_deck {cell input conditions netlist} {
+    set fast $::otkeep::noise::fast
+    set rise $::otkeep::noise::rise
+    set high [expr {$rise + $fast}]
+    set end [expr {$high + $::otkeep::noise::hold}]
+    set early [expr {$rise - $::otkeep::margins::gap}]
+    set sets [::otkeep::noise::cell $cell]
+    set inputs [dict get $sets inputs]
+    set none [dict create]
+    foreach pin $inputs {
+        dict set none $pin 0
+    }
+    set lines [list "* noise hold of $cell under three histories" {*}[deck_header $conditions [list $netlist]] \
+        $::otkeep::margins::options "vpwr vpwr 0 {vdd}" \
+        "vclk_bench clk_bench 0 pwl(0 {vdd} [ns $::otkeep::noise::fall] {vdd} [ns [expr {$::otkeep::noise::fall + $fast}]] 0 [ns $rise] 0 [ns $high] {vdd})" \
+        "vnoise_bench noise_bench 0 pwl(0 {vdd} [ns $::otkeep::noise::fall] {vdd} [ns [expr {$::otkeep::noise::fall + $fast}]] 0 [ns $::otkeep::noise::noise] 0 [ns [expr {$::otkeep::noise::noise + $fast}]] {vdd/4})" \
+        "vclk_settled clk_settled 0 pwl(0 0 [ns $rise] 0 [ns $high] {vdd})" \
+        "vquarter quarter 0 {vdd/4}" \
+        "vheld held 0 pwl(0 {vdd} [ns $early] {vdd} [ns [expr {$early + $fast}]] {vdd/4})"]
+    set load [dict get $sets load]
+    lappend lines {*}[::otkeep::margins::instance bench $cell $inputs $none noise_bench noise_bench clk_bench $load] \
+        {*}[::otkeep::margins::instance settled $cell $inputs $none quarter quarter clk_settled $load] \
+        {*}[::otkeep::margins::instance held $cell $inputs [dict set none $input 1] held quarter clk_settled $load] \
+        ".tran 10p [ns [expr {$end + 1.0}]] 0 1n"
+    foreach history {bench settled held} {
+        lappend lines ".meas tran dyn_min_$history min v(x$history.dyn) from=[ns $high] to=[ns $end]" \
+            ".meas tran droop_pct_$history param='100*max(vdd-dyn_min_$history,0)/vdd'"
+    }
+    lappend lines .end
+    return [join $lines \n]\n
+}
+
+proc ::otkeep::faults::ns {value} {
+    return [format %.6fn $value]
+}
+
+# Runs the noise hold of the cell under the three histories on the
+# netlists of a clean and a keeper_halved run of signoff's noise bench,
+# and answers the droop of each.
+proc ::otkeep::faults::noise_histories {clean halved} {
+    variable root
+    variable noise_cell
+    variable noise_corner
+    set input [lindex [::otkeep::margins::held $noise_cell] 0 0]
+    set conditions [corner_of [file join $root signoff otkeep.limits.toml] $noise_corner]
+    set found [dict create cell $noise_cell corner $noise_corner input $input]
+    foreach {variant run} [list clean $clean halved $halved] {
+        set netlist [file join $run cells.spice]
+        if {![file exists $netlist]} {
+            fail "$netlist is missing"
+        }
+        set folder [file join $root build faults noise $variant]
+        file delete -force $folder
+        file mkdir $folder
+        write_text [file join $folder main.sp] [noise_deck $noise_cell $input $conditions [file normalize $netlist]]
+        write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+        cd $folder
+        run $folder [file join $folder run.log] ngspice -b main.sp
+        cd $root
+        set log [file join $folder run.log]
+        set measures [::otkeep::margins_post::measures [read_text $log] $log {droop_pct_bench droop_pct_settled droop_pct_held}]
+        foreach history {bench settled held} {
+            dict set found $variant $history [dict get $measures droop_pct_$history]
+        }
+    }
+    return $found
+}
+
+# Answers the greatest of values less the least.
+proc ::otkeep::faults::spread {values} {
+    if {[llength $values] < 2} {
+        fail "a spread needs two values or more, not [llength $values]"
+    }
+    set least [lindex $values 0]
+    set greatest $least
+    foreach value $values {
+        if {$value < $least} {
+            set least $value
+        }
+        if {$value > $greatest} {
+            set greatest $value
+        }
+    }
+    return [expr {$greatest - $least}]
 }
 
 # report
+
+proc ::otkeep::faults::limit_words {limit} {
+    set words {}
+    if {[dict exists $limit min]} {
+        lappend words "at least [dict get $limit min]"
+    }
+    if {[dict exists $limit max]} {
+        lappend words "at most [dict get $limit max]"
+    }
+    return [join $words " and "]
+}
 
 proc ::otkeep::faults::cell_names {path} {
     set names {}
@@ -384,7 +544,7 @@ proc ::otkeep::faults::entries {path} {
     return $found
 }
 
-proc ::otkeep::faults::report {figures limits cells entries hand commit} {
+proc ::otkeep::faults::report {figures limits cells entries hand noise commit} {
     variable tests
     variable variants
     variable hand_cell
@@ -406,13 +566,26 @@ tclsh benches/margins.tcl generates the deck from the catalogue.
 Setup
 -----
 
-Keeper hold starts from a DC point with CLK and every data input high, so
-that dyn and every internal node it can reach are discharged. CLK and the
-inputs fall together at 1 ns, and CLK rises again at 6 ns after a full
-precharge. The figure is the largest fall of dyn below VDD in the next
-microsecond with every input low, in % of VDD. The rise of CLK lifts dyn
-above VDD, and a cell without a keeper may stay there, so its droop can be
-zero.
+Keeper hold starts from the worst legal history of each cell, fixed by its
+physics. The run starts from a DC point in precharge, with CLK low and the
+held inputs high, so that every node has settled. The held inputs fall at
+1 ns and CLK rises 0.3 ns later, the gap of the characteriser's history.
+Where the pull-down has a stack, the inputs below the tops of its stacks
+are held. Their fall drives the floating nodes under the top devices
+negative, and the top devices then conduct from dyn. An OR of single
+devices holds one input, so that its fingers charge the foot to a
+threshold below VDD and few falling fingers couple it down. At CLK's rise
+the foot device pulls the foot to ground and dyn follows through their
+coupling. The inputs of an OR differ only by their place in the layout, so
+each is held in turn on an instance of its own and the greatest droop
+counts. The figure is the largest fall of dyn below VDD in the microsecond
+after CLK reaches VDD, with every input low, in % of VDD. It counts from
+VDD, so it holds an incomplete precharge as well. The precharge figure is
+dyn as CLK starts to rise, the least over the cell's instances, in % of
+VDD. Its row is the library's own, at least 99 at every corner, and names
+an incomplete precharge as such. studies/hold_history.tcl sweeps every
+single input and every set of all inputs but one at ff_125 and keeps the
+choice as a test (reports/hold_history.txt).
 
 Keeper contention follows the characteriser's CLK rise arc. The data
 inputs rise at 1 ns and stay high for 10 ns of precharge, the inputs off
@@ -423,7 +596,10 @@ figure is the slowest path's delay from 50% of CLK to 50% of X over the
 Liberty's cell_rise at the same slew and load, read from
 lib/otkeep__<corner>.lib at full precision.
 
-Charge sharing starts like keeper hold. One ns after CLK rises, the inputs
+Charge sharing starts from a DC point with CLK and every data input high,
+so that dyn and every internal node it can reach are discharged. CLK and
+the inputs fall together at 1 ns, and CLK rises again at 6 ns after a full
+precharge. One ns after CLK rises, the inputs
 of one largest vector that leaves the pull-down off rise with the fastest
 table slew. Each such vector opens the top of a stack above an input that
 stays low, and has its own instance. The figure is the highest v(X) from
@@ -451,7 +627,7 @@ of VDD.
             foreach corner $corners {
                 lappend entry [format %.4g [dict get $figures clean $row $corner]]
             }
-            lappend entry "at most [dict get $limit max] at [join [dict get $limit corners] {, }]"
+            lappend entry "[limit_words $limit] at [join [dict get $limit corners] {, }]"
             lappend body $entry
         }
         lappend lines "$test, $words" "" {*}[table $header $body]
@@ -467,11 +643,13 @@ keeper's width at the same length, and foot_removed fills the channel of every
 foot finger with n diffusion and ties the pull-down's bottom to VGND. All
 three act on every domino cell, the drive-2 cells included. Each entry
 gives the figure at the row's worst corner with that corner, and whether
-the row fails, which catches the fault. A negative figure fails, as it
-fails in signoff, and its entry names the corners where it is negative. The
-matrix is a score. The
-[[fault]] entries of signoff/otkeep.toml, named in the last column, are
-the nine that signoff runs.
+the row fails, which catches the fault. The worst corner of the precharge
+row is its least figure. A negative figure fails a lone max, as it fails
+in signoff, and its entry names the corners where it is negative. A
+keeper-hold entry that passes says so where the precharge row of the same
+design fails. The matrix is a score. The [[fault]] entries of
+signoff/otkeep.toml, named in the last column, are the ten that signoff
+runs.
     }] \n]
     lappend lines ""
     foreach cell $cells {
@@ -479,9 +657,11 @@ the nine that signoff runs.
         set body {}
         foreach {variant patch} $variants {
             set entry [list $variant]
+            set incomplete [lindex [judge [dict get $figures $variant] precharge_$short [dict get $rows precharge_$short]] 2]
             foreach {test words} $tests {
                 set row ${test}_$short
-                lappend entry [verdict $variant [judge [dict get $figures $variant] $row [dict get $rows $row]]]
+                set judged [judge [dict get $figures $variant] $row [dict get $rows $row]]
+                lappend entry [verdict $variant $judged [expr {$test eq "keeper_hold" && $incomplete}]]
             }
             set named {}
             if {[dict exists $entries $variant]} {
@@ -502,33 +682,65 @@ the nine that signoff runs.
     lappend lines "Hand check" "----------" ""
     lappend lines {*}[split [format [string trim {
 The no-keeper droop of %1$s at %2$s is compared once with a hand
-calculation, t = C dV / I summed over the fall of dyn. The rise of CLK
-lifts dyn above VDD, and the off-state current grows steeply above VDD,
-so the calculation follows dyn from the level where the bench's hold
-starts to the level where it ends, in eight steps with 1 / I taken as a
-straight line over each. I is the current that a DC point draws from dyn
-held at each level, with CLK high and the data inputs low, in the
+calculation. It has two parts. At CLK's rise the foot device pulls the
+foot to ground, and dyn takes a step down through their coupling, less the
+lift that CLK gives it through the precharge device. Leakage then pulls dyn
+down for the rest of the hold. The calculation covers the leakage, as
+t = C dV / I summed over the fall of dyn from the level it has settled at
+%7$g ns after CLK reaches VDD to the level where the hold ends, in eight
+steps with 1 / I taken as a straight line over each. It takes the hold
+instance with the greatest droop. I is the current that a DC point draws
+from dyn held at each level, with CLK high and the data inputs low, in the
 keeper_removed netlist that the bench ran. C is the capacitance of dyn
 in the same netlist, from the time that %3$g uA takes to pull dyn from
 99.9%% to %4$g%% of VDD. The calculated time must lie within %5$g and %6$g
-times the bench's microsecond, which a factor of 2 in I or C leaves.
-    }] $hand_cell $hand_corner [expr {$hand_current * 1e6}] [expr {100 * (1 - $hand_swing)}] $low $high] \n]
+times the bench's time for that fall, which a factor of 2 in I or C
+leaves. The step at CLK's rise is given but not calculated.
+    }] $hand_cell $hand_corner [expr {$hand_current * 1e6}] [expr {100 * (1 - $hand_swing)}] $low $high $::otkeep::margins::settle] \n]
     lappend lines ""
     set body {}
     foreach level [dict get $hand levels] current [dict get $hand currents] {
         lappend body [list [format "%.4f V" $level] [format "%.4g pA" [expr {$current * 1e12}]]]
     }
     lappend lines {*}[table {"dyn held at" "off-state current"} $body]
+    set inputs [::otkeep::margins::held $hand_cell]
     lappend lines {*}[table {quantity value} [list \
+        [list "hold instance" "[dict get $hand instance], [join [lindex $inputs [dict get $hand instance]-1] { }] held"] \
         [list "capacitance of dyn, C" [format "%.4g fF" [expr {[dict get $hand capacitance] * 1e15}]]] \
-        [list "bench fall of dyn over 1 us" [format "%.4g mV" [expr {[dict get $hand fall] * 1e3}]]] \
+        [list "bench step of dyn at CLK's rise" [format "%.4g mV" [expr {[dict get $hand step] * 1e3}]]] \
+        [list "bench fall of dyn after it" [format "%.4g mV" [expr {[dict get $hand fall] * 1e3}]]] \
         [list "bench droop below VDD" [format "%.4g %%" [dict get $figures keeper_removed keeper_hold_[string range $hand_cell 7 end] $hand_corner]]] \
-        [list "calculated time for that fall" [format "%.4g us" [expr {[dict get $hand time] * 1e6}]]] \
-        [list "calculated time over 1 us" [format "%.4f" [dict get $hand ratio]]]]]
+        [list "bench time for the fall" [format "%.4g us" [expr {[dict get $hand span] * 1e6}]]] \
+        [list "calculated time for the fall" [format "%.4g us" [expr {[dict get $hand time] * 1e6}]]] \
+        [list "calculated over bench time" [format "%.4f" [dict get $hand ratio]]]]]
     lappend lines [expr {[dict get $hand pass] ? "The check passes." : "The check fails."}] ""
 
+    # noise hold and history
+    lappend lines "Noise hold and history" "----------------------" ""
+    lappend lines {*}[split [format [string trim {
+benches/noise.sp starts its hold from a DC point with CLK and every input
+high, so that dyn and every internal node start discharged, and holds the
+inputs at VDD/4 from 3 ns. Its droop does not depend on that history,
+because the minimum of dyn is the steady balance of the keeper and the
+pull-down with every input at VDD/4, not a step at CLK's rise. This run
+shows it on %1$s at %2$s, for the clean design and with the keeper halved,
+under three histories. The first is the bench's own. In the second, a DC
+point in precharge has every input at VDD/4 and CLK rises at 6 ns. The
+third is the keeper-hold history, a DC point in precharge with input %3$s
+high, falling to VDD/4 %4$g ns before CLK rises. The figure is the droop
+of dyn below VDD over the microsecond after CLK reaches VDD, in %% of VDD.
+    }] [dict get $noise cell] [dict get $noise corner] [dict get $noise input] $::otkeep::margins::gap] \n]
+    lappend lines ""
+    set body {}
+    foreach history {bench settled held} words {"the bench's own" "DC precharge at VDD/4" "keeper-hold history"} {
+        lappend body [list $words [format %.4g [dict get $noise clean $history]] [format %.4g [dict get $noise halved $history]]]
+    }
+    lappend lines {*}[table {history clean keeper_halved} $body]
+    lappend lines [format "The three histories differ by at most %.2g %% of VDD on the clean design and %.2g %% with the keeper halved." \
+        [spread [dict values [dict get $noise clean]]] [spread [dict values [dict get $noise halved]]]] ""
+
     lappend lines "Runs" "----" "" \
-        "``make faults`` at commit $commit read every figure above from the bench logs of the last \`\`signoff run signoff/otkeep.toml\`\`, the clean design from its margins bench and each planted fault from the runs of its \[\[fault\]\] entries, which together cover every corner. It ran the DC points and the current pull of the hand check itself."
+        "``make faults`` at commit $commit read every figure above from the bench logs of the last \`\`signoff run signoff/otkeep.toml\`\`, the clean design from its margins bench and each planted fault from the runs of its \[\[fault\]\] entries, which together cover every corner. It ran the DC points and the current pull of the hand check and the three noise-hold histories itself, the latter on the netlists of signoff's noise bench at [dict get $noise corner] and of its keeper_halved run."
     return [join $lines \n]\n
 }
 
@@ -539,9 +751,10 @@ proc ::otkeep::faults::usage {} {
 proc ::otkeep::faults::main {arguments} {
     variable root
     variable variants
+    variable noise_corner
     set out [file normalize [dict get [read_options $arguments [dict create --out [file join $root doc margins.rst]]] --out]]
     set commit [commit $root]
-    set limits [limits [file join $root signoff otkeep.limits.toml]]
+    set limits [limits [file join $root signoff otkeep.limits.toml] [file join $root signoff otkeep.toml]]
     set cells [cell_names [file join $root signoff otkeep.toml]]
     set entries [entries [file join $root signoff otkeep.toml]]
     set folder [signoff_folder]
@@ -553,10 +766,14 @@ proc ::otkeep::faults::main {arguments} {
         dict set figures $variant [corner_figures [dict get $runs $variant] [dict get $limits corners] $cells]
     }
     set hand [hand_check [dict get $runs keeper_removed $::otkeep::faults::hand_corner]]
-    write_text $out [report $figures $limits $cells $entries $hand $commit]
+    set clean [dict get [bench_folders $folder clean {} {} [list $noise_corner] noise] $noise_corner]
+    set names [fault_names [file join $root signoff otkeep.toml] tests/faults/keeper_halved.patch]
+    set halved [dict get [bench_folders $folder keeper_halved tests/faults/keeper_halved.patch $names [list $noise_corner] noise] $noise_corner]
+    set noise [noise_histories $clean $halved]
+    write_text $out [report $figures $limits $cells $entries $hand $noise $commit]
     puts "wrote $out"
     if {![dict get $hand pass]} {
-        fail "the hand check of the no-keeper droop fails: the calculated time is [format %.4f [dict get $hand ratio]] of the bench's microsecond"
+        fail "the hand check of the no-keeper droop fails: the calculated time is [format %.4f [dict get $hand ratio]] of the bench's time for the fall"
     }
 }
 

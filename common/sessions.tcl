@@ -55,3 +55,20 @@ proc check_ngspice {runs results} {
         }
     }
 }
+
+# the lines that signoff puts before a deck: models, seed, temperature,
+# vdd and the netlists
+proc deck_header {conditions netlists} {
+    set lines [::char::models_section [dict get $conditions process]]
+    lappend lines ".option seed=1" ".temp [dict get $conditions temp]" ".param vdd=[dict get $conditions vdd]"
+    foreach path $netlists {
+        lappend lines ".include $path"
+    }
+    return $lines
+}
+
+# A deck that signoff would run, with the header after its title line.
+proc with_header {deck conditions netlists} {
+    set lines [split $deck \n]
+    return [join [linsert $lines 1 {*}[deck_header $conditions $netlists]] \n]
+}

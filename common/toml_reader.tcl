@@ -103,3 +103,14 @@ proc toml_array {entries name} {
     }
     return $found
 }
+
+# Answers the process, vdd and temp of the [[corner]] of a limits file
+# named name.
+proc corner_of {path name} {
+    foreach values [toml_array [read_toml $path] corner] {
+        if {[dict get $values name] eq $name} {
+            return [dict create process [dict get $values process] vdd [dict get $values vdd] temp [dict get $values temp]]
+        }
+    }
+    fail "$path has no \[\[corner\]\] named $name"
+}

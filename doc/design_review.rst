@@ -251,6 +251,46 @@ findings follow in the same form.
        108b2f2, which judged both rows of every drawn domino cell at every
        corner, and the faults keeper_removed_noise_hold and
        keeper_halved_noise_hold of the same run.
+   * - DR-25
+     - The keeper-hold instances started from a DC point with CLK and every
+       input high, so that the foot was discharged when the hold began. For
+       the OR cells that is the mildest legal history, and signoff read
+       0.0025 % of VDD on dor8_2 at ff_125.
+     - wrong result in a specification figure
+     - The hold starts from each cell's worst legal history (DR-26), with a
+       clock and a held-input source of its own. The charge-sharing and
+       contention instances keep their histories.
+     - The spec check of `signoff run signoff/otkeep.toml` in `.ci/run` at
+       COMMIT, which read 3.30 % on dor8_2 at ff_125, and the fault
+       matrix of doc/margins.rst from the same run.
+   * - DR-26
+     - Two histories do not bound the hold. With one input of dor8_2 held
+       the foot floats higher than with all of them, and in an AND stack
+       the inputs below the top, falling last, drive the stack negative.
+     - wrong result in a specification figure
+     - The history is fixed per cell by physics. A DC precharge holds the
+       inputs below the tops of the stacks high where the pull-down has a
+       stack, and each single input in turn in an OR of single devices,
+       and they fall 0.3 ns before CLK rises. dao21_1 holds A1, the input
+       under its A2 stack's top. The first reading of the rule held B1,
+       its single device, and the sweep refuted it (A1 0.044 % against
+       B1 0.0015 % with the keeper).
+     - tests/history, after the sweep of studies/hold_history.tcl at
+       ff_125 in `.ci/run` at COMMIT, and reports/hold_history.txt. One
+       case is a listed miss, otkeep_dor4_1 as drawn, whose droop from
+       any history is under 0.003 %.
+   * - DR-27
+     - With the foot removed, a held input fights the precharge device, and
+       an incomplete precharge would read as keeper droop.
+     - wrong result in the fault matrix
+     - dyn as CLK starts to rise is a figure of its own with the library's
+       rows precharge_CELL, at least 99 % of VDD at every corner. The
+       droop still counts from VDD. The fault foot_removed_precharge runs
+       the foot removed against precharge_dor8_2, and the fault matrix
+       says where only the precharge row fails.
+     - The spec and faults checks of `signoff run signoff/otkeep.toml` in
+       `.ci/run` at COMMIT, where foot_removed_precharge is caught, and
+       the fault matrix of doc/margins.rst from the same run.
 
 The second review's case 2, as it stood before the fix, was run once in a
 probe deck, not kept: otkeep_dand4_1 at ss_n40, every input high in the

@@ -880,15 +880,6 @@ proc ::otkeep::datasheets::side_area {side lef} {
 
 # runs
 
-proc ::otkeep::datasheets::corner_of {path name} {
-    foreach values [toml_array [read_toml $path] corner] {
-        if {[dict get $values name] eq $name} {
-            return [dict create process [dict get $values process] vdd [dict get $values vdd] temp [dict get $values temp]]
-        }
-    }
-    fail "$path has no \[\[corner\]\] named $name"
-}
-
 # the cells of the library that signoff judges
 proc ::otkeep::datasheets::library_cells {path} {
     foreach entry [read_toml $path] {
@@ -1234,6 +1225,7 @@ proc ::otkeep::datasheets::page {pair results report library library_path areas 
         lappend lines {*}[heading Margins -] "These are the figures of the specification's margin rows in signoff's run, at the corner where each is judged, or at the worst corner." ""
         set rows {}
         foreach {row words limit} [list keeper_hold "keeper hold, droop of dyn (%)" "at most 10 at ff_125" \
+                precharge "precharge, dyn as CLK starts to rise (%)" "at least 99 at every corner, the library's own bound" \
                 keeper_contention "keeper contention, ratio" "at most 1 at ss_n40" \
                 charge_sharing "charge sharing, peak of X (%)" "at most 25 at every corner" \
                 noise_droop "noise hold, droop of dyn (%)" "under 10 at every corner, the library's own bound" \
@@ -1277,7 +1269,7 @@ proc ::otkeep::datasheets::lacking {pair extracted library library_path report} 
     }
     set names [list $cell.area_um2]
     if {[dict get $pair kind] eq "domino"} {
-        foreach row {keeper_hold keeper_contention charge_sharing noise_droop noise_xpeak} {
+        foreach row {keeper_hold precharge keeper_contention charge_sharing noise_droop noise_xpeak} {
             lappend names spec.${row}_[dict get $pair short]
         }
     }

@@ -243,23 +243,6 @@ proc ::otkeep::keeper::ns {value} {
     return [format %.6fn $value]
 }
 
-# the lines that signoff puts before a deck: models, seed, temperature,
-# vdd and the netlists
-proc ::otkeep::keeper::header {conditions netlists} {
-    set lines [::char::models_section [dict get $conditions process]]
-    lappend lines ".option seed=1" ".temp [dict get $conditions temp]" ".param vdd=[dict get $conditions vdd]"
-    foreach path $netlists {
-        lappend lines ".include $path"
-    }
-    return $lines
-}
-
-# A deck that signoff would run, with the header after its title line.
-proc ::otkeep::keeper::with_header {deck conditions netlists} {
-    set lines [split $deck \n]
-    return [join [linsert $lines 1 {*}[header $conditions $netlists]] \n]
-}
-
 # one instance of a subcircuit, each port on the net that connections
 # gives it
 proc ::otkeep::keeper::instance {name subckt ports connections} {
@@ -283,7 +266,7 @@ proc ::otkeep::keeper::supplies {} {
 proc ::otkeep::keeper::current_deck {cell candidates ports conditions netlists} {
     variable levels
     variable options
-    set lines [list "* keeper current of the candidates of otkeep_$cell" {*}[header $conditions $netlists] \
+    set lines [list "* keeper current of the candidates of otkeep_$cell" {*}[deck_header $conditions $netlists] \
         $options "vpwr vpwr 0 {vdd}"]
     set commands [list op]
     set names {}
@@ -317,8 +300,8 @@ proc ::otkeep::keeper::current_deck {cell candidates ports conditions netlists} 
 # path is taken once with each of its inputs rising last, CLK high and
 # the path's other inputs high before.  The run starts from a DC point
 # with CLK and every input high, so that dyn and every internal node start
-# discharged, as in the margins deck; CLK and the low inputs then fall
-# together for a full precharge.
+# discharged, as in the margins deck's charge-sharing instances; CLK and
+# the low inputs then fall together for a full precharge.
 proc ::otkeep::keeper::delay_deck {cell candidates ports conditions netlists} {
     variable load
     variable clock_fall
@@ -331,7 +314,7 @@ proc ::otkeep::keeper::delay_deck {cell candidates ports conditions netlists} {
     set fallen [ns [expr {$clock_fall + $fast}]]
     set sets [::otkeep::margins::vectors otkeep_$cell]
     set lines [list "* delay of the candidates of otkeep_$cell against their tied copies" \
-        {*}[header $conditions $netlists] $options "vpwr vpwr 0 {vdd}" \
+        {*}[deck_header $conditions $netlists] $options "vpwr vpwr 0 {vdd}" \
         "vclk clk 0 pwl(0 {vdd} [ns $clock_fall] {vdd} $fallen 0 [ns $clock_rise] 0 [ns [expr {$clock_rise + $fast}]] {vdd})" \
         "vlow low 0 pwl(0 {vdd} [ns $clock_fall] {vdd} $fallen 0)" \
         "vrise rise 0 pwl(0 {vdd} [ns $clock_fall] {vdd} $fallen 0 [ns $input_rise] 0 [ns [expr {$input_rise + $ramp}]] {vdd})"]

@@ -10,9 +10,11 @@ if {$argc > 0} {
     set suites [file normalize [lindex $argv 0]]
 }
 
-# listed misses: a failing case stays in the suite and is named here
+# listed misses: a failing case stays in its suite and is named in the
+# suite's misses.txt
 set misses {}
-set missfile [file join $here misses.txt]
+set missfile [file join $suites misses.txt]
+set missname [string range $missfile [string length $root]+1 end]
 if {[file exists $missfile]} {
     set channel [open $missfile]
     foreach line [split [read $channel] \n] {
@@ -64,12 +66,12 @@ foreach name $failures {
 foreach name $misses {
     if {$name ni $failures} {
         incr failed
-        puts "FAILED: $name is listed as a miss in tests/misses.txt but passed or does not exist"
+        puts "FAILED: $name is listed as a miss in $missname but passed or does not exist"
     }
 }
 set passed [llength $passes]
 if {$missed > 0} {
-    puts "$missed listed misses (tests/misses.txt)"
+    puts "$missed listed misses ($missname)"
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

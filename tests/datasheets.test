@@ -287,7 +287,7 @@ namespace eval ::otkeep::datasheets_test {
             set report [dict create path report.json figures [dict create otkeep_dor8_2.area_um2 30.0 spec.keeper_hold_dor8_2 1.0]]
             ::otkeep::datasheets::lacking $pair [path ""] $library datasheets_setup_good.lib $report
         }
-    } -match glob -result {{*/tests/cases/otkeep_dor8_2.spice (make extract)} {a cell in datasheets_setup_good.lib (make sim)} {spec.keeper_contention_dor8_2, spec.charge_sharing_dor8_2, spec.noise_droop_dor8_2, spec.noise_xpeak_dor8_2 in report.json (signoff run signoff/otkeep.toml)}}
+    } -match glob -result {{*/tests/cases/otkeep_dor8_2.spice (make extract)} {a cell in datasheets_setup_good.lib (make sim)} {spec.precharge_dor8_2, spec.keeper_contention_dor8_2, spec.charge_sharing_dor8_2, spec.noise_droop_dor8_2, spec.noise_xpeak_dor8_2 in report.json (signoff run signoff/otkeep.toml)}}
 
     # the keeper probe's lines and measures for dor8_2 at 1.8 V
     proc keeper_probe {} {

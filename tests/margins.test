@@ -7,6 +7,7 @@ namespace eval ::otkeep::margins_test {
     namespace import ::tcltest::*
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    uplevel #0 [list source [file join $root char models.tcl]]
     source [file join $root benches margins_post.tcl]
     source [file join $root checks fault_matrix.tcl]
 
@@ -69,6 +70,34 @@ namespace eval ::otkeep::margins_test {
     test margins-vectors-buffer {a cell without a pull-down fails} -body {
         attempt {::otkeep::margins::vectors otkeep_ckdrv_4}
     } -result {fail: margins: otkeep_ckdrv_4 is not a domino cell}
+
+    test margins-held-and {an AND stack holds every input below its top device} -body {
+        list [::otkeep::margins::held otkeep_dand2_1] [::otkeep::margins::held otkeep_dand4_1] [::otkeep::margins::held otkeep_dand4_2]
+    } -result {B {{B C D}} {{B C D}}}
+
+    test margins-held-or {an OR holds each input alone in turn, fingers counted once} -body {
+        list [::otkeep::margins::held otkeep_dor4_1] [::otkeep::margins::held otkeep_dor8_2]
+    } -result {{A B C D} {A B C D E F G H}}
+
+    test margins-held-mixed {a pull-down with a stack holds the inputs below its tops, also beside a single device} -body {
+        list [::otkeep::margins::held otkeep_dao21_1] [::otkeep::margins::held otkeep_dao22_1] [::otkeep::margins::held otkeep_doa22_1]
+    } -result {A1 {{A1 B2}} {{A1 A2}}}
+
+    test margins-held-buffer {a cell without a pull-down fails} -body {
+        attempt {::otkeep::margins::held otkeep_ckdrv_4}
+    } -result {fail: margins: otkeep_ckdrv_4 is not a domino cell}
+
+    test margins-held-name {a name that is not an otkeep cell fails} -body {
+        attempt {::otkeep::margins::held nokit_dand2_1}
+    } -result {fail: margins: nokit_dand2_1 is not an otkeep cell name}
+
+    test margins-hold-input {a held input that the cell lacks fails} -body {
+        attempt {::otkeep::margins::hold dand2_1_1 otkeep_dand2_1 {A B} {C} 0.0005}
+    } -result {fail: margins: otkeep_dand2_1 has no input C to hold}
+
+    test margins-extreme {one measure stands alone, and more nest in the function} -body {
+        list [::otkeep::margins::extreme max {a}] [::otkeep::margins::extreme min {a b c}]
+    } -result {a min(min(a,b),c)}
 
     test margins-deck-current {benches/margins.sp is the deck that benches/margins.tcl writes for the six drawn domino cells} -body {
         variable root
@@ -182,6 +211,54 @@ namespace eval ::otkeep::margins_test {
             [::otkeep::faults::verdict keeper_removed {0.0004625 ff_125 1 ss_125}] \
             [::otkeep::faults::verdict clean {-0.01 tt_27 1 tt_27}]
     } -result {{0.00086 at ff_125, passes} {3.528 at ff_125, not caught} {10.2 at ff_125, caught} {0.0004625 at ff_125, caught, negative at ss_125} {-0.01 at tt_27, fails, negative at tt_27}}
+
+    proc judged_min {corners} {
+        set values [dict create precharge_dor8_2 [dict create tt_27 99.5 ss_n40 98.999 ff_125 99.8]]
+        ::otkeep::faults::judge $values precharge_dor8_2 [dict create min 99 corners $corners]
+    }
+
+    test margins-judge-min {under a lone min the least figure is the worst, and 0.001 under the limit fails, in either order} -body {
+        list [judged_min {tt_27 ss_n40 ff_125}] [judged_min {ff_125 ss_n40 tt_27}] [judged_min {tt_27 ff_125}]
+    } -result {{98.999 ss_n40 1 {}} {98.999 ss_n40 1 {}} {99.5 tt_27 0 {}}}
+
+    test margins-judge-min-negative {a negative figure under a lone min fails as under the min, and is not named negative} -body {
+        ::otkeep::faults::judge [dict create r [dict create a -1]] r [dict create min 99 corners a]
+    } -result {-1 a 1 {}}
+
+    test margins-verdict-precharge {a keeper-hold entry that passes names a failing precharge row, and one that fails does not} -body {
+        list [::otkeep::faults::verdict foot_removed {0.0003 ff_125 0 {}} 1] \
+            [::otkeep::faults::verdict foot_removed {10.3 ff_125 1 {}} 1] \
+            [::otkeep::faults::verdict foot_removed {0.0003 ff_125 0 {}} 0]
+    } -result {{0.0003 at ff_125, not caught, only the precharge row fails} {10.3 at ff_125, caught} {0.0003 at ff_125, not caught}}
+
+    test margins-limits-own {the library's own rows join the locked rows, each with its corners and bound} -body {
+        set limits [::otkeep::faults::limits [path margins_limits.toml] [path margins_own_rows.toml]]
+        list [dict get $limits corners] [dict get $limits rows]
+    } -result {{tt_27 ff_125} {keeper_hold_dor8_2 {test keeper_hold corners ff_125 max 10} precharge_dor8_2 {test precharge corners {tt_27 ff_125} min 99}}}
+
+    test margins-limits-bare {a margin row with neither max nor min fails} -body {
+        attempt {::otkeep::faults::limits [path margins_limits.toml] [path margins_own_rows_bare.toml]}
+    } -match glob -result {fail: faults: *margins_own_rows_bare.toml: row precharge_dor8_2 has no max or min}
+
+    test margins-limit-words {a bound reads as words} -body {
+        list [::otkeep::faults::limit_words {max 10}] [::otkeep::faults::limit_words {min 99}] [::otkeep::faults::limit_words {min 1 max 2}]
+    } -result {{at most 10} {at least 99} {at least 1 and at most 2}}
+
+    test margins-greatest-index {the place of the greatest, in either order, the first of equals} -body {
+        list [::otkeep::faults::greatest_index {10.04 10.06}] [::otkeep::faults::greatest_index {10.06 10.04}] \
+            [::otkeep::faults::greatest_index {1 2 2}] [attempt {::otkeep::faults::greatest_index {}}]
+    } -result {2 1 2 {fail: faults: no value to take the greatest of}}
+
+    test margins-spread {the greatest less the least, in either order} -body {
+        list [format %.6g [::otkeep::faults::spread {4.96 4.958 4.959}]] [format %.6g [::otkeep::faults::spread {4.958 4.96}]] \
+            [attempt {::otkeep::faults::spread {4.96}}]
+    } -result {0.002 0.002 {fail: faults: a spread needs two values or more, not 1}}
+
+    test margins-noise-deck {the noise histories hold the chosen input high until the gap before CLK rises, the others at VDD/4} -body {
+        set deck [::otkeep::faults::noise_deck otkeep_dor8_2 A {process ff vdd 1.95 temp 125} cells.spice]
+        list [lsearch -inline -all [split $deck \n] {xheld *}] [lsearch -inline -all [split $deck \n] {vheld *}] \
+            [llength [lsearch -all [split $deck \n] {.meas tran droop_pct_*}]]
+    } -result {{{xheld held quarter quarter clk_settled quarter quarter quarter quarter quarter 0 0 vpwr vpwr held_x otkeep_dor8_2}} {{vheld held 0 pwl(0 {vdd} 5.700000n {vdd} 5.716667n {vdd/4})}} 3}
 
     test margins-judge-missing {a corner without a value fails} -body {
         attempt {judged keeper_hold_dor4_1 ss_125}

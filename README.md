@@ -150,20 +150,22 @@ does nothing on a second run.
 | command | result |
 |---|---|
 | `make` | set-up, then every cell drawn with its GDS in build/gds and its LEF and schematic in lef/ and cells/ |
-| `make test` | set-up, unit tests, a rebuild of every cell from source into build/, characterisation of every corner into build/lib, the block and its tests, the pulse-width check, the orientation study, `signoff run signoff/otkeep.toml`, the fault matrix into build/faults, and the datasheets into build/datasheets; it prints signoff/pending and the wall time of each stage, and fails when any stage fails |
+| `make test` | set-up, unit tests, a rebuild of every cell from source into build/, characterisation of every corner into build/lib, the hold-history sweep and its tests, the block and its tests, the pulse-width check, the orientation study, `signoff run signoff/otkeep.toml`, the fault matrix into build/faults, and the datasheets into build/datasheets; it prints signoff/pending and the wall time of each stage, and fails when any stage fails |
 | `make rules` | reads the kit's cells again and rewrites tcl/rules.tcl |
 | `make study` | draws otkeep_dao21_1 in both orientations under build/study, extracts them and runs the orientation bench |
 | `make study-test` | the study, then its tests in tests/study |
+| `make history` | after `make extract`, sweeps the held inputs of the keeper-hold history of every domino cell at ff_125 into build/history/sweep.txt |
+| `make history-test` | the sweep, then its tests in tests/history |
 | `make sim CORNERS="tt_27 ss_125"` | extracts the cells and writes lib/ at the named corners, and the specify blocks when tt_27 is one of them |
 | `make corners` | `make sim` at all five corners |
 | `make pulse` | the second simulation of the minimum CLK-low width and the falling-data setup on lib/ |
 | `make margins` | writes benches/margins.sp from the catalogue |
 | `make noise` | writes benches/noise.sp from the catalogue |
 | `make keeper` | draws, extracts and simulates every keeper candidate under build/keeper, runs the keeper fault matrix and the hand check, and writes doc/keeper.rst |
-| `make faults` | after a whole signoff run, tabulates the fault matrix of the margin tests from its bench logs, runs the hand check and writes doc/margins.rst, or the file that `OUT` names |
+| `make faults` | after a whole signoff run, tabulates the fault matrix of the margin tests from its bench logs, runs the hand check and the noise hold under three histories, and writes doc/margins.rst, or the file that `OUT` names |
 | `make datasheets` | after a whole signoff run, simulates the central cells beside their kit cells and writes doc/datasheets, or the folder that `OUT` names |
 | `make block` | places and routes the block with OpenROAD-flow-scripts, checks that it keeps the library's cells, and copies it to build/block |
-| `make reports` | runs the study and rewrites reports/junctions.txt and reports/orientation.txt |
+| `make reports` | after `make extract`, runs the study and the hold-history sweep and rewrites reports/junctions.txt, reports/orientation.txt and reports/hold_history.txt |
 
 ## Drawing a cell in Magic
 
@@ -241,7 +243,10 @@ candidates rather than 255 (design review DR-11).
 Every evaluate arc starts from the slowest legal history. The previous
 evaluate was true, and the inputs stayed high for 10 ns into the
 precharge, so that every internal node charged from dyn through the stack
-before the inputs fell. The margin benches start from the same history.
+before the inputs fell. The contention instances of the margins bench
+start from the same history. Its keeper-hold instances start from each
+cell's worst hold history, and its charge-sharing instances and the noise
+bench from a discharged start (sections Margin tests and Noise hold).
 
 Pin capacitance is the charge drawn through the pin's source over its
 swing while X stays still, at the fourth slew. Energy per arc is the
@@ -318,22 +323,52 @@ benches/margins_post.tcl reads the contention figure's Liberty delay from
 lib/otkeep__<corner>.lib at full precision. `make margins` generates the
 deck from the catalogue.
 
+Keeper hold starts from the worst legal history of each cell, fixed by its
+physics (design review DR-25 and DR-26). A DC point in precharge has the
+held inputs high, and they fall 0.3 ns before CLK rises. Where the
+pull-down has a stack, the inputs below the tops of its stacks are held,
+so that their fall drives the nodes under the top devices negative and the
+top devices conduct from dyn. This gives B, C and D for the AND cells and
+A1 for otkeep_dao21_1. An OR of single devices holds one input, whose
+fingers charge the foot, and at CLK's rise the foot device pulls the foot
+down and dyn with it through their coupling. Each input of an OR is held
+in turn on an instance of its own, and the greatest droop counts. The
+droop counts from VDD as the specification says. dyn as CLK starts to
+rise is a figure of its own, with the library's rows precharge_CELL in
+signoff/otkeep.toml, at least 99% of VDD at every corner, so that an
+incomplete precharge is named as such (DR-27).
+
+`make history` confirms the choice. It holds every single input and every
+set of all inputs but one of each drawn domino cell at ff_125, on the
+netlists of `make extract`, once as drawn and once with the keeper's gate
+tied to VPWR, and writes build/history/sweep.txt. tests/history then
+checks that the bench's history droops at least as far as every other
+subset. `make history-test` runs both, and reports/hold_history.txt holds
+the sweep of the commit that it names.
+
 Three patches in tests/faults plant the faults that the tests must face:
 the keeper removed, the keeper's width halved and the foot removed. The
-nine [[fault]] entries of signoff/otkeep.toml run each patch against one
-row, and the three entries of each patch together run the bench at every
-corner. `make faults` reads those runs and signoff's own run of the clean
-design rather than simulating the same trees again, sets every patch
-against every test on every domino cell with the clean design alongside,
-checks the no-keeper droop of otkeep_dor8_2 against a hand calculation,
-and writes doc/margins.rst, which describes each test and holds every
-figure.
+nine [[fault]] entries of the specification's tests in
+signoff/otkeep.toml run each patch against one row, and the three entries
+of each patch together run the bench at every corner. A tenth,
+foot_removed_precharge, runs the foot removed against the precharge row of
+otkeep_dor8_2, where a held input fights the precharge device hardest.
+`make faults` reads those runs and signoff's own run of the clean design
+rather than simulating the same trees again, sets every patch against
+every test on every domino cell with the clean design alongside, checks
+the no-keeper droop of otkeep_dor8_2 against a hand calculation, runs the
+noise hold of otkeep_dor8_2 under three histories, and writes
+doc/margins.rst, which describes each test and holds every figure.
 
 ## Noise hold
 
 benches/noise.sp holds every input of every drawn domino cell at VDD/4,
 the largest glitch that the specification lets a domino output pass to the
-next stage, through a 1 us evaluate that follows the worst history. It
+next stage, through a 1 us evaluate. The run starts from a DC point with
+CLK and every input high, so that every node starts discharged. The
+history does not matter here, because the least level of dyn is the steady
+balance of the keeper and the pull-down at VDD/4, and doc/margins.rst
+shows the same droop of otkeep_dor8_2 under three histories. The bench
 prints the droop of dyn below VDD and the peak of X, each as a share of
 VDD. The library's own bounds are a droop under 10% and a peak of X under
 25% at every corner. signoff runs the deck as the bench noise, and the
@@ -441,7 +476,7 @@ No release is made while it holds a row.
 | tcl/ | catalogue, circuit builder, Euler procedure, placement, routing, Magic drawing, views, and rules.tcl (generated) |
 | char/ | the characteriser, its Liberty writer and the specify filler |
 | benches/ | the margins, noise and orientation decks, the Tcl that writes the margins and noise decks, and the margins bench's post script |
-| studies/ | the keeper study (keeper.tcl, with keeper_draw.tcl, keeper_faults.tcl, keeper_hand.tcl and keeper_probe.tcl) and the orientation study (orientation.tcl) |
+| studies/ | the keeper study (keeper.tcl, with keeper_draw.tcl, keeper_faults.tcl, keeper_hand.tcl and keeper_probe.tcl), the orientation study (orientation.tcl) and the sweep of the keeper-hold history (hold_history.tcl) |
 | checks/ | the project's own checks of what signoff does not judge: widths_setups.tcl, the second simulation of the minimum CLK-low widths and the falling-data setups, and fault_matrix.tcl, the fault matrix of the margin tests |
 | scripts/ | flow steps: the cell build run by Magic, the rule-table reader, set-up, the stage timer, the junction report and the datasheet bench |
 | common/ | the Tcl that the above share: the Liberty, TOML and text readers, the reST writer, the commit reader, the option loop, ngspice sessions, measure parsing and the job pool |
@@ -450,6 +485,6 @@ No release is made while it holds a row.
 | signoff/ | sign-off configuration, locked limits, the pending list, and study.toml, which lists the study's cells for `signoff extract` and is never signed off |
 | reports/ | generated reports, each naming the command and commit that made it |
 | doc/ | design review table, the margin tests, the datasheets, the keeper and orientation studies and the CI budget |
-| tests/ | tcltest suites, cases and fixtures, and the fault patches in tests/faults; tests/study holds the study's suite, run by `make study-test` |
+| tests/ | tcltest suites, cases and fixtures, and the fault patches in tests/faults; tests/study holds the study's suite, run by `make study-test`, and tests/history the sweep's, run by `make history-test`, with its listed misses in tests/history/misses.txt |
 
 build/ holds GDS, logs and sign-off runs and is never committed.
