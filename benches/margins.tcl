@@ -141,7 +141,7 @@ proc ::otkeep::margins::hold {name cell inputs held load} {
     set high [expr {$rise + $fast}]
     set end [expr {$high + $hold}]
     set dyn "v(xhold_$name.dyn)"
-    return [list [instance hold_$name $cell $inputs $vector held 0 clk_h $load] [list \
+    return [list [instance hold_$name $cell $inputs $vector held 0 clk_h $load] [list ".save $dyn" \
         ".meas tran dyn_rise_$name find $dyn at=[ns $rise]" \
         ".meas tran dyn_start_$name find $dyn at=[ns $high]" \
         ".meas tran dyn_settled_$name find $dyn at=[ns [expr {$high + $settle}]]" \
@@ -222,19 +222,22 @@ proc ::otkeep::margins::deck {cells} {
             incr index
             set name path_${short}_$index
             lappend lines {*}[instance $name $cell $inputs $vector path off clk_c $load]
-            lappend measures ".meas tran contention_delay_${short}_$index trig v(clk_c) val='vdd/2' rise=1 targ v(${name}_x) val='vdd/2' rise=1"
+            lappend measures ".save v(${name}_x)" \
+                ".meas tran contention_delay_${short}_$index trig v(clk_c) val='vdd/2' rise=1 targ v(${name}_x) val='vdd/2' rise=1"
         }
         set index 0
         foreach vector [dict get $sets stacks] {
             incr index
             set name stack_${short}_$index
             lappend lines {*}[instance $name $cell $inputs $vector open low clk_a $load]
-            lappend measures ".meas tran glitch_peak_${short}_$index max v(${name}_x) from=[ns $open] to=[ns $stop]"
+            lappend measures ".save v(${name}_x)" ".meas tran glitch_peak_${short}_$index max v(${name}_x) from=[ns $open] to=[ns $stop]"
         }
         lappend lines ""
     }
     lappend lines "* One transient.  The microsecond of the hold is quiet, so the step may grow" \
         "* to 1 ns, and the edges before it are resolved by the step control." ".tran 10p [ns $stop] 0 1n" ""
+    lappend lines "* Save only the nodes that the measures read.  The 1 us hold of every" \
+        "* instance would otherwise keep every node of every cell at each step." ".save v(clk_c)" ""
     lappend lines "* Droop counts only the fall of dyn below VDD.  The rise of CLK lifts dyn" \
         "* above VDD, where a cell without a keeper may stay for the whole hold." \
         "* dyn as CLK starts to rise shows whether the precharge was complete." \

@@ -132,9 +132,9 @@ proc ::otkeep::faults::judge {values row limit} {
 # a corner other than the worst one would read as a catch at the worst
 # corner, so the entry names the corners where it is negative.
 #
-# A keeper-hold entry that passes while the same design fails the
-# precharge row of the cell says so, since its droop counts from VDD and
-# holds the incomplete precharge as well.
+# A keeper-hold entry of a design that fails the precharge row of the cell
+# says so, since its droop counts from VDD and holds the incomplete
+# precharge as well.
 proc ::otkeep::faults::verdict {variant judged {precharge 0}} {
     lassign $judged value corner failing negative
     if {$variant eq "clean"} {
@@ -145,8 +145,8 @@ proc ::otkeep::faults::verdict {variant judged {precharge 0}} {
     if {[llength $negative] > 0} {
         append words ", negative at [join $negative {, }]"
     }
-    if {!$failing && $precharge} {
-        append words ", only the precharge row fails"
+    if {$precharge} {
+        append words [expr {$failing ? ", and the precharge row fails" : ", only the precharge row fails"}]
     }
     return "[format %.4g $value] at $corner, $words"
 }
@@ -646,8 +646,8 @@ gives the figure at the row's worst corner with that corner, and whether
 the row fails, which catches the fault. The worst corner of the precharge
 row is its least figure. A negative figure fails a lone max, as it fails
 in signoff, and its entry names the corners where it is negative. A
-keeper-hold entry that passes says so where the precharge row of the same
-design fails. The matrix is a score. The [[fault]] entries of
+keeper-hold entry says so where the precharge row of the same design
+fails, since the droop counts from VDD and holds an incomplete precharge. The matrix is a score. The [[fault]] entries of
 signoff/otkeep.toml, named in the last column, are the ten that signoff
 runs.
     }] \n]

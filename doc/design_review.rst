@@ -272,8 +272,8 @@ findings follow in the same form.
        inputs below the tops of the stacks high where the pull-down has a
        stack, and each single input in turn in an OR of single devices,
        and they fall 0.3 ns before CLK rises. dao21_1 holds A1, the input
-       under its A2 stack's top. The first reading of the rule held B1,
-       its single device, and the sweep refuted it (A1 0.044 % against
+       below A2, the top of its stack. The first reading of the rule held
+       B1, its single device, and the sweep refuted it (A1 0.044 % against
        B1 0.0015 % with the keeper).
      - tests/history, after the sweep of studies/hold_history.tcl at
        ff_125 in `.ci/run` at bea3c76, and reports/hold_history.txt. One

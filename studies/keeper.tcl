@@ -384,14 +384,14 @@ proc ::otkeep::keeper::without_contention {deck cell candidates} {
     set kept {}
     set removed 0
     foreach line [split $deck \n] {
-        if {[regexp {^(?:xpath_|cpath_|\.meas tran contention_delay_)} $line]} {
+        if {[regexp {^(?:xpath_|cpath_|\.save v\(path_|\.meas tran contention_delay_)} $line]} {
             incr removed
             continue
         }
         lappend kept $line
     }
-    if {$removed != 3 * $paths * [llength $candidates]} {
-        fail "the margins deck of otkeep_$cell has $removed lines of contention, not three for each of $paths paths of [llength $candidates] candidates"
+    if {$removed != 4 * $paths * [llength $candidates]} {
+        fail "the margins deck of otkeep_$cell has $removed lines of contention, not four for each of $paths paths of [llength $candidates] candidates"
     }
     return [join $kept \n]
 }

@@ -225,11 +225,12 @@ namespace eval ::otkeep::margins_test {
         ::otkeep::faults::judge [dict create r [dict create a -1]] r [dict create min 99 corners a]
     } -result {-1 a 1 {}}
 
-    test margins-verdict-precharge {a keeper-hold entry that passes names a failing precharge row, and one that fails does not} -body {
+    test margins-verdict-precharge {a keeper-hold entry names a failing precharge row, whether it passes or fails} -body {
         list [::otkeep::faults::verdict foot_removed {0.0003 ff_125 0 {}} 1] \
             [::otkeep::faults::verdict foot_removed {10.3 ff_125 1 {}} 1] \
-            [::otkeep::faults::verdict foot_removed {0.0003 ff_125 0 {}} 0]
-    } -result {{0.0003 at ff_125, not caught, only the precharge row fails} {10.3 at ff_125, caught} {0.0003 at ff_125, not caught}}
+            [::otkeep::faults::verdict foot_removed {0.0003 ff_125 0 {}} 0] \
+            [::otkeep::faults::verdict foot_removed {10.3 ff_125 1 {}} 0]
+    } -result {{0.0003 at ff_125, not caught, only the precharge row fails} {10.3 at ff_125, caught, and the precharge row fails} {0.0003 at ff_125, not caught} {10.3 at ff_125, caught}}
 
     test margins-limits-own {the library's own rows join the locked rows, each with its corners and bound} -body {
         set limits [::otkeep::faults::limits [path margins_limits.toml] [path margins_own_rows.toml]]

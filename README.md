@@ -328,8 +328,8 @@ physics (design review DR-25 and DR-26). A DC point in precharge has the
 held inputs high, and they fall 0.3 ns before CLK rises. Where the
 pull-down has a stack, the inputs below the tops of its stacks are held,
 so that their fall drives the nodes under the top devices negative and the
-top devices conduct from dyn. This gives B, C and D for the AND cells and
-A1 for otkeep_dao21_1. An OR of single devices holds one input, whose
+top devices conduct from dyn. This holds B of otkeep_dand2_1, B, C and D
+of the four-input AND cells and A1 of otkeep_dao21_1. An OR of single devices holds one input, whose
 fingers charge the foot, and at CLK's rise the foot device pulls the foot
 down and dyn with it through their coupling. Each input of an OR is held
 in turn on an instance of its own, and the greatest droop counts. The
