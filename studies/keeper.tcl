@@ -339,7 +339,7 @@ proc ::otkeep::keeper::delay_deck {cell candidates ports conditions netlists} {
                     dict set connections X ${name}_x
                     lappend lines [instance $name [dict get $candidate name]$suffix $ports $connections] \
                         "c$name ${name}_x 0 [format %g [expr {$load * 1000.0}]]f"
-                    lappend measures ".meas tran $name trig v(rise) val='vdd/2' td=[ns $clock_rise] rise=1\
+                    lappend measures ".save v(${name}_x)" ".meas tran $name trig v(rise) val='vdd/2' td=[ns $clock_rise] rise=1\
                         targ v(${name}_x) val='vdd/2' td=[ns $clock_rise] rise=1"
                     lappend found $name
                 }
@@ -347,7 +347,7 @@ proc ::otkeep::keeper::delay_deck {cell candidates ports conditions netlists} {
             dict set names $short $variant $found
         }
     }
-    lappend lines ".tran 10p [ns $delay_stop] 0 100p" {*}$measures .end
+    lappend lines ".tran 10p [ns $delay_stop] 0 100p" ".save v(rise)" {*}$measures .end
     return [list [join $lines \n]\n $names]
 }
 
@@ -412,11 +412,14 @@ proc ::otkeep::keeper::session_cost {cell corner count} {
 
 # Answers the deck that runs the parts in one ngspice session, each
 # loaded from its own file and announced by a marker line in the log.
+# Each part's vectors are destroyed once its measures are printed, since
+# the plots of a dor8_2 session at five corners together outgrow the
+# machine's memory.
 proc ::otkeep::keeper::session_deck {title parts folder} {
     set lines [list "* $title" .control]
     foreach part $parts {
         lassign $part name deck commands
-        lappend lines "echo keeper_part $name" "source [file join $folder $name.sp]" {*}$commands
+        lappend lines "echo keeper_part $name" "source [file join $folder $name.sp]" {*}$commands "destroy all"
     }
     lappend lines quit .endc .end
     return [join $lines \n]\n
