@@ -17,6 +17,11 @@ ALL_CORNERS = tt_27 ss_n40 ss_125 ff_n40 ff_125
 CORNERS = $(ALL_CORNERS)
 JOBS = $(shell nproc)
 
+# The keeper study's session of otkeep_dor8_2 at one corner holds its
+# sixteen candidates and takes about 5 GB, and the five corners start
+# together, so three workers keep the study within 24 GB.
+KEEPER_JOBS = 3
+
 export PYTHON_EXE
 
 .PHONY: all setup rules cells test unit rebuild extract sim corners char history history-test block block-test pulse margins noise faults datasheets study study-test keeper reports signoff
@@ -144,7 +149,7 @@ study-test: study
 keeper: setup
 	tclsh studies/keeper_faults.tcl -j $(JOBS) --out build/keeper/faults.txt
 	tclsh studies/keeper_hand.tcl --cell otkeep_dor4_1 --corner ff_125 --out build/keeper/hand.txt
-	tclsh studies/keeper.tcl -j $(JOBS) --magic "$(MAGIC)"
+	tclsh studies/keeper.tcl -j $(KEEPER_JOBS) --magic "$(MAGIC)"
 
 # committed reports, from source and from the runs of the study and of the
 # hold-history sweep, which needs the netlists of make extract

@@ -412,14 +412,13 @@ proc ::otkeep::keeper::session_cost {cell corner count} {
 
 # Answers the deck that runs the parts in one ngspice session, each
 # loaded from its own file and announced by a marker line in the log.
-# Each part's vectors are destroyed once its measures are printed, since
-# the plots of a dor8_2 session at five corners together outgrow the
-# machine's memory.
+# Each part's vectors and circuit are removed once its measures are
+# printed, so that a session holds one part at a time.
 proc ::otkeep::keeper::session_deck {title parts folder} {
     set lines [list "* $title" .control]
     foreach part $parts {
         lassign $part name deck commands
-        lappend lines "echo keeper_part $name" "source [file join $folder $name.sp]" {*}$commands "destroy all"
+        lappend lines "echo keeper_part $name" "source [file join $folder $name.sp]" {*}$commands "destroy all" remcirc
     }
     lappend lines quit .endc .end
     return [join $lines \n]\n
