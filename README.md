@@ -161,7 +161,7 @@ does nothing on a second run.
 | `make pulse` | the second simulation of the minimum CLK-low width and the falling-data setup on lib/ |
 | `make margins` | writes benches/margins.sp from the catalogue |
 | `make noise` | writes benches/noise.sp from the catalogue |
-| `make keeper` | draws, extracts and simulates every keeper candidate under build/keeper, runs the keeper fault matrix and the hand check, and writes doc/keeper.rst |
+| `make keeper` | draws, extracts and simulates every keeper candidate under build/keeper, runs the keeper fault matrix and the hand check, and writes doc/keeper.rst; its sessions run three at a time (`KEEPER_JOBS`), as one of otkeep_dor8_2 takes about 5 GB |
 | `make faults` | after a whole signoff run, tabulates the fault matrix of the margin tests from its bench logs, runs the hand check and the noise hold under three histories, and writes doc/margins.rst, or the file that `OUT` names |
 | `make datasheets` | after a whole signoff run, simulates the central cells beside their kit cells and writes doc/datasheets, or the folder that `OUT` names |
 | `make block` | places and routes the block with OpenROAD-flow-scripts, checks that it keeps the library's cells, and copies it to build/block |
