@@ -233,14 +233,19 @@ proc ::otkeep::faults::corner_figures {folders corners cells} {
 # Answers the cell's subcircuit from a netlist with dyn added as its last
 # port, under the name CELL_dyn.
 proc ::otkeep::faults::with_dyn {text cell path} {
-    if {![regexp -nocase "(?:^|\n)(\\.subckt\\s+$cell\\s\[^\n\]*(?:\n\\+\[^\n\]*)*)(.*?\n\\.ends\[^\n\]*)" $text -> header body]} {
-        fail "$path has no subcircuit $cell"
+    set lines [subcircuit_lines $text $cell $path]
+    set header [lindex $lines 0]
+    set body [lrange $lines 1 end]
+    while {[llength $body] > 0 && [string index [lindex $body 0] 0] eq "+"} {
+        append header [string range [lindex $body 0] 1 end]
+        set body [lrange $body 1 end]
     }
+    set body [join $body \n]
     if {![regexp -line {^\s*\S+ .*\mdyn\M} $body]} {
         fail "$path: $cell has no net dyn"
     }
-    set header [regsub -nocase "^\\.subckt\\s+$cell\\M" [string map {"\n+" ""} $header] ".subckt ${cell}_dyn"]
-    return "$header dyn$body\n"
+    set header [regsub -nocase "^\\.subckt\\s+$cell\\M" $header ".subckt ${cell}_dyn"]
+    return "$header dyn\n$body\n"
 }
 
 # The off-state current into the pull-down, the inverter and the precharge

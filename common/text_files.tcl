@@ -31,3 +31,24 @@ proc read_lines {path} {
     }
     return $lines
 }
+
+# Answers the lines of a netlist's subcircuit cell, from its .subckt line
+# to the first .ends after it, or fails when the netlist has none.
+proc subcircuit_lines {text cell path} {
+    set found {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            if {[regexp -nocase "^\\.subckt\\s+${cell}(?:\\s|\$)" $line]} {
+                set inside 1
+                lappend found $line
+            }
+            continue
+        }
+        lappend found $line
+        if {[regexp -nocase {^\.ends\M} $line]} {
+            return $found
+        }
+    }
+    fail "$path has no subcircuit $cell"
+}

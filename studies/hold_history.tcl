@@ -51,12 +51,9 @@ proc ::otkeep::history::subsets {cell} {
 # with the gate of every device that X drives, the keeper's, on VPWR, so
 # that the keeper is off and its junctions stay.
 proc ::otkeep::history::tied {text cell path} {
-    if {![regexp -nocase "(?:^|\n)(\\.subckt\\s+$cell\\s\[^\n\]*(?:\n\\+\[^\n\]*)*\n.*?\n\\.ends\[^\n\]*)" $text -> subckt]} {
-        fail "$path has no subcircuit $cell"
-    }
     set lines {}
     set count 0
-    foreach line [split $subckt \n] {
+    foreach line [subcircuit_lines $text $cell $path] {
         if {[regexp {^(X\S+\s+\S+\s+)X(\s.*)$} $line -> before after]} {
             set line "${before}VPWR$after"
             incr count

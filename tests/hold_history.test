@@ -56,6 +56,11 @@ namespace eval ::otkeep::hold_history_test {
         list [lindex [split $tied \n] 0] [lsearch -inline -all [split $tied \n] {X2 *}] [llength [split $tied \n]]
     } -result {{.subckt otkeep_dand2_1_tied A B CLK VGND VNB VPB VPWR X} {{X2 VPWR VPWR dyn VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.65}} 11}
 
+    test history-tied-first {the copy ends at the cell's own .ends, before a later subcircuit of a similar name} -body {
+        set tied [::otkeep::history::tied [::otkeep::history::read_text [path history_two_cells.spice]] otkeep_dand2_1 two.spice]
+        split [string trim $tied] \n
+    } -result {{.subckt otkeep_dand2_1_tied A B CLK VGND VNB VPB VPWR X} {X2 VPWR VPWR dyn VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.65} .ends}
+
     test history-tied-no-keeper {a cell with no device gated by X fails} -body {
         attempt {::otkeep::history::tied [::otkeep::history::read_text [path history_no_keeper.spice]] otkeep_dand2_1 no_keeper.spice}
     } -result {fail: history: no_keeper.spice: no device of otkeep_dand2_1 has its gate on X, so it has no keeper to tie off}

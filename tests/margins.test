@@ -289,6 +289,16 @@ namespace eval ::otkeep::margins_test {
             [attempt {::otkeep::faults::fall_time {2.0 1.9} {1e-9} 2e-15}]
     } -result {{fail: faults: a leakage current of 1e-9 or 0 A does not pull dyn down} {fail: faults: the hand check needs two levels or more, each with its current}}
 
+    test margins-with-dyn {dyn joins the ports of the cell's own subcircuit, its continued header joined, and the next subcircuit stays out} -body {
+        set text ".subckt otkeep_dor8_2 A B\n+ X VPWR\nX1 dyn A foot VNB n\n.ends\n.subckt otkeep_dor8_2_other A\nX1 dyn A foot VNB n\n.ends\n"
+        split [string trim [::otkeep::faults::with_dyn $text otkeep_dor8_2 t]] \n
+    } -result {{.subckt otkeep_dor8_2_dyn A B X VPWR dyn} {X1 dyn A foot VNB n} .ends}
+
+    test margins-with-dyn-absent {a netlist without the cell, or a cell without dyn, fails} -body {
+        list [attempt {::otkeep::faults::with_dyn ".subckt other A\nX1 dyn A 0 0 n\n.ends\n" otkeep_dor8_2 t}] \
+            [attempt {::otkeep::faults::with_dyn ".subckt otkeep_dor8_2 A\nX1 n1 A 0 0 n\n.ends\n" otkeep_dor8_2 t}]
+    } -result {{fail: faults: t has no subcircuit otkeep_dor8_2} {fail: faults: t: otkeep_dor8_2 has no net dyn}}
+
     # bench folders of the signoff run
 
     # Build a signoff output folder under build/tests with a run.log at
