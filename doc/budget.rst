@@ -16,56 +16,62 @@ Runs
 ----
 
 The 8-core column is ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean
-clone of main at bea3c76 with shared/ beside it and nothing else running on
-the machine. It ended with SIGNOFF OPEN. The 2-core column is the same
-command at TWOCOMMIT under ``taskset -c 0,1``, with nothing else running on
-the machine. It ended with TWOVERDICT after TWOMINUTES min.
+clone of main at 22b6067 with shared/ beside it and nothing else running on
+the machine. It ended with SIGNOFF OPEN after 22.8 min. The 2-core column
+is the same command at 22b6067 under ``taskset -c 0,1``, with nothing else
+running on the machine. It ended with SIGNOFF OPEN after 64.0 min.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - Stage
-     - 8 cores (s), bea3c76
-     - 2 cores (s), TWOCOMMIT
+     - 8 cores (s), 22b6067
+     - 2 cores (s), 22b6067
    * - unit
-     - 41.0
-     - TWOUNIT
+     - 52.8
+     - 41.4
    * - rebuild
-     - 3.8
-     - TWOREBUILD
+     - 4.7
+     - 3.7
    * - char
-     - 399.7
-     - TWOCHAR
+     - 512.3
+     - 1716.1
    * - history
-     - 15.5
-     - TWOHISTORY
+     - 16.3
+     - 28.3
    * - block
-     - 76.2
-     - TWOBLOCK
+     - 103.9
+     - 114.1
    * - pulse
-     - 102.5
-     - TWOPULSE
+     - 123.2
+     - 356.0
    * - study
-     - 12.2
-     - TWOSTUDY
+     - 11.1
+     - 13.8
    * - signoff
-     - 234.2
-     - TWOSIGNOFF
+     - 295.9
+     - 846.2
    * - faults
-     - 22.8
-     - TWOFAULTS
+     - 28.0
+     - 35.1
    * - datasheets
      - 219.9
-     - TWODATASHEETS
+     - 686.2
    * - whole run
-     - 1127.8, the sum of the stages
-     - TWOSUM, the sum of the stages
+     - 1368.1, the sum of the stages
+     - 3840.9, the sum of the stages
 
 The history stage is new at bea3c76. It runs one ngspice session a domino
 cell, 96 keeper-hold instances in all, and its tests. The signoff stage
 runs a twelfth fault, foot_removed_precharge, and the margins bench holds
 each input of the OR cells in turn, ten more instances of a 1 us hold.
+The same command at bea3c76, before the margins deck saved only its
+measured nodes, took 1127.8 s by the sum of its stages, 41.0, 3.8,
+399.7, 15.5, 76.2, 102.5, 12.2, 234.2, 22.8 and 219.9 s in the order of
+the table. Its char stage, whose code is the same as at 22b6067, took
+399.7 s against 512.3 s, so two runs on this machine differ by up to a
+quarter.
 
 Noise-hold bench
 ----------------
@@ -105,29 +111,33 @@ Against the budget
      - Measured
    * - CI, 2 cores
      - 60 min
-     - TWOMINUTES min at TWOCOMMIT, TWOOVER
+     - 64.0 min at 22b6067, over
    * - CI, 8 cores
      - 30 min
-     - 18.8 min at bea3c76, the sum of the stages
+     - 22.8 min at 22b6067
    * - one cell drawn in Magic
      - 20 s
-     - the seven cells together in 3.8 s, the whole rebuild stage
+     - the seven cells together in 4.7 s, the whole rebuild stage
    * - characterisation, all row cells, one corner, one core
      - 8 min
-     - 10.2 min, over
+     - 13.0 min, over
    * - ORFS block, 8 cores
      - 8 min
-     - 1.3 min, the whole block stage
+     - 1.7 min, the whole block stage
    * - signoff run, 8 cores
      - 10 min
-     - 3.9 min
+     - 4.9 min
 
 The characterisation figure is the sum of the 35 worker times that the
-char stage printed at bea3c76, 3072 s, divided by the five corners. A
-corner takes 249 s for otkeep_dor8_2 and 155 s for otkeep_dand4_2 on
-average, against 73, 52, 46, 35 and 5 s for otkeep_dand4_1,
+char stage printed at 22b6067, 3893 s, divided by the five corners. A
+corner takes 325 s for otkeep_dor8_2 and 189 s for otkeep_dand4_2 on
+average, against 93, 67, 57, 43 and 5 s for otkeep_dand4_1,
 otkeep_dao21_1, otkeep_dor4_1, otkeep_dand2_1 and otkeep_ckdrv_4. The
 workers shared the 8 cores with each other, so a worker alone would take
-less.
+less. At bea3c76 the same sum was 3072 s, 10.2 min a corner.
+
+On 2 cores the characterisation takes 28.6 min, the signoff stage 14.1 min
+and the datasheet bench 11.4 min, so the 2-core run exceeds its budget by
+4 min, against 19 min at 30ec4fa.
 
 Nothing that signoff judges was cut.

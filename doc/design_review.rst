@@ -261,7 +261,7 @@ findings follow in the same form.
        clock and a held-input source of its own. The charge-sharing and
        contention instances keep their histories.
      - The spec check of `signoff run signoff/otkeep.toml` in `.ci/run` at
-       bea3c76, which read 3.30 % on dor8_2 at ff_125, and the fault
+       22b6067, which read 3.30 % on dor8_2 at ff_125, and the fault
        matrix of doc/margins.rst from the same run.
    * - DR-26
      - Two histories do not bound the hold. With one input of dor8_2 held
@@ -276,7 +276,7 @@ findings follow in the same form.
        B1, its single device, and the sweep refuted it (A1 0.044 % against
        B1 0.0015 % with the keeper).
      - tests/history, after the sweep of studies/hold_history.tcl at
-       ff_125 in `.ci/run` at bea3c76, and reports/hold_history.txt. One
+       ff_125 in `.ci/run` at 22b6067, and reports/hold_history.txt. One
        case is a listed miss, otkeep_dor4_1 as drawn, whose droop from
        any history is under 0.003 %.
    * - DR-27
@@ -289,7 +289,7 @@ findings follow in the same form.
        the foot removed against precharge_dor8_2, and the fault matrix
        says where only the precharge row fails.
      - The spec and faults checks of `signoff run signoff/otkeep.toml` in
-       `.ci/run` at bea3c76, where foot_removed_precharge is caught, and
+       `.ci/run` at 22b6067, where foot_removed_precharge is caught, and
        the fault matrix of doc/margins.rst from the same run.
 
 The second review's case 2, as it stood before the fix, was run once in a
