@@ -4,7 +4,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 STAGE = scripts/stage
 
 # base:drive of every cell drawn so far, base:drive:flip for the rejected orientation
-CELLS = dand2:1 dand4:1 dor4:1 dao21:1 ckdrv:4 dand4:2 dor8:2
+CELLS = dand2:1 dand4:1 dor4:1 dao21:1 ckdrv:4 dand4:2 dor8:2 dao22:1 doa22:1
 LIBRARY = $(foreach cell,$(CELLS),otkeep_$(subst :,_,$(cell)))
 
 # the OpenROAD block

@@ -2,7 +2,7 @@ namespace eval ::otkeep::keeper {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # candidates
-    variable cells {dand2_1 dand4_1 dor4_1 dao21_1 dand4_2 dor8_2}
+    variable cells {dand2_1 dand4_1 dor4_1 dao21_1 dand4_2 dor8_2 dao22_1 doa22_1}
     variable forms {single split}
     variable widths {0.84 1.0}
     variable lengths {0.65 0.8 1.0 1.3}

@@ -344,67 +344,160 @@ proc otkeep::span_free {spans span} {
     return 1
 }
 
-# Answers each joined net's trunk and span of regions, and the regions
-# that rise to the channel row.  dyn on the low trunk runs on to the
-# riser right of the CLK column, so its span has no right end.  Under
-# straps dyn must have a single region, which rises in met1 from the top
-# of its n strip to the grid line below row A; its track is metal.
+# Answers each joined net's trunk and span of regions, the regions that
+# rise to the channel row in li and those that climb to it in met1.
+# Three tracks join nets: met1 over the n row (low), li in the channel row
+# (channel) and met1 on the grid line below row A (high).  Each net takes
+# the first track that fits, in that order, and a net that finds none
+# sends the search back to the nets before it.  dyn on the low trunk runs
+# on to the riser right of the CLK column, so its span has no right end,
+# and dyn on the channel trunk leaves through a met1 riser at its
+# rightmost region, which no high trunk may cross.  A region of a high
+# trunk rises to it in li, or climbs in met1 from the top of its n strip
+# where a channel trunk passes over it.  Under straps dyn must have a
+# single region, which climbs to the high line and runs along it to a
+# riser past the last gate; its track is metal.
 proc otkeep::trunks {layout name {under_straps 0}} {
     set regions [dict get $layout regions]
-    set tracks [dict create low {} channel {}]
-    set trunks [dict create]
     set nets {foot dyn}
     foreach net $regions {
         if {$net ni $nets} {
             lappend nets $net
         }
     }
+    set joined [dict create]
+    set fixed [dict create]
     foreach net $nets {
         set indices [lsearch -all $regions $net]
         if {$net eq "dyn" && $under_straps} {
             if {[llength $indices] != 1} {
                 error "otkeep: $name has [llength $indices] dyn regions under the finger straps, and the domino template draws one"
             }
-            dict set trunks dyn [dict create track metal span [list [lindex $indices 0] [lindex $indices 0]] regions $indices]
+            dict set fixed dyn [dict create track metal span [list [lindex $indices 0] [lindex $indices 0]] regions $indices]
             continue
         }
         if {[llength $indices] < 2 && $net ne "dyn"} continue
-        set span [list [lindex $indices 0] [lindex $indices end]]
-        set choices [expr {$net eq "foot" ? {low} : {low channel}}]
-        set placed 0
-        foreach track $choices {
-            set wanted $span
-            if {$net eq "dyn" && $track eq "low"} {
-                set wanted [list [lindex $span 0] 1000000]
-            }
-            if {[span_free [dict get $tracks $track] $wanted]} {
-                dict lappend tracks $track $wanted
-                dict set trunks $net [dict create track $track span $span regions $indices]
-                set placed 1
-                break
-            }
+        dict set joined $net $indices
+    }
+    set trunks [assign_trunks $joined $fixed]
+    if {$trunks eq ""} {
+        error "otkeep: $name needs a fourth trunk to join nets [join [dict keys $joined] {, }], and the domino template draws three"
+    }
+
+    # spans over the channel row, then risers and climbs
+    set covered {}
+    dict for {net trunk} $trunks {
+        if {[dict get $trunk track] in {channel high}} {
+            lappend covered [dict get $trunk span]
         }
-        if {!$placed} {
-            error "otkeep: $name needs a third trunk for net $net, which the domino template does not draw"
+    }
+    set channel_spans {}
+    dict for {net trunk} $trunks {
+        if {[dict get $trunk track] eq "channel"} {
+            lappend channel_spans [dict get $trunk span]
         }
     }
     set rising {}
+    set climbs {}
     dict for {net trunk} $trunks {
-        if {[dict get $trunk track] eq "channel"} {
-            lappend rising {*}[dict get $trunk regions]
+        switch -- [dict get $trunk track] {
+            channel {
+                lappend rising {*}[dict get $trunk regions]
+            }
+            high {
+                foreach region [dict get $trunk regions] {
+                    if {[strictly_inside $channel_spans $region]} {
+                        lappend climbs $region
+                    } else {
+                        lappend rising $region
+                    }
+                }
+            }
+            metal {
+                lappend climbs {*}[dict get $trunk regions]
+            }
         }
     }
-    return [dict create trunks $trunks rising [lsort -integer $rising] channel [dict get $tracks channel]]
+    return [dict create trunks $trunks rising [lsort -integer $rising] climbs [lsort -integer $climbs] covered $covered]
+}
+
+proc otkeep::strictly_inside {spans index} {
+    foreach span $spans {
+        lassign $span low high
+        if {$index > $low && $index < $high} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Answers the first assignment of tracks to the joined nets, in their
+# order, that keeps the rules of otkeep::trunks, or an empty string.
+proc otkeep::assign_trunks {joined trunks} {
+    if {[dict size $joined] == 0} {
+        return $trunks
+    }
+    set net [lindex [dict keys $joined] 0]
+    set indices [dict get $joined $net]
+    set span [list [lindex $indices 0] [lindex $indices end]]
+    foreach track [expr {$net eq "foot" ? {low} : {low channel high}}] {
+        set trunk [dict create track $track span $span regions $indices]
+        if {![trunk_fits $trunks $net $trunk]} continue
+        set result [assign_trunks [dict remove $joined $net] [dict merge $trunks [dict create $net $trunk]]]
+        if {$result ne ""} {
+            return $result
+        }
+    }
+    return ""
+}
+
+proc otkeep::trunk_fits {trunks net trunk} {
+    dict for {other placed} $trunks {
+        if {[trunk_line $trunk] eq [trunk_line $placed]
+                && ![span_free [list [taken_span $other $placed]] [taken_span $net $trunk]]} {
+            return 0
+        }
+        if {[riser_crosses $net $trunk $placed] || [riser_crosses $other $placed $trunk]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# dyn's metal track holds the high line from its climb to its riser
+proc otkeep::trunk_line {trunk} {
+    set track [dict get $trunk track]
+    return [expr {$track eq "metal" ? "high" : $track}]
+}
+
+proc otkeep::taken_span {net trunk} {
+    set span [dict get $trunk span]
+    if {$net eq "dyn" && [dict get $trunk track] in {low metal}} {
+        return [list [lindex $span 0] 1000000]
+    }
+    return $span
+}
+
+# Answers whether dyn's met1 riser from its channel trunk crosses the
+# other trunk on the high line.
+proc otkeep::riser_crosses {net trunk other} {
+    if {$net ne "dyn" || [dict get $trunk track] ne "channel" || [trunk_line $other] ne "high"} {
+        return 0
+    }
+    set riser [lindex [dict get $trunk regions] end]
+    return [expr {![span_free [list [taken_span other $other]] [list $riser $riser]]}]
 }
 
 # Answers whether a gate between the two regions may take its poly
-# contact in the channel row: no region beside it rises and no channel
-# trunk passes over it.
+# contact in the channel row: no region beside it rises or climbs and no
+# trunk passes over it in the channel row.
 proc otkeep::channel_allowed {trunks left right} {
-    if {$left in [dict get $trunks rising] || $right in [dict get $trunks rising]} {
-        return 0
+    foreach region [list $left $right] {
+        if {$region in [dict get $trunks rising] || $region in [dict get $trunks climbs]} {
+            return 0
+        }
     }
-    foreach span [dict get $trunks channel] {
+    foreach span [dict get $trunks covered] {
         lassign $span a b
         if {$left >= $a && $right <= $b} {
             return 0

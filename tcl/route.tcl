@@ -394,6 +394,7 @@ proc otkeep::route_domino {placement} {
     lassign $inverters inverter_p inverter_n
     set layout [dict get $placement layout]
     set trunks [dict get [dict get $placement trunks] trunks]
+    set climbs [dict get [dict get $placement trunks] climbs]
     set joins [dict get $placement joins]
     set tracks [dict get $placement tracks]
     set keepers [dict get $placement keepers]
@@ -458,11 +459,14 @@ proc otkeep::route_domino {placement} {
     set low_y [common_y $n_strips]
     set wire_y $low_y
 
-    # Under straps dyn takes its mcon at the top of its n strip, so the low
-    # row drops as near the rail as it may and runs its wire lower still.
-    if {[dict get $trunks dyn track] eq "metal"} {
-        set dyn_strip [dict get $strips [lindex [dict get $trunks dyn regions] 0]]
-        set dyn_y [round5 [expr {[lindex $dyn_strip 3] - 0.085}]]
+    # A region that climbs takes its mcon at the top of its n strip, so the
+    # low row drops as near the rail as it may and runs its wire lower still.
+    set dropped [expr {[llength $climbs] > 0}]
+    set climb_y [dict create]
+    foreach region $climbs {
+        dict set climb_y $region [round5 [expr {[lindex [dict get $strips $region] 3] - 0.085}]]
+    }
+    if {$dropped} {
         set low_y [round5 [expr {$otkeep::rules::met1_rail_width / 2.0 + [rule met1_space] + 0.115}]]
         foreach strip [lrange $n_strips 1 end] {
             if {$low_y - 0.085 < [lindex $strip 1] - 1e-6} {
@@ -470,8 +474,10 @@ proc otkeep::route_domino {placement} {
             }
         }
         set wire_y [round5 [expr {$low_y - 0.115 + [rule met1_width] / 2.0}]]
-        if {$wire_y + [rule met1_width] / 2.0 + [rule met1_space] > $dyn_y - 0.115 + 1e-6} {
-            error "otkeep: no room over the n row for the low trunk below dyn's contact"
+        dict for {region y} $climb_y {
+            if {$wire_y + [rule met1_width] / 2.0 + [rule met1_space] > $y - 0.115 + 1e-6} {
+                error "otkeep: no room over the n row for the low trunk below the contact of region $region"
+            }
         }
     }
 
@@ -482,7 +488,7 @@ proc otkeep::route_domino {placement} {
     if {[llength $inverters] == 4} {
         set x_strip [round5 [expr {([dict get $inverter_n x] + [dict get [lindex $inverters 3] x]) / 2.0}]]
     }
-    set x_y [expr {[dict get $trunks dyn track] eq "metal" ? [common_y [list $xn]] : $low_y}]
+    set x_y [expr {$dropped ? [common_y [list $xn]] : $low_y}]
     mcon X $x_strip $x_y h
     mcon X $x_keeper $channel v
     met1_path X [list $x_strip $x_y $x_keeper $x_y $x_keeper $channel]
@@ -521,7 +527,8 @@ proc otkeep::route_domino {placement} {
     mcon dyn $x_drop $channel v
     met1_path dyn [list $x_dyn $high_y $x_drop $high_y $x_drop $channel]
 
-    # trunks
+    # trunks, the high one on the grid line below row A
+    set line [round5 [expr {[dict get $rows A] - [lindex $otkeep::rules::pin_grid 3]}]]
     dict for {net trunk} $trunks {
         set xs [lmap region [dict get $trunk regions] {centre_x [dict get $strips $region]}]
         if {$net eq "foot" && $extra_foot ne ""} {
@@ -544,10 +551,28 @@ proc otkeep::route_domino {placement} {
                 met1_path $net [list $leftmost $wire_y $rightmost $wire_y]
             }
         } elseif {[dict get $trunk track] eq "metal"} {
-            set line [round5 [expr {[dict get $rows A] - [lindex $otkeep::rules::pin_grid 3]}]]
             set riser [round5 [expr {[dict get [lindex $gates end] x] + [riser_from_gate]}]]
+            set dyn_y [dict get $climb_y [lindex [dict get $trunk regions] 0]]
             mcon dyn $leftmost $dyn_y h
             met1_path dyn [list $leftmost $dyn_y $leftmost $line $riser $line $riser $high_y $x_dyn $high_y]
+        } elseif {[dict get $trunk track] eq "high"} {
+            foreach region [dict get $trunk regions] {
+                set strip [dict get $strips $region]
+                set x [centre_x $strip]
+                if {[dict exists $climb_y $region]} {
+                    mcon $net $x [dict get $climb_y $region] h
+                    met1_path $net [list $x [dict get $climb_y $region] $x $line]
+                } else {
+                    li $net [lindex $strip 0] [lindex $strip 3] [lindex $strip 2] [expr {$line + 0.085}]
+                    mcon $net $x $line h
+                }
+            }
+            if {[llength $xs] > 1} {
+                met1_path $net [list $leftmost $line $rightmost $line]
+            }
+            if {$net eq "dyn"} {
+                met1_path dyn [list $rightmost $line $rightmost $high_y $x_dyn $high_y]
+            }
         } else {
             set top [expr {$channel + 0.085}]
             foreach region [dict get $trunk regions] {

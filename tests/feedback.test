@@ -1,4 +1,5 @@
 package require tcltest
+package require sha256
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] magic.tcl]
 
@@ -88,7 +89,7 @@ namespace eval ::otkeep::feedback_test {
         set tree [copy keepers]
         set values [run $tree keepers [string map [list @out [file join $tree out]] {
             set failures {}
-            foreach base {dand2 dand4 dor4 dao21} {
+            foreach base {dand2 dand4 dor4 dao21 dao22 doa22} {
                 foreach keeper {0.42/0.65 0.5/0.65 0.6/0.65 0.7/0.65 0.84/0.65 0.9/0.65 0.98/0.65 1.0/0.65
                         0.42/1.0 0.84/1.0 1.0/1.0 0.6/1.5} {
                     if {[catch {otkeep::views [otkeep::cell $base -keeper $keeper] -out @out} message]} {
@@ -100,7 +101,7 @@ namespace eval ::otkeep::feedback_test {
                 lappend failures [list ckdrv 4 [lindex [split $message \n] 0]]
             }
             puts "otkeep-test: [list failures $failures]"
-        }] 240]
+        }] 400]
         return $values
     }
 
@@ -126,6 +127,103 @@ namespace eval ::otkeep::feedback_test {
     test feedback-keepers {every domino cell writes with no feedback across the keeper sizes, and so does ckdrv_4} -body {
         keepers
     } -result {{failures {}}}
+
+    # views against the committed ones
+
+    # Answers the digests of tests/cases/gds_digests.txt, or of the text
+    # given, as a dict by cell.
+    proc read_digests {{text ""}} {
+        variable root
+        if {$text eq ""} {
+            set text [read_text [file join $root tests cases gds_digests.txt]]
+        }
+        set digests [dict create]
+        foreach line [split $text \n] {
+            if {$line eq "" || [string index $line 0] eq "#"} continue
+            if {![regexp {^(otkeep_[a-z0-9_]+) ([0-9a-f]{64})$} $line -> name digest]} {
+                error "gds_digests: unparsed line: $line"
+            }
+            dict set digests $name $digest
+        }
+        if {[dict size $digests] == 0} {
+            error "gds_digests: no cell"
+        }
+        return $digests
+    }
+
+    # Answers each cell whose GDS digest, LEF or schematic differs from
+    # the committed one, with the views that differ.
+    proc changed_views {tree digests} {
+        variable root
+        set changed {}
+        dict for {name digest} $digests {
+            set differ {}
+            set gds [file join $tree build gds $name.gds]
+            if {![file exists $gds] || [sha2::sha256 -hex [::otkeep::test::gds_without_dates $gds]] ne $digest} {
+                lappend differ gds
+            }
+            foreach {view path} [list lef lef/$name.lef schematic cells/$name.spice] {
+                set drawn [file join $tree out $path]
+                if {![file exists $drawn] || [read_text $drawn] ne [read_text [file join $root $path]]} {
+                    lappend differ $view
+                }
+            }
+            if {[llength $differ] > 0} {
+                lappend changed [list $name $differ]
+            }
+        }
+        return $changed
+    }
+
+    # Draws every cell of the digests in a copy of the tree, and answers
+    # the failures and the cells whose views changed.
+    proc unchanged {} {
+        set tree [copy unchanged]
+        set digests [read_digests]
+        set values [run $tree unchanged [string map [list @out [file join $tree out] @cells [list [dict keys $digests]]] {
+            set failures {}
+            foreach name @cells {
+                regexp {^otkeep_(.*)_([0-9]+)$} $name -> base drive
+                if {[catch {otkeep::views [otkeep::cell $base -drive $drive] -out @out} message]} {
+                    lappend failures [list $name [lindex [split $message \n] 0]]
+                }
+            }
+            puts "otkeep-test: [list failures $failures]"
+        }] 300]
+        return [list {*}$values [list changed [changed_views $tree $digests]]]
+    }
+
+    test feedback-unchanged {every drawn cell gives the GDS, LEF and schematic that were committed} -body {
+        unchanged
+    } -result {{failures {}} {changed {}}}
+
+    test feedback-changed-digest {a digest that differs from the drawn GDS names that cell, and a missing GDS too} -body {
+        set digests [read_digests]
+        set name [lindex [dict keys $digests] 0]
+        set other [dict create $name [string repeat 0 64] otkeep_nokit_1 [string repeat 0 64]]
+        lsort [changed_views [file join $::otkeep::feedback_test::work unchanged] $other]
+    } -result {{otkeep_dand2_1 gds} {otkeep_nokit_1 {gds lef schematic}}}
+
+    test feedback-digests-garbled {a garbled digest line fails, and so does a file with no cell} -body {
+        list [catch {read_digests "otkeep_dand2_1 07edec"} message] $message [catch {read_digests "# only a comment"} message] $message
+    } -result {1 {gds_digests: unparsed line: otkeep_dand2_1 07edec} 1 {gds_digests: no cell}}
+
+    # a pull-down of three parallel pairs in series, which no catalogue
+    # entry has
+    test feedback-fourth-trunk {a pull-down that needs a fourth trunk is refused with one line before any cell is drawn} -body {
+        set tree [copy fourth]
+        run $tree fourth {
+            dict set otkeep::catalogue doa222 {
+                kind domino group second nearest o22a_1
+                function {CLK & (A1 | A2) & (B1 | B2) & (C1 | C2)} pulldown {(A1 | A2) & (B1 | B2) & (C1 | C2)}
+                inputs {A1 A2 B1 B2 C1 C2}
+                drives {1 {pulldown 0.65 foot 0.65 precharge 0.42 keeper {single 0.84 0.65} inverter {1.0 0.42} fingers 1}}
+            }
+            set failed [catch {otkeep::cell doa222} message]
+            puts "otkeep-test: [list $failed [llength [split $message \n]] $message]"
+            puts "otkeep-test: [list exists [cellname list exists otkeep_doa222_1]]"
+        }
+    } -result {{1 1 {otkeep: otkeep_doa222_1 needs a fourth trunk to join nets foot, dyn, n1, n2, and the domino template draws three}} {exists 0}}
 
     # dates, on the GDS that feedback-redraw wrote: the library's begin at
     # byte 6 and the structure's at byte 72 each carry 24 bytes of dates

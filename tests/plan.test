@@ -144,9 +144,9 @@ namespace eval ::otkeep::plan_test {
 
     # plans of the central cells
 
-    foreach base {dand2 dand4 dor4 dao21 ckdrv dand4:2 dor8:2} devices {7 9 9 8 10 16 24} \
+    foreach base {dand2 dand4 dor4 dao21 ckdrv dand4:2 dor8:2 dao22 doa22} devices {7 9 9 8 10 16 24 9 9} \
             signals {{A B CLK X} {A B C CLK D X} {A B C CLK D X} {A1 A2 B1 CLK X} {A X}
-                {A B C CLK D X} {A B C CLK D E F G H X}} {
+                {A B C CLK D X} {A B C CLK D E F G H X} {A1 A2 B1 B2 CLK X} {A1 A2 B1 B2 CLK X}} {
         test plan-$base-spacing "the $base plan has shapes and no spacing conflict" -body [list conflicts $base] \
             -result {1 {}}
 
@@ -194,7 +194,7 @@ namespace eval ::otkeep::plan_test {
         return $text
     }
 
-    foreach base {dand2 dand4 dor4 dao21} {
+    foreach base {dand2 dand4 dor4 dao21 dao22 doa22} {
         test plan-$base-cover "the $base pull-down is drawn in the chosen cover's order" -body \
             [list drawn_strips $base] \
             -result [otkeep::strip_text [dict get [otkeep::pulldown_cover [dict get [otkeep::entry $base] pulldown]] strips]]
@@ -308,9 +308,45 @@ namespace eval ::otkeep::plan_test {
         tracks {{dyn A1 n1 A2 foot B1 dyn}}
     } -result {{dyn channel {0 3}} {foot low {2 4}}}
 
-    test plan-trunks-third {doa22's n1 needs a third trunk and is refused} -body {
-        refusal otkeep::trunks [otkeep::strip_layout {{foot A1 n1 B1 dyn B2 n1 A2 foot}}] otkeep_doa22_1
-    } -result {otkeep: otkeep_doa22_1 needs a third trunk for net n1, which the domino template does not draw}
+    # dyn's channel riser would cross n1 on the high track, so dyn takes
+    # the high track and climbs through n1's channel trunk.
+    test plan-trunks-doa22 {doa22's n1 takes the channel trunk and dyn the high track, from which it climbs} -body {
+        set trunks [otkeep::trunks [otkeep::strip_layout {{foot A1 n1 B1 dyn B2 n1 A2 foot}}] test]
+        list [tracks {{foot A1 n1 B1 dyn B2 n1 A2 foot}}] [dict get $trunks climbs] [dict get $trunks rising]
+    } -result {{{dyn high 2} {foot low {0 4}} {n1 channel {1 3}}} 2 {1 3}}
+
+    test plan-trunks-doa22-flip {the rejected doa22 keeps dyn on the channel trunk and n1 climbs to the high track} -body {
+        set trunks [otkeep::trunks [otkeep::strip_layout {{dyn A1 n1 B1 foot B2 n1 A2 dyn}}] test]
+        list [tracks {{dyn A1 n1 B1 foot B2 n1 A2 dyn}}] [dict get $trunks climbs] [dict get $trunks rising]
+    } -result {{{dyn channel {0 4}} {foot low {2 5}} {n1 high {1 3}}} {1 3} {0 4}}
+
+    test plan-trunks-high-rise {on the high track a region under a channel trunk climbs and one clear of it rises in li} -body {
+        set strips {{foot A n1 B dyn C n2 D n1 E foot F n2}}
+        set trunks [otkeep::trunks [otkeep::strip_layout $strips] test]
+        list [tracks $strips] [dict get $trunks climbs] [dict get $trunks rising]
+    } -result {{{dyn high 2} {foot low {0 5 7}} {n1 channel {1 4}} {n2 high {3 6}}} {2 3} {1 4 6}}
+
+    test plan-trunks-fourth {a pull-down of three parallel pairs in series needs a fourth trunk and is refused} -body {
+        set cover [otkeep::pulldown_cover {(A1 | A2) & (B1 | B2) & (C1 | C2)}]
+        list [otkeep::strip_text [dict get $cover strips]] \
+            [refusal otkeep::trunks [otkeep::strip_layout [dict get $cover strips]] otkeep_doa222_1]
+    } -result {{foot A1 n1 B1 n2 C1 dyn C2 n2 B2 n1 A2 foot} {otkeep: otkeep_doa222_1 needs a fourth trunk to join nets foot, dyn, n1, n2, and the domino template draws three}}
+
+    # dyn's channel trunk over regions 0 and 4 rises at region 4
+    proc crosses {high} {
+        set dyn {track channel span {0 4} regions {0 4}}
+        set other [dict create track high span $high regions $high]
+        return [list [otkeep::riser_crosses dyn $dyn $other] [otkeep::trunk_fits [dict create n1 $other] dyn $dyn] \
+            [otkeep::trunk_fits [dict create dyn $dyn] n1 $other]]
+    }
+
+    test plan-trunks-riser {a high trunk that reaches dyn's channel riser does not fit, in either order, and one that stops short fits} -body {
+        list [crosses {1 3}] [crosses {1 4}] [crosses {4 6}] [crosses {5 6}]
+    } -result {{0 1 1} {1 0 0} {1 0 0} {0 1 1}}
+
+    test plan-trunks-riser-other {a net other than dyn on the channel trunk has no riser to cross} -body {
+        otkeep::riser_crosses n2 {track channel span {0 4} regions {0 4}} {track high span {4 6} regions {4 6}}
+    } -result 0
 
     # n1 ends at region 2 and foot starts at region 3, so both fit on the
     # low trunk, while n2 overlaps foot and joins dyn's channel trunk.
