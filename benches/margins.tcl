@@ -32,8 +32,10 @@ proc ::otkeep::margins::short {cell} {
     return [string range $cell [string length otkeep_] end]
 }
 
-# The data vectors of each test.  Contention takes every single enabling
-# path and charge sharing every stack, as the characteriser defines them.
+# The data vectors of each test.  Contention takes every minimal path and
+# charge sharing every stack, as the characteriser defines them.  The
+# Liberty delay that a contention ratio divides by is that of the slowest
+# single path, which also opens the tops of other stacks.
 proc ::otkeep::margins::vectors {cell} {
     if {![regexp {^otkeep_([a-z0-9]+)_([0-9]+)(?:_[a-z0-9_]+)?$} $cell -> base drive]} {
         error "margins: $cell is not an otkeep cell name"
@@ -44,7 +46,7 @@ proc ::otkeep::margins::vectors {cell} {
     }
     set inputs [dict get $entry inputs]
     set tree [::otkeep::parse_expression [dict get $entry pulldown]]
-    return [dict create inputs $inputs paths [::char::single_paths $tree $inputs] stacks [::char::stacks $tree $inputs] \
+    return [dict create inputs $inputs paths [::char::minimal_paths $tree $inputs] stacks [::char::stacks $tree $inputs] \
         load [lindex [dict get $::char::loads [::otkeep::nearest $base $drive]] 0]]
 }
 

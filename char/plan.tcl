@@ -82,21 +82,48 @@ proc char::sensitising {tree inputs pin} {
     return $found
 }
 
-# Answers the single enabling paths, the vectors that make the pull-down
-# conduct and stop doing so when any high input falls, and the stacks, the
-# largest vectors that leave it off, each of which opens the top of a
-# stack above an input that stays low.
-proc char::single_paths {tree inputs} {
+# Answers the minimal paths, the vectors that make the pull-down conduct
+# and stop doing so when any high input falls, and the single paths, the
+# enabling vectors that hold one minimal path alone.  A single path may
+# hold high inputs off its path that open the top of another stack, whose
+# internal nodes then load dyn.  In an OR every second high input closes a
+# second path, so its single paths are its minimal ones (design review
+# DR-11).  The stacks are the largest vectors that leave the pull-down
+# off, each of which opens the top of a stack above an input that stays
+# low.
+proc char::minimal_paths {tree inputs} {
     set found {}
     foreach vector [vectors $inputs] {
         if {![truth $tree $vector]} continue
-        set single 1
+        set minimal 1
         foreach pin $inputs {
             if {[dict get $vector $pin] && [truth $tree [dict merge $vector [list $pin 0]]]} {
-                set single 0
+                set minimal 0
             }
         }
-        if {$single} {
+        if {$minimal} {
+            lappend found $vector
+        }
+    }
+    return $found
+}
+
+proc char::single_paths {tree inputs} {
+    set minimal [minimal_paths $tree $inputs]
+    set found {}
+    foreach vector [vectors $inputs] {
+        if {![truth $tree $vector]} continue
+        set held 0
+        foreach path $minimal {
+            set inside 1
+            foreach pin $inputs {
+                if {[dict get $path $pin] && ![dict get $vector $pin]} {
+                    set inside 0
+                }
+            }
+            incr held $inside
+        }
+        if {$held == 1} {
             lappend found $vector
         }
     }

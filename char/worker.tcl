@@ -451,10 +451,13 @@ proc char::pick_rounds {plans} {
     return $rounds
 }
 
-# Runs the pick at the slowest slew and the lightest load and answers by
-# cell and arc the delay of each candidate, in the order of the arc's
-# sides.  When no arc has more than one candidate, no transient runs and
-# the answer is empty.
+# Runs the pick at the fastest slew and the lightest load, where the
+# cell's own delay dominates, and answers by cell and arc the delay of
+# each candidate, in the order of the arc's sides.  At the slowest slew
+# the input ramp hides the side states' differences, and an AND-OR took
+# a side state there that was 5% faster than another at the fastest slew.
+# When no arc has more than one candidate, no transient runs and the
+# answer is empty.
 proc char::pick_delays {sessionName layout vdd plans counts window} {
     upvar $sessionName session
     variable slews
@@ -463,7 +466,7 @@ proc char::pick_delays {sessionName layout vdd plans counts window} {
     set started [clock milliseconds]
     set picked {}
     for {set round 0} {$round < $rounds} {incr round} {
-        lappend picked {*}[settled_run session $layout $vdd [list ::char::PickJobs $plans $counts [lindex $slews end] $pins $round] $window "the side-state pick"]
+        lappend picked {*}[settled_run session $layout $vdd [list ::char::PickJobs $plans $counts [pick_slew $slews] $pins $round] $window "the side-state pick"]
     }
     puts [dict get $session log] "# side-state pick of $rounds rounds: [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     set delays {}
@@ -484,6 +487,13 @@ proc char::pick_delays {sessionName layout vdd plans counts window} {
         incr index
     }
     return $delays
+}
+
+proc char::pick_slew {slews} {
+    if {[llength $slews] == 0} {
+        error "char: no slew to pick at"
+    }
+    return [tcl::mathfunc::min {*}$slews]
 }
 
 # Answers the side state of each arc, its only candidate or the one of
@@ -674,7 +684,7 @@ proc char::run_corner {corner plans folder extracted} {
         dict set results cells $name leakage_mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
     }
 
-    # slowest side state of each arc at the slowest slew and lightest load
+    # slowest side state of each arc at the fastest slew and lightest load
     set delays [pick_delays session $layout $vdd $plans $counts $window]
     foreach plan $plans {
         set name [dict get $plan name]

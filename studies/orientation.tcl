@@ -5,7 +5,7 @@ foreach part {catalogue circuit euler} {
 }
 source [file join $root common commit.tcl]
 
-set base dao21
+set bases {dao21 doa22}
 set drive 1
 set tolerance 0.10
 set bench [file join $root benches orientation.sp]
@@ -150,6 +150,18 @@ proc bench_setting {text pattern what} {
     return $value
 }
 
+# The bench must charge each cell's dyn through its own instance, since a
+# copied line that instantiates the other cell would pass unnoticed.
+proc bench_instance {text cell node} {
+    set found [regexp -all -inline -line -- "^x\\w+\\s.*\\s$node\\s+(\\S+)\\s*\$" $text]
+    if {[llength $found] != 2} {
+        fail "benches/orientation.sp has [expr {[llength $found] / 2}] instances on $node, the study takes one"
+    }
+    if {[lindex $found 1] ne $cell} {
+        fail "benches/orientation.sp puts [lindex $found 1] on $node, not $cell"
+    }
+}
+
 # one batch run with signoff's start-up file
 proc simulate {bench folder} {
     if {[auto_execok ngspice] eq ""} {
@@ -178,7 +190,7 @@ proc simulate {bench folder} {
 
 # Every line of the log must be a measure, a showmod parameter or a known
 # note, so that no error or second analysis is read past.
-proc read_log {text path} {
+proc read_log {text path names} {
     set number $::number
     set notes {
         {^Circuit: }
@@ -220,7 +232,7 @@ proc read_log {text path} {
             }
         }
         if {$known} continue
-        if {$section eq "measures" && [regexp {^(\w+) +=\s+(\S+)$} $line -> name value]} {
+        if {$section eq "measures" && [regexp {^(\w+) *=\s+(\S+)$} $line -> name value]} {
             if {![string is double -strict $value]} {
                 fail "measure $name $value in $path"
             }
@@ -240,7 +252,7 @@ proc read_log {text path} {
     if {[llength $temperatures] != 1} {
         fail "$path holds [llength $temperatures] analyses, the bench runs one"
     }
-    foreach name {t10_chosen t90_chosen t10_flip t90_flip c_dyn_chosen_ff c_dyn_flip_ff} {
+    foreach name $names {
         if {![dict exists $measures $name]} {
             fail "measure $name is missing from $path"
         }
@@ -299,37 +311,40 @@ proc junction_capacitance {terminals parameters kelvin low high} {
 }
 
 proc main {arguments} {
-    global root base drive tolerance bench folder
+    global root bases drive tolerance bench folder
     if {[llength $arguments] != 2 || [lindex $arguments 0] ne "--out"} {
         fail "usage: tclsh studies/orientation.tcl --out REPORT"
     }
     set out [file normalize [lindex $arguments 1]]
     set made "made by tclsh studies/orientation.tcl [join $arguments] at commit [commit $root]"
-
-    # cells and their strips
-    set expression [dict get [otkeep::entry $base] pulldown]
-    set cell [otkeep::full_name $base $drive]
-    set orientations [list chosen $cell best flip ${cell}_flip flip]
+    set benchtext [read_text $bench]
 
     # netlists with dyn as a port
     file delete -force $folder
     file mkdir $folder
-    foreach {orientation name orient} $orientations {
-        set cover($orientation) [otkeep::pulldown_cover $expression $orient]
-        set netlist($orientation) [read_netlist [file join $root build extracted $name.spice] $name]
-        check_strip $name $netlist($orientation) $cover($orientation)
-        set patched [regsub -line -nocase "^\\.subckt\\s+$name\\s.*\$" [dict get $netlist($orientation) text] "& dyn"]
-        write_text [file join $folder $name.spice] $patched
-    }
+    set names {}
+    foreach base $bases {
+        set expression [dict get [otkeep::entry $base] pulldown]
+        set cell [otkeep::full_name $base $drive]
+        set orientations($base) [list chosen $cell best flip ${cell}_flip flip]
+        foreach {orientation name orient} $orientations($base) {
+            set cover($base,$orientation) [otkeep::pulldown_cover $expression $orient]
+            set netlist($base,$orientation) [read_netlist [file join $root build extracted $name.spice] $name]
+            check_strip $name $netlist($base,$orientation) $cover($base,$orientation)
+            set patched [regsub -line -nocase "^\\.subckt\\s+$name\\s.*\$" [dict get $netlist($base,$orientation) text] "& dyn"]
+            write_text [file join $folder $name.spice] $patched
+            bench_instance $benchtext $name dyn_${base}_$orientation
+            lappend names t10_${base}_$orientation t90_${base}_$orientation c_dyn_${base}_${orientation}_ff
+        }
 
-    # The hand calculation covers only the pull-down junctions and the wires,
-    # so everything else on dyn must match.
-    if {[dyn_neighbours $netlist(chosen)] ne [dyn_neighbours $netlist(flip)]} {
-        fail "the devices on dyn differ between the orientations beyond the pull-down junctions, which the hand calculation does not cover"
+        # The hand calculation covers only the pull-down junctions and the
+        # wires, so everything else on dyn must match.
+        if {[dyn_neighbours $netlist($base,chosen)] ne [dyn_neighbours $netlist($base,flip)]} {
+            fail "the devices on dyn of $cell differ between the orientations beyond the pull-down junctions, which the hand calculation does not cover"
+        }
     }
 
     # bench settings
-    set benchtext [read_text $bench]
     set section [bench_setting $benchtext {^\.lib\s+\S+\s+(\w+)\s*$} "model section"]
     set vdd [bench_setting $benchtext {^\.param\s+vdd=([0-9.]+)} "vdd"]
     set fractions {}
@@ -345,7 +360,7 @@ proc main {arguments} {
     set high [expr {$top * $vdd}]
 
     # simulation
-    set results [read_log [simulate $bench $folder] [file join $folder run.log]]
+    set results [read_log [simulate $bench $folder] [file join $folder run.log] $names]
     set measures [dict get $results measures]
     set parameters [dict get $results parameters]
     set celsius [dict get $results temperature]
@@ -356,36 +371,46 @@ proc main {arguments} {
     lappend lines [format "C of dyn is the charge that a current source puts on dyn from %g%% to %g%% of VDD, divided by that swing" \
         [expr {$bottom * 100}] [expr {$top * 100}]]
 
-    # each orientation
-    foreach {orientation name orient} $orientations {
-        set simulated($orientation) [dict get $measures c_dyn_${orientation}_ff]
-        set terminals [dyn_terminals $name $netlist($orientation)]
-        set junction($orientation) [junction_capacitance $terminals $parameters $kelvin $low $high]
-        set wire($orientation) [expr {[wire_capacitance $netlist($orientation)] * 1e15}]
-        set described [lmap terminal $terminals {
-            lassign $terminal input which square perimeter
-            format "%s %s %s um2 %s um" $input $which $square $perimeter
-        }]
-        lappend lines "" "$orientation orientation"
-        lappend lines [format "  %-22s%s" cell $name]
-        lappend lines [format "  %-22s%s" strip [otkeep::strip_text [dict get $cover($orientation) strips]]]
-        lappend lines [format "  %-22s%d" "dyn regions" [dict get $cover($orientation) dyn]]
-        lappend lines [format "  %-22s%.4f fF" "C of dyn" $simulated($orientation)]
-        lappend lines [format "  %-22s%s" "dyn junctions" [join $described ", "]]
-        lappend lines [format "  %-22s%.4f fF, area %.4f fF, sidewall %.4f fF, gate edge %.4f fF" "junction C" {*}$junction($orientation)]
-        lappend lines [format "  %-22s%.4f fF" "wire C" $wire($orientation)]
+    foreach base $bases {
+        set cell [lindex $orientations($base) 1]
+
+        # each orientation
+        foreach {orientation name orient} $orientations($base) {
+            set simulated($orientation) [dict get $measures c_dyn_${base}_${orientation}_ff]
+            set terminals [dyn_terminals $name $netlist($base,$orientation)]
+            set junction($orientation) [junction_capacitance $terminals $parameters $kelvin $low $high]
+            set wire($orientation) [expr {[wire_capacitance $netlist($base,$orientation)] * 1e15}]
+            set described [lmap terminal $terminals {
+                lassign $terminal input which square perimeter
+                format "%s %s %s um2 %s um" $input $which $square $perimeter
+            }]
+            lappend lines "" "$cell $orientation orientation"
+            lappend lines [format "  %-22s%s" cell $name]
+            lappend lines [format "  %-22s%s" strip [otkeep::strip_text [dict get $cover($base,$orientation) strips]]]
+            lappend lines [format "  %-22s%d" "dyn regions" [dict get $cover($base,$orientation) dyn]]
+            lappend lines [format "  %-22s%.4f fF" "C of dyn" $simulated($orientation)]
+            lappend lines [format "  %-22s%s" "dyn junctions" [join $described ", "]]
+            lappend lines [format "  %-22s%.4f fF, area %.4f fF, sidewall %.4f fF, gate edge %.4f fF" "junction C" {*}$junction($orientation)]
+            lappend lines [format "  %-22s%.4f fF" "wire C" $wire($orientation)]
+        }
+
+        # hand calculation against simulation
+        set difference [expr {$simulated(flip) - $simulated(chosen)}]
+        set junctions [expr {[lindex $junction(flip) 0] - [lindex $junction(chosen) 0]}]
+        set wires [expr {$wire(flip) - $wire(chosen)}]
+        set hand [expr {$junctions + $wires}]
+        if {$hand == 0} {
+            fail "the hand calculation finds no difference between the orientations of $cell"
+        }
+        lappend lines "" "$cell hand calculation"
+        lappend lines [format "  %-22s%.4f fF, junctions %.4f fF and wire %.4f fF" "hand difference" $hand $junctions $wires]
+        lappend lines [format "  %-22s%.4f fF" "simulated difference" $difference]
+        lappend lines [format "  %-22s%.4f, allowed %.2f to %.2f" ratio [expr {$difference / $hand}] [expr {1 - $tolerance}] [expr {1 + $tolerance}]]
     }
 
-    # hand calculation against simulation
-    set difference [expr {$simulated(flip) - $simulated(chosen)}]
-    set junctions [expr {[lindex $junction(flip) 0] - [lindex $junction(chosen) 0]}]
-    set wires [expr {$wire(flip) - $wire(chosen)}]
-    set hand [expr {$junctions + $wires}]
-    if {$hand == 0} {
-        fail "the hand calculation finds no difference between the orientations"
-    }
+    # the model of every hand calculation
     dict with parameters {}
-    lappend lines "" "hand calculation"
+    lappend lines "" "junction model"
     lappend lines [format "  %-22s%s" model "sky130_fd_pr__nfet_01v8 of section $section, printed by showmod in the same run"]
     lappend lines [format "  %-22scjs %s F/m2, mjs %s, pbs %s V, tcj %s /K, tpb %s V/K" area $cjs $mjs $pbs $tcj $tpb]
     lappend lines [format "  %-22scjsws %s F/m, mjsws %s, pbsws %s V, tcjsw %s /K, tpbsw %s V/K" sidewall $cjsws $mjsws $pbsws $tcjsw $tpbsw]
@@ -394,14 +419,13 @@ proc main {arguments} {
     set included [expr {$permod ? "include the gate edge (permod 1), so the sidewall takes P - W" : "leave the gate edge out (permod 0), so the sidewall takes P"}]
     lappend lines [format "  %-22spd and ps %s" perimeter $included]
     lappend lines [format "  %-22sW - 2 dwj + xw at cjswgs, with dwj %s m and xw %s m" "gate edge width" $dwj $xw]
-    lappend lines [format "  %-22s%.4f fF, junctions %.4f fF and wire %.4f fF" "hand difference" $hand $junctions $wires]
-    lappend lines [format "  %-22s%.4f fF" "simulated difference" $difference]
-    lappend lines [format "  %-22s%.4f, allowed %.2f to %.2f" ratio [expr {$difference / $hand}] [expr {1 - $tolerance}] [expr {1 + $tolerance}]]
     write_text $out [join $lines \n]\n
     puts "wrote [lindex $arguments 1]"
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr $message
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

@@ -297,10 +297,9 @@ proc otkeep::pitch {left right} {
 # (a diffusion node between or beside gates) and gates.  The foot device
 # shares the last region when the last strip ends in foot, and otherwise
 # stands on its own diffusion with a region of its own.  Nets with more
-# than one region are joined by trunks: met1 over the n row (low) or li
-# in the channel row (channel), which the net's regions reach by li
-# risers.  The region beside the foot device cannot rise past the CLK
-# contact, so foot always takes the low trunk.
+# than one region are joined by trunks, which otkeep::trunks assigns.  The
+# region beside the foot device cannot rise past the CLK contact, so foot
+# always takes the low trunk.
 
 proc otkeep::strip_layout {strips} {
     set regions {}

@@ -378,6 +378,8 @@ proc otkeep::common_y {strips} {
 # CLK pin.  On the channel trunk it leaves the rightmost dyn region
 # through a met1 riser to the pin grid row between the two rows of
 # elevated poly contacts, where pins above and below keep their landings.
+# On the high trunk it rises from the rightmost dyn region to that row in
+# the same way.
 # X joins the inverter's drains with a li bus right of the inverter's
 # contact and reaches the keeper's contact through met1 over the n row.
 # The long device of a split keeper reaches the VGND rail through li.

@@ -344,9 +344,39 @@ namespace eval ::otkeep::char_test {
         clock_sides otkeep_dor8_2
     } -result {{{A 0 B 0 C 0 D 0 E 0 F 0 G 0 H 1} {A 0 B 0 C 0 D 0 E 0 F 0 G 1 H 0} {A 0 B 0 C 0 D 0 E 0 F 1 G 0 H 0} {A 0 B 0 C 0 D 0 E 1 F 0 G 0 H 0} {A 0 B 0 C 0 D 1 E 0 F 0 G 0 H 0} {A 0 B 0 C 1 D 0 E 0 F 0 G 0 H 0} {A 0 B 1 C 0 D 0 E 0 F 0 G 0 H 0} {A 1 B 0 C 0 D 0 E 0 F 0 G 0 H 0}} {{A 1 B 1 C 1 D 1 E 1 F 1 G 1 H 1}}}
 
-    test char-clock-sides-dao21 {the evaluate of dao21 tries B1 alone and A1 with A2, the precharge all on} -body {
+    test char-clock-sides-dao21 {the evaluate of dao21 tries B1 alone, B1 with either A input open, and A1 with A2, the precharge all on} -body {
         clock_sides otkeep_dao21_1
-    } -result {{{A1 0 A2 0 B1 1} {A1 1 A2 1 B1 0}} {{A1 1 A2 1 B1 1}}}
+    } -result {{{A1 0 A2 0 B1 1} {A1 0 A2 1 B1 1} {A1 1 A2 0 B1 1} {A1 1 A2 1 B1 0}} {{A1 1 A2 1 B1 1}}}
+
+    test char-clock-sides-dao22 {the evaluate of dao22 tries each stack alone and with either input of the other stack open} -body {
+        lindex [clock_sides otkeep_dao22_1] 0
+    } -result {{A1 0 A2 0 B1 1 B2 1} {A1 0 A2 1 B1 1 B2 1} {A1 1 A2 0 B1 1 B2 1} {A1 1 A2 1 B1 0 B2 0} {A1 1 A2 1 B1 0 B2 1} {A1 1 A2 1 B1 1 B2 0}}
+
+    test char-clock-sides-doa22 {the evaluate of doa22 tries the four minimal paths, since any other high input closes a second path} -body {
+        lindex [clock_sides otkeep_doa22_1] 0
+    } -result {{A1 0 A2 1 B1 0 B2 1} {A1 0 A2 1 B1 1 B2 0} {A1 1 A2 0 B1 0 B2 1} {A1 1 A2 0 B1 1 B2 0}}
+
+    test char-single-paths-all-on {a vector that holds two minimal paths is no single path} -body {
+        set tree [otkeep::parse_expression {A1 & A2 | B1 & B2}]
+        list [llength [::char::minimal_paths $tree {A1 A2 B1 B2}]] \
+            [expr {{A1 1 A2 1 B1 1 B2 1} in [::char::single_paths $tree {A1 A2 B1 B2}]}]
+    } -result {2 0}
+
+    test char-pick-slew-first {the pick runs at the least slew when it comes first} -body {
+        ::char::pick_slew {0.01 1.5}
+    } -result 0.01
+
+    test char-pick-slew-last {the pick runs at the least slew when it comes last} -body {
+        ::char::pick_slew {1.5 0.01}
+    } -result 0.01
+
+    test char-pick-slew-none {no slew fails} -body {
+        verdict {::char::pick_slew {}}
+    } -result {fail: char: no slew to pick at}
+
+    test char-pick-slew-garbled {a slew that is no number fails} -body {
+        verdict {::char::pick_slew {0.01 n/a}}
+    } -match glob -result {fail: *}
 
     # Answers whether each cell's evaluate candidates keep the order that
     # they have among every enabling vector, so that a tie goes the same way.
@@ -360,8 +390,8 @@ namespace eval ::otkeep::char_test {
     }
 
     test char-clock-sides-order {the evaluate candidates keep the order of every enabling vector} -body {
-        ordered {otkeep_dor8_2 otkeep_dor4_1 otkeep_dao21_1 otkeep_dand4_1}
-    } -result {1 1 1 1}
+        ordered {otkeep_dor8_2 otkeep_dor4_1 otkeep_dao21_1 otkeep_dand4_1 otkeep_dao22_1 otkeep_doa22_1}
+    } -result {1 1 1 1 1 1}
 
     proc rounds_of {count} {
         return [::char::pick_rounds [list [dict create arcs [list [dict create sides [lrepeat $count {}]]]]]]

@@ -99,12 +99,12 @@ namespace eval ::otkeep::margins_test {
         list [::otkeep::margins::extreme max {a}] [::otkeep::margins::extreme min {a b c}]
     } -result {a min(min(a,b),c)}
 
-    test margins-deck-current {benches/margins.sp is the deck that benches/margins.tcl writes for the six drawn domino cells} -body {
+    test margins-deck-current {benches/margins.sp is the deck that benches/margins.tcl writes for the eight drawn domino cells} -body {
         variable root
         set channel [open [file join $root benches margins.sp]]
         set committed [read $channel]
         close $channel
-        expr {$committed eq [::otkeep::margins::deck {otkeep_dand2_1 otkeep_dand4_1 otkeep_dor4_1 otkeep_dao21_1 otkeep_dand4_2 otkeep_dor8_2}]}
+        expr {$committed eq [::otkeep::margins::deck {otkeep_dand2_1 otkeep_dand4_1 otkeep_dor4_1 otkeep_dao21_1 otkeep_dand4_2 otkeep_dor8_2 otkeep_dao22_1 otkeep_doa22_1}]}
     } -result 1
 
     # Liberty lookup

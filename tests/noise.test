@@ -10,7 +10,7 @@ namespace eval ::otkeep::noise_test {
     source [file join $root benches noise.tcl]
     source [file join $root common measures.tcl]
 
-    variable drawn {otkeep_dand2_1 otkeep_dand4_1 otkeep_dor4_1 otkeep_dao21_1 otkeep_dand4_2 otkeep_dor8_2}
+    variable drawn {otkeep_dand2_1 otkeep_dand4_1 otkeep_dor4_1 otkeep_dao21_1 otkeep_dand4_2 otkeep_dor8_2 otkeep_dao22_1 otkeep_doa22_1}
 
     proc attempt {script} {
         if {[catch {uplevel 1 $script} result]} {
@@ -35,7 +35,7 @@ namespace eval ::otkeep::noise_test {
         return [expr {$text eq [::otkeep::noise::deck $drawn]}]
     }
 
-    test noise-deck-current {benches/noise.sp is the deck that benches/noise.tcl writes for the six drawn domino cells} -body {
+    test noise-deck-current {benches/noise.sp is the deck that benches/noise.tcl writes for the eight drawn domino cells} -body {
         committed
     } -result 1
 

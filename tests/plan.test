@@ -252,13 +252,34 @@ namespace eval ::otkeep::plan_test {
         straps {{0 2} {4 6}}
     } -result {B 2.21 C 2.21}
 
-    proc flip_conflicts {} {
-        return [otkeep::spacing_conflicts [dict get [otkeep::plan [otkeep::circuit dao21 -orient flip]] shapes]]
+    proc flip_conflicts {{base dao21}} {
+        return [otkeep::spacing_conflicts [dict get [otkeep::plan [otkeep::circuit $base -orient flip]] shapes]]
     }
 
     test plan-dao21-flip {the rejected orientation of dao21 plans with its own strip and no spacing conflict} -body {
         list [drawn_strips dao21 -orient flip] [flip_conflicts]
     } -result {{dyn A1 n1 A2 foot B1 dyn} {}}
+
+    test plan-doa22-flip {the rejected orientation of doa22 plans with its own strip and no spacing conflict} -body {
+        list [drawn_strips doa22 -orient flip] [flip_conflicts doa22]
+    } -result {{dyn A1 n1 B1 foot B2 n1 A2 dyn} {}}
+
+    # met1 of one net on the high line, at y = 1.19 um
+    proc high_line {base args} {
+        set plan [otkeep::plan [otkeep::circuit $base {*}$args]]
+        set nets {}
+        foreach shape [dict get $plan shapes] {
+            lassign $shape layer net x1 y1 x2 y2
+            if {$layer eq "met1" && $y1 <= 1.19 - 0.07 + 1e-6 && $y2 >= 1.19 + 0.07 - 1e-6 && $x2 - $x1 > 0.5} {
+                lappend nets $net
+            }
+        }
+        return [lsort -unique $nets]
+    }
+
+    test plan-doa22-high-line {only the rejected doa22 runs a trunk along the high line, that of n1} -body {
+        list [high_line doa22] [high_line doa22 -orient flip] [high_line dao22]
+    } -result {{} n1 {}}
 
     # trunks
 

@@ -511,9 +511,9 @@ otkeep_dao21_1   ss_n40  B1      0.0100    1.5000    0.0000   0.000500  right  -
 
     # cells, corners and netlists
 
-    test pulse-cells-project {the six domino cells of signoff/otkeep.toml} -body {
+    test pulse-cells-project {the eight domino cells of signoff/otkeep.toml} -body {
         domino_cells [path signoff otkeep.toml]
-    } -result {otkeep_dand2_1 otkeep_dand4_1 otkeep_dor4_1 otkeep_dao21_1 otkeep_dand4_2 otkeep_dor8_2}
+    } -result {otkeep_dand2_1 otkeep_dand4_1 otkeep_dor4_1 otkeep_dao21_1 otkeep_dand4_2 otkeep_dor8_2 otkeep_dao22_1 otkeep_doa22_1}
 
     test pulse-cells-precharge {only cells with precharge = "!CLK" are taken} -body {
         domino_cells [case pulse_cells.toml]

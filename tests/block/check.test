@@ -7,7 +7,7 @@ namespace eval ::otkeep::block_test {
     namespace import ::tcltest::*
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable cells {otkeep_dand2_1 otkeep_dand4_1 otkeep_dor4_1 otkeep_dao21_1 otkeep_ckdrv_4 otkeep_dand4_2 otkeep_dor8_2}
+    variable cells {otkeep_dand2_1 otkeep_dand4_1 otkeep_dor4_1 otkeep_dao21_1 otkeep_ckdrv_4 otkeep_dand4_2 otkeep_dor8_2 otkeep_dao22_1 otkeep_doa22_1}
 
     # Runs block/check.tcl on the routed block of make block and answers
     # pass, or fail with the lines it printed on stderr.

@@ -2,12 +2,12 @@ module otkeep_block (
     input        clk,
     input        rst_n,
     input  [7:0] in,
-    output [7:0] out
+    output [9:0] out
 );
 
     wire       dclk;
     wire [7:0] q;
-    wire       a, b, c, d, e, f, g, h;
+    wire       a, b, c, d, e, f, g, h, i, j;
 
     // domino clock
     otkeep_ckdrv_4 clock_driver (.A(clk), .X(dclk));
@@ -30,6 +30,8 @@ module otkeep_block (
     otkeep_dand4_2 and4_strong (.CLK(dclk), .A(q[4]), .B(q[5]), .C(q[6]), .D(q[7]), .X(g));
     otkeep_dor8_2 or8_strong (.CLK(dclk), .A(q[0]), .B(q[1]), .C(q[2]), .D(q[3]),
         .E(q[4]), .F(q[5]), .G(q[6]), .H(q[7]), .X(h));
+    otkeep_dao22_1 ao22_first (.CLK(dclk), .A1(q[1]), .A2(q[6]), .B1(q[3]), .B2(q[4]), .X(i));
+    otkeep_doa22_1 oa22_first (.CLK(dclk), .A1(q[0]), .A2(q[7]), .B1(q[2]), .B2(q[5]), .X(j));
 
     // second level, fed by the first within the same evaluate
     otkeep_dand4_1 and2_second (.CLK(dclk), .A(a), .B(c), .X(e));
@@ -44,5 +46,7 @@ module otkeep_block (
     sky130_fd_sc_hd__dfrtn_1 capture5 (.CLK_N(dclk), .RESET_B(rst_n), .D(f), .Q(out[5]));
     sky130_fd_sc_hd__dfrtn_1 capture6 (.CLK_N(dclk), .RESET_B(rst_n), .D(g), .Q(out[6]));
     sky130_fd_sc_hd__dfrtn_1 capture7 (.CLK_N(dclk), .RESET_B(rst_n), .D(h), .Q(out[7]));
+    sky130_fd_sc_hd__dfrtn_1 capture8 (.CLK_N(dclk), .RESET_B(rst_n), .D(i), .Q(out[8]));
+    sky130_fd_sc_hd__dfrtn_1 capture9 (.CLK_N(dclk), .RESET_B(rst_n), .D(j), .Q(out[9]));
 
 endmodule

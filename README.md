@@ -23,6 +23,8 @@ low or stable during evaluate and may only rise.
 | otkeep_ckdrv_4 | A | 8 | 10.01 | clkbuf_4 | 7.5072 |
 | otkeep_dand4_2 | CLK & A & B & C & D | 17 | 21.27 | and4_2 | 10.0096 |
 | otkeep_dor8_2 | CLK & (A \| B \| C \| D \| E \| F \| G \| H) | 25 | 31.28 | or4_2 | 8.7584 |
+| otkeep_dao22_1 | CLK & (A1 & A2 \| B1 & B2) | 11 | 13.763 | a22o_1 | 8.7584 |
+| otkeep_doa22_1 | CLK & (A1 \| A2) & (B1 \| B2) | 11 | 13.763 | o22a_1 | 8.7584 |
 
 The areas are the `area_um2` figures that `signoff run signoff/otkeep.toml`
 prints in `make test` at 818d65d. The other cells of the first release are listed in
@@ -55,13 +57,29 @@ against nine in the rejected orientation.
 reports/junctions.txt lists each cell's breaks, dyn and foot regions and
 strip order, in both orientations where the pull-down has two. The
 orientation study in doc/orientation.rst compares the dyn capacitance of
-otkeep_dao21_1 with its rejected orientation.
+otkeep_dao21_1 and otkeep_doa22_1 with their rejected orientations.
 
-Nets with more than one region are joined by a met1 trunk over the n row
-or by a li trunk in the channel row between the diffusions. foot always
-takes the met1 trunk, because the region beside the foot device cannot
-rise past the CLK contact. A pull-down that needs a third trunk, such as
-that of otkeep_doa22_1, is refused until the template can draw it.
+Nets with more than one region are joined by trunks on three tracks: met1
+over the n row (low), li in the channel row between the diffusions
+(channel), and met1 on the grid line at y = 1.19 um in the channel row
+(high), clear of the foot trunk over the n row. foot always takes the low
+track, because the region beside the foot device cannot rise past the CLK
+contact. Each other net takes the first track that fits, in the order
+low, channel, high, and a net that finds none sends the choice back to the
+nets before it. dyn counts as joined even with one region, because its path
+to the p row crosses the channel. dyn's met1 riser from a channel trunk
+may not cross a high trunk. A region of a high trunk rises to it in li, or
+climbs in met1 from the top of its n strip where a channel trunk passes
+over it, and then the low trunk runs near the VGND rail. A gate beside a
+rising or climbing region, or under a channel or high trunk, takes its
+poly contact above the channel. A pull-down that needs a fourth trunk is
+refused with one error before anything is drawn.
+
+otkeep_doa22_1 joins foot, n1 and dyn. In the chosen orientation foot
+takes the low track, n1 the channel track and dyn, whose one region lies
+under n1's channel trunk, climbs in met1 to the p row. In the rejected
+orientation dyn takes the channel track over its two end regions, and n1
+climbs to the high track.
 
 The two fingers of an input that share a region take their poly contacts
 in rows A and B and are joined by li, up the left finger's column and
@@ -119,6 +137,8 @@ a site only for 10% of delay.
 | otkeep_dao21_1 | 0.84/0.65 |
 | otkeep_dand4_2 | 1.0/0.65 |
 | otkeep_dor8_2 | 1.0/0.65 |
+| otkeep_dao22_1 | 0.84/0.65 |
+| otkeep_doa22_1 | 0.84/0.65 |
 
 The width is at least 0.42 um and the long device at least 0.65 um, and a
 catalogue keeper is at least 0.84 um wide so that the planted fault that
@@ -152,7 +172,7 @@ does nothing on a second run.
 | `make` | set-up, then every cell drawn with its GDS in build/gds and its LEF and schematic in lef/ and cells/ |
 | `make test` | set-up, unit tests, a rebuild of every cell from source into build/, characterisation of every corner into build/lib, the hold-history sweep and its tests, the block and its tests, the pulse-width check, the orientation study, `signoff run signoff/otkeep.toml`, the fault matrix into build/faults, and the datasheets into build/datasheets; it prints signoff/pending and the wall time of each stage, and fails when any stage fails |
 | `make rules` | reads the kit's cells again and rewrites tcl/rules.tcl |
-| `make study` | draws otkeep_dao21_1 in both orientations under build/study, extracts them and runs the orientation bench |
+| `make study` | draws otkeep_dao21_1 and otkeep_doa22_1 in both orientations under build/study, extracts them and runs the orientation bench |
 | `make study-test` | the study, then its tests in tests/study |
 | `make history` | after `make extract`, sweeps the held inputs of the keeper-hold history of every domino cell at ff_125 into build/history/sweep.txt |
 | `make history-test` | the sweep, then its tests in tests/history |
@@ -233,12 +253,16 @@ runs first with a 10 ns window after each input ramp, and each faster slew
 takes its window from the slower one's delays and slews. A window doubles
 at most twice when an output has not settled or a measure has failed, and
 then the run fails. Before the tables, the side states of each arc are
-tried at the slowest slew and the lightest load, and the slowest is kept.
-A data arc tries every state of the other inputs that lets its pin decide.
-The CLK evaluate arc tries the single enabling paths, each a vector that
-stops conducting when any of its high inputs falls, and the CLK precharge
-arc takes every input high, so that an eight-input OR needs nine
-candidates rather than 255 (design review DR-11).
+tried at the fastest slew and the lightest load, where the cell's own delay
+dominates, and the slowest is kept. A data arc tries every state of the
+other inputs that lets its pin decide. The CLK evaluate arc tries the
+single paths, each an enabling vector that holds one minimal path alone.
+A single path may hold inputs off its path high where they open the top of
+another stack, as B1 with A1 and A2 in otkeep_dao22_1, whose internal node
+then loads dyn. In an OR every second high input closes a second path, so
+its single paths are the minimal ones. The CLK precharge arc takes every
+input high, so that an eight-input OR needs nine candidates rather than
+255 (design review DR-11).
 
 Every evaluate arc starts from the slowest legal history. The previous
 evaluate was true, and the inputs stayed high for 10 ns into the
@@ -329,7 +353,8 @@ held inputs high, and they fall 0.3 ns before CLK rises. Where the
 pull-down has a stack, the inputs below the tops of its stacks are held,
 so that their fall drives the nodes under the top devices negative and the
 top devices conduct from dyn. This holds B of otkeep_dand2_1, B, C and D
-of the four-input AND cells and A1 of otkeep_dao21_1. An OR of single devices holds one input, whose
+of the four-input AND cells, A1 of otkeep_dao21_1, A1 and B2 of
+otkeep_dao22_1 and A1 and A2 of otkeep_doa22_1. An OR of single devices holds one input, whose
 fingers charge the foot, and at CLK's rise the foot device pulls the foot
 down and dyn with it through their coupling. Each input of an OR is held
 in turn on an instance of its own, and the greatest droop counts. The
@@ -424,9 +449,9 @@ leaks, hence the idle energy ratios.
 
 block/otkeep_block.v is a small domino pipeline that places every cell of
 the library in a real block. Eight kit flip-flops (dfrtn_1), clocked on the
-falling edge, launch the data into the precharge. Six domino cells
+falling edge, launch the data into the precharge. Eight domino cells
 evaluate them, otkeep_dor8_2 taking all eight, two more evaluate the
-first cells' outputs in the same evaluate, and eight flip-flops capture
+first cells' outputs in the same evaluate, and ten flip-flops capture
 the results at the falling edge.
 otkeep_ckdrv_4 drives the whole clock net dclk, flip-flops included.
 
@@ -453,6 +478,8 @@ signoff. tests/block checks block/check.tcl on that block.
 | otkeep_ckdrv_4 | 1 |
 | otkeep_dand4_2 | 1 |
 | otkeep_dor8_2 | 1 |
+| otkeep_dao22_1 | 1 |
+| otkeep_doa22_1 | 1 |
 
 The die is 44.35 um square with a core of 41.86 by 38.08 um. The flow
 keeps all 25 instances of the netlist as written. It adds 17
