@@ -140,6 +140,7 @@ study: setup
 	mkdir -p build/study
 	CELLS="dao21:1 dao21:1:flip doa22:1 doa22:1:flip" OUT=build/study $(MAGIC) scripts/build_cells.tcl </dev/null > build/study/draw.log 2>&1 || { cat build/study/draw.log; exit 1; }
 	signoff extract signoff/study.toml otkeep_dao21_1 otkeep_dao21_1_flip otkeep_doa22_1 otkeep_doa22_1_flip
+	signoff run signoff/study.toml --only drc,lvs,abutment
 	tclsh studies/orientation.tcl --out build/study/orientation.txt
 
 study-test: study

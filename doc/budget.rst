@@ -15,52 +15,74 @@ build/datasheets. `make keeper` is not a stage.
 Runs
 ----
 
-The 8-core column is ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean
-clone of main at 22b6067 with shared/ beside it and nothing else running on
-the machine. It ended with SIGNOFF OPEN after 22.8 min. The 2-core column
-is the same command at 22b6067 under ``taskset -c 0,1``, with nothing else
-running on the machine. It ended with SIGNOFF OPEN after 64.0 min.
+The 8-core columns are ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a
+clean clone of main with shared/ beside it and nothing else running on the
+machine, at ad8ac4d with nine cells and at 22b6067 with seven. Both ended
+with SIGNOFF OPEN, after 28.9 and 22.8 min by the sum of their stages. The
+2-core column is the same command at 22b6067 under ``taskset -c 0,1``,
+with nothing else running on the machine. It ended with SIGNOFF OPEN after
+64.0 min.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Stage
+     - 8 cores (s), ad8ac4d
      - 8 cores (s), 22b6067
      - 2 cores (s), 22b6067
    * - unit
+     - 72.8
      - 52.8
      - 41.4
    * - rebuild
+     - 6.5
      - 4.7
      - 3.7
    * - char
+     - 671.8
      - 512.3
      - 1716.1
    * - history
+     - 21.0
      - 16.3
      - 28.3
    * - block
+     - 99.6
      - 103.9
      - 114.1
    * - pulse
+     - 151.8
      - 123.2
      - 356.0
    * - study
+     - 14.8
      - 11.1
      - 13.8
    * - signoff
+     - 372.5
      - 295.9
      - 846.2
    * - faults
+     - 39.9
      - 28.0
      - 35.1
    * - datasheets
+     - 282.2
      - 219.9
      - 686.2
    * - whole run
+     - 1732.9, the sum of the stages
      - 1368.1, the sum of the stages
      - 3840.9, the sum of the stages
+
+At ad8ac4d the library has otkeep_dao22_1 and otkeep_doa22_1 as well. Every
+stage that runs per cell grew with them: the characterisation by 45
+worker runs against 35, the signoff stage by two cells in every check and
+bench, and the datasheet bench by two pages. The unit stage draws every
+cell once more to compare its views with the committed ones. The study
+stage draws, extracts and checks both orientations of otkeep_doa22_1 as
+well.
 
 The history stage is new at bea3c76. It runs one ngspice session a domino
 cell, 96 keeper-hold instances in all, and its tests. The signoff stage
@@ -76,8 +98,8 @@ quarter.
 Noise-hold bench
 ----------------
 
-benches/noise.sp holds the six domino cells for 1 us at a largest step of
-1 ns. Its cost in the signoff stage is one run a corner in the spec check
+benches/noise.sp holds the eight domino cells for 1 us at a largest step of
+1 ns. The figures below are those of the deck with six. Its cost in the signoff stage is one run a corner in the spec check
 and the two faults that name its rows.
 
 .. list-table::
@@ -114,27 +136,28 @@ Against the budget
      - 64.0 min at 22b6067, over
    * - CI, 8 cores
      - 30 min
-     - 22.8 min at 22b6067
+     - 28.9 min at ad8ac4d
    * - one cell drawn in Magic
      - 20 s
-     - the seven cells together in 4.7 s, the whole rebuild stage
+     - the nine cells together in 6.5 s at ad8ac4d, the whole rebuild stage
    * - characterisation, all row cells, one corner, one core
      - 8 min
-     - 13.0 min, over
+     - 17.4 min, over
    * - ORFS block, 8 cores
      - 8 min
-     - 1.7 min, the whole block stage
+     - 1.7 min at ad8ac4d, the whole block stage
    * - signoff run, 8 cores
      - 10 min
-     - 4.9 min
+     - 6.2 min at ad8ac4d
 
-The characterisation figure is the sum of the 35 worker times that the
-char stage printed at 22b6067, 3893 s, divided by the five corners. A
-corner takes 325 s for otkeep_dor8_2 and 189 s for otkeep_dand4_2 on
-average, against 93, 67, 57, 43 and 5 s for otkeep_dand4_1,
-otkeep_dao21_1, otkeep_dor4_1, otkeep_dand2_1 and otkeep_ckdrv_4. The
-workers shared the 8 cores with each other, so a worker alone would take
-less. At bea3c76 the same sum was 3072 s, 10.2 min a corner.
+The characterisation figure is the sum of the 45 worker times that the
+char stage printed at ad8ac4d, 5206 s, divided by the five corners. A
+corner takes 316 s for otkeep_dor8_2, 207 s for otkeep_dand4_2, 147 s for
+otkeep_dao22_1 and 98 s for otkeep_doa22_1 on average, against 106, 61,
+59, 42 and 6 s for otkeep_dand4_1, otkeep_dor4_1, otkeep_dao21_1,
+otkeep_dand2_1 and otkeep_ckdrv_4. The workers shared the 8 cores with
+each other, so a worker alone would take less. At 22b6067 the same sum
+was 3893 s, 13.0 min a corner, and at bea3c76 3072 s, 10.2 min.
 
 On 2 cores the characterisation takes 28.6 min, the signoff stage 14.1 min
 and the datasheet bench 11.4 min, so the 2-core run exceeds its budget by

@@ -251,6 +251,31 @@ findings follow in the same form.
        108b2f2, which judged both rows of every drawn domino cell at every
        corner, and the faults keeper_removed_noise_hold and
        keeper_halved_noise_hold of the same run.
+   * - DR-22
+     - The on-grid met1 tracks over the n row at y = 0.51 and 0.85 um lie
+       0.005 and 0.055 um from the foot trunk at 0.585 to 0.725 um, under
+       the met1 spacing of 0.14 um, so a third joined net cannot take a
+       track there.
+     - blocks otkeep_doa22_1
+     - The third net takes a met1 track in the channel row on the grid
+       line at y = 1.19 um. In the chosen orientation of otkeep_doa22_1
+       dyn's met1 riser from a li channel trunk would cross n1 on that
+       track, and n1 on the channel trunk leaves dyn no li path, so the
+       template assigns the tracks by a search rather than net by net. dyn
+       takes the high track and climbs in met1 from the top of its n strip
+       through n1's channel trunk, and the foot trunk runs near the VGND
+       rail. In the flip n1 climbs to the high track under dyn's channel
+       trunk. A pull-down that needs a fourth track is refused before
+       anything is drawn.
+     - The drc, lvs and abutment checks of `signoff run
+       signoff/otkeep.toml` in `.ci/run` at ad8ac4d for the chosen
+       orientation, and those of `signoff run signoff/study.toml` in `make
+       study` for both orientations, in the study stage of the runs that
+       doc/budget.rst records.
+       tests/plan.test, plan-trunks-* and plan-doa22-*, and
+       tests/feedback.test, feedback-fourth-trunk and feedback-unchanged,
+       which draws every cell and finds its GDS, LEF and schematic as
+       committed.
    * - DR-25
      - The keeper-hold instances started from a DC point with CLK and every
        input high, so that the foot was discharged when the hold began. For
@@ -291,6 +316,29 @@ findings follow in the same form.
      - The spec and faults checks of `signoff run signoff/otkeep.toml` in
        `.ci/run` at 22b6067, where foot_removed_precharge is caught, and
        the fault matrix of doc/margins.rst from the same run.
+   * - DR-28
+     - The CLK evaluate arc tried only the minimal enabling vectors, and
+       every pick ran at the slowest slew. On the first characterisation
+       of the new cells the arcs check of `signoff run` found
+       otkeep_dao22_1's CLK rise at tt_27 5.3% slower than the table with
+       A1, A2 and B1 high, where B1 opens the B stack onto dyn, and
+       otkeep_doa22_1's A1 and A2 rise at ss_n40 5.5% slower with B1 high
+       alone than with B1 and B2 high, the state that the pick had taken
+       at 1.5 ns by 0.2%.
+     - wrong Liberty
+     - The CLK evaluate arc tries the single paths, each an enabling
+       vector that holds one minimal path alone, which may open the tops
+       of other stacks. An OR keeps its minimal paths, so DR-11's count
+       stands. The pick runs at the fastest slew and the lightest load.
+       The margins bench keeps the minimal paths for its contention
+       instances.
+     - tests/char.test, char-clock-sides-dao21, -dao22 and -doa22,
+       char-single-paths-all-on and char-pick-slew-*. The arcs check of
+       `signoff run signoff/otkeep.toml --only arcs` on the Liberty of
+       973dbdc passed 1121 of 1121 items, and so did the arcs check of
+       `.ci/run` at ad8ac4d. Of the cells drawn before, the new pick moved
+       only the tables of otkeep_dor4_1 and otkeep_dor8_2, no delay by more
+       than 1 ps at any corner.
 
 The second review's case 2, as it stood before the fix, was run once in a
 probe deck, not kept: otkeep_dand4_1 at ss_n40, every input high in the

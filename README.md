@@ -172,7 +172,7 @@ does nothing on a second run.
 | `make` | set-up, then every cell drawn with its GDS in build/gds and its LEF and schematic in lef/ and cells/ |
 | `make test` | set-up, unit tests, a rebuild of every cell from source into build/, characterisation of every corner into build/lib, the hold-history sweep and its tests, the block and its tests, the pulse-width check, the orientation study, `signoff run signoff/otkeep.toml`, the fault matrix into build/faults, and the datasheets into build/datasheets; it prints signoff/pending and the wall time of each stage, and fails when any stage fails |
 | `make rules` | reads the kit's cells again and rewrites tcl/rules.tcl |
-| `make study` | draws otkeep_dao21_1 and otkeep_doa22_1 in both orientations under build/study, extracts them and runs the orientation bench |
+| `make study` | draws otkeep_dao21_1 and otkeep_doa22_1 in both orientations under build/study, extracts them, runs the drc, lvs and abutment checks of `signoff` on all four and runs the orientation bench |
 | `make study-test` | the study, then its tests in tests/study |
 | `make history` | after `make extract`, sweeps the held inputs of the keeper-hold history of every domino cell at ff_125 into build/history/sweep.txt |
 | `make history-test` | the sweep, then its tests in tests/history |
@@ -183,7 +183,7 @@ does nothing on a second run.
 | `make noise` | writes benches/noise.sp from the catalogue |
 | `make keeper` | draws, extracts and simulates every keeper candidate under build/keeper, runs the keeper fault matrix and the hand check, and writes doc/keeper.rst; its sessions run three at a time (`KEEPER_JOBS`), as one of otkeep_dor8_2 takes about 5 GB |
 | `make faults` | after a whole signoff run, tabulates the fault matrix of the margin tests from its bench logs, runs the hand check and the noise hold under three histories, and writes doc/margins.rst, or the file that `OUT` names |
-| `make datasheets` | after a whole signoff run, simulates the central cells beside their kit cells and writes doc/datasheets, or the folder that `OUT` names |
+| `make datasheets` | after a whole signoff run, simulates every library cell beside its kit cell and writes doc/datasheets, or the folder that `OUT` names |
 | `make block` | places and routes the block with OpenROAD-flow-scripts, checks that it keeps the library's cells, and copies it to build/block |
 | `make reports` | after `make extract`, runs the study and the hold-history sweep and rewrites reports/junctions.txt, reports/orientation.txt and reports/hold_history.txt |
 
@@ -430,7 +430,7 @@ the input pin's own internal_power tables and leaves it out of the
 output's, so the Liberty figure is the sum of both.
 
 The table gives the ratios of each cell to its kit cell at tt_27 and 5 fF,
-from the datasheet stage of `make test` at 818d65d. A ratio above 1 is worse. An idle domino
+from the datasheet stage of `.ci/run` at ad8ac4d. A ratio above 1 is worse. An idle domino
 cell still charges its CLK pin every cycle, while an idle static cell only
 leaks, hence the idle energy ratios.
 
@@ -444,6 +444,8 @@ leaks, hence the idle energy ratios.
 | otkeep_dand4_2 | and4_2 | 0.828 | 0.813 | 2.85 | 5.28e+04 | 2.12 |
 | otkeep_dor8_2 | or4_2 | 0.248 | 0.25 | 2.77 | 3.21e+04 | 3.57 |
 | otkeep_dor8_2 | 2 nor4_1 + nand2_1 | 0.463 | 0.468 | 2.87 | 2.03e+04 | 1.92 |
+| otkeep_dao22_1 | a22o_1 | 1.03 | 1.09 | 1.76 | 3.86e+04 | 1.57 |
+| otkeep_doa22_1 | o22a_1 | 0.975 | 0.981 | 1.82 | 2.14e+04 | 1.57 |
 
 ## Block
 
