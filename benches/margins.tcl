@@ -254,8 +254,9 @@ proc ::otkeep::margins::main {arguments} {
         error "margins: usage: tclsh benches/margins.tcl --cells \"CELL ...\""
     }
     set path [file join $root benches margins.sp]
+    set text [deck [lindex $arguments 1]]
     set channel [open $path w]
-    puts -nonewline $channel [deck [lindex $arguments 1]]
+    puts -nonewline $channel $text
     close $channel
     puts "wrote $path"
 }

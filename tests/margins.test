@@ -71,6 +71,36 @@ namespace eval ::otkeep::margins_test {
         attempt {::otkeep::margins::vectors otkeep_ckdrv_4}
     } -result {fail: margins: otkeep_ckdrv_4 is not a domino cell}
 
+    # Run main in a folder of its own, whose deck holds one line.
+    proc main_in_copy {cells} {
+        variable root
+        set folder [file join $root build tests margins_main]
+        file delete -force $folder
+        file mkdir [file join $folder benches]
+        set path [file join $folder benches margins.sp]
+        set channel [open $path w]
+        puts $channel "* the deck before"
+        close $channel
+        set saved $::otkeep::margins::root
+        set ::otkeep::margins::root $folder
+        set failed [catch {::otkeep::margins::main [list --cells $cells]} message]
+        set ::otkeep::margins::root $saved
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        return [list $failed $text]
+    }
+
+    test margins-main-unknown {a deck that fails for an unknown cell leaves the file as it was} -body {
+        main_in_copy otkeep_nokit_1
+    } -result {1 {* the deck before
+}}
+
+    test margins-main-written {a deck that succeeds replaces the file} -body {
+        lassign [main_in_copy otkeep_dand2_1] failed text
+        list $failed [expr {$text eq [::otkeep::margins::deck otkeep_dand2_1]}]
+    } -result {0 1}
+
     test margins-held-and {an AND stack holds every input below its top device} -body {
         list [::otkeep::margins::held otkeep_dand2_1] [::otkeep::margins::held otkeep_dand4_1] [::otkeep::margins::held otkeep_dand4_2]
     } -result {B {{B C D}} {{B C D}}}

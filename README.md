@@ -216,6 +216,13 @@ and writes no view of a cell when Magic reported feedback while drawing or
 writing it, such as a contact area with no room for a cut. The error names
 the cell and gives each entry's text and area.
 
+tests/feedback.test draws every library cell and compares its LEF and
+schematic with the committed ones and its GDS, with the dates of its
+library and structure records zeroed, with the SHA-256 digest in
+tests/cases/gds_digests.txt. `tclsh tests/digests.tcl build/gds CELL ...`
+prints the digests of cells that `make rebuild` drew. A change that moves a
+cell's geometry must write its digest again with the new views.
+
 ## Characterisation
 
 `tclsh char/characterise.tcl` writes lib/otkeep__<corner>.lib, the whole
@@ -511,9 +518,9 @@ No release is made while it holds a row.
 | common/ | the Tcl that the above share: the Liberty, TOML and text readers, the reST writer, the commit reader, the option loop, ngspice sessions, measure parsing and the job pool |
 | cells/, lef/, verilog/, lib/ | committed schematics, LEF abstracts, Verilog models and Liberty at each corner |
 | block/ | the block's structural Verilog, SDC, flow configuration and the scripts that keep and check the library's cells |
-| signoff/ | sign-off configuration, locked limits, the pending list, and study.toml, which lists the study's cells for `signoff extract` and is never signed off |
+| signoff/ | sign-off configuration, locked limits, the pending list, and study.toml, which lists the study's cells for `signoff extract` and for the drc, lvs and abutment checks of `make study`, and is never signed off |
 | reports/ | generated reports, each naming the command and commit that made it |
 | doc/ | design review table, the margin tests, the datasheets, the keeper and orientation studies and the CI budget |
-| tests/ | tcltest suites, cases and fixtures, and the fault patches in tests/faults; tests/study holds the study's suite, run by `make study-test`, and tests/history the sweep's, run by `make history-test`, with its listed misses in tests/history/misses.txt |
+| tests/ | tcltest suites, cases and fixtures, the fault patches in tests/faults, and digests.tcl, which writes the GDS digests of tests/cases/gds_digests.txt that tests/feedback.test compares with every cell it draws; tests/study holds the study's suite, run by `make study-test`, and tests/history the sweep's, run by `make history-test`, with its listed misses in tests/history/misses.txt |
 
 build/ holds GDS, logs and sign-off runs and is never committed.
