@@ -19,61 +19,76 @@ The 8-core columns are ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a
 clean clone of main with shared/ beside it and nothing else running on the
 machine, at ad8ac4d with nine cells and at 22b6067 with seven. Both ended
 with SIGNOFF OPEN, after 28.9 and 22.8 min by the sum of their stages. The
-2-core column is the same command at 22b6067 under ``taskset -c 0,1``,
-with nothing else running on the machine. It ended with SIGNOFF OPEN after
-64.0 min.
+2-core columns are the same command under ``taskset -c 0,1`` with nothing
+else running on the machine, at ca50c5c with nine cells and at 22b6067 with
+seven. Both ended with SIGNOFF OPEN, after 77.4 and 64.0 min by the sum of
+their stages. ca50c5c differs from ad8ac4d in documents and in the study
+stage, which also runs signoff's drc, lvs and abutment checks on both
+orientations of the study cells.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 24 19 19 19 19
 
    * - Stage
      - 8 cores (s), ad8ac4d
      - 8 cores (s), 22b6067
+     - 2 cores (s), ca50c5c
      - 2 cores (s), 22b6067
    * - unit
      - 72.8
      - 52.8
+     - 61.9
      - 41.4
    * - rebuild
      - 6.5
      - 4.7
+     - 6.6
      - 3.7
    * - char
      - 671.8
      - 512.3
+     - 2332.9
      - 1716.1
    * - history
      - 21.0
      - 16.3
+     - 26.4
      - 28.3
    * - block
      - 99.6
      - 103.9
+     - 109.4
      - 114.1
    * - pulse
      - 151.8
      - 123.2
+     - 274.1
      - 356.0
    * - study
      - 14.8
      - 11.1
+     - 31.2
      - 13.8
    * - signoff
      - 372.5
      - 295.9
+     - 952.4
      - 846.2
    * - faults
      - 39.9
      - 28.0
+     - 27.5
      - 35.1
    * - datasheets
      - 282.2
      - 219.9
+     - 824.3
      - 686.2
    * - whole run
      - 1732.9, the sum of the stages
      - 1368.1, the sum of the stages
+     - 4646.7, the sum of the stages
      - 3840.9, the sum of the stages
 
 At ad8ac4d the library has otkeep_dao22_1 and otkeep_doa22_1 as well. Every
@@ -133,7 +148,7 @@ Against the budget
      - Measured
    * - CI, 2 cores
      - 60 min
-     - 64.0 min at 22b6067, over
+     - 77.4 min at ca50c5c, over
    * - CI, 8 cores
      - 30 min
      - 28.9 min at ad8ac4d
@@ -159,8 +174,9 @@ otkeep_dand2_1 and otkeep_ckdrv_4. The workers shared the 8 cores with
 each other, so a worker alone would take less. At 22b6067 the same sum
 was 3893 s, 13.0 min a corner, and at bea3c76 3072 s, 10.2 min.
 
-On 2 cores the characterisation takes 28.6 min, the signoff stage 14.1 min
-and the datasheet bench 11.4 min, so the 2-core run exceeds its budget by
-4 min, against 19 min at 30ec4fa.
+On 2 cores at ca50c5c the characterisation takes 38.9 min, the signoff
+stage 15.9 min and the datasheet bench 13.7 min, so the 2-core run exceeds
+its budget by 17.4 min, against 4 min at 22b6067 with seven cells and 19 min
+at 30ec4fa.
 
 Nothing that signoff judges was cut.
