@@ -1,7 +1,8 @@
 namespace eval ::otkeep::pulse {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {ss_n40 ss_125}
-    variable setup_cells {otkeep_dand4_1 otkeep_dao21_1}
+    variable setup_corners {ss_n40 ss_125 ff_125}
+    variable setup_cells {otkeep_dand4_1 otkeep_dao21_1 otkeep_dor8_2}
 
     # stimulus, in ns and shares of VDD
     variable fast 0.01
@@ -11,6 +12,7 @@ namespace eval ::otkeep::pulse {
     variable setup_precharge 5.0
     variable setup_settle 5.0
     variable late 1.0
+    variable held 0.3
     variable push 0.1
     variable shorter 0.7
     variable x_settled 0.9
@@ -307,9 +309,24 @@ namespace eval ::otkeep::pulse {
     }
 
     # Answers the side states of a data pin, each a pair of a precharge
-    # vector, with the pin high and alone deciding f, and an evaluate
-    # vector, a stack with the pin low and no other input lower.
+    # vector and an evaluate vector.  In the single side states the pin is
+    # high and alone decides f before the evaluate, and the evaluate vector
+    # is a stack with the pin low and no other input lower.  In the others
+    # every input is high before the evaluate, and the inputs low in a stack
+    # with the pin and another input low fall together.
     proc side_states {pulldown pin} {
+        set found [single_sides $pulldown $pin]
+        set position [lsearch -exact [dict get $pulldown inputs] $pin]
+        set high [lrepeat [llength [dict get $pulldown inputs]] 1]
+        foreach stack [stacks $pulldown] {
+            if {[lindex $stack $position] == 0 && [llength [positions $stack 0]] > 1} {
+                lappend found [list $high $stack]
+            }
+        }
+        return $found
+    }
+
+    proc single_sides {pulldown pin} {
         set table [dict get $pulldown table]
         set position [lsearch -exact [dict get $pulldown inputs] $pin]
         if {$position < 0} {
@@ -538,6 +555,67 @@ namespace eval ::otkeep::pulse {
         return $waves
     }
 
+    # Answers the setup of a pin in row of its table at a CLK slew, and the
+    # data slew of that row.
+    proc setup_at {setups pin row clock_slew} {
+        set table [dict get $setups $pin]
+        set column [lsearch -exact -real [dict get $table clock_slews] $clock_slew]
+        if {$column < 0} {
+            fail "the setup table of $pin has no CLK slew $clock_slew ns, a slew of the min_pulse_width table"
+        }
+        return [list [lindex [dict get $table rows] $row-1 $column] [lindex [dict get $table data_slews] $row-1]]
+    }
+
+    # Answers the waveform of CLK and of each input of one evaluate of a
+    # width point.
+    proc evaluate_waves {vdd point width evaluate} {
+        variable fast
+        variable held
+        set slew [dict get $point slew]
+        set inputs [dict get $point inputs]
+        set setups [dict get $point setups]
+        set kind [dict get $evaluate kind]
+        if {$kind in {enabling sharing}} {
+            return [width_waves $vdd $slew $width $inputs [dict get $evaluate vector]]
+        }
+        set times [width_times $slew $width]
+        set fall [dict get $times fall]
+        set rise [dict get $times rise]
+        set waves [dict create CLK [wave $vdd 1 [list [list $fall $slew] [list $rise $slew]]]]
+        if {$kind eq "deciding"} {
+            lassign [dict get $evaluate side] before after
+            set pin [dict get $evaluate pin]
+            foreach input $inputs precharged $before evaluated $after {
+                set edges {}
+                if {$input eq $pin} {
+                    lassign [setup_at $setups $pin 1 $slew] lead data_slew
+                    lappend edges [list [expr {$rise - $lead}] $data_slew]
+                } elseif {!$precharged} {
+                    lappend edges [list $fall $fast]
+                    if {$evaluated} {
+                        lappend edges [list $rise $fast]
+                    }
+                }
+                dict set waves $input [wave $vdd 1 $edges]
+            }
+            return $waves
+        }
+        set row [expr {$kind eq "setup" ? [dict get $evaluate row] : 1}]
+        foreach input $inputs bit [dict get $evaluate vector] {
+            set edges {}
+            if {!$bit} {
+                lassign [setup_at $setups $input $row $slew] lead data_slew
+                set middle [expr {$rise - $lead}]
+                if {$kind eq "held"} {
+                    set middle [expr {min($fall + $held, $middle)}]
+                }
+                lappend edges [list $middle $data_slew]
+            }
+            dict set waves $input [wave $vdd 1 $edges]
+        }
+        return $waves
+    }
+
     # Answers the times of a setup case: CLK's 50% fall, the start of its
     # rise ramp and its 50% rise, the pin's 50% fall, and the end of the
     # window in which the peak of X is taken.
@@ -558,8 +636,9 @@ namespace eval ::otkeep::pulse {
     }
 
     # Answers the waveform of CLK and of each input of a setup case.  The
-    # inputs low in the precharge vector fall with CLK, the pin falls lead
-    # before CLK's rise, and the inputs that the stack raises rise with it.
+    # inputs low in the precharge vector fall with CLK, the pin and every
+    # other input that the stack drops fall lead before CLK's rise, and the
+    # inputs that the stack raises rise with it.
     proc setup_waves {vdd data_slew clock_slew lead inputs pin side} {
         variable fast
         set times [setup_times $data_slew $clock_slew $lead]
@@ -569,7 +648,7 @@ namespace eval ::otkeep::pulse {
         lassign $side before after
         foreach input $inputs precharged $before evaluated $after {
             set edges {}
-            if {$input eq $pin} {
+            if {$input eq $pin || ($precharged && !$evaluated)} {
                 lappend edges [list [dict get $times data] $data_slew]
             } elseif {!$precharged} {
                 lappend edges [list $fall $fast]
@@ -585,9 +664,19 @@ namespace eval ::otkeep::pulse {
     # cases
 
     # Answers the width points of one cell, one dict for each CLK slew, each
-    # with its enabling and charge-sharing evaluates.
+    # with its evaluates and the setup table of each data pin.  The inputs
+    # fall at CLK's fall before the enabling and charge-sharing evaluates.
+    # Before the others the inputs stay high into the precharge: those low
+    # in a stack fall 0.3 ns after CLK's fall, or together at their setups
+    # at each data slew, or one pin falls at its setup in a single side
+    # state.
     proc width_points {library path cell pulldown} {
         set inputs [dict get $pulldown inputs]
+        set setups [dict create]
+        foreach pin $inputs {
+            dict set setups $pin [setup_table $library $path $cell $pin]
+        }
+        set data_slews [dict get [lindex [dict values $setups] 0] data_slews]
         set evaluates {}
         set count 0
         foreach vector [enabling_paths $pulldown] {
@@ -599,10 +688,32 @@ namespace eval ::otkeep::pulse {
             lappend evaluates [dict create id c[incr count] kind sharing vector $vector \
                 label "stack [high_text $inputs $vector]"]
         }
+        set count 0
+        foreach vector [stacks $pulldown] {
+            lappend evaluates [dict create id l[incr count] kind held vector $vector \
+                label "stack [high_text $inputs $vector], the others held"]
+        }
+        set row 0
+        foreach data_slew $data_slews {
+            incr row
+            set count 0
+            foreach vector [stacks $pulldown] {
+                lappend evaluates [dict create id t${row}_[incr count] kind setup vector $vector row $row \
+                    label [format "stack %s, the others at their setups with %.4f ns" [high_text $inputs $vector] $data_slew]]
+            }
+        }
+        set count 0
+        foreach pin $inputs {
+            foreach side [single_sides $pulldown $pin] {
+                lappend evaluates [dict create id d[incr count] kind deciding pin $pin side $side \
+                    label "$pin at its setup, [side_text $inputs $pin $side]"]
+            }
+        }
         set points {}
         set index 0
         foreach point [cell_timing $library $path $cell] {
-            lappend points [dict merge $point [dict create cell $cell index [incr index] inputs $inputs evaluates $evaluates]]
+            lappend points [dict merge $point [dict create cell $cell index [incr index] inputs $inputs \
+                setups $setups evaluates $evaluates]]
         }
         return $points
     }
@@ -687,12 +798,12 @@ namespace eval ::otkeep::pulse {
     # Answers the lines of the evaluates of one width point at w and 0.7 w,
     # and the last time they need.
     #
-    # The charge-sharing evaluate watches y = X - push, where push rises
-    # from 0 to VDD right after the check.  y then falls below 10 % of VDD
-    # at least once after CLK's fall, so that the first fall of y below
-    # 10 % and its last fall below VDD/4 are always measured.  X stayed
-    # below VDD/4 from its first fall below 10 % to the check when that
-    # last fall comes before the first fall below 10 %.
+    # Every evaluate but the enabling one watches y = X - push, where push
+    # rises from 0 to VDD right after the check.  y then falls below 10 %
+    # of VDD at least once after CLK's fall, so that the first fall of y
+    # below 10 % and its last fall below VDD/4 are always measured.  X
+    # stayed below VDD/4 from its first fall below 10 % to the check when
+    # that last fall comes before the first fall below 10 %.
     proc width_lines {point vdd netlists} {
         variable push
         variable x_fallen
@@ -708,13 +819,13 @@ namespace eval ::otkeep::pulse {
             foreach evaluate $evaluates {
                 set name [width_tag $point $kind $evaluate]
                 lappend lines "" [format "* %s, CLK slew %.4f ns, CLK low %.4f ns, %s" $cell $slew $width [dict get $evaluate label]]
-                set waves [width_waves $vdd $slew $width $inputs [dict get $evaluate vector]]
+                set waves [evaluate_waves $vdd $point $width $evaluate]
                 lappend lines {*}[instance_lines $name $cell $ports $waves $load]
                 lappend lines [format ".meas tran start_%s find v(out_%s) at=%.6fn" $name $name $start]
                 lappend lines [format ".meas tran x_%s find v(out_%s) at=%.6fn" $name $name $check]
                 lappend lines [format ".meas tran dyn_%s find v(x%s.dyn) at=%.6fn" $name $name $check]
                 set last [expr {max($last, $check)}]
-                if {[dict get $evaluate kind] eq "sharing"} {
+                if {[dict get $evaluate kind] ne "enabling"} {
                     lappend lines "vpush_$name push_$name 0 [pwl [list 0 0 $check 0 [expr {$check + $push}] $vdd]]"
                     lappend lines "ey_$name y_$name 0 out_$name push_$name 1"
                     lappend lines [format ".meas tran first_%s when v(y_%s)=%.6g fall=1 td=%.6fn" $name $name [expr {$x_fallen * $vdd}] $start]
@@ -1136,7 +1247,9 @@ namespace eval ::otkeep::pulse {
     proc main {arguments} {
         variable root
         variable corners
+        variable setup_corners
         variable setup_cells
+        variable held
         variable x_settled
         variable x_enabled
         variable x_fallen
@@ -1174,7 +1287,8 @@ namespace eval ::otkeep::pulse {
         }
 
         # corners, functions and timing
-        foreach corner $corners {
+        set all_corners [lsort -unique [concat $corners $setup_corners]]
+        foreach corner $all_corners {
             set conditions($corner) [corner_conditions [file join $root signoff otkeep.limits.toml] $corner]
             set path [file join $library otkeep__$corner.lib]
             set liberty [read_liberty $path]
@@ -1186,33 +1300,37 @@ namespace eval ::otkeep::pulse {
                 if {[lsort [dict get $pulldown inputs]] ne [lsort $ports]} {
                     fail "$path: cell $cell has the function \"$function\", its netlist the inputs $ports"
                 }
-                set cases($corner,$cell,width) [width_points $liberty $path $cell $pulldown]
-                if {$cell in $setup_cells} {
-                    set cases($corner,$cell,setup) [setup_points $liberty $path $cell $pulldown]
+                if {$corner in $corners} {
+                    foreach point [width_points $liberty $path $cell $pulldown] {
+                        set parts($corner,$cell,width,[dict get $point index]) [list $point]
+                    }
+                }
+                if {$corner in $setup_corners && $cell in $setup_cells} {
+                    foreach point [setup_points $liberty $path $cell $pulldown] {
+                        lappend parts($corner,$cell,setup,[dict get $point pin]) $point
+                    }
                 }
             }
         }
 
-        # One run for each cell and part at each corner, since the cost of a
-        # run grows with the product of its instances and time points.  The
-        # setup runs take the longest and start first.
-        foreach corner $corners {
+        # One run for each width point and for the setup points of each pin,
+        # since the cost of a run grows with the product of its instances and
+        # time points.  The setup runs take the longest and start first.
+        foreach corner $all_corners {
             file delete -force [file join $root build pulse $corner]
         }
         set runs {}
         foreach part {setup width} {
-            foreach corner $corners {
-                foreach cell $cells {
-                    set key $corner,$cell,$part
-                    if {![info exists cases($key)]} continue
-                    set folder($key) [file join $root build pulse $corner $cell-$part]
-                    if {$part eq "width"} {
-                        set deck [deck "minimum CLK-low width of $cell at $corner" $conditions($corner) $cases($key) {} $netlists]
-                    } else {
-                        set deck [deck "setup of falling data of $cell at $corner" $conditions($corner) {} $cases($key) $netlists]
-                    }
-                    lappend runs [list $key $deck $folder($key)]
+            foreach key [lsort -dictionary [array names parts *,$part,*]] {
+                lassign [split $key ,] corner cell - which
+                set folder($key) [file join $root build pulse $corner $cell-$part-$which]
+                if {$part eq "width"} {
+                    set deck [deck "minimum CLK-low width of $cell at $corner, CLK slew [dict get [lindex $parts($key) 0] slew] ns" \
+                        $conditions($corner) $parts($key) {} $netlists]
+                } else {
+                    set deck [deck "setup of falling data of $cell $which at $corner" $conditions($corner) {} $parts($key) $netlists]
                 }
+                lappend runs [list $key $deck $folder($key)]
             }
         }
         set logs [run_decks $runs $jobs]
@@ -1220,29 +1338,33 @@ namespace eval ::otkeep::pulse {
         # verdict of each run
         set judged_widths {}
         set judged_setups {}
-        foreach corner $corners {
+        foreach corner $all_corners {
             set vdd [dict get $conditions($corner) vdd]
             set widths {}
             set setups {}
             foreach cell $cells {
                 foreach part {width setup} {
-                    set key $corner,$cell,$part
-                    if {![info exists cases($key)]} continue
-                    set log [file join $folder($key) run.log]
-                    set results [read_log [dict get $logs $key] $log]
-                    if {[dict get $results temperature] != [dict get $conditions($corner) temp]} {
-                        fail "$log ran at [dict get $results temperature] C, corner $corner is at [dict get $conditions($corner) temp] C"
-                    }
-                    set measures [dict get $results measures]
-                    if {$part eq "width"} {
-                        lappend widths {*}[judge_widths $cases($key) $measures $vdd $log]
-                    } else {
-                        lappend setups {*}[judge_setups $cases($key) $measures $vdd $log]
+                    foreach key [lsort -dictionary [array names parts $corner,$cell,$part,*]] {
+                        set log [file join $folder($key) run.log]
+                        set results [read_log [dict get $logs $key] $log]
+                        if {[dict get $results temperature] != [dict get $conditions($corner) temp]} {
+                            fail "$log ran at [dict get $results temperature] C, corner $corner is at [dict get $conditions($corner) temp] C"
+                        }
+                        set measures [dict get $results measures]
+                        if {$part eq "width"} {
+                            lappend widths {*}[judge_widths $parts($key) $measures $vdd $log]
+                        } else {
+                            lappend setups {*}[judge_setups $parts($key) $measures $vdd $log]
+                        }
                     }
                 }
             }
-            lappend judged_widths $corner $widths
-            lappend judged_setups $corner $setups
+            if {$corner in $corners} {
+                lappend judged_widths $corner $widths
+            }
+            if {$corner in $setup_corners} {
+                lappend judged_setups $corner $setups
+            }
         }
 
         # verdict and report
@@ -1266,10 +1388,11 @@ namespace eval ::otkeep::pulse {
         puts $verdict
 
         set report [list "made by tclsh checks/widths_setups.tcl [join $arguments] at commit [commit $root]"]
-        lappend report "The Liberty is [file join $library otkeep__<corner>.lib]. Each cell and part runs in its own ngspice deck at each corner,\
-            in build/pulse/<corner>/<cell>-width and build/pulse/<corner>/<cell>-setup, [llength $runs] runs with at most $jobs at a time."
+        lappend report "The Liberty is [file join $library otkeep__<corner>.lib]. Each width point runs in its own ngspice deck, in build/pulse/<corner>/<cell>-width-<point>,\
+            and the setup points of each pin in build/pulse/<corner>/<cell>-setup-<pin>, [llength $runs] runs with at most $jobs at a time.\
+            The widths are simulated at [join $corners { and }] and the setups at [join $setup_corners {, }]."
         lappend report "" "Minimum CLK-low width" ""
-        lappend report [format "CLK and every input are high for %g ns, so that X settles high at the heaviest load of cell_fall. CLK falls with the table slew, every input with %g ns at the same 50%% point t_f, and CLK rises again with its 50%% point at t_f + w." \
+        lappend report [format "CLK and every input are high for %g ns, so that X settles high at the heaviest load of cell_fall. CLK falls with the table slew, its 50%% point at t_f, and rises again with its 50%% point at t_f + w. Before the enabling and charge-sharing evaluates every input falls with %g ns at t_f." \
             $discharge $fast]
         lappend report [format "An evaluate is undecided, which fails, when X is below %g%% of VDD at the start of CLK's fall." \
             [expr {$x_settled * 100}]]
@@ -1277,9 +1400,11 @@ namespace eval ::otkeep::pulse {
             $evaluate [expr {$dyn_low * 100}] [expr {$x_enabled * 100}]]
         lappend report [format "A charge-sharing evaluate raises the inputs high in one stack at CLK's 50%% rise and is right when X first falls below %g%% of VDD after CLK's fall and then stays below %g%% until %g ns after CLK's rise ramp ends, and dyn is then above %g%% of VDD." \
             [expr {$x_fallen * 100}] [expr {$x_low * 100}] $evaluate [expr {$dyn_high * 100}]]
+        lappend report [format "In the other evaluates the inputs stay high while CLK falls, and each is judged as a charge-sharing evaluate. In a held evaluate the inputs low in one stack fall %g ns after t_f with the fastest data slew of their setup tables, or at their setups there where that is sooner. In a setup evaluate they fall together with one data slew of their setup tables, each pin's 50%% point its setup at that data slew and the CLK slew before CLK's 50%% rise. In both the stack's high inputs stay high. In a deciding evaluate one pin falls at its setup at the fastest data slew in one of its single side states, the other inputs taking the precharge vector at t_f and rising with CLK as the stack raises them." \
+            $held]
         lappend report "A width passes when every evaluate is right at w and at least one is wrong at 0.7 w. Each line names the evaluates wrong at 0.7 w, a stack by its high inputs."
         lappend report "" [width_heading] {*}$width_lines
-        lappend report "" "Setup of falling data, [join $setup_cells { and }]" ""
+        lappend report "" "Setup of falling data, [join $setup_cells {, }]" ""
         lappend report [format "CLK and every input are high for %g ns. CLK falls with %g ns as the inputs take the precharge vector, and begins to rise with its table slew %g ns after its 50%% fall. The pin falls with its slew, its 50%% point the lead before CLK's 50%% rise, and the inputs that the stack raises rise at CLK's 50%% rise, X at the lightest load of cell_rise." \
             $setup_discharge $fast $setup_precharge]
         lappend report [format "A side state is right when X stays below %g%% of VDD from the start of CLK's rise to %g ns after the later of the two ramps ends." \
@@ -1287,7 +1412,7 @@ namespace eval ::otkeep::pulse {
         lappend report "A setup s above 0 passes when every side state is right at s and at least one is wrong at 0.7 s."
         lappend report [format "A lead 30%% short of a setup of 0 does not exist. A setup of 0 passes when every side state is right at 0 and at least one is wrong at the late lead, the negative lead at which the pin begins to fall %g ns after CLK's rise ramp has ended, so that the bench is shown to be disturbed at that point." \
             $late]
-        lappend report "Each side state is named by the other inputs of the cell before and after the evaluate."
+        lappend report "Each side state is named by the other inputs of the cell before and after the evaluate. Every input that is high before the evaluate and low in it falls with the pin, which in a single side state is the pin alone."
         lappend report "" [setup_heading] {*}$setup_lines "" $verdict
         write_text $out [join $report \n]\n
         puts "wrote $out"

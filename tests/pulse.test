@@ -106,9 +106,9 @@ namespace eval ::otkeep::pulse_test {
         return [list $pin $data_slew $clock_slew $s $load [llength $sides]]
     }
 
-    test pulse-setup-load {the setup points take the lightest load of cell_rise} -body {
+    test pulse-setup-load {the setup points take the lightest load of cell_rise, and A1 of dao21 has a single side state and one with B1 falling too} -body {
         setup_point 5
-    } -result {A1 0.1224740 1.5000000 0.230 0.0005000 1}
+    } -result {A1 0.1224740 1.5000000 0.230 0.0005000 2}
 
     test pulse-setup-missing {a data pin without its setup_rising group fails} -body {
         verdict_of {setup_of pulse_setup_missing.lib B1}
@@ -175,13 +175,17 @@ namespace eval ::otkeep::pulse_test {
         lists "(CLK&A&B&C&D)"
     } -result {inputs {A B C D} paths {{1 1 1 1}} stacks {{0 1 1 1} {1 0 1 1} {1 1 0 1} {1 1 1 0}} A {{{1 1 1 1} {0 1 1 1}}} B {{{1 1 1 1} {1 0 1 1}}} C {{{1 1 1 1} {1 1 0 1}}} D {{{1 1 1 1} {1 1 1 0}}}}
 
-    test pulse-lists-or4 {or4 has four paths and the one stack of all inputs low} -body {
+    test pulse-lists-or4 {or4 has four paths and the one stack of all inputs low, and each pin falls alone or with every other} -body {
         lists "(CLK&(A|B|C|D))"
-    } -result {inputs {A B C D} paths {{0 0 0 1} {0 0 1 0} {0 1 0 0} {1 0 0 0}} stacks {{0 0 0 0}} A {{{1 0 0 0} {0 0 0 0}}} B {{{0 1 0 0} {0 0 0 0}}} C {{{0 0 1 0} {0 0 0 0}}} D {{{0 0 0 1} {0 0 0 0}}}}
+    } -result {inputs {A B C D} paths {{0 0 0 1} {0 0 1 0} {0 1 0 0} {1 0 0 0}} stacks {{0 0 0 0}} A {{{1 0 0 0} {0 0 0 0}} {{1 1 1 1} {0 0 0 0}}} B {{{0 1 0 0} {0 0 0 0}} {{1 1 1 1} {0 0 0 0}}} C {{{0 0 1 0} {0 0 0 0}} {{1 1 1 1} {0 0 0 0}}} D {{{0 0 0 1} {0 0 0 0}} {{1 1 1 1} {0 0 0 0}}}}
 
-    test pulse-lists-ao21 {B1 of ao21 has four side states, one for each stack at or above its precharge vector} -body {
+    test pulse-lists-ao21 {B1 of ao21 has four single side states, one for each stack at or above its precharge vector, and falls with A1 or A2 from all high} -body {
         lists "(CLK&(A1&A2|B1))"
-    } -result {inputs {A1 A2 B1} paths {{0 0 1} {1 1 0}} stacks {{0 1 0} {1 0 0}} A1 {{{1 1 0} {0 1 0}}} A2 {{{1 1 0} {1 0 0}}} B1 {{{0 0 1} {0 1 0}} {{0 0 1} {1 0 0}} {{0 1 1} {0 1 0}} {{1 0 1} {1 0 0}}}}
+    } -result {inputs {A1 A2 B1} paths {{0 0 1} {1 1 0}} stacks {{0 1 0} {1 0 0}} A1 {{{1 1 0} {0 1 0}} {{1 1 1} {0 1 0}}} A2 {{{1 1 0} {1 0 0}} {{1 1 1} {1 0 0}}} B1 {{{0 0 1} {0 1 0}} {{0 0 1} {1 0 0}} {{0 1 1} {0 1 0}} {{1 0 1} {1 0 0}} {{1 1 1} {0 1 0}} {{1 1 1} {1 0 0}}}}
+
+    test pulse-lists-and4-single {an and4 has no side state of two pins falling together} -body {
+        llength [side_states [pulldown "(CLK&A&B&C&D)"] A]
+    } -result 1
 
     test pulse-lists-side-text {a side state is named by the other inputs before and after the evaluate} -body {
         side_text {A1 A2 B1} B1 {{0 0 1} {1 0 0}}
@@ -209,9 +213,43 @@ namespace eval ::otkeep::pulse_test {
         waves [width_waves 1.6 0.6 0.5 {A B} {1 0}] {A B}
     } -result {{pwl(0.000000n 1.6 7.491667n 1.6 7.508333n 0 7.991667n 0 8.008333n 1.6)} {pwl(0.000000n 1.6 7.491667n 1.6 7.508333n 0)}}
 
+    # a width point of two inputs with made-up setups, and one evaluate
+    proc two_input_point {} {
+        set table [dict create data_slews {0.0100000 0.1224740 1.5000000} clock_slews {0.0100000 0.1224740 1.5000000} \
+            rows {{0.000 0.000 0.000} {0.050 0.050 0.050} {0.300 0.300 0.300}}]
+        return [dict create slew 0.01 inputs {A B} setups [dict create A $table B $table]]
+    }
+
+    test pulse-width-held {in a held evaluate the stack's low input falls 0.3 ns after t_f and its high input stays high} -body {
+        waves [evaluate_waves 1.6 [two_input_point] 0.5 {kind held vector {1 0}}] {CLK A B}
+    } -result {{pwl(0.000000n 1.6 7.000000n 1.6 7.016667n 0 7.500000n 0 7.516667n 1.6)} {pwl(0.000000n 1.6)} {pwl(0.000000n 1.6 7.300000n 1.6 7.316667n 0)}}
+
+    test pulse-width-held-setup {in a held evaluate an input whose setup comes sooner than 0.3 ns after t_f falls at its setup} -body {
+        pwl [dict get [evaluate_waves 1.6 [two_input_point] 0.2 {kind held vector {1 0}}] B]
+    } -result {pwl(0.000000n 1.6 7.200000n 1.6 7.216667n 0)}
+
+    test pulse-width-setup-row {in a setup evaluate each low input falls with its row's data slew at its setup before CLK's 50% rise} -body {
+        waves [evaluate_waves 1.6 [two_input_point] 0.5 {kind setup vector {0 0} row 3}] {A B}
+    } -result {{pwl(0.000000n 1.6 5.958333n 1.6 8.458333n 0)} {pwl(0.000000n 1.6 5.958333n 1.6 8.458333n 0)}}
+
+    test pulse-width-deciding {in a deciding evaluate the pin falls at its setup and the other inputs take the side state} -body {
+        set table [dict create data_slews {0.0100000 0.1224740 1.5000000} clock_slews {0.0100000 0.1224740 1.5000000} \
+            rows {{0.100 0.100 0.100} {0.200 0.200 0.200} {0.300 0.300 0.300}}]
+        set point [dict create slew 0.01 inputs {A1 A2 B1} setups [dict create A1 $table A2 $table B1 $table]]
+        waves [evaluate_waves 1.6 $point 0.5 {kind deciding pin B1 side {{0 0 1} {1 0 0}}}] {A1 A2 B1}
+    } -result {{pwl(0.000000n 1.6 7.000000n 1.6 7.016667n 0 7.500000n 0 7.516667n 1.6)} {pwl(0.000000n 1.6 7.000000n 1.6 7.016667n 0)} {pwl(0.000000n 1.6 7.400000n 1.6 7.416667n 0)}}
+
+    test pulse-width-setup-column {a CLK slew that the setup table lacks fails} -body {
+        verdict_of {setup_at [dict get [two_input_point] setups] A 1 0.5}
+    } -result {fail: pulse: the setup table of A has no CLK slew 0.5 ns, a slew of the min_pulse_width table}
+
     test pulse-setup-waves {the pin falls the lead before CLK's rise, the stack's new input rises with CLK} -body {
         waves [setup_waves 1.6 0.6 0.06 0.3 {A1 A2 B1} B1 {{0 0 1} {1 0 0}}] {CLK A1 A2 B1}
     } -result {{pwl(0.000000n 1.6 2.000000n 1.6 2.016667n 0 7.008333n 0 7.108333n 1.6)} {pwl(0.000000n 1.6 2.000000n 1.6 2.016667n 0 7.050000n 0 7.066667n 1.6)} {pwl(0.000000n 1.6 2.000000n 1.6 2.016667n 0)} {pwl(0.000000n 1.6 6.258333n 1.6 7.258333n 0)}}
+
+    test pulse-setup-together {an input high before the evaluate and low in it falls with the pin} -body {
+        waves [setup_waves 1.6 0.6 0.06 0.3 {A1 A2 B1} B1 {{1 1 1} {0 1 0}}] {A1 A2 B1}
+    } -result {{pwl(0.000000n 1.6 6.258333n 1.6 7.258333n 0)} {pwl(0.000000n 1.6)} {pwl(0.000000n 1.6 6.258333n 1.6 7.258333n 0)}}
 
     test pulse-setup-side-high {an input high in the precharge vector stays high} -body {
         pwl [dict get [setup_waves 1.6 0.01 0.01 0.1 {A1 A2 B1} B1 {{1 0 1} {1 0 0}}] A1]
@@ -236,14 +274,29 @@ namespace eval ::otkeep::pulse_test {
     # tests/cases/pulse_make_logs.tcl writes pulse_log_good.log from an
     # ngspice run of a deck of these points, made with this script's
     # procedures, with the peak of side state 2 at 0.7 s raised to 0.9 V so
-    # that the setup point above 0 passes.  In the run stack A2 is wrong at
-    # 0.7 w and every other evaluate right, and every side state of the
-    # point at s = 0 is right at 0 and wrong at the late lead.
-    proc case_points {} {
+    # that the setup point above 0 passes.  In the run every evaluate is
+    # right at w.  Of the enabling and charge-sharing evaluates stack A2
+    # alone is wrong at 0.7 w, and of all evaluates 13 are.  Every side
+    # state of the point at s = 0 is right at 0 and wrong at the late lead.
+    #
+    # The width point keeps only the enabling and charge-sharing evaluates
+    # unless all are asked for.
+    proc case_points {{all 0}} {
         set path [case pulse_setup_good.lib]
         set library [liberty pulse_setup_good.lib]
         set pulldown [pulldown [cell_function $library $path otkeep_dao21_1]]
         set widths [lrange [width_points $library $path otkeep_dao21_1 $pulldown] 0 0]
+        if {!$all} {
+            set point [lindex $widths 0]
+            set kept {}
+            foreach evaluate [dict get $point evaluates] {
+                if {[dict get $evaluate kind] in {enabling sharing}} {
+                    lappend kept $evaluate
+                }
+            }
+            dict set point evaluates $kept
+            set widths [list $point]
+        }
         set setups {}
         foreach point [setup_points $library $path otkeep_dao21_1 $pulldown] {
             if {[dict get $point pin] eq "B1" && [dict get $point row] == 1 && [dict get $point column] in {1 3}} {
@@ -281,6 +334,15 @@ namespace eval ::otkeep::pulse_test {
         return [describe [lindex [judge_widths $widths [case_measures $name $changes] 1.60 [case $name]] 0]]
     }
 
+    proc full_verdict {{changes {}}} {
+        lassign [case_points 1] widths
+        set point [lindex [judge_widths $widths [case_measures pulse_log_good.log $changes] 1.60 [case pulse_log_good.log]] 0]
+        if {[dict get $point pass]} {
+            return "pass, [llength [dict get $point wrong_short]] evaluates wrong at 0.7 w"
+        }
+        return "fail: [dict get $point problem]"
+    }
+
     proc setup_verdicts {{changes {}} {name pulse_log_good.log}} {
         lassign [case_points] widths setups
         return [lmap point [judge_setups $setups [case_measures $name $changes] 1.60 [case $name]] {describe $point}]
@@ -296,6 +358,22 @@ namespace eval ::otkeep::pulse_test {
     test pulse-log-good {right at w and one stack that never fell below 10 % at 0.7 w passes} -body {
         width_verdict
     } -result {pass: stack A2 (X never fell below 10 % of VDD)}
+
+    test pulse-log-every-evaluate {with every kind of evaluate the point is right at w and wrong at 0.7 w in the run} -body {
+        full_verdict
+    } -result {pass, 13 evaluates wrong at 0.7 w}
+
+    test pulse-log-held-past {a held evaluate with X just above VDD/4 at the check is wrong} -body {
+        full_verdict {x_otkeep_dao21_1_s1_full_l1 0.4001}
+    } -result {fail: wrong at w: stack A2, the others held (X at 0.400 V)}
+
+    test pulse-log-setup-kind-past {a setup evaluate with dyn just below 90 % of VDD is wrong} -body {
+        full_verdict {dyn_otkeep_dao21_1_s1_full_t3_2 1.4399}
+    } -result {fail: wrong at w: stack A1, the others at their setups with 1.5000 ns (dyn at 1.440 V)}
+
+    test pulse-log-deciding-never-fell {a deciding evaluate whose X never fell below 10 % of VDD is wrong} -body {
+        full_verdict {first_otkeep_dao21_1_s1_full_d6 1.2517e-08 last_otkeep_dao21_1_s1_full_d6 1.2517e-08}
+    } -result {fail: wrong at w: B1 at its setup, A1,A2=10->10 (X never fell below 10 % of VDD)}
 
     test pulse-log-enabling-x-inside {an enabling X just above half of VDD is right} -body {
         width_verdict {x_otkeep_dao21_1_s1_full_p1 0.8001}
@@ -378,7 +456,7 @@ namespace eval ::otkeep::pulse_test {
     test pulse-log-setup-good {one side state wrong at 0.7 s passes, s = 0 right at 0 and wrong at the late lead passes} -body {
         join [setup_verdicts] \n
     } -result {pass: A1,A2=00->10 (X peaked at 0.900 V)
-pass: A1,A2=00->01 (X peaked at 1.600 V); A1,A2=00->10 (X peaked at 1.600 V); A1,A2=01->01 (X peaked at 1.600 V); A1,A2=10->10 (X peaked at 1.600 V)}
+pass: A1,A2=00->01 (X peaked at 1.600 V); A1,A2=00->10 (X peaked at 1.600 V); A1,A2=01->01 (X peaked at 1.600 V); A1,A2=10->10 (X peaked at 1.600 V); A1,A2=11->01 (X peaked at 1.600 V); A1,A2=11->10 (X peaked at 1.600 V)}
 
     test pulse-log-setup-inside {a peak just below VDD/4 at s is right} -body {
         lindex [setup_verdicts {peak_otkeep_dao21_1_b1_r1c1_full_1 0.3999}] 0
@@ -389,16 +467,16 @@ pass: A1,A2=00->01 (X peaked at 1.600 V); A1,A2=00->10 (X peaked at 1.600 V); A1
     } -result {fail: wrong at s: A1,A2=00->01 (X peaked at 0.400 V)}
 
     test pulse-log-setup-past-last {a peak just above VDD/4 at s in the last side state fails} -body {
-        lindex [setup_verdicts {peak_otkeep_dao21_1_b1_r1c1_full_4 0.4001}] 0
-    } -result {fail: wrong at s: A1,A2=10->10 (X peaked at 0.400 V)}
+        lindex [setup_verdicts {peak_otkeep_dao21_1_b1_r1c1_full_6 0.4001}] 0
+    } -result {fail: wrong at s: A1,A2=11->10 (X peaked at 0.400 V)}
 
     test pulse-log-setup-short-first {only the first side state wrong at 0.7 s passes} -body {
         lindex [setup_verdicts {peak_otkeep_dao21_1_b1_r1c1_short_2 0.02 peak_otkeep_dao21_1_b1_r1c1_short_1 0.5}] 0
     } -result {pass: A1,A2=00->01 (X peaked at 0.500 V)}
 
     test pulse-log-setup-short-last {only the last side state wrong at 0.7 s passes} -body {
-        lindex [setup_verdicts {peak_otkeep_dao21_1_b1_r1c1_short_2 0.02 peak_otkeep_dao21_1_b1_r1c1_short_4 0.5}] 0
-    } -result {pass: A1,A2=10->10 (X peaked at 0.500 V)}
+        lindex [setup_verdicts {peak_otkeep_dao21_1_b1_r1c1_short_2 0.02 peak_otkeep_dao21_1_b1_r1c1_short_6 0.5}] 0
+    } -result {pass: A1,A2=11->10 (X peaked at 0.500 V)}
 
     test pulse-log-setup-short-right {every side state right at 0.7 s fails} -body {
         lindex [setup_verdicts {peak_otkeep_dao21_1_b1_r1c1_short_2 0.02}] 0
@@ -411,31 +489,31 @@ pass: A1,A2=00->01 (X peaked at 1.600 V); A1,A2=00->10 (X peaked at 1.600 V); A1
     # the late peaks of the point at s = 0, in the order of its side states
     proc late_peaks {peaks} {
         set changes {}
-        foreach peak $peaks side {1 2 3 4} {
+        foreach peak $peaks side {1 2 3 4 5 6} {
             lappend changes peak_otkeep_dao21_1_b1_r1c3_late_$side $peak
         }
         return $changes
     }
 
     test pulse-log-setup-late-right {s = 0 right at the late lead in every side state fails} -body {
-        lindex [setup_verdicts [late_peaks {0.02 0.02 0.02 0.02}]] 1
+        lindex [setup_verdicts [late_peaks {0.02 0.02 0.02 0.02 0.02 0.02}]] 1
     } -result {fail: right at the late lead of -2.2583 ns in every side state, so the bench shows no disturbance at this point}
 
     test pulse-log-setup-late-inside {s = 0 with every late peak just below VDD/4 fails} -body {
-        lindex [setup_verdicts [late_peaks {0.3999 0.3999 0.3999 0.3999}]] 1
+        lindex [setup_verdicts [late_peaks {0.3999 0.3999 0.3999 0.3999 0.3999 0.3999}]] 1
     } -result {fail: right at the late lead of -2.2583 ns in every side state, so the bench shows no disturbance at this point}
 
     test pulse-log-setup-late-past {s = 0 with one late peak just above VDD/4 passes} -body {
-        lindex [setup_verdicts [late_peaks {0.02 0.02 0.4001 0.02}]] 1
+        lindex [setup_verdicts [late_peaks {0.02 0.02 0.4001 0.02 0.02 0.02}]] 1
     } -result {pass: A1,A2=01->01 (X peaked at 0.400 V)}
 
     test pulse-log-setup-late-first {s = 0 with only the first side state wrong at the late lead passes} -body {
-        lindex [setup_verdicts [late_peaks {1.0 0.02 0.02 0.02}]] 1
+        lindex [setup_verdicts [late_peaks {1.0 0.02 0.02 0.02 0.02 0.02}]] 1
     } -result {pass: A1,A2=00->01 (X peaked at 1.000 V)}
 
     test pulse-log-setup-late-last {s = 0 with only the last side state wrong at the late lead passes} -body {
-        lindex [setup_verdicts [late_peaks {0.02 0.02 0.02 1.0}]] 1
-    } -result {pass: A1,A2=10->10 (X peaked at 1.000 V)}
+        lindex [setup_verdicts [late_peaks {0.02 0.02 0.02 0.02 0.02 1.0}]] 1
+    } -result {pass: A1,A2=11->10 (X peaked at 1.000 V)}
 
     test pulse-log-setup-zero-wrong-late {s = 0 wrong at 0 fails even when wrong at the late lead} -body {
         lindex [setup_verdicts {peak_otkeep_dao21_1_b1_r1c3_full_1 0.5}] 1
@@ -449,16 +527,16 @@ pass: A1,A2=00->01 (X peaked at 1.600 V); A1,A2=00->10 (X peaked at 1.600 V); A1
     }
 
     test pulse-report-setup {the line of each setup point names the side states wrong at 0.7 s or at the late lead, and says a lead short of 0 does not exist} -body {
-        join [setup_report [late_peaks {0.02 1.0 0.02 0.02}]] \n
+        join [setup_report [late_peaks {0.02 1.0 0.02 0.02 0.02 0.02}]] \n
     } -result {otkeep_dao21_1   ss_n40  B1      0.0100    0.0100    0.3000   0.000500  right  wrong    -       pass, wrong at 0.7 s: A1,A2=00->10 (X peaked at 0.900 V)
 otkeep_dao21_1   ss_n40  B1      0.0100    1.5000    0.0000   0.000500  right  -        wrong   pass, s = 0, so a lead 30 % short of s does not exist; wrong at the late lead of -2.2583 ns: A1,A2=00->10 (X peaked at 1.000 V)}
 
     test pulse-report-setup-zero-wrong {a failed point at s = 0 gives the reason and that s is 0} -body {
         lindex [setup_report {peak_otkeep_dao21_1_b1_r1c3_full_1 0.5}] 1
-    } -result {otkeep_dao21_1   ss_n40  B1      0.0100    1.5000    0.0000   0.000500  wrong  -        wrong   FAIL, wrong at s: A1,A2=00->01 (X peaked at 0.500 V); s = 0, so a lead 30 % short of s does not exist; wrong at the late lead of -2.2583 ns: A1,A2=00->01 (X peaked at 1.600 V); A1,A2=00->10 (X peaked at 1.600 V); A1,A2=01->01 (X peaked at 1.600 V); A1,A2=10->10 (X peaked at 1.600 V)}
+    } -result {otkeep_dao21_1   ss_n40  B1      0.0100    1.5000    0.0000   0.000500  wrong  -        wrong   FAIL, wrong at s: A1,A2=00->01 (X peaked at 0.500 V); s = 0, so a lead 30 % short of s does not exist; wrong at the late lead of -2.2583 ns: A1,A2=00->01 (X peaked at 1.600 V); A1,A2=00->10 (X peaked at 1.600 V); A1,A2=01->01 (X peaked at 1.600 V); A1,A2=10->10 (X peaked at 1.600 V); A1,A2=11->01 (X peaked at 1.600 V); A1,A2=11->10 (X peaked at 1.600 V)}
 
     test pulse-report-setup-late-right {a point at s = 0 right at the late lead says so} -body {
-        lindex [setup_report [late_peaks {0.02 0.02 0.02 0.02}]] 1
+        lindex [setup_report [late_peaks {0.02 0.02 0.02 0.02 0.02 0.02}]] 1
     } -result {otkeep_dao21_1   ss_n40  B1      0.0100    1.5000    0.0000   0.000500  right  -        right   FAIL, right at the late lead of -2.2583 ns in every side state, so the bench shows no disturbance at this point; s = 0, so a lead 30 % short of s does not exist}
 
     proc width_report {changes} {

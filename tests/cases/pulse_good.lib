@@ -27,6 +27,28 @@ library ("otkeep__ss_n40") {
         pin ("A") {
             capacitance : 0.0017000000;
             direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                fall_constraint ("constraint_3_3") {
+                    index_1 ("0.0100000, 0.1224740, 1.5000000");
+                    index_2 ("0.0100000, 0.1224740, 1.5000000");
+                    values ("0.000, 0.000, 0.000", "0.000, 0.000, 0.000", "0.100, 0.050, 0.000");
+                }
+            }
+        }
+        pin ("B") {
+            capacitance : 0.0017000000;
+            direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                fall_constraint ("constraint_3_3") {
+                    index_1 ("0.0100000, 0.1224740, 1.5000000");
+                    index_2 ("0.0100000, 0.1224740, 1.5000000");
+                    values ("0.000, 0.000, 0.000", "0.000, 0.000, 0.000", "0.100, 0.050, 0.000");
+                }
+            }
         }
         pin ("CLK") {
             capacitance : 0.0024000000;
