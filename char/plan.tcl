@@ -148,10 +148,15 @@ proc char::stacks {tree inputs} {
 }
 
 # Answers the side states of the setup of a falling data pin.  Each holds
-# the inputs in precharge, with the pin high and the others sensitising
-# it, and in evaluate, with the pin low and those inputs risen that open
-# the top of another stack.  Inputs only rise during evaluate, so the
-# evaluate vector is a stack that covers the precharge one.
+# the inputs in precharge and in evaluate, and every input high in the
+# first and low in the second falls with the pin.  In a single side state
+# the pin is high in precharge with the others sensitising it, and in
+# evaluate the pin is low and those inputs have risen that open the top
+# of another stack.  Inputs only rise during evaluate, so the evaluate
+# vector is a stack that covers the precharge one.  A stack with more
+# than one input low adds a side state in which every input is high in
+# precharge and those low in the stack fall together.  It stands under
+# the first of them alone, and its lead binds each of them.
 proc char::setup_sides {tree inputs pin} {
     set found {}
     foreach side [sensitising $tree $inputs $pin] {
@@ -168,7 +173,29 @@ proc char::setup_sides {tree inputs pin} {
             }
         }
     }
+    foreach stack [stacks $tree $inputs] {
+        set low {}
+        foreach input $inputs {
+            if {![dict get $stack $input]} {
+                lappend low $input
+            }
+        }
+        if {[llength $low] > 1 && [lindex $low 0] eq $pin} {
+            lappend found [dict create before [all_on $inputs] after $stack]
+        }
+    }
     return $found
+}
+
+# the inputs that a side state drops
+proc char::falling {side} {
+    set pins {}
+    dict for {pin level} [dict get $side before] {
+        if {$level && ![dict get $side after $pin]} {
+            lappend pins $pin
+        }
+    }
+    return $pins
 }
 
 # The precharge arc takes the all-on vector alone.  With every input high

@@ -310,11 +310,12 @@ proc char::when {state} {
 # Each trial is one cycle.  The previous evaluate was true with every
 # input high, so that dyn and every internal node start discharged.  CLK
 # falls, the inputs take their precharge state at once, and after a full
-# precharge CLK rises with its slew while the pin falls with its own, its
-# 50% point lead ns before CLK's.  The other stacks open at CLK's 50%
-# rise, the earliest that an input may rise.  The peak of X in that
-# evaluate is measured.  Every copy follows the same schedule, so that
-# only the pin's fall differs between them.
+# precharge CLK rises with its slew while the pin and any other input that
+# the side state drops fall with their own, their 50% points lead ns
+# before CLK's.  The other stacks open at CLK's 50% rise, the earliest
+# that an input may rise.  The peak of X in that evaluate is measured.
+# Every copy follows the same schedule, so that only the falls differ
+# between them.
 namespace eval char {
     variable setup_discharge 1.0
     variable setup_precharge 3.0
@@ -360,15 +361,17 @@ proc char::setup_timeline {plan trials} {
         SetInputs timeline $inputs [AllInputs $inputs 1] $t
         set t [expr {$t + $fast + $setup_discharge}]
 
-        # precharge with the pin high and the others sensitising it
+        # precharge in the side state's precharge vector
         Edge timeline CLK $t $fast 0
         SetInputs timeline $inputs [dict get $side before] $t
         set t [expr {$t + $fast + $setup_precharge}]
 
-        # evaluate with the pin falling and the other stacks opening
+        # evaluate with the pins falling and the other stacks opening
         set middle [expr {$t + $clock_ramp / 2.0}]
         Edge timeline CLK $t $clock_ramp 1
-        Edge timeline $pin [expr {$middle - $lead - $data_ramp / 2.0}] $data_ramp 0
+        foreach other [falling $side] {
+            Edge timeline $other [expr {$middle - $lead - $data_ramp / 2.0}] $data_ramp 0
+        }
         foreach other $inputs {
             if {[dict get $side after $other] && ![dict get $side before $other]} {
                 Edge timeline $other [expr {$middle - $fast / 2.0}] $fast 1
@@ -385,28 +388,36 @@ proc char::setup_timeline {plan trials} {
 
 # minimum precharge pulse width
 #
-# Each trial holds one CLK slew and width and runs one cycle for the
-# enabling evaluate and one for each stack.  In each cycle every input is
-# high while CLK is high, so that dyn and every internal node discharge,
-# and the inputs fall at CLK's fall.  After the low pulse the cycle's
-# vector rises at CLK's 50% rise.  The enabling evaluate is right when
-# dyn ends below 10% of VDD and X above half of it, which at the heaviest
-# load may still be rising.  A stack's evaluate is right when X, once it
-# has fallen below 10% of VDD, stays below VDD/4 to the end and dyn ends
-# high.  CLK rises at the same time in every copy, longest after the
-# start of its fall in the copy with the longest pulse.
+# Each trial holds one CLK slew and width and runs one cycle for each
+# evaluate.  In each cycle every input is high while CLK is high, so that
+# dyn and every internal node discharge.  Before the enabling evaluate and
+# one evaluate of each stack the inputs fall at CLK's fall, and the
+# evaluate's vector rises at CLK's 50% rise.  A late evaluate follows a
+# setup side state instead: at CLK's fall the inputs take its precharge
+# vector, the inputs that it drops stay high into the precharge and fall
+# with one data slew of the setup table, each with its 50% point its
+# Liberty setup before CLK's 50% rise, the latest fall that the library
+# allows, and its evaluate vector rises at CLK's 50% rise.  The enabling
+# evaluate is right when dyn ends below 10% of VDD and X above half of
+# it, which at the heaviest load may still be rising.  Any other is right
+# when X, once it has fallen below 10% of VDD, stays below VDD/4 to the
+# end and dyn ends high.  CLK rises at the same time in every copy,
+# longest after the start of its fall in the copy with the longest pulse.
 namespace eval char {
     variable pulse_discharge 10.0
     variable pulse_observe 5.0
 }
 
-# trials are dicts of slew, width and longest; vectors are {kind vector}
-# pairs
-proc char::pulse_timeline {plan trials vectors} {
+# trials are dicts of slew, width and longest; evaluates are dicts of kind
+# and vector, or for a late evaluate of kind, side and the row of its data
+# slew; setups holds the setup of each pin by data slew and CLK slew, as
+# the characteriser found them
+proc char::pulse_timeline {plan trials evaluates setups} {
     variable fast
     variable gap
     variable pulse_discharge
     variable pulse_observe
+    variable pulse_slews
     set inputs [dict get $plan inputs]
     set timeline [Timeline]
     dict set timeline levels CLK 0
@@ -421,20 +432,45 @@ proc char::pulse_timeline {plan trials vectors} {
     foreach trial $trials {
         dict with trial {}
         set ramp [ramp $slew]
-        foreach {kind vector} $vectors {
+        set column [lsearch -exact -real $pulse_slews $slew]
+        foreach evaluate $evaluates {
+            set kind [dict get $evaluate kind]
+
             # previous evaluate true
             SetInputs timeline $inputs [AllInputs $inputs 1] $t
             set t [expr {$t + $fast + $pulse_discharge}]
 
-            # The low pulse, the inputs falling at its fall.  X must have
-            # settled within 1% of VDD first: at the heaviest load a pulse
-            # after X at 98% is right where one after a settled X is not.
+            # The low pulse.  X must have settled within 1% of VDD first: at
+            # the heaviest load a pulse after X at 98% is right where one
+            # after a settled X is not.
             Measure timeline type level arc pulse at $t level 1 within 0.01
             set rise [expr {$t + $ramp / 2.0 + $longest}]
             set fall [expr {$rise - $width}]
             Pulse timeline CLK [expr {$fall - $ramp / 2.0}] $ramp $width
-            SetInputs timeline $inputs [AllInputs $inputs 0] [expr {$fall - $fast / 2.0}]
-            SetInputs timeline $inputs $vector [expr {max($rise - $fast / 2.0, $fall + $fast)}]
+            if {[dict exists $evaluate side]} {
+                set side [dict get $evaluate side]
+                set row [dict get $evaluate row]
+                if {$column < 0} {
+                    error "char: pulse slew $slew ns has no column in the setup table"
+                }
+                set data_ramp [ramp [lindex $pulse_slews $row]]
+                SetInputs timeline $inputs [dict get $side before] [expr {$fall - $fast / 2.0}]
+                foreach pin [falling $side] {
+                    if {![dict exists $setups $pin $row $column]} {
+                        error "char: no setup of $pin at data slew [lindex $pulse_slews $row] ns and CLK slew $slew ns for the late evaluate"
+                    }
+                    set lead [setup_value [dict get $setups $pin $row $column]]
+                    Edge timeline $pin [expr {$rise - $lead - $data_ramp / 2.0}] $data_ramp 0
+                }
+                foreach pin $inputs {
+                    if {[dict get $side after $pin] && ![dict get $side before $pin]} {
+                        Edge timeline $pin [expr {max($rise - $fast / 2.0, $fall + $fast)}] $fast 1
+                    }
+                }
+            } else {
+                SetInputs timeline $inputs [AllInputs $inputs 0] [expr {$fall - $fast / 2.0}]
+                SetInputs timeline $inputs [dict get $evaluate vector] [expr {max($rise - $fast / 2.0, $fall + $fast)}]
+            }
             set end [expr {$rise + $ramp / 2.0 + $pulse_observe}]
             if {$kind eq "enabling"} {
                 Measure timeline type final slot $slot kind $kind at $end

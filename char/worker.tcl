@@ -17,6 +17,17 @@ namespace eval char {
     # longer windows at most this often before a transient fails
     variable retries 2
 
+    # A verdict of the pulse and setup searches must clear its limit by
+    # this share of VDD, five times the solver's reltol, so that a second
+    # simulation of the written value reads it right too.  A dyn that the
+    # keeper restores slowly after late inputs read 22 uV apart in two
+    # decks at widths 2 ps apart.
+    variable verdict_margin 0.005
+
+    # Keep each command shorter than this.  ngspice in pipe mode read a
+    # waveform of 7700 characters on one line and dropped one of 8020.
+    variable longest_line 7600
+
     # steps of the pulse-width search, each trying every copy of a cell
     variable pulse_steps 3
     variable pulse_longest 6.0
@@ -107,6 +118,16 @@ proc char::pwl_vector {points} {
     return "\[ [join $values] \]"
 }
 
+# Answers the command that sets the waveform of a source.
+proc char::alter_line {net points} {
+    variable longest_line
+    set command "alter @v$net\[pwl\] = [pwl_vector $points]"
+    if {[string length $command] > $longest_line} {
+        error "char: the waveform of $net holds [string length $command] characters, past the $longest_line that ngspice reads on one line"
+    }
+    return $command
+}
+
 # one transient
 #
 # jobs is a list of dicts: cell (index), copy, load in pF, timeline.
@@ -148,7 +169,7 @@ proc char::transient {sessionName layout vdd jobs} {
                 set events [dict get $timeline events $pin]
             }
             set points [pwl $events $vdd $initial]
-            lappend commands "alter @v[node $cell $copy $pin]\[pwl\] = [pwl_vector $points]"
+            lappend commands [alter_line [node $cell $copy $pin] $points]
         }
     }
     set reply [send session [join $commands \n]]
@@ -288,6 +309,8 @@ proc char::FollowLines {cell copy measure values vdd} {
 # measures that failed.
 
 proc char::figures {timeline values vdd} {
+    variable verdict_margin
+    set margin [expr {$verdict_margin * $vdd}]
     set figures [dict create failed {} unsettled {}]
     foreach measure [dict get $timeline measures] value $values {
         set type [dict get $measure type]
@@ -303,7 +326,7 @@ proc char::figures {timeline values vdd} {
             }
             lassign $value fell peak dyn
             dict set figures checks [dict get $measure slot] [dict get $measure kind] \
-                [expr {$peak < $vdd / 4.0 && $dyn > 0.9 * $vdd}]
+                [expr {$peak < $vdd / 4.0 - $margin && $dyn > 0.9 * $vdd + $margin}]
             continue
         }
         if {"" in $value} {
@@ -341,7 +364,7 @@ proc char::figures {timeline values vdd} {
             final {
                 lassign $value output dyn
                 dict set figures checks [dict get $measure slot] [dict get $measure kind] \
-                    [expr {$output > 0.5 * $vdd && $dyn < 0.1 * $vdd}]
+                    [expr {$output > 0.5 * $vdd + $margin && $dyn < 0.1 * $vdd - $margin}]
             }
         }
     }
@@ -734,38 +757,6 @@ proc char::run_corner {corner plans folder extracted} {
         }
     }
 
-    # minimum precharge pulse width of each domino cell, the three slews
-    # side by side in each copy
-    set brackets {}
-    set index 0
-    foreach plan $plans {
-        if {[dict get $plan kind] eq "domino"} {
-            foreach slew $pulse_slews {
-                if {[lsearch -exact -real $slews $slew] < 0} {
-                    error "char: pulse slew $slew ns is not a point of the slew index"
-                }
-                dict set brackets [list $index $slew] [list 0.0 $pulse_longest]
-            }
-        }
-        incr index
-    }
-    set wrong {}
-    for {set step 0} {$step < $pulse_steps && [dict size $brackets] > 0} {incr step} {
-        set first [expr {$step == 0}]
-        set all [settled_run session $layout $vdd [list ::char::PulseJobs $plans $results $brackets $first] $window "the pulse search"]
-        set judged [search_round $plans $brackets $all $first [list ::char::PulseVerdict $pulse_slews] width]
-        set brackets [dict get $judged brackets]
-        set wrong [dict merge $wrong [dict get $judged wrong]]
-    }
-    dict for {key bracket} $brackets {
-        lassign $key index slew
-        set name [dict get [lindex $plans $index] name]
-        dict set results cells $name pulse [lsearch -exact -real $slews $slew] [lindex $bracket 1]
-        if {[dict exists $wrong $key]} {
-            dict set results cells $name pulse_wrong [lsearch -exact -real $slews $slew] [dict get $wrong $key]
-        }
-    }
-
     # setup of each falling data pin, every side state and slew pair side
     # by side in each copy
     set brackets {}
@@ -813,19 +804,55 @@ proc char::run_corner {corner plans folder extracted} {
     dict for {key bracket} $searched {
         dict set found $key [lindex $bracket 1]
     }
-    set leads {}
-    dict for {key bracket} $brackets {
-        lassign $key index pin side data_slew clock_slew
-        dict lappend leads [list $index $pin $data_slew $clock_slew] [dict get $found $key]
-    }
-    dict for {key values} $leads {
+    dict for {key list} [pin_leads $plans $found] {
         lassign $key index pin data_slew clock_slew
         set name [dict get [lindex $plans $index] name]
+        set values [lmap entry $list {lindex $entry 0}]
         set side [setup_pick $values]
         set row [lsearch -exact -real $pulse_slews $data_slew]
         set column [lsearch -exact -real $pulse_slews $clock_slew]
         dict set results cells $name setup $pin $row $column [lindex $values $side]
-        dict set results cells $name setup_side $pin $row $column [lindex [dict get [lindex $plans $index] setups $pin] $side]
+        dict set results cells $name setup_side $pin $row $column [lindex $list $side 1]
+    }
+
+    # minimum precharge pulse width of each domino cell, the three slews
+    # side by side in each copy, after the setups that its late falls take
+    set brackets {}
+    set index 0
+    foreach plan $plans {
+        if {[dict get $plan kind] eq "domino"} {
+            foreach slew $pulse_slews {
+                if {[lsearch -exact -real $slews $slew] < 0} {
+                    error "char: pulse slew $slew ns is not a point of the slew index"
+                }
+                dict set brackets [list $index $slew] [list 0.0 $pulse_longest]
+            }
+        }
+        incr index
+    }
+    # Each CLK slew runs in a transient of its own, which keeps each
+    # waveform within the line that ngspice reads.
+    set wrong {}
+    for {set step 0} {$step < $pulse_steps && [dict size $brackets] > 0} {incr step} {
+        set first [expr {$step == 0}]
+        set narrowed {}
+        foreach slew $pulse_slews {
+            set part [dict filter $brackets script {key bracket} {expr {[lindex $key 1] == $slew}}]
+            if {[dict size $part] == 0} continue
+            set all [settled_run session $layout $vdd [list ::char::PulseJobs $plans $results $part $first] $window "the pulse search"]
+            set judged [search_round $plans $part $all $first [list ::char::PulseVerdict $pulse_slews] width]
+            set narrowed [dict merge $narrowed [dict get $judged brackets]]
+            set wrong [dict merge $wrong [dict get $judged wrong]]
+        }
+        set brackets $narrowed
+    }
+    dict for {key bracket} $brackets {
+        lassign $key index slew
+        set name [dict get [lindex $plans $index] name]
+        dict set results cells $name pulse [lsearch -exact -real $slews $slew] [lindex $bracket 1]
+        if {[dict exists $wrong $key]} {
+            dict set results cells $name pulse_wrong [lsearch -exact -real $slews $slew] [dict get $wrong $key]
+        }
     }
 
     close_session session
@@ -917,28 +944,51 @@ proc char::CopyTrials {brackets first} {
     return $trials
 }
 
-# The enabling evaluate takes the slowest state of the CLK arc, the others
-# each stack of the cell.
+# The enabling evaluate takes the slowest state of the CLK arc, and each
+# stack of the cell follows with the inputs falling at CLK's fall.  Each
+# setup side state then follows with the inputs that it drops falling at
+# their setups.  A side state with every input high in precharge runs at
+# each data slew.  Any other holds some input low in precharge for the
+# charge sharing of the stack that it raises, and runs at the fastest
+# data slew alone, whose fall leaves the pin high longest; the setup
+# search has tried it at every data slew after a full precharge.
 proc char::PulseJobs {plans results brackets first window} {
     variable copies
+    variable pulse_slews
     set trials [CopyTrials $brackets $first]
     set jobs {}
     set index 0
     foreach plan $plans {
         if {[dict get $plan kind] eq "domino"} {
-            set vectors [list enabling [dict get $results cells [dict get $plan name] sides 0]]
+            set name [dict get $plan name]
+            set inputs [dict get $plan inputs]
+            set evaluates [list [dict create kind enabling vector [dict get $results cells $name sides 0]]]
             set number 0
             foreach stack [dict get $plan stacks] {
-                lappend vectors stack[incr number] $stack
+                lappend evaluates [dict create kind stack[incr number] vector $stack]
             }
+            dict for {pin sides} [dict get $plan setups] {
+                set number 0
+                foreach side $sides {
+                    incr number
+                    set rows 1
+                    if {[dict get $side before] eq [all_on $inputs]} {
+                        set rows [llength $pulse_slews]
+                    }
+                    for {set row 0} {$row < $rows} {incr row} {
+                        lappend evaluates [dict create kind late_${pin}${number}_$row side $side row $row]
+                    }
+                }
+            }
+            set setups [dict get $results cells $name setup]
             for {set copy 0} {$copy < $copies} {incr copy} {
                 set list [lmap trial [dict get $trials $index,$copy] {
                     set key [lindex $trial 0]
                     dict create slew [lindex $key 1] width [lindex $trial 1] \
                         longest [lindex [search_widths {*}[dict get $brackets $key] $copies $first] end]
                 }]
-                lappend jobs [dict create name [dict get $plan name] cell $index copy $copy load [lindex [dict get $plan loads] end] \
-                    timeline [pulse_timeline $plan $list $vectors]]
+                lappend jobs [dict create name $name cell $index copy $copy load [lindex [dict get $plan loads] end] \
+                    timeline [pulse_timeline $plan $list $evaluates $setups]]
             }
         }
         incr index
@@ -993,6 +1043,7 @@ proc char::PulseVerdict {slews figures slots} {
 
 # X must stay below VDD/4 through the evaluate.
 proc char::SetupVerdict {vdd figures slots} {
+    variable verdict_margin
     set verdicts {}
     for {set slot 0} {$slot < $slots} {incr slot} {
         if {![dict exists $figures peaks $slot]} {
@@ -1002,7 +1053,7 @@ proc char::SetupVerdict {vdd figures slots} {
         if {![string is double -strict $peak]} {
             error "char: the peak of X in setup slot $slot is '$peak'"
         }
-        lappend verdicts [expr {$peak < $vdd / 4.0}]
+        lappend verdicts [expr {$peak < (0.25 - $verdict_margin) * $vdd}]
     }
     return [list $verdicts [lrepeat $slots {}]]
 }
@@ -1129,6 +1180,24 @@ proc char::search_round {plans brackets all first judge what} {
         }
     }
     return [dict create brackets $narrowed wrong $wrong]
+}
+
+# Answers by {cell pin data_slew clock_slew} the {lead side} pairs that
+# bind each pin, from the leads found by {cell pin side data_slew
+# clock_slew}.  A side state binds every pin that it drops.
+proc char::pin_leads {plans found} {
+    set leads {}
+    dict for {key lead} $found {
+        lassign $key index pin side data_slew clock_slew
+        set chosen [lindex [dict get [lindex $plans $index] setups $pin] $side]
+        if {$chosen eq ""} {
+            error "char: [dict get [lindex $plans $index] name] has no side state $side of $pin"
+        }
+        foreach dropped [falling $chosen] {
+            dict lappend leads [list $index $dropped $data_slew $clock_slew] [list $lead $chosen]
+        }
+    }
+    return $leads
 }
 
 # Answers the index of the side state that needs the longest lead, the

@@ -339,6 +339,19 @@ findings follow in the same form.
        `.ci/run` at ad8ac4d. Of the cells drawn before, the new pick moved
        only the tables of otkeep_dor4_1 and otkeep_dor8_2, no delay by more
        than 1 ps at any corner.
+   * - DR-29
+     - The width search dropped every input at CLK's fall. Inputs falling
+       later, as the setup allowed, left dyn low: dor4_1 at ss_n40 gave 1.
+     - wrong Liberty
+     - The search adds every setup side state, its inputs falling at their
+       setups.
+     - checks/widths_setups.tcl
+   * - DR-30
+     - Setups moved one pin alone. Eight dor8_2 inputs falling together at
+       setup 0 discharged dyn at ff_125.
+     - wrong Liberty
+     - Inputs low in a stack also fall together, and that lead binds each.
+     - checks/widths_setups.tcl at ff_125
 
 The second review's case 2, as it stood before the fix, was run once in a
 probe deck, not kept: otkeep_dand4_1 at ss_n40, every input high in the

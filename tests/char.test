@@ -160,16 +160,16 @@ namespace eval ::otkeep::char_test {
         return [dict get [::char::figures [dict create measures [list $measure]] [list [list $output $dyn]] 1.8] checks 0 enabling]
     }
 
-    test char-enabling-right {X just over half of VDD and dyn just under 10 % is right} -body {
-        enabling_right 0.901 0.179
+    test char-enabling-right {X just over half of VDD and dyn just under 10 %, each by more than the margin of 9 mV, is right} -body {
+        enabling_right 0.910 0.170
     } -result 1
 
-    test char-enabling-x-low {X just under half of VDD is wrong} -body {
-        enabling_right 0.899 0.179
+    test char-enabling-x-low {X over half of VDD by less than the margin is wrong} -body {
+        enabling_right 0.908 0.170
     } -result 0
 
-    test char-enabling-dyn-high {dyn just over 10 % of VDD is wrong} -body {
-        enabling_right 1.621 0.181
+    test char-enabling-dyn-high {dyn under 10 % of VDD by less than the margin is wrong} -body {
+        enabling_right 0.910 0.172
     } -result 0
 
     proc kept {values} {
@@ -181,16 +181,16 @@ namespace eval ::otkeep::char_test {
         return [dict get $figures checks 2 stack1]
     }
 
-    test char-kept-right {X just under VDD/4 after its fall and dyn just over 90 % is right} -body {
-        kept {12.0e-9 0.449 1.621}
+    test char-kept-right {X just under VDD/4 after its fall and dyn just over 90 %, each by more than the margin, is right} -body {
+        kept {12.0e-9 0.440 1.630}
     } -result 1
 
-    test char-kept-peak {X just over VDD/4 after its fall is wrong} -body {
-        kept {12.0e-9 0.451 1.621}
+    test char-kept-peak {X under VDD/4 after its fall by less than the margin is wrong} -body {
+        kept {12.0e-9 0.442 1.630}
     } -result 0
 
-    test char-kept-dyn-low {dyn just under 90 % of VDD is wrong} -body {
-        kept {12.0e-9 0.449 1.619}
+    test char-kept-dyn-low {dyn over 90 % of VDD by less than the margin is wrong} -body {
+        kept {12.0e-9 0.440 1.628}
     } -result 0
 
     test char-kept-never-fell {X that never falls below 10 % of VDD is wrong} -body {
@@ -221,8 +221,8 @@ namespace eval ::otkeep::char_test {
         return [lindex [::char::SetupVerdict 1.6 $figures [llength $peaks]] 0]
     }
 
-    test char-setup-verdict {X just under VDD/4 is right and just over wrong} -body {
-        setup_verdicts {0.399 0.401}
+    test char-setup-verdict {X under VDD/4 by just more than the margin of 8 mV is right and by just less wrong} -body {
+        setup_verdicts {0.391 0.393}
     } -result {1 0}
 
     test char-setup-verdict-missing {a missing peak fails} -body {
@@ -306,6 +306,132 @@ namespace eval ::otkeep::char_test {
             list [dict get $side before] [dict get $side after]
         }
     } -result {{{A1 0 A2 0 B1 1} {A1 0 A2 1 B1 0}} {{A1 0 A2 0 B1 1} {A1 1 A2 0 B1 0}} {{A1 0 A2 1 B1 1} {A1 0 A2 1 B1 0}} {{A1 1 A2 0 B1 1} {A1 1 A2 0 B1 0}}}
+
+    proc sides_of {cell pin} {
+        lmap side [dict get [::char::cell_plan $cell] setups $pin] {
+            list [dict get $side before] [dict get $side after]
+        }
+    }
+
+    test char-setup-sides-dor4-first {A of dor4 falls alone and, first of the stack's low inputs, with every other input} -body {
+        sides_of otkeep_dor4_1 A
+    } -result {{{B 0 C 0 D 0 A 1} {A 0 B 0 C 0 D 0}} {{A 1 B 1 C 1 D 1} {A 0 B 0 C 0 D 0}}}
+
+    test char-setup-sides-dor4-other {B of dor4 falls alone, the side state of falling together standing under A} -body {
+        sides_of otkeep_dor4_1 B
+    } -result {{{A 0 C 0 D 0 B 1} {A 0 B 0 C 0 D 0}}}
+
+    test char-setup-sides-dand4 {an and4 has no side state of two inputs falling together} -body {
+        llength [sides_of otkeep_dand4_1 A]
+    } -result 1
+
+    test char-setup-falling {a single side state drops its pin, the other kind every input low in its stack} -body {
+        set plan [::char::cell_plan otkeep_dao21_1]
+        lmap side [dict get $plan setups A1] {::char::falling $side}
+    } -result {A1 {A1 B1}}
+
+    # leads found by {cell pin side data_slew clock_slew} for dao21_1, whose
+    # A1 has its single side state 0 and side state 1 of A1 and B1 falling
+    proc pin_leads_of {found} {
+        set leads [::char::pin_leads [list [::char::cell_plan otkeep_dao21_1]] $found]
+        return [dict map {key list} $leads {lmap entry $list {lindex $entry 0}}]
+    }
+
+    test char-pin-leads-together {a lead of inputs falling together binds each of them} -body {
+        pin_leads_of {{0 A1 0 0.01 0.01} 0.05 {0 A1 1 0.01 0.01} 0.2 {0 B1 0 0.01 0.01} 0.1}
+    } -result {{0 A1 0.01 0.01} {0.05 0.2} {0 B1 0.01 0.01} {0.2 0.1}}
+
+    test char-pin-leads-pick-last {the longer lead of a pin wins when it comes last} -body {
+        set leads [pin_leads_of {{0 A1 0 0.01 0.01} 0.05 {0 A1 1 0.01 0.01} 0.2}]
+        list [::char::setup_pick [dict get $leads {0 A1 0.01 0.01}]] [dict get $leads {0 B1 0.01 0.01}]
+    } -result {1 0.2}
+
+    test char-pin-leads-pick-first {the longer lead of a pin wins when it comes first} -body {
+        set leads [pin_leads_of {{0 A1 0 0.01 0.01} 0.3 {0 A1 1 0.01 0.01} 0.2}]
+        ::char::setup_pick [dict get $leads {0 A1 0.01 0.01}]
+    } -result 0
+
+    test char-pin-leads-missing-side {a lead of a side state that the plan lacks fails} -body {
+        verdict {pin_leads_of {{0 A1 5 0.01 0.01} 0.1}}
+    } -result {fail: char: otkeep_dao21_1 has no side state 5 of A1}
+
+    test char-setup-timeline-together {in a side state of inputs falling together each falls with the pin's lead and slew} -body {
+        set plan [::char::cell_plan otkeep_dao21_1]
+        set side [lindex [dict get $plan setups A1] 1]
+        set timeline [::char::setup_timeline $plan [list [dict create pin A1 side $side data_slew 0.6 clock_slew 0.06 lead 0.3]]]
+        dict map {pin events} [dict get $timeline events] {
+            lassign [lindex $events end] start duration level
+            format "%.4f %.4f %d" $start $duration $level
+        }
+    } -result {CLK {5.3500 0.1000 1} A1 {4.6000 1.0000 0} A2 {1.3167 0.0167 1} B1 {4.6000 1.0000 0}}
+
+    # a late evaluate of dand2_1 at a CLK slew of 0.01 ns, B falling in the
+    # side state of its stack, with made-up setups
+    proc late_events {setup} {
+        set plan [::char::cell_plan otkeep_dand2_1]
+        set setups {}
+        foreach pin {A B} {
+            foreach row {0 1 2} {
+                foreach column {0 1 2} {
+                    dict set setups $pin $row $column $setup
+                }
+            }
+        }
+        set trial [dict create slew 0.01 width 0.5 longest 0.5]
+        set timeline [::char::pulse_timeline $plan [list $trial] [list [dict create kind late_B1_2 side {before {A 1 B 1} after {A 1 B 0}} row 2]] $setups]
+        return [dict get $timeline events]
+    }
+
+    test char-pulse-late {in a late evaluate the dropped input falls with its row's data slew at its Liberty setup before CLK's 50% rise, the other staying high} -body {
+        set events [late_events 0.1234]
+        set clock [lindex [dict get $events CLK] end]
+        set rise [expr {[lindex $clock 0] + [lindex $clock 1] / 2.0 + [lindex $clock 3]}]
+        set fall [lindex [dict get $events B] end]
+        list [format %.4f [expr {$rise - ([lindex $fall 0] + [lindex $fall 1] / 2.0)}]] [format %.4f [lindex $fall 1]] [llength [dict get $events A]]
+    } -result {0.1250 2.5000 1}
+
+    test char-pulse-late-single {in a late evaluate of a single side state the other inputs take its precharge vector at CLK's fall and those that it raises rise at CLK's 50% rise} -body {
+        set plan [::char::cell_plan otkeep_dao21_1]
+        set side [dict create before {A1 0 A2 0 B1 1} after {A1 0 A2 1 B1 0}]
+        set setups {}
+        foreach pin {A1 A2 B1} {
+            dict set setups $pin 0 0 0.0
+        }
+        set trial [dict create slew 0.01 width 0.5 longest 0.5]
+        set timeline [::char::pulse_timeline $plan [list $trial] [list [dict create kind late_B11_0 side $side row 0]] $setups]
+        set events [dict get $timeline events]
+        set clock [lindex [dict get $events CLK] end]
+        set rise [expr {[lindex $clock 0] + [lindex $clock 1] / 2.0 + [lindex $clock 3]}]
+        lmap pin {A1 A2 B1} {
+            lmap event [lrange [dict get $events $pin] 1 end] {
+                lassign $event start duration level
+                format "%.4f %d" [expr {$start + $duration / 2.0 - $rise}] $level
+            }
+        }
+    } -result {{{-0.5000 0}} {{-0.5000 0} {0.0000 1}} {{0.0000 0}}}
+
+    # the PWL of count points, of 17 characters each with their spaces
+    proc points {count} {
+        set points {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend points [expr {$index * 1e-3}] 1.6
+        }
+        return $points
+    }
+
+    test char-alter-inside {a waveform just within the line that ngspice reads is written} -body {
+        string length [::char::alter_line c0k0_a [points 445]]
+    } -result 7590
+
+    test char-alter-past {a waveform just past the line that ngspice reads fails} -body {
+        verdict {::char::alter_line c0k0_a [points 446]}
+    } -result {fail: char: the waveform of c0k0_a holds 7607 characters, past the 7600 that ngspice reads on one line}
+
+    test char-pulse-late-missing {a late evaluate without the setup of a low input fails} -body {
+        set plan [::char::cell_plan otkeep_dand2_1]
+        set trial [dict create slew 0.01 width 0.5 longest 0.5]
+        verdict {::char::pulse_timeline $plan [list $trial] [list [dict create kind late_B1_0 side {before {A 1 B 1} after {A 1 B 0}} row 0]] {A {0 {0 0.0}}}}
+    } -result {fail: char: no setup of B at data slew 0.0100000 ns and CLK slew 0.01 ns for the late evaluate}
 
     test char-stacks-dand4 {each stack of an and4 leaves one input low} -body {
         dict get [::char::cell_plan otkeep_dand4_1] stacks

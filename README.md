@@ -243,8 +243,8 @@ signoff writes.
 | CLK rise to X rise | evaluate, the data inputs enabling through the slowest path |
 | CLK fall to X fall | precharge, the data inputs held in the enabling state that slows it most |
 | data rise to X rise | evaluate, the other inputs in the slowest state that lets this input decide |
-| minimum pulse width, CLK low | a search over the precharge width, the inputs falling at CLK's fall |
-| setup of falling data, CLK rise | a search over the data's lead, with the worst charge sharing of every other stack |
+| minimum pulse width, CLK low | a search over the precharge width, the inputs falling at CLK's fall or at their setups |
+| setup of falling data, CLK rise | a search over the data's lead, the pin falling alone or with the other low inputs of a stack |
 | A rise to X rise, A fall to X fall | otkeep_ckdrv_4 |
 
 Tables have the kit's seven input slews from 0.01 to 1.5 ns and the seven
@@ -293,12 +293,18 @@ A data input that falls must lead CLK's rise by its setup. The setup is
 the least lead of the data's 50 % fall before CLK's 50 % rise for which X
 stays below VDD/4 through that evaluate, with X at the lightest table
 load. The previous evaluate was true with every input high, so that dyn
-and every internal node start discharged. At CLK's fall the other inputs
-take a state in which the falling pin alone decides, and at CLK's rise
-every input rises that opens another stack above an input that stays low,
-which is the worst charge sharing that the evaluate allows. Every such
-side state is tried, and the one that needs the longest lead is written.
-The setup is never below 0, because inputs may only rise during evaluate.
+and every internal node start discharged. Two kinds of side state are
+tried. In a single side state the other inputs take a state at CLK's fall
+in which the falling pin alone decides, and at CLK's rise every input
+rises that opens another stack above an input that stays low, which is
+the worst charge sharing that the evaluate allows. In the other kind
+every input stays high through the precharge, and the inputs low in one
+stack fall together with the same lead, so that every pull-down finger
+that they gate conducts while the foot turns on. This kind binds each
+input that falls in it. Of all side states that bind a pin, the one that
+needs the longest lead is written, so that the cell evaluates right when
+any set of its inputs falls together, each meeting its own setup. The
+setup is never below 0, because inputs may only rise during evaluate.
 Each data pin has a setup_rising table of fall_constraint values over
 three data slews and three CLK slews (0.01, 0.122 and 1.5 ns). Every point
 is first tried at a lead of 0, and a point right there is written as 0.
@@ -306,31 +312,50 @@ Any other point is tried at the top of its bracket, where the pin is low
 before CLK starts to rise and which must be right, and is then searched in
 four steps of seven leads each.
 
-The minimum CLK-low width is the least width for which both evaluates
-after the short precharge are right. Every input is high for 10 ns while
-CLK is high, so that dyn and every internal node discharge and X settles
-within 1 % of VDD, and the inputs fall at CLK's fall. The run fails when
-X has not settled. At the heaviest load a precharge that starts with X at
-98 % of VDD can pass where one after a settled X fails. In the enabling evaluate the inputs of the CLK arc's
-slowest path rise at CLK's 50 % rise, and it is right when dyn ends below
-10 % of VDD and X above half of it. In each charge-sharing evaluate the
-inputs of one stack rise at CLK's 50 % rise, and it is right when X, once
-it has fallen below 10 % of VDD, stays below VDD/4 and dyn ends above 90 %
-of VDD. X is at the heaviest table load, and the search runs three steps
-of seven widths each up to 6 ns at the CLK slews 0.01, 0.122 and 1.5 ns.
-Every evaluate is judged 5 ns after CLK's rise ends. signoff does not
+The minimum CLK-low width is the least width for which every evaluate
+after the short precharge is right, for every input timing that the
+setups allow. The setups are therefore found first. Every input is high
+for 10 ns while CLK is high, so that dyn and every internal node
+discharge and X settles within 1 % of VDD. The run fails when X has not
+settled. At the heaviest load a precharge that starts with X at 98 % of
+VDD can pass where one after a settled X fails. Before the enabling
+evaluate and one charge-sharing evaluate of each stack the inputs fall at
+CLK's fall. In the enabling evaluate the inputs of the CLK arc's slowest
+path rise at CLK's 50 % rise, and it is right when dyn ends below 10 % of
+VDD and X above half of it. In a charge-sharing evaluate the inputs of
+one stack rise at CLK's 50 % rise. Each side state of the setup search
+also has a late evaluate. At CLK's fall the inputs take its precharge
+vector, the inputs that it drops stay high into the precharge and fall
+each with its 50 % point its Liberty setup before CLK's 50 % rise, and
+at CLK's 50 % rise the inputs rise that open other stacks. This is the
+latest fall that the library allows, and the precharge device then has
+to charge the foot and the internal nodes of the stack along with dyn. A
+side state with every input high in precharge runs at each of the three
+data slews of the setup table. A single side state with inputs low in
+precharge runs at the fastest data slew, whose fall keeps the pin high
+longest. A charge-sharing or late evaluate is right when X, once it has
+fallen below 10 % of VDD, stays below VDD/4 and dyn ends above 90 % of
+VDD. X is at the heaviest table load, and the
+search runs three steps of seven widths each up to 6 ns at the CLK slews
+0.01, 0.122 and 1.5 ns. Every evaluate is judged 5 ns after CLK's rise
+ends. Each verdict of the setup and width searches must clear its limit
+by 0.5 % of VDD, five times the solver's relative tolerance, so that a
+second simulation of the written value reads it right as well. signoff does not
 judge this entry, because a low pulse on CLK leaves X = CLK & f where it
 was. `tclsh checks/widths_setups.tcl` checks it with a second simulation at
 ss_n40 and ss_125 for every domino cell, which must be right at the
-Liberty width and wrong at 0.7 of it. The same script simulates the setup
-of otkeep_dand4_1 and otkeep_dao21_1 again at both corners. At a point
-whose setup s is above 0, every side state must be right at s and one
-must be wrong at 0.7 s. A lead 30 % short of a setup of 0 does not exist,
-so there every side state must be right at 0 and one must be wrong when
-the pin falls 1 ns after CLK's rise has ended. The script derives the
-vectors from the function of X in the Liberty, starts each deck from a DC
-solution with CLK and every input high, and runs one deck for each cell
-and part at each corner, at most `-j` at a time.
+Liberty width and wrong at 0.7 of it. Besides the evaluates of the search,
+it runs each stack with its low inputs falling 0.3 ns after CLK's fall, or
+at their setups where that is sooner. The same script simulates the setup of
+otkeep_dand4_1, otkeep_dao21_1 and otkeep_dor8_2 again at ss_n40, ss_125
+and ff_125, in both kinds of side state. At a point whose setup s is above
+0, every side state must be right at s and one must be wrong at 0.7 s. A
+lead 30 % short of a setup of 0 does not exist, so there every side state
+must be right at 0 and one must be wrong when the pin falls 1 ns after
+CLK's rise has ended. The script derives the vectors from the function of
+X in the Liberty, starts each deck from a DC solution with CLK and every
+input high, and runs one deck for each width point and for the setup
+points of each pin, at most `-j` at a time.
 
 `tclsh char/specify.tcl` fills two marked regions of each Verilog model
 from lib/otkeep__tt_27.lib. The specify block holds the delays at the
