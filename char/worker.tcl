@@ -961,7 +961,6 @@ proc char::PulseJobs {plans results brackets first window} {
     foreach plan $plans {
         if {[dict get $plan kind] eq "domino"} {
             set name [dict get $plan name]
-            set inputs [dict get $plan inputs]
             set evaluates [list [dict create kind enabling vector [dict get $results cells $name sides 0]]]
             set number 0
             foreach stack [dict get $plan stacks] {
@@ -972,11 +971,11 @@ proc char::PulseJobs {plans results brackets first window} {
                 foreach side $sides {
                     incr number
                     set rows 1
-                    if {[dict get $side before] eq [all_on $inputs]} {
+                    if {[lsearch -exact [dict values [dict get $side before]] 0] < 0} {
                         set rows [llength $pulse_slews]
                     }
                     for {set row 0} {$row < $rows} {incr row} {
-                        lappend evaluates [dict create kind late_${pin}${number}_$row side $side row $row]
+                        lappend evaluates [dict create kind late_${pin}_${number}_$row side $side row $row]
                     }
                 }
             }

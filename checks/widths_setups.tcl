@@ -583,22 +583,9 @@ namespace eval ::otkeep::pulse {
         set rise [dict get $times rise]
         set waves [dict create CLK [wave $vdd 1 [list [list $fall $slew] [list $rise $slew]]]]
         if {$kind eq "deciding"} {
-            lassign [dict get $evaluate side] before after
             set pin [dict get $evaluate pin]
-            foreach input $inputs precharged $before evaluated $after {
-                set edges {}
-                if {$input eq $pin} {
-                    lassign [setup_at $setups $pin 1 $slew] lead data_slew
-                    lappend edges [list [expr {$rise - $lead}] $data_slew]
-                } elseif {!$precharged} {
-                    lappend edges [list $fall $fast]
-                    if {$evaluated} {
-                        lappend edges [list $rise $fast]
-                    }
-                }
-                dict set waves $input [wave $vdd 1 $edges]
-            }
-            return $waves
+            lassign [setup_at $setups $pin 1 $slew] lead data_slew
+            return [dict merge $waves [side_waves $vdd $inputs $pin [dict get $evaluate side] $fall $rise [expr {$rise - $lead}] $data_slew]]
         }
         set row [expr {$kind eq "setup" ? [dict get $evaluate row] : 1}]
         foreach input $inputs bit [dict get $evaluate vector] {
@@ -635,21 +622,29 @@ namespace eval ::otkeep::pulse {
         return [dict create fall $fall start $start rise $rise data $data end $end]
     }
 
-    # Answers the waveform of CLK and of each input of a setup case.  The
-    # inputs low in the precharge vector fall with CLK, the pin and every
-    # other input that the stack drops fall lead before CLK's rise, and the
-    # inputs that the stack raises rise with it.
+    # Answers the waveform of CLK and of each input of a setup case, the
+    # pin falling lead before CLK's rise.
     proc setup_waves {vdd data_slew clock_slew lead inputs pin side} {
         variable fast
         set times [setup_times $data_slew $clock_slew $lead]
         set fall [dict get $times fall]
         set rise [dict get $times rise]
         set waves [dict create CLK [wave $vdd 1 [list [list $fall $fast] [list $rise $clock_slew]]]]
+        return [dict merge $waves [side_waves $vdd $inputs $pin $side $fall $rise [dict get $times data] $data_slew]]
+    }
+
+    # Answers the waveform of each input of a side state.  The inputs low
+    # in the precharge vector fall at fall, the pin and every other input
+    # that the stack drops fall with their 50% point at middle, and the
+    # inputs that the stack raises rise at rise.
+    proc side_waves {vdd inputs pin side fall rise middle data_slew} {
+        variable fast
+        set waves [dict create]
         lassign $side before after
         foreach input $inputs precharged $before evaluated $after {
             set edges {}
             if {$input eq $pin || ($precharged && !$evaluated)} {
-                lappend edges [list [dict get $times data] $data_slew]
+                lappend edges [list $middle $data_slew]
             } elseif {!$precharged} {
                 lappend edges [list $fall $fast]
                 if {$evaluated} {

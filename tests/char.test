@@ -427,6 +427,38 @@ namespace eval ::otkeep::char_test {
         verdict {::char::alter_line c0k0_a [points 446]}
     } -result {fail: char: the waveform of c0k0_a holds 7607 characters, past the 7600 that ngspice reads on one line}
 
+    # the kinds of the evaluates of the first trial of a cell's pulse jobs,
+    # every setup 0
+    proc pulse_kinds {cell} {
+        set plan [::char::cell_plan $cell]
+        set setups {}
+        foreach pin [dict get $plan inputs] {
+            foreach row {0 1 2} {
+                foreach column {0 1 2} {
+                    dict set setups $pin $row $column 0.0
+                }
+            }
+        }
+        set enabling [lindex [dict get [lindex [dict get $plan arcs] 0] sides] 0]
+        set results [dict create cells [dict create $cell [dict create sides [dict create 0 $enabling] setup $setups]]]
+        set jobs [::char::PulseJobs [list $plan] $results [dict create {0 0.0100000} {0.0 6.0}] 1 10.0]
+        set kinds {}
+        foreach measure [dict get [lindex $jobs 0] timeline measures] {
+            if {[dict exists $measure kind] && [dict get $measure slot] == 0} {
+                lappend kinds [dict get $measure kind]
+            }
+        }
+        return $kinds
+    }
+
+    test char-pulse-kinds-dand2 {each single side state of dand2, whose precharge vector holds every input high in either order, runs at all three data slews} -body {
+        pulse_kinds otkeep_dand2_1
+    } -result {enabling stack1 stack2 late_A_1_0 late_A_1_1 late_A_1_2 late_B_1_0 late_B_1_1 late_B_1_2}
+
+    test char-pulse-kinds-dao21 {single side states of dao21 with inputs low in precharge run at the fastest data slew, those of falling together at all three} -body {
+        pulse_kinds otkeep_dao21_1
+    } -result {enabling stack1 stack2 late_A1_1_0 late_A1_2_0 late_A1_2_1 late_A1_2_2 late_A2_1_0 late_A2_2_0 late_A2_2_1 late_A2_2_2 late_B1_1_0 late_B1_2_0 late_B1_3_0 late_B1_4_0}
+
     test char-pulse-late-missing {a late evaluate without the setup of a low input fails} -body {
         set plan [::char::cell_plan otkeep_dand2_1]
         set trial [dict create slew 0.01 width 0.5 longest 0.5]
