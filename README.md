@@ -340,7 +340,11 @@ search runs three steps of seven widths each up to 6 ns at the CLK slews
 0.01, 0.122 and 1.5 ns. Every evaluate is judged 5 ns after CLK's rise
 ends. Each verdict of the setup and width searches must clear its limit
 by 0.5 % of VDD, five times the solver's relative tolerance, so that a
-second simulation of the written value reads it right as well. signoff does not
+second simulation of the written value reads it right as well. In the
+characterisation of `.ci/run` at 0a554a5 a late evaluate at the 1.5 ns data slew is
+wrong at the last trial below the written width for 23 of the 24 widths
+at tt_27, 22 at ff_n40, all 24 at ff_125, 10 at ss_125 and none at
+ss_n40. signoff does not
 judge this entry, because a low pulse on CLK leaves X = CLK & f where it
 was. `tclsh checks/widths_setups.tcl` checks it with a second simulation at
 ss_n40 and ss_125 for every domino cell, which must be right at the
@@ -462,7 +466,7 @@ the input pin's own internal_power tables and leaves it out of the
 output's, so the Liberty figure is the sum of both.
 
 The table gives the ratios of each cell to its kit cell at tt_27 and 5 fF,
-from the datasheet stage of `.ci/run` at ad8ac4d. A ratio above 1 is worse. An idle domino
+from the datasheet stage of `.ci/run` at 0a554a5. A ratio above 1 is worse. An idle domino
 cell still charges its CLK pin every cycle, while an idle static cell only
 leaks, hence the idle energy ratios.
 
