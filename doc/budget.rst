@@ -17,79 +17,89 @@ Runs
 
 The 8-core columns are ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a
 clean clone of main with shared/ beside it and nothing else running on the
-machine, at ad8ac4d with nine cells and at 22b6067 with seven. Both ended
-with SIGNOFF OPEN, after 28.9 and 22.8 min by the sum of their stages. The
+machine, at 0a554a5 and at ad8ac4d, both with nine cells. Both ended with
+SIGNOFF OPEN, after 25.3 and 28.9 min by the sum of their stages. The
 2-core columns are the same command under ``taskset -c 0,1`` with nothing
-else running on the machine, at ca50c5c with nine cells and at 22b6067 with
-seven. Both ended with SIGNOFF OPEN, after 77.4 and 64.0 min by the sum of
-their stages. ca50c5c differs from ad8ac4d in documents and in the study
-stage, which also runs signoff's drc, lvs and abutment checks on both
-orientations of the study cells.
+else running on the machine, at 0a554a5 and at ca50c5c. Both ended with
+SIGNOFF OPEN, after 77.8 and 77.4 min by the sum of their stages.
+ca50c5c differs from ad8ac4d in documents and in the study stage, which
+also runs signoff's drc, lvs and abutment checks on both orientations of
+the study cells.
 
 .. list-table::
    :header-rows: 1
    :widths: 24 19 19 19 19
 
    * - Stage
+     - 8 cores (s), 0a554a5
      - 8 cores (s), ad8ac4d
-     - 8 cores (s), 22b6067
+     - 2 cores (s), 0a554a5
      - 2 cores (s), ca50c5c
-     - 2 cores (s), 22b6067
    * - unit
+     - 43.2
      - 72.8
-     - 52.8
+     - 46.0
      - 61.9
-     - 41.4
    * - rebuild
+     - 3.2
      - 6.5
-     - 4.7
+     - 3.8
      - 6.6
-     - 3.7
    * - char
+     - 750.5
      - 671.8
-     - 512.3
+     - 2924.1
      - 2332.9
-     - 1716.1
    * - history
+     - 9.6
      - 21.0
-     - 16.3
+     - 12.7
      - 26.4
-     - 28.3
    * - block
+     - 47.1
      - 99.6
-     - 103.9
+     - 53.5
      - 109.4
-     - 114.1
    * - pulse
+     - 228.2
      - 151.8
-     - 123.2
+     - 859.2
      - 274.1
-     - 356.0
    * - study
+     - 16.1
      - 14.8
-     - 11.1
+     - 16.2
      - 31.2
-     - 13.8
    * - signoff
+     - 225.3
      - 372.5
-     - 295.9
+     - 400.4
      - 952.4
-     - 846.2
    * - faults
+     - 16.9
      - 39.9
-     - 28.0
+     - 12.8
      - 27.5
-     - 35.1
    * - datasheets
+     - 176.9
      - 282.2
-     - 219.9
+     - 337.5
      - 824.3
-     - 686.2
    * - whole run
+     - 1517.0, the sum of the stages
      - 1732.9, the sum of the stages
-     - 1368.1, the sum of the stages
+     - 4666.2, the sum of the stages
      - 4646.7, the sum of the stages
-     - 3840.9, the sum of the stages
+
+At 0a554a5 the characteriser finds the setups before the minimum CLK-low
+width, tries a side state of inputs falling together in the setup search
+and runs a late evaluate for each setup side state in the width search,
+so the char stage grew. The pulse stage simulates more evaluates at each
+width point, in one deck a point, and the setups of otkeep_dor8_2 and of
+the ff_125 corner as well. The stages whose code did not change ran
+faster at 0a554a5 than at ad8ac4d, the unit stage in 43.2 s against
+72.8 s and the signoff stage in 225.3 s against 372.5 s, so runs of
+different days on this machine differ by up to 40 %.
 
 At ad8ac4d the library has otkeep_dao22_1 and otkeep_doa22_1 as well. Every
 stage that runs per cell grew with them: the characterisation by 45
@@ -148,35 +158,36 @@ Against the budget
      - Measured
    * - CI, 2 cores
      - 60 min
-     - 77.4 min at ca50c5c, over
+     - 77.8 min at 0a554a5, over
    * - CI, 8 cores
      - 30 min
-     - 28.9 min at ad8ac4d
+     - 25.3 min at 0a554a5
    * - one cell drawn in Magic
      - 20 s
-     - the nine cells together in 6.5 s at ad8ac4d, the whole rebuild stage
+     - the nine cells together in 3.2 s at 0a554a5, the whole rebuild stage
    * - characterisation, all row cells, one corner, one core
      - 8 min
-     - 17.4 min, over
+     - 19.4 min at 0a554a5, over
    * - ORFS block, 8 cores
      - 8 min
-     - 1.7 min at ad8ac4d, the whole block stage
+     - 0.8 min at 0a554a5, the whole block stage
    * - signoff run, 8 cores
      - 10 min
-     - 6.2 min at ad8ac4d
+     - 3.8 min at 0a554a5
 
 The characterisation figure is the sum of the 45 worker times that the
-char stage printed at ad8ac4d, 5206 s, divided by the five corners. A
-corner takes 316 s for otkeep_dor8_2, 207 s for otkeep_dand4_2, 147 s for
-otkeep_dao22_1 and 98 s for otkeep_doa22_1 on average, against 106, 61,
-59, 42 and 6 s for otkeep_dand4_1, otkeep_dor4_1, otkeep_dao21_1,
+char stage printed at 0a554a5, 5820 s, divided by the five corners. A
+corner takes 310 s for otkeep_dor8_2, 213 s for otkeep_dao22_1, 195 s for
+otkeep_dand4_2 and 147 s for otkeep_doa22_1 on average, against 108, 82,
+67, 39 and 3 s for otkeep_dand4_1, otkeep_dao21_1, otkeep_dor4_1,
 otkeep_dand2_1 and otkeep_ckdrv_4. The workers shared the 8 cores with
-each other, so a worker alone would take less. At 22b6067 the same sum
-was 3893 s, 13.0 min a corner, and at bea3c76 3072 s, 10.2 min.
+each other, so a worker alone would take less. At ad8ac4d the same sum
+was 5206 s, 17.4 min a corner, at 22b6067 3893 s, 13.0 min, and at
+bea3c76 3072 s, 10.2 min.
 
-On 2 cores at ca50c5c the characterisation takes 38.9 min, the signoff
-stage 15.9 min and the datasheet bench 13.7 min, so the 2-core run exceeds
-its budget by 17.4 min, against 4 min at 22b6067 with seven cells and 19 min
-at 30ec4fa.
+On 2 cores at 0a554a5 the characterisation takes 48.7 min, the signoff
+stage 6.7 min and the datasheet bench 5.6 min, so the 2-core run exceeds
+its budget by 17.8 min, against 17.4 min at ca50c5c, 4 min at 22b6067 with
+seven cells and 19 min at 30ec4fa.
 
 Nothing that signoff judges was cut.
