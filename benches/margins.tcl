@@ -13,9 +13,11 @@ namespace eval ::otkeep::margins {
     variable gap 0.3
     variable stop 1020.0
 
-    # the contention point: the slowest table slew, and the lightest load
-    # of the cell's table, where the characteriser picks the slowest state
-    variable slew 1.5
+    # A contention instance runs one evaluate every cycle from 0 ns, for at
+    # most three rising pins.  Every instance runs in every cycle, so the
+    # transient's time grows with the longest list of cases.
+    variable cycle 16.0
+    variable slots 3
 
     variable options ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 }
@@ -32,10 +34,10 @@ proc ::otkeep::margins::short {cell} {
     return [string range $cell [string length otkeep_] end]
 }
 
-# The data vectors of each test.  Contention takes every minimal path and
-# charge sharing every stack, as the characteriser defines them.  The
-# Liberty delay that a contention ratio divides by is that of the slowest
-# single path, which also opens the tops of other stacks.
+# The data vectors of each test.  Contention takes every single path, as
+# the characteriser defines them, so that a path may hold an input off it
+# high where it opens the top of another stack.  Charge sharing takes
+# every stack.
 proc ::otkeep::margins::vectors {cell} {
     if {![regexp {^otkeep_([a-z0-9]+)_([0-9]+)(?:_[a-z0-9_]+)?$} $cell -> base drive]} {
         error "margins: $cell is not an otkeep cell name"
@@ -46,8 +48,142 @@ proc ::otkeep::margins::vectors {cell} {
     }
     set inputs [dict get $entry inputs]
     set tree [::otkeep::parse_expression [dict get $entry pulldown]]
-    return [dict create inputs $inputs paths [::char::minimal_paths $tree $inputs] stacks [::char::stacks $tree $inputs] \
+    return [dict create inputs $inputs paths [::char::minimal_paths $tree $inputs] singles [::char::single_paths $tree $inputs] \
+        stacks [::char::stacks $tree $inputs] \
         load [lindex [dict get $::char::loads [::otkeep::nearest $base $drive]] 0]]
+}
+
+# The contention cases of a cell, each a dict of the instance, the cycle,
+# the rising pin, the evaluate's vector, the history and the slew.  Every
+# evaluate arc through each single path, CLK's and that of each input
+# that decides the path, runs from both legal histories at each slew of
+# the width table, one cycle each.  An instance takes the cases of at most
+# three rising pins, and a path with more takes further instances.  Every
+# pin takes its cases in the same order, so that the edges of a cycle fall
+# at the same times in every instance.  The first cases are the CLK arc of
+# each single path from the late history at the slowest slew, in the
+# first cycle of its first instance, and the keeper study reads them.
+proc ::otkeep::margins::contentions {cell} {
+    variable slots
+    set slowest [lindex $::char::pulse_slews end]
+    set order [list late $slowest]
+    foreach history {late low} {
+        foreach slew $::char::pulse_slews {
+            if {$history ne "late" || $slew != $slowest} {
+                lappend order $history $slew
+            }
+        }
+    }
+    set sets [vectors $cell]
+    set tree [::otkeep::parse_expression [dict get [::otkeep::entry [lindex [split [short $cell] _] 0]] pulldown]]
+    set first {}
+    set rest {}
+    set overflow {}
+    set instance 0
+    foreach vector [dict get $sets singles] {
+        incr instance
+        lappend first [dict create instance $instance cycle 1 pin CLK vector $vector history late slew $slowest]
+        set pins [list CLK]
+        foreach pin [dict get $sets inputs] {
+            if {[dict get $vector $pin] && ![::char::truth $tree [dict merge $vector [list $pin 0]]]} {
+                lappend pins $pin
+            }
+        }
+        for {set chunk 0} {$chunk < [llength $pins]} {incr chunk $slots} {
+            set cycle 0
+            foreach pin [lrange $pins $chunk [expr {$chunk + $slots - 1}]] {
+                foreach {history slew} $order {
+                    incr cycle
+                    if {$pin eq "CLK" && $cycle == 1} continue
+                    set case [dict create cycle $cycle pin $pin vector $vector history $history slew $slew]
+                    if {$chunk == 0} {
+                        lappend rest [dict merge [list instance $instance] $case]
+                    } else {
+                        dict lappend overflow $instance,$chunk $case
+                    }
+                }
+            }
+        }
+    }
+    dict for {key cases} $overflow {
+        incr instance
+        foreach case $cases {
+            lappend rest [dict merge [list instance $instance] $case]
+        }
+    }
+    return [concat $first $rest]
+}
+
+# Answers a PWL source of the edges, each {start duration level}, level 0
+# or 1 in units of VDD, from the initial level.
+proc ::otkeep::margins::pwl_source {name net initial edges} {
+    set points [list 0 [expr {$initial ? "{vdd}" : 0}]]
+    set level $initial
+    foreach edge [lsort -real -index 0 $edges] {
+        lassign $edge start duration target
+        if {$target == $level} continue
+        lappend points [ns $start] [expr {$level ? "{vdd}" : 0}] [ns [expr {$start + $duration}]] [expr {$target ? "{vdd}" : 0}]
+        set level $target
+    }
+    set lines [list "v$name $net 0 pwl([join [lrange $points 0 7]]"]
+    for {set index 8} {$index < [llength $points]} {incr index 8} {
+        lappend lines "+ [join [lrange $points $index [expr {$index + 7}]]]"
+    }
+    lset lines end "[lindex $lines end])"
+    return $lines
+}
+
+# Answers the lines of one contention instance, {lines measures}, whose
+# cases run in their cycles.  A cycle starts with every input high, CLK
+# high and X high, as after a true evaluate.  CLK falls at 1 ns into the
+# cycle.  In the late history the inputs stay high for 10 ns of precharge,
+# and those low in the case's evaluate, the rising pin among them, fall
+# 0.3 ns before CLK rises.  In the low history they fall with CLK.  CLK,
+# or the rising pin 0.3 ns after CLK, rises as a straight ramp of the
+# case's slew, and the delay runs from its 50% point to X's.
+proc ::otkeep::margins::contention {name cell inputs cases load} {
+    variable fast
+    variable fall
+    variable history
+    variable gap
+    variable cycle
+    set edges [dict create CLK {}]
+    foreach pin $inputs {
+        dict set edges $pin {}
+    }
+    set measures {}
+    foreach case $cases {
+        set start [expr {([dict get $case cycle] - 1) * $cycle}]
+        set drop [expr {$start + $fall + ([dict get $case history] eq "late" ? $history : 0.0)}]
+        set clock [expr {$start + $fall + $history + $gap}]
+        set ramp [expr {[dict get $case slew] / 0.6}]
+        set rising [dict get $case pin]
+        foreach pin $inputs {
+            dict lappend edges $pin [list $start $fast 1]
+            if {$pin eq $rising || ![dict get $case vector $pin]} {
+                dict lappend edges $pin [list $drop $fast 0]
+            }
+        }
+        dict lappend edges CLK [list [expr {$start + $fall}] $fast 0]
+        if {$rising eq "CLK"} {
+            dict lappend edges CLK [list $clock $ramp 1]
+        } else {
+            dict lappend edges CLK [list $clock $fast 1]
+            dict lappend edges $rising [list [expr {$clock + $fast + $gap}] $ramp 1]
+        }
+        set after [ns [expr {$start + $fall + $history - 1.0}]]
+        lappend measures ".meas tran [dict get $case measure] trig v(${name}_[string tolower $rising]) val='vdd/2' td=$after rise=1 targ v(${name}_x) val='vdd/2' td=$after rise=1"
+    }
+    set lines {}
+    set connections {}
+    foreach pin [concat CLK $inputs] {
+        set net ${name}_[string tolower $pin]
+        lappend lines {*}[pwl_source $net $net 1 [dict get $edges $pin]]
+        dict set connections $pin $net
+    }
+    lappend lines {*}[wired $name $cell $inputs $connections $load]
+    set saved [lmap net [concat [dict values $connections] ${name}_x] {string cat v( $net )}]
+    return [list $lines [linsert $measures 0 ".save [join $saved]"]]
 }
 
 # The subsets of inputs held high through the precharge before the keeper
@@ -90,15 +226,18 @@ proc ::otkeep::margins::ns {value} {
 # one instance with its load, the inputs high in the vector on one source
 # and the others on another
 proc ::otkeep::margins::instance {name cell inputs vector high low clock load} {
-    set connections {}
-    foreach pin [lsort $inputs] {
-        if {$pin eq "CLK"} continue
-        lappend connections $pin [expr {[dict get $vector $pin] ? $high : $low}]
+    set connections [dict create CLK $clock]
+    foreach pin $inputs {
+        dict set connections $pin [expr {[dict get $vector $pin] ? $high : $low}]
     }
+    return [wired $name $cell $inputs $connections $load]
+}
+
+# one instance with its load, each input and CLK on its own net
+proc ::otkeep::margins::wired {name cell inputs connections load} {
     set ports {}
     foreach port [lsort [concat $inputs CLK VGND VNB VPB VPWR X]] {
         switch -- $port {
-            CLK { lappend ports $clock }
             VGND - VNB { lappend ports 0 }
             VPWR - VPB { lappend ports vpwr }
             X { lappend ports ${name}_x }
@@ -170,7 +309,7 @@ proc ::otkeep::margins::deck {cells} {
     variable history
     variable gap
     variable stop
-    variable slew
+    variable cycle
     variable options
 
     set lines [list "* margin tests of the otkeep domino cells" \
@@ -188,16 +327,10 @@ proc ::otkeep::margins::deck {cells} {
         "vclk_a clk_a 0 pwl(0 {vdd} [ns $fall] {vdd} [ns $after] 0 [ns $rise] 0 [ns $high] {vdd})" \
         "vlow low 0 pwl(0 {vdd} [ns $fall] {vdd} [ns $after] 0)" \
         "vopen open 0 pwl(0 {vdd} [ns $fall] {vdd} [ns $after] 0 [ns $open] 0 [ns [expr {$open + $fast}]] {vdd})" ""
-
-    set ramp [expr {$slew / 0.6}]
-    set start [expr {$fall + $history}]
-    set clock [expr {$start + $gap}]
-    lappend lines "* Contention follows the characteriser's evaluate arc: the inputs high for" \
-        "* [format %g $history] ns of precharge, those off the path falling, and CLK rising [format %g $gap] ns later" \
-        "* as a straight ramp of [format %g $slew] ns from 20 to 80%." \
-        "vclk_c clk_c 0 pwl(0 0 [ns $clock] 0 [ns [expr {$clock + $ramp}]] {vdd})" \
-        "vpath path 0 pwl(0 0 [ns $fall] 0 [ns $after] {vdd})" \
-        "voff off 0 pwl(0 0 [ns $fall] 0 [ns $after] {vdd} [ns $start] {vdd} [ns [expr {$start + $fast}]] 0)" ""
+    lappend lines "* Each contention instance has its own sources and runs one evaluate arc" \
+        "* every [format %g $cycle] ns from a true evaluate.  CLK falls 1 ns into the cycle.  The" \
+        "* inputs low in the evaluate fall with CLK in the low history, and after" \
+        "* [format %g $history] ns of precharge, [format %g $gap] ns before CLK rises, in the late one." ""
 
     set measures {}
     foreach cell $cells {
@@ -219,13 +352,17 @@ proc ::otkeep::margins::deck {cells} {
         }
         lappend measures ".meas tran precharge_pct_$short param='[extreme min [lmap name $names {string cat precharge_pct_ $name}]]'" \
             ".meas tran droop_pct_$short param='[extreme max [lmap name $names {string cat droop_pct_ $name}]]'"
+        set cases {}
         set index 0
-        foreach vector [dict get $sets paths] {
-            incr index
-            set name path_${short}_$index
-            lappend lines {*}[instance $name $cell $inputs $vector path off clk_c $load]
-            lappend measures ".save v(${name}_x)" \
-                ".meas tran contention_delay_${short}_$index trig v(clk_c) val='vdd/2' rise=1 targ v(${name}_x) val='vdd/2' rise=1"
+        foreach case [contentions $cell] {
+            lappend cases [dict merge $case [list measure contention_delay_${short}_[incr index]]]
+        }
+        set count [tcl::mathfunc::max {*}[lmap case $cases {dict get $case instance}]]
+        for {set instance 1} {$instance <= $count} {incr instance} {
+            set own [lmap case $cases {expr {[dict get $case instance] == $instance ? $case : [continue]}}]
+            lassign [contention path_${short}_$instance $cell $inputs $own $load] instance_lines contention_measures
+            lappend lines {*}$instance_lines
+            lappend measures {*}$contention_measures
         }
         set index 0
         foreach vector [dict get $sets stacks] {
@@ -239,7 +376,7 @@ proc ::otkeep::margins::deck {cells} {
     lappend lines "* One transient.  The microsecond of the hold is quiet, so the step may grow" \
         "* to 1 ns, and the edges before it are resolved by the step control." ".tran 10p [ns $stop] 0 1n" ""
     lappend lines "* Save only the nodes that the measures read.  The 1 us hold of every" \
-        "* instance would otherwise keep every node of every cell at each step." ".save v(clk_c)" ""
+        "* instance would otherwise keep every node of every cell at each step." ""
     lappend lines "* Droop counts only the fall of dyn below VDD.  The rise of CLK lifts dyn" \
         "* above VDD, where a cell without a keeper may stay for the whole hold." \
         "* dyn as CLK starts to rise shows whether the precharge was complete." \

@@ -87,10 +87,10 @@ proc ::otkeep::margins_post::position {values wanted where {tolerance 1e-6}} {
     fail "$where: $wanted is not a point of the table's index ([join $values {, }])"
 }
 
-# The CLK rise to X rise delay of the cell at a grid point of its table,
-# in ns, at full precision.
-proc ::otkeep::margins_post::liberty_delay {library path cell slew load} {
-    set table [clock_table $library $path $cell cell_rise]
+# The rise delay of X from a rising CLK or data pin of the cell at a grid
+# point of its table, in ns, at full precision.
+proc ::otkeep::margins_post::liberty_delay {library path cell slew load {pin CLK}} {
+    set table [clock_table $library $path $cell cell_rise $pin]
     set where [dict get $table where]
     set row [lindex [dict get $table rows] [position [dict get $table slews] $slew "$where, index_1"]]
     set loads [dict get $table loads]
@@ -102,8 +102,9 @@ proc ::otkeep::margins_post::liberty_delay {library path cell slew load} {
 }
 
 # Answers the figures of one run as lines "name = value": each cell's
-# contention ratio, the slowest path's delay over the Liberty's, and its
-# charge-sharing peak in % of VDD.
+# contention ratio, the greatest over its contention cases of the
+# delay over the Liberty's of the same arc and point, the Liberty delay of
+# that instance, and its charge-sharing peak in % of VDD.
 proc ::otkeep::margins_post::figures {deck_path log_path library_path vdd} {
     variable value
     if {![regexp "^$value\$" $vdd] || $vdd <= 0} {
@@ -122,11 +123,28 @@ proc ::otkeep::margins_post::figures {deck_path log_path library_path vdd} {
     dict for {short kinds} $cells {
         set cell otkeep_$short
         set load [dict get [::otkeep::margins::vectors $cell] load]
-        set delay [greatest [lmap name [dict get $kinds contention_delay] {dict get $found $name}]]
-        set liberty [liberty_delay $library $library_path $cell $::otkeep::margins::slew $load]
+        set contentions [::otkeep::margins::contentions $cell]
+        set measured [dict get $kinds contention_delay]
+        if {[llength $measured] != [llength $contentions]} {
+            fail "$deck_path has [llength $measured] contention measures for $short, not the [llength $contentions] of benches/margins.tcl"
+        }
+        set ratios {}
+        set liberties {}
+        set index 0
+        foreach contention $contentions {
+            incr index
+            set name contention_delay_${short}_$index
+            if {$name ni $measured} {
+                fail "$deck_path has no measure $name"
+            }
+            set liberty [liberty_delay $library $library_path $cell [dict get $contention slew] $load [dict get $contention pin]]
+            lappend ratios [expr {[dict get $found $name] * 1e9 / $liberty}]
+            lappend liberties $liberty
+        }
+        set worst [greatest $ratios]
         set peak [greatest [lmap name [dict get $kinds glitch_peak] {dict get $found $name}]]
-        lappend lines [format "contention_liberty_ns_%s = %.7g" $short $liberty]
-        lappend lines [format "contention_ratio_%s = %.6f" $short [expr {$delay * 1e9 / $liberty}]]
+        lappend lines [format "contention_liberty_ns_%s = %.7g" $short [lindex $liberties [lsearch -exact $ratios $worst]]]
+        lappend lines [format "contention_ratio_%s = %.6f" $short $worst]
         lappend lines [format "glitch_pct_%s = %.6g" $short [expr {100.0 * $peak / $vdd}]]
     }
     return $lines

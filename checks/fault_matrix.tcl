@@ -592,14 +592,20 @@ an incomplete precharge as such. studies/hold_history.tcl sweeps every
 single input and every set of all inputs but one at ff_125 and keeps the
 choice as a test (reports/hold_history.txt).
 
-Keeper contention follows the characteriser's CLK rise arc. The data
-inputs rise at 1 ns and stay high for 10 ns of precharge, the inputs off
-the path fall, and CLK rises 0.3 ns later as a straight ramp whose 20 to
-80% time is the slowest table slew, 1.5 ns. Each single enabling path has
-its own instance, and X carries the lightest load of the cell's table. The
-figure is the slowest path's delay from 50% of CLK to 50% of X over the
-Liberty's cell_rise at the same slew and load, read from
-lib/otkeep__<corner>.lib at full precision.
+Keeper contention runs every evaluate arc through each single enabling
+path, the CLK arc and the arc of each input that decides the path, from
+both legal histories of the characteriser, at the three slews of the
+width table, 0.01, 0.122 and 1.5 ns. Each case starts after a true
+evaluate with every input high, and CLK falls at 1 ns into its cycle. In
+the late history every input stays high for 10 ns of precharge, and the
+inputs low in the evaluate fall 0.3 ns before CLK rises. In the low
+history they fall with CLK and stay low through the precharge. CLK, or the
+data input 0.3 ns after CLK, rises as a straight ramp whose 20 to 80% time
+is the slew. An instance runs one case every 16 ns and the cases of at
+most three rising pins, and X carries the lightest load of the cell's
+table. The figure is the greatest over the cases of the delay from 50% of
+the rising input to 50% of X over the Liberty's cell_rise of the same arc,
+slew and load, read from lib/otkeep__<corner>.lib at full precision.
 
 Charge sharing starts from a DC point with CLK and every data input high,
 so that dyn and every internal node it can reach are discharged. CLK and

@@ -248,20 +248,20 @@ proc check_units {library path} {
     }
 }
 
-# Answers the delay table of the cell's X pin against CLK, cell_rise or
-# cell_fall, as its slews, its loads and its rows of values, each row
-# holding a value for every load.
-proc clock_table {library path cell table} {
+# Answers the delay table of the cell's X pin against CLK, or another
+# related pin, cell_rise or cell_fall, as its slews, its loads and its
+# rows of values, each row holding a value for every load.
+proc clock_table {library path cell table {related CLK}} {
     set where "$path, cell $cell"
     set group [only [groups $library cell [list $cell]] "cell ($cell)" $path]
     set pin [only [groups $group pin X] "pin (X)" $where]
     set found {}
     foreach timing [groups $pin timing] {
-        if {[attribute $timing related_pin] eq "CLK" && [llength [groups $timing $table]] > 0} {
+        if {[attribute $timing related_pin] eq $related && [llength [groups $timing $table]] > 0} {
             lappend found $timing
         }
     }
-    set timing [only $found "timing group related to CLK with a $table" "$where, pin X"]
+    set timing [only $found "timing group related to $related with a $table" "$where, pin X"]
     set where "$where, pin X, $table"
     set group [only [groups $timing $table] $table "$path, cell $cell, pin X"]
     set slews [table_index $group index_1 $where]

@@ -330,8 +330,6 @@ findings follow in the same form.
        vector that holds one minimal path alone, which may open the tops
        of other stacks. An OR keeps its minimal paths, so DR-11's count
        stands. The pick runs at the fastest slew and the lightest load.
-       The margins bench keeps the minimal paths for its contention
-       instances.
      - tests/char.test, char-clock-sides-dao21, -dao22 and -doa22,
        char-single-paths-all-on and char-pick-slew-*. The arcs check of
        `signoff run signoff/otkeep.toml --only arcs` on the Liberty of

@@ -376,22 +376,36 @@ proc ::otkeep::keeper::session_parts {cell candidates ports conditions corner ex
     return [list $parts $delays]
 }
 
-# Answers the margins deck without its contention instances and measures,
-# for a corner where the study needs no contention delay.  They are most
-# of the deck's instances for an OR cell.
+# Answers the margins deck without its contention instances, their
+# sources, loads and saves, and their measures, for a corner where the
+# study needs no contention delay.  They are most of the deck's instances
+# for an OR cell.  The statements are counted, a source with its
+# continuation lines as one.
 proc ::otkeep::keeper::without_contention {deck cell candidates} {
-    set paths [llength [dict get [::otkeep::margins::vectors otkeep_$cell] paths]]
+    set cases [::otkeep::margins::contentions otkeep_$cell]
+    set instances [llength [lsort -unique [lmap case $cases {dict get $case instance}]]]
+    set sources [expr {[llength [dict get [::otkeep::margins::vectors otkeep_$cell] inputs]] + 1}]
+    set each [expr {$instances * ($sources + 3) + [llength $cases]}]
     set kept {}
     set removed 0
+    set dropping 0
     foreach line [split $deck \n] {
-        if {[regexp {^(?:xpath_|cpath_|\.save v\(path_|\.meas tran contention_delay_)} $line]} {
+        if {[string index $line 0] eq "+"} {
+            if {!$dropping} {
+                lappend kept $line
+            }
+            continue
+        }
+        set dropping [regexp {^(?:vpath_|xpath_|cpath_|\.save v\(path_|\.meas tran contention_delay_)} $line]
+        if {$dropping} {
             incr removed
             continue
         }
         lappend kept $line
     }
-    if {$removed != 4 * $paths * [llength $candidates]} {
-        fail "the margins deck of otkeep_$cell has $removed lines of contention, not four for each of $paths paths of [llength $candidates] candidates"
+    if {$removed != $each * [llength $candidates]} {
+        fail "the margins deck of otkeep_$cell has $removed statements of contention, not $each for each of [llength $candidates] candidates,\
+            [llength $cases] measures and [expr {$sources + 3}] statements for each of its contention instances, of which benches/margins.tcl has $instances"
     }
     return [join $kept \n]
 }
@@ -404,7 +418,7 @@ proc ::otkeep::keeper::session_cost {cell corner count} {
     set sets [::otkeep::margins::vectors otkeep_$cell]
     set instances [expr {2 + [llength [dict get $sets stacks]]}]
     if {$corner eq $contention_corner} {
-        incr instances [llength [dict get $sets paths]]
+        incr instances [llength [lsort -unique [lmap case [::otkeep::margins::contentions otkeep_$cell] {dict get $case instance}]]]
     }
     set devices [expr {[llength [dict get $sets inputs]] * [dict get [::otkeep::entry $base] drives $drive fingers]}]
     return [expr {$count * $instances * $devices}]
@@ -511,8 +525,9 @@ proc ::otkeep::keeper::session_figures {cell candidates corner conditions logs d
         }
         dict lappend expected noise droop_pct_$short xpeak_pct_$short
         dict lappend expected margins droop_pct_$short
+        # the first cases, the CLK arc of each single path, late, at the slowest slew
         if {$corner eq $contention_corner} {
-            for {set index 1} {$index <= [llength [dict get $sets paths]]} {incr index} {
+            for {set index 1} {$index <= [llength [dict get $sets singles]]} {incr index} {
                 dict lappend expected margins contention_delay_${short}_$index
             }
         }
@@ -548,7 +563,7 @@ proc ::otkeep::keeper::session_figures {cell candidates corner conditions logs d
         lappend lines [list $name $corner sharing_pct [format %.6g [expr {100.0 * [greatest $peaks] / $vdd}]]]
         if {$corner eq $contention_corner} {
             set contention {}
-            for {set index 1} {$index <= [llength [dict get $sets paths]]} {incr index} {
+            for {set index 1} {$index <= [llength [dict get $sets singles]]} {incr index} {
                 lappend contention [dict get $found(margins) contention_delay_${short}_$index]
             }
             lappend lines [list $name $corner contention_ps [format %.6g [expr {[greatest $contention] * 1e12}]]]

@@ -236,6 +236,23 @@ namespace eval ::otkeep::keeper_test {
     test keeper-hand-lacking {a hand check without its ratio fails} -body {
         attempt {::otkeep::keeper::read_hand [path keeper_check_lacking.txt]}
     } -result {fail: keeper: CASES/keeper_check_lacking.txt has no ratio}
+    # contention lines of the margins deck
+
+    proc stripped {deck} {
+        attempt {
+            set text [::otkeep::keeper::without_contention $deck dand2_1 {{name otkeep_dand2_1}}]
+            list [regexp -line {^(?:vpath_|xpath_|cpath_|\+ |\.meas tran contention_delay_)} $text] [regexp {hold_dand2_1_1} $text]
+        }
+    }
+
+    test keeper-strip-contention {every contention statement of a cell's deck goes, with the continuations of its sources, and the rest stays} -body {
+        stripped [::otkeep::margins::deck otkeep_dand2_1]
+    } -result {0 1}
+
+    test keeper-strip-count {a deck with one contention measure fewer than benches/margins.tcl writes fails} -body {
+        set deck [::otkeep::margins::deck otkeep_dand2_1]
+        stripped [regsub -line {^\.meas tran contention_delay_dand2_1_18 .*$} $deck ""]
+    } -match glob -result {fail: keeper: the margins deck of otkeep_dand2_1 has 23 statements of contention, not 24 for each of 1 candidates, 18 measures and 6 statements*}
 }
 
 cleanupTests

@@ -23,15 +23,15 @@ namespace eval ::otkeep::margins_test {
         return $result
     }
 
-    proc delay {lib slew load {cell otkeep_dand2_1}} {
+    proc delay {lib slew load {cell otkeep_dand2_1} {pin CLK}} {
         attempt {
             set library [::otkeep::margins_post::read_liberty [path $lib]]
-            ::otkeep::margins_post::liberty_delay $library [path $lib] $cell $slew $load
+            ::otkeep::margins_post::liberty_delay $library [path $lib] $cell $slew $load $pin
         }
     }
 
-    proc figures {log {vdd 1.6}} {
-        attempt {::otkeep::margins_post::figures [path margins_deck.sp] [path $log] [path margins_small.lib] $vdd}
+    proc figures {log {vdd 1.6} {deck margins_deck.sp} {lib margins_small.lib}} {
+        attempt {::otkeep::margins_post::figures [path $deck] [path $log] [path $lib] $vdd}
     }
 
     # deck
@@ -149,11 +149,15 @@ namespace eval ::otkeep::margins_test {
 
     test margins-liberty-slew-off {a slew just off the table fails} -body {
         delay margins_small.lib 1.5000016 0.0005
-    } -match glob -result {fail: margins: *cell otkeep_dand2_1, pin X, cell_rise, index_1: 1.5000016 is not a point of the table's index (0.0100000, 1.5000000)}
+    } -match glob -result {fail: margins: *cell otkeep_dand2_1, pin X, cell_rise, index_1: 1.5000016 is not a point of the table's index (0.0100000, 0.1224740, 1.5000000)}
 
     test margins-liberty-load-off {a load just off the table fails} -body {
         delay margins_small.lib 1.5 0.00050001
     } -match glob -result {fail: margins: *index_2: 0.00050001 is not a point of the table's index (0.0005000, 0.0100000)}
+
+    test margins-liberty-data-pin {a data pin's delay is read from the timing group related to that pin} -body {
+        list [delay margins_small.lib 0.122474 0.0005 otkeep_dand2_1 A] [delay margins_small.lib 0.01 0.0005 otkeep_dand2_1 B]
+    } -result {0.3500000 0.1000000}
 
     test margins-liberty-no-cell {a cell missing from the Liberty fails} -body {
         delay margins_small.lib 1.5 0.0005 otkeep_dand4_1
@@ -173,13 +177,35 @@ namespace eval ::otkeep::margins_test {
 
     # figures of a run
 
-    test margins-figures-known {the ratio is the slowest delay over the Liberty's, and the peak is in % of VDD} -body {
+    # Over the Liberty delay of their own pin and slew at 0.0005 pF, the 18
+    # cases of margins_run.log peak at B from 0.01 ns in the low history,
+    # 0.098 / 0.1 ns = 0.98.  The largest delay, A's late one from 1.5 ns,
+    # gives 0.52 / 0.55 ns = 0.945.  Dividing by CLK's arc would give 1.1
+    # (A from 0.01 ns, 0.22 / 0.2 ns), and by the slowest slew 0.945.  The
+    # highest peak, 0.016 V, is 1% of 1.6 V.
+    test margins-figures-known {the ratio is the greatest of each case's delay over the Liberty delay of its own pin and slew} -body {
         figures margins_run.log
-    } -result {{contention_liberty_ns_dand2_1 = 0.5} {contention_ratio_dand2_1 = 0.980000} {glitch_pct_dand2_1 = 1}}
+    } -result {{contention_liberty_ns_dand2_1 = 0.1} {contention_ratio_dand2_1 = 0.980000} {glitch_pct_dand2_1 = 1}}
 
-    test margins-figures-swapped {the slowest delay and the highest peak are picked in either order} -body {
+    test margins-figures-swapped {the worst case and the highest peak are picked in either order} -body {
         figures margins_run_swapped.log
-    } -result {{contention_liberty_ns_dand2_1 = 0.5} {contention_ratio_dand2_1 = 0.980000} {glitch_pct_dand2_1 = 1}}
+    } -result {{contention_liberty_ns_dand2_1 = 0.1} {contention_ratio_dand2_1 = 0.980000} {glitch_pct_dand2_1 = 1}}
+
+    test margins-figures-past {a worst ratio of 1.000001 is printed apart from 1} -body {
+        figures margins_run_past.log
+    } -result {{contention_liberty_ns_dand2_1 = 0.1} {contention_ratio_dand2_1 = 1.000001} {glitch_pct_dand2_1 = 1}}
+
+    test margins-figures-fewer {a deck with one contention measure fewer than the cases of benches/margins.tcl fails} -body {
+        figures margins_run.log 1.6 margins_deck_short.sp
+    } -match glob -result {fail: margins: *margins_deck_short.sp has 17 contention measures for dand2_1, not the 18 of benches/margins.tcl}
+
+    test margins-figures-misnamed {a deck whose contention measures skip a case of benches/margins.tcl fails} -body {
+        figures margins_run_misnamed.log 1.6 margins_deck_misnamed.sp
+    } -match glob -result {fail: margins: *margins_deck_misnamed.sp has no measure contention_delay_dand2_1_18}
+
+    test margins-figures-no-data-arc {a Liberty without the rise arc of a data pin fails} -body {
+        figures margins_run.log 1.6 margins_deck.sp margins_no_b.lib
+    } -match glob -result {fail: margins: *margins_no_b.lib, cell otkeep_dand2_1, pin X has no timing group related to B with a cell_rise}
 
     test margins-figures-missing {a measure missing from the run fails} -body {
         figures margins_run_missing.log
@@ -191,7 +217,7 @@ namespace eval ::otkeep::margins_test {
 
     test margins-figures-garbled {a measure whose value is no number fails} -body {
         figures margins_run_garbled.log
-    } -match glob -result {fail: margins: *prints contention_delay_dand2_1_2 as '4.5.0e-10', not a number}
+    } -match glob -result {fail: margins: *prints contention_delay_dand2_1_2 as '1.8.0e-10', not a number}
 
     test margins-figures-vdd {a VDD that is missing or no number fails} -body {
         list [figures margins_run.log {}] [figures margins_run.log 1.6x]

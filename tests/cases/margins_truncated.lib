@@ -12,7 +12,7 @@ library ("otkeep__ss_n40") {
                 related_pin : "CLK";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_2_2") {
-                    index_1("0.0100000, 1.5000000");
+                cell_rise ("del_1_3_2") {
+                    index_1("0.0100000, 0.1224740, 1.5000000");
                     index_2("0.0005000, 0.0100000");
                     values("0.2000000, 0.3000000", \

@@ -275,9 +275,10 @@ Every evaluate arc starts from the slowest legal history. The previous
 evaluate was true, and the inputs stayed high for 10 ns into the
 precharge, so that every internal node charged from dyn through the stack
 before the inputs fell. The contention instances of the margins bench
-start from the same history. Its keeper-hold instances start from each
-cell's worst hold history, and its charge-sharing instances and the noise
-bench from a discharged start (sections Margin tests and Noise hold).
+run this history and one in which those inputs are low through the
+precharge. Its keeper-hold instances start from each cell's worst hold
+history, and its charge-sharing instances and the noise bench from a
+discharged start (sections Margin tests and Noise hold).
 
 Pin capacitance is the charge drawn through the pin's source over its
 swing while X stays still, at the fourth slew. Energy per arc is the
@@ -398,6 +399,12 @@ droop counts from VDD as the specification says. dyn as CLK starts to
 rise is a figure of its own, with the library's rows precharge_CELL in
 signoff/otkeep.toml, at least 99% of VDD at every corner, so that an
 incomplete precharge is named as such (DR-27).
+
+Keeper contention runs every evaluate arc through each single enabling
+path, the CLK arc and the arc of each input that decides the path, from
+both of the characteriser's histories at 0.01, 0.122 and 1.5 ns and the
+lightest load. The figure is the greatest ratio of the delay to the
+Liberty's delay of the same arc and point (section Characterisation).
 
 `make history` confirms the choice. It holds every single input and every
 set of all inputs but one of each drawn domino cell at ff_125, on the
