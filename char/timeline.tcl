@@ -123,14 +123,22 @@ proc char::AllInputs {inputs level} {
     return $vector
 }
 
-# The evaluate arcs start from the slowest legal history.  The previous
-# cycle evaluated true, and the inputs stayed high into the precharge, so
-# that every internal node charged from dyn through the stack before the
-# inputs fell.  The margin benches start from the same history.
-proc char::History {timelineName inputs start} {
+# The evaluate arcs start from the slowest legal history, and the
+# characteriser runs two.  The previous cycle evaluated true.  In the late
+# history every input stays high for 10 ns into the precharge, so that
+# every internal node charges from dyn through the stack, and the inputs
+# that the arc's state holds low fall 0.3 ns before CLK rises.  In the low
+# history those inputs are low through the precharge and the others high,
+# so that the nodes above them charge and no falling gate couples them
+# down.  vector is the state held through the precharge, every input high
+# when empty.
+proc char::History {timelineName inputs start {vector {}}} {
     upvar $timelineName timeline
     variable history_hold
-    SetInputs timeline $inputs [AllInputs $inputs 1] $start
+    if {$vector eq ""} {
+        set vector [AllInputs $inputs 1]
+    }
+    SetInputs timeline $inputs $vector $start
     return [expr {$start + $history_hold}]
 }
 
@@ -140,10 +148,13 @@ proc char::History {timelineName inputs start} {
 # input ramp that the output has to settle, and pins the most data inputs
 # of any cell.
 
-proc char::domino_timeline {plan slew window sides pins {quiet 1}} {
+proc char::domino_timeline {plan slew window sides pins {quiet 1} {history late}} {
     variable fast
     variable gap
     variable history_hold
+    if {$history ni {late low}} {
+        error "char: no history '$history', only late or low"
+    }
     set inputs [dict get $plan inputs]
     set ramp [ramp $slew]
     set timeline [Timeline]
@@ -154,7 +165,16 @@ proc char::domino_timeline {plan slew window sides pins {quiet 1}} {
     set t 1.0
 
     # evaluate through the slowest enabling path
-    set t [History timeline $inputs $t]
+    if {$history eq "low"} {
+        foreach pin [concat CLK $inputs] {
+            dict set timeline levels $pin 1
+            dict set timeline initial $pin 1
+        }
+        Edge timeline CLK $t $fast 0
+        set t [History timeline $inputs $t [dict get $sides 0]]
+    } else {
+        set t [History timeline $inputs $t]
+    }
     SetInputs timeline $inputs [dict get $sides 0] $t
     set t [expr {$t + $gap}]
     Edge timeline CLK $t $ramp 1
@@ -185,8 +205,8 @@ proc char::domino_timeline {plan slew window sides pins {quiet 1}} {
     set t [expr {$t + $gap}]
 
     # Each data input last, the others enabling.  The history of the next
-    # data slot starts as CLK falls, so that its inputs stay high through
-    # the precharge of this one.
+    # data slot starts as CLK falls, so that its inputs take their
+    # precharge levels through the precharge of this one.
     set arcs [dict get $plan arcs]
     set held 0
     for {set slot 0} {$slot < $pins} {incr slot} {
@@ -197,8 +217,9 @@ proc char::domino_timeline {plan slew window sides pins {quiet 1}} {
             continue
         }
         set pin [dict get [lindex $arcs $index] pin]
+        set state [expr {$history eq "low" ? [dict get $sides $index] : {}}]
         if {!$held} {
-            set t [History timeline $inputs $t]
+            set t [History timeline $inputs $t $state]
         }
         SetInputs timeline $inputs [dict get $sides $index] $t
         set t [expr {$t + $gap}]
@@ -217,7 +238,8 @@ proc char::domino_timeline {plan slew window sides pins {quiet 1}} {
         Measure timeline type level arc $index at $precharged level 0
         set held [expr {$slot + 1 < $pins && $index + 1 < [llength $arcs]}]
         if {$held} {
-            set t [expr {max([History timeline $inputs [expr {$t + $fast}]], $precharged)}]
+            set next [expr {$history eq "low" ? [dict get $sides [expr {$index + 1}]] : {}}]
+            set t [expr {max([History timeline $inputs [expr {$t + $fast}] $next], $precharged)}]
             continue
         }
         SetInputs timeline $inputs [AllInputs $inputs 0] $precharged

@@ -488,8 +488,12 @@ proc char::pick_delays {sessionName layout vdd plans counts window} {
     set rounds [pick_rounds $plans]
     set started [clock milliseconds]
     set picked {}
-    for {set round 0} {$round < $rounds} {incr round} {
-        lappend picked {*}[settled_run session $layout $vdd [list ::char::PickJobs $plans $counts [pick_slew $slews] $pins $round] $window "the side-state pick"]
+    foreach history [histories $plans] {
+        set runs {}
+        for {set round 0} {$round < $rounds} {incr round} {
+            lappend runs {*}[settled_run session $layout $vdd [list ::char::PickJobs $plans $counts [pick_slew $slews] $pins $round $history] $window "the side-state pick"]
+        }
+        lappend picked $runs
     }
     puts [dict get $session log] "# side-state pick of $rounds rounds: [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     set delays {}
@@ -503,13 +507,56 @@ proc char::pick_delays {sessionName layout vdd plans counts window} {
             if {[llength [dict get [lindex $arcs $arc] sides]] < 2} continue
             set values {}
             for {set candidate 0} {$candidate < [llength [dict get [lindex $arcs $arc] sides]]} {incr candidate} {
-                lappend values [dict get [lindex $picked [PickIndex $plans $counts $index $candidate]] arcs $arc delay]
+                set position [PickIndex $plans $counts $index $candidate]
+                lappend values [tcl::mathfunc::max {*}[lmap runs $picked {dict get [lindex $runs $position] arcs $arc delay}]]
             }
             dict set delays [dict get $plan name] $arc $values
         }
         incr index
     }
     return $delays
+}
+
+# The histories that the evaluate arcs run from, both where a domino cell
+# is among the plans.
+proc char::histories {plans} {
+    foreach plan $plans {
+        if {[dict get $plan kind] eq "domino"} {
+            return {late low}
+        }
+    }
+    return {late}
+}
+
+# Answers the figures of each job from the runs of the histories, each
+# delay, slew and energy of an arc the greatest of the runs, and the
+# rest from the first run.
+proc char::slowest_history {runs} {
+    set merged {}
+    set first [lindex $runs 0]
+    for {set job 0} {$job < [llength $first]} {incr job} {
+        set figures [lindex $first $job]
+        foreach run [lrange $runs 1 end] {
+            if {[llength $run] != [llength $first]} {
+                error "char: a history ran [llength $run] jobs, not [llength $first]"
+            }
+            set other [lindex $run $job]
+            dict for {arc measured} [dict get $figures arcs] {
+                if {![dict exists $other arcs $arc]} {
+                    error "char: a history has no figures of arc $arc"
+                }
+                foreach key {delay slew energy} {
+                    set value [dict get $other arcs $arc $key]
+                    if {$value > [dict get $measured $key]} {
+                        dict set measured $key $value
+                    }
+                }
+                dict set figures arcs $arc $measured
+            }
+        }
+        lappend merged $figures
+    }
+    return $merged
 }
 
 proc char::pick_slew {slews} {
@@ -722,7 +769,11 @@ proc char::run_corner {corner plans folder extracted} {
     # tables, slowest slew first, each window sized from the slower slew
     for {set slewIndex [expr {[llength $slews] - 1}]} {$slewIndex >= 0} {incr slewIndex -1} {
         set slew [lindex $slews $slewIndex]
-        set all [settled_run session $layout $vdd [list ::char::TableJobs $plans $results $slew $pins] $window "the tables at slew $slew ns"]
+        set runs {}
+        foreach history [histories $plans] {
+            lappend runs [settled_run session $layout $vdd [list ::char::TableJobs $plans $results $slew $pins $history] $window "the tables at slew $slew ns from the $history history"]
+        }
+        set all [slowest_history $runs]
         set window 0.0
         set position 0
         set index 0
@@ -882,14 +933,14 @@ proc char::PickIndex {plans counts cell candidate} {
     return [expr {$round * $total + $before + $copy}]
 }
 
-proc char::Timeline_of {plan slew window sides pins {quiet 1}} {
+proc char::Timeline_of {plan slew window sides pins {quiet 1} {history late}} {
     if {[dict get $plan kind] eq "buffer"} {
         return [buffer_timeline $plan $slew $window $sides $pins]
     }
-    return [domino_timeline $plan $slew $window $sides $pins $quiet]
+    return [domino_timeline $plan $slew $window $sides $pins $quiet $history]
 }
 
-proc char::PickJobs {plans counts slew pins round window} {
+proc char::PickJobs {plans counts slew pins round history window} {
     set jobs {}
     set index 0
     foreach plan $plans {
@@ -904,14 +955,14 @@ proc char::PickJobs {plans counts slew pins round window} {
                 }
             }
             lappend jobs [dict create name $name cell $index copy $copy load [lindex [dict get $plan loads] 0] \
-                timeline [Timeline_of $plan $slew $window $sides $pins 0]]
+                timeline [Timeline_of $plan $slew $window $sides $pins 0 $history]]
         }
         incr index
     }
     return $jobs
 }
 
-proc char::TableJobs {plans results slew pins window} {
+proc char::TableJobs {plans results slew pins history window} {
     set jobs {}
     set index 0
     foreach plan $plans {
@@ -920,7 +971,7 @@ proc char::TableJobs {plans results slew pins window} {
         set copy 0
         foreach load [dict get $plan loads] {
             lappend jobs [dict create name $name cell $index copy $copy load $load \
-                timeline [Timeline_of $plan $slew $window $sides $pins]]
+                timeline [Timeline_of $plan $slew $window $sides $pins 1 $history]]
             incr copy
         }
         incr index

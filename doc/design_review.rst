@@ -350,6 +350,13 @@ findings follow in the same form.
      - wrong Liberty
      - Inputs low in a stack also fall together, and that lead binds each.
      - checks/widths_setups.tcl at ff_125
+   * - DR-31
+     - Evaluate arcs started only from inputs falling 0.3 ns before CLK.
+       Low through the precharge, dor8_2 at ss_n40 took 1.5% past its
+       Liberty.
+     - wrong Liberty
+     - Each table point takes the slower of both histories.
+     - contention rows at ss_n40
 
 The second review's case 2, as it stood before the fix, was run once in a
 probe deck, not kept: otkeep_dand4_1 at ss_n40, every input high in the

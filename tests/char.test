@@ -829,6 +829,9 @@ namespace eval ::otkeep::char_test {
     # Answer a pin's level at a time from its events {start duration level}.
     proc level_at {timeline pin time} {
         set level 0
+        if {[dict exists $timeline initial $pin]} {
+            set level [dict get $timeline initial $pin]
+        }
         if {[dict exists $timeline events $pin]} {
             foreach event [dict get $timeline events $pin] {
                 lassign $event start duration target
@@ -921,6 +924,88 @@ namespace eval ::otkeep::char_test {
     test char-quiet-order {the data pins' own energy comes before CLK's, which follows an unmeasured clock pulse} -body {
         quiet_order
     } -result {{A B C D CLK} {1 0 1}}
+
+    # the two histories of the evaluate arcs
+
+    proc first_sides {plan} {
+        set sides {}
+        set index 0
+        foreach arc [dict get $plan arcs] {
+            dict set sides $index [lindex [dict get $arc sides] 0]
+            incr index
+        }
+        return $sides
+    }
+
+    # Answer, for each evaluate arc of dand4_1, the inputs' levels 10 ns
+    # before CLK rises and just before it, and whether any input moves in
+    # between.
+    proc held_levels {history} {
+        set plan [char::cell_plan otkeep_dand4_1]
+        set timeline [char::domino_timeline $plan 0.1224740 2.0 [first_sides $plan] 4 1 $history]
+        set result {}
+        foreach measure [dict get $timeline measures] {
+            if {[dict get $measure type] ne "delay" || [dict get $measure edge] ne "rise"} continue
+            set at [dict get $measure at]
+            if {[dict get $measure pin] ne "CLK"} {
+                set at [expr {$at - $char::fast - $char::gap}]
+            }
+            set early [expr {$at - $char::history_hold}]
+            set levels {}
+            foreach pin {A B C D} {
+                lappend levels [level_at $timeline $pin $early][level_at $timeline $pin [expr {$at - 0.01}]]
+                foreach event [dict get $timeline events $pin] {
+                    if {[lindex $event 0] > $early && [lindex $event 0] < $at - 0.01} {
+                        lappend levels moved
+                    }
+                }
+            }
+            lappend result [list [dict get $measure pin] $levels]
+        }
+        return $result
+    }
+
+    test char-history-late {in the late history every input is high 10 ns before an evaluate, and the state's low inputs fall 0.3 ns before CLK rises} -body {
+        held_levels late
+    } -result {{CLK {11 11 11 11}} {A {10 moved 11 11 11}} {B {11 10 moved 11 11}} {C {11 11 10 moved 11}} {D {11 11 11 10 moved}}}
+
+    test char-history-low {in the low history the state's low inputs are low through the 10 ns before an evaluate} -body {
+        held_levels low
+    } -result {{CLK {11 11 11 11}} {A {00 11 11 11}} {B {11 00 11 11}} {C {11 11 00 11}} {D {11 11 11 00}}}
+
+    test char-history-schedule {both histories measure at the same times, and only the low one starts in a true evaluate} -body {
+        set plan [char::cell_plan otkeep_dor4_1]
+        set late [char::domino_timeline $plan 0.01 1.0 [first_sides $plan] 4 1 late]
+        set low [char::domino_timeline $plan 0.01 1.0 [first_sides $plan] 4 1 low]
+        list [expr {[dict get $late measures] eq [dict get $low measures]}] [dict get $late initial] [dict get $low initial]
+    } -result {1 {} {CLK 1 A 1 B 1 C 1 D 1}}
+
+    test char-history-unknown {a history other than late or low fails} -body {
+        set plan [char::cell_plan otkeep_dand2_1]
+        verdict {char::domino_timeline $plan 0.01 1.0 [first_sides $plan] 2 1 early}
+    } -result {fail: char: no history 'early', only late or low}
+
+    test char-histories {a domino cell runs both histories, a buffer alone only the late one} -body {
+        list [char::histories [list [char::cell_plan otkeep_ckdrv_4]]] [char::histories [list [char::cell_plan otkeep_ckdrv_4] [char::cell_plan otkeep_dand2_1]]]
+    } -result {late {late low}}
+
+    proc run {delay slew energy} {
+        return [list [dict create arcs [dict create 0 [dict create delay $delay slew $slew energy $energy duration 3.0]] pins {A {rise {energy 1.0}}}]]
+    }
+
+    test char-slowest-history {each delay, slew and energy is the greater of the two runs, in either order, and the rest is the first run's} -body {
+        set one [run 0.250 0.100 5.0]
+        set two [run 0.252 0.099 5.1]
+        list [char::slowest_history [list $one $two]] [char::slowest_history [list $two $one]]
+    } -result {{{arcs {0 {delay 0.252 slew 0.100 energy 5.1 duration 3.0}} pins {A {rise {energy 1.0}}}}} {{arcs {0 {delay 0.252 slew 0.100 energy 5.1 duration 3.0}} pins {A {rise {energy 1.0}}}}}}
+
+    test char-slowest-history-arc {a run that lacks an arc of the first fails} -body {
+        verdict {char::slowest_history [list [run 0.25 0.1 5.0] [list [dict create arcs [dict create 1 {delay 0.3 slew 0.1 energy 5.0}]]]]}
+    } -result {fail: char: a history has no figures of arc 0}
+
+    test char-slowest-history-jobs {runs of different job counts fail} -body {
+        verdict {char::slowest_history [list [run 0.25 0.1 5.0] [concat [run 0.25 0.1 5.0] [run 0.25 0.1 5.0]]]}
+    } -result {fail: char: a history ran 2 jobs, not 1}
 }
 
 cleanupTests

@@ -92,9 +92,9 @@ module otkeep_dand4_1 (
         (CLK => X) = (0.363, 0.371);
         // data inputs only rise while CLK is high, so their arcs have cell_rise alone, written for both edges
         (A => X) = (0.331, 0.331);
-        (B => X) = (0.345, 0.345);
-        (C => X) = (0.352, 0.352);
-        (D => X) = (0.357, 0.357);
+        (B => X) = (0.347, 0.347);
+        (C => X) = (0.355, 0.355);
+        (D => X) = (0.360, 0.360);
         // setups of each data input's fall to CLK's rise, with both pins at the delays' input slew, 0.1225 ns
         $setup(negedge A, posedge CLK, 0.000);
         $setup(negedge B, posedge CLK, 0.000);

@@ -92,9 +92,9 @@ module otkeep_dand4_2 (
         (CLK => X) = (0.264, 0.529);
         // data inputs only rise while CLK is high, so their arcs have cell_rise alone, written for both edges
         (A => X) = (0.230, 0.230);
-        (B => X) = (0.244, 0.244);
-        (C => X) = (0.251, 0.251);
-        (D => X) = (0.257, 0.257);
+        (B => X) = (0.245, 0.245);
+        (C => X) = (0.253, 0.253);
+        (D => X) = (0.261, 0.261);
         // setups of each data input's fall to CLK's rise, with both pins at the delays' input slew, 0.1225 ns
         $setup(negedge A, posedge CLK, 0.000);
         $setup(negedge B, posedge CLK, 0.000);

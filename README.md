@@ -271,13 +271,18 @@ its single paths are the minimal ones. The CLK precharge arc takes every
 input high, so that an eight-input OR needs nine candidates rather than
 255 (design review DR-11).
 
-Every evaluate arc starts from the slowest legal history. The previous
-evaluate was true, and the inputs stayed high for 10 ns into the
-precharge, so that every internal node charged from dyn through the stack
-before the inputs fell. The contention instances of the margins bench
-run this history and one in which those inputs are low through the
-precharge. Its keeper-hold instances start from each cell's worst hold
-history, and its charge-sharing instances and the noise bench from a
+Every evaluate arc starts from the slowest legal history, and the
+characteriser runs two for each. The previous evaluate was true. In the
+late history the inputs stay high for 10 ns into the precharge, so that
+every internal node charges from dyn through the stack, and the inputs
+that the arc's state holds low fall 0.3 ns before CLK rises. In the low
+history those inputs are low through the precharge and the others high,
+so that the nodes above them charge and no falling gate couples them down.
+Each delay, slew and energy of the tables is the greater of the two
+histories, and the side-state pick compares the greater of each
+candidate's two delays. The contention instances of the margins bench run
+both histories. Its keeper-hold instances start from each cell's worst
+hold history, and its charge-sharing instances and the noise bench from a
 discharged start (sections Margin tests and Noise hold).
 
 Pin capacitance is the charge drawn through the pin's source over its
