@@ -17,8 +17,9 @@ Runs
 
 The 8-core columns are ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a
 clean clone of main with shared/ beside it and nothing else running on the
-machine, at 0a554a5 and at ad8ac4d, both with nine cells. Both ended with
-SIGNOFF OPEN, after 25.3 and 28.9 min by the sum of their stages. The
+machine, at 400992b, 0a554a5 and at ad8ac4d, all with nine cells. All
+ended with SIGNOFF OPEN, after 44.2, 25.3 and 28.9 min by the sum of their
+stages. The
 2-core columns are the same command under ``taskset -c 0,1`` with nothing
 else running on the machine, at 0a554a5 and at ca50c5c. Both ended with
 SIGNOFF OPEN, after 77.8 and 77.4 min by the sum of their stages.
@@ -28,68 +29,92 @@ the study cells.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 20 16 16 16 16 16
 
    * - Stage
+     - 8 cores (s), 400992b
      - 8 cores (s), 0a554a5
      - 8 cores (s), ad8ac4d
      - 2 cores (s), 0a554a5
      - 2 cores (s), ca50c5c
    * - unit
+     - 33.8
      - 43.2
      - 72.8
      - 46.0
      - 61.9
    * - rebuild
+     - 2.5
      - 3.2
      - 6.5
      - 3.8
      - 6.6
    * - char
+     - 770.5
      - 750.5
      - 671.8
      - 2924.1
      - 2332.9
    * - history
+     - 6.9
      - 9.6
      - 21.0
      - 12.7
      - 26.4
    * - block
+     - 48.1
      - 47.1
      - 99.6
      - 53.5
      - 109.4
    * - pulse
+     - 233.9
      - 228.2
      - 151.8
      - 859.2
      - 274.1
    * - study
+     - 12.6
      - 16.1
      - 14.8
      - 16.2
      - 31.2
    * - signoff
+     - 1402.9
      - 225.3
      - 372.5
      - 400.4
      - 952.4
    * - faults
+     - 12.8
      - 16.9
      - 39.9
      - 12.8
      - 27.5
    * - datasheets
+     - 126.1
      - 176.9
      - 282.2
      - 337.5
      - 824.3
    * - whole run
+     - 2650.1, the sum of the stages
      - 1517.0, the sum of the stages
      - 1732.9, the sum of the stages
      - 4666.2, the sum of the stages
      - 4646.7, the sum of the stages
+
+At 400992b the contention instances of the margins bench run 456 cases,
+every evaluate arc through each single path from two histories at three
+slews, one case every 16 ns, against 23 CLK arcs before. One run of the
+bench at ff_125 with one ngspice thread took 183 s at 400992b against
+25 s at e6759db, in probes on the netlists of `make extract`. The signoff
+stage runs it at each corner and in ten of the twelve faults, and its
+faults check took 1121 s of the stage's 1403 s. The characteriser
+runs every table transient from both histories. The char stage grew
+little, because the width and setup searches take most of its time. The
+2-core run was not repeated at 400992b, and its figure stays that of
+0a554a5.
 
 At 0a554a5 the characteriser finds the setups before the minimum CLK-low
 width, tries a side state of inputs falling together in the setup search
@@ -158,32 +183,32 @@ Against the budget
      - Measured
    * - CI, 2 cores
      - 60 min
-     - 77.8 min at 0a554a5, over
+     - 77.8 min at 0a554a5, over, not measured since
    * - CI, 8 cores
      - 30 min
-     - 25.3 min at 0a554a5
+     - 44.2 min at 400992b, over
    * - one cell drawn in Magic
      - 20 s
-     - the nine cells together in 3.2 s at 0a554a5, the whole rebuild stage
+     - the nine cells together in 2.5 s at 400992b, the whole rebuild stage
    * - characterisation, all row cells, one corner, one core
      - 8 min
-     - 19.4 min at 0a554a5, over
+     - 20.0 min at 400992b, over
    * - ORFS block, 8 cores
      - 8 min
-     - 0.8 min at 0a554a5, the whole block stage
+     - 0.8 min at 400992b, the whole block stage
    * - signoff run, 8 cores
      - 10 min
-     - 3.8 min at 0a554a5
+     - 23.4 min at 400992b, over
 
 The characterisation figure is the sum of the 45 worker times that the
-char stage printed at 0a554a5, 5820 s, divided by the five corners. A
-corner takes 310 s for otkeep_dor8_2, 213 s for otkeep_dao22_1, 195 s for
-otkeep_dand4_2 and 147 s for otkeep_doa22_1 on average, against 108, 82,
-67, 39 and 3 s for otkeep_dand4_1, otkeep_dao21_1, otkeep_dor4_1,
+char stage printed at 400992b, 5996 s, divided by the five corners. A
+corner takes 322 s for otkeep_dor8_2, 207 s for otkeep_dao22_1, 193 s for
+otkeep_dand4_2 and 148 s for otkeep_doa22_1 on average, against 115, 90,
+77, 46 and 3 s for otkeep_dand4_1, otkeep_dao21_1, otkeep_dor4_1,
 otkeep_dand2_1 and otkeep_ckdrv_4. The workers shared the 8 cores with
-each other, so a worker alone would take less. At ad8ac4d the same sum
-was 5206 s, 17.4 min a corner, at 22b6067 3893 s, 13.0 min, and at
-bea3c76 3072 s, 10.2 min.
+each other, so a worker alone would take less. At 0a554a5 the same sum
+was 5820 s, 19.4 min a corner, at ad8ac4d 5206 s, 17.4 min, at 22b6067
+3893 s, 13.0 min, and at bea3c76 3072 s, 10.2 min.
 
 On 2 cores at 0a554a5 the characterisation takes 48.7 min, the signoff
 stage 6.7 min and the datasheet bench 5.6 min, so the 2-core run exceeds

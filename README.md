@@ -478,7 +478,7 @@ the input pin's own internal_power tables and leaves it out of the
 output's, so the Liberty figure is the sum of both.
 
 The table gives the ratios of each cell to its kit cell at tt_27 and 5 fF,
-from the datasheet stage of `.ci/run` at 0a554a5. A ratio above 1 is worse. An idle domino
+from the datasheet stage of `.ci/run` at 400992b. A ratio above 1 is worse. An idle domino
 cell still charges its CLK pin every cycle, while an idle static cell only
 leaks, hence the idle energy ratios.
 
