@@ -104,7 +104,7 @@ proc ::otkeep::margins_post::liberty_delay {library path cell slew load {pin CLK
 # Answers the figures of one run as lines "name = value": each cell's
 # contention ratio, the greatest over its contention cases of the
 # delay over the Liberty's of the same arc and point, the Liberty delay of
-# that instance, and its charge-sharing peak in % of VDD.
+# that case, and its charge-sharing peak in % of VDD.
 proc ::otkeep::margins_post::figures {deck_path log_path library_path vdd} {
     variable value
     if {![regexp "^$value\$" $vdd] || $vdd <= 0} {
