@@ -48,7 +48,7 @@ proc ::otkeep::margins::vectors {cell} {
     }
     set inputs [dict get $entry inputs]
     set tree [::otkeep::parse_expression [dict get $entry pulldown]]
-    return [dict create inputs $inputs paths [::char::minimal_paths $tree $inputs] singles [::char::single_paths $tree $inputs] \
+    return [dict create inputs $inputs tree $tree paths [::char::minimal_paths $tree $inputs] singles [::char::single_paths $tree $inputs] \
         stacks [::char::stacks $tree $inputs] \
         load [lindex [dict get $::char::loads [::otkeep::nearest $base $drive]] 0]]
 }
@@ -75,7 +75,7 @@ proc ::otkeep::margins::contentions {cell} {
         }
     }
     set sets [vectors $cell]
-    set tree [::otkeep::parse_expression [dict get [::otkeep::entry [lindex [split [short $cell] _] 0]] pulldown]]
+    set tree [dict get $sets tree]
     set first {}
     set rest {}
     set overflow {}
