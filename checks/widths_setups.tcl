@@ -590,13 +590,17 @@ namespace eval ::otkeep::pulse {
         set row [expr {$kind eq "setup" ? [dict get $evaluate row] : 1}]
         foreach input $inputs bit [dict get $evaluate vector] {
             set edges {}
-            if {!$bit} {
+            if {!$bit || $kind eq "dropped"} {
                 lassign [setup_at $setups $input $row $slew] lead data_slew
                 set middle [expr {$rise - $lead}]
-                if {$kind eq "held"} {
+                if {$kind in {held dropped}} {
                     set middle [expr {min($fall + $held, $middle)}]
                 }
-                lappend edges [list $middle $data_slew]
+                if {!$bit} {
+                    lappend edges [list $middle $data_slew]
+                } elseif {$middle + [ramp $data_slew] / 2 < $rise - [ramp $fast] / 2} {
+                    lappend edges [list $middle $data_slew] [list $rise $fast]
+                }
             }
             dict set waves $input [wave $vdd 1 $edges]
         }
@@ -664,7 +668,9 @@ namespace eval ::otkeep::pulse {
     # Before the others the inputs stay high into the precharge: those low
     # in a stack fall 0.3 ns after CLK's fall, or together at their setups
     # at each data slew, or one pin falls at its setup in a single side
-    # state.
+    # state.  In a dropped evaluate every input falls 0.3 ns after CLK's
+    # fall and those high in the stack rise again with CLK, as when another
+    # domino stage drives them.
     proc width_points {library path cell pulldown} {
         set inputs [dict get $pulldown inputs]
         set setups [dict create]
@@ -687,6 +693,11 @@ namespace eval ::otkeep::pulse {
         foreach vector [stacks $pulldown] {
             lappend evaluates [dict create id l[incr count] kind held vector $vector \
                 label "stack [high_text $inputs $vector], the others held"]
+        }
+        set count 0
+        foreach vector [stacks $pulldown] {
+            lappend evaluates [dict create id f[incr count] kind dropped vector $vector \
+                label "stack [high_text $inputs $vector], every input dropped"]
         }
         set row 0
         foreach data_slew $data_slews {
@@ -1395,7 +1406,7 @@ namespace eval ::otkeep::pulse {
             $evaluate [expr {$dyn_low * 100}] [expr {$x_enabled * 100}]]
         lappend report [format "A charge-sharing evaluate raises the inputs high in one stack at CLK's 50%% rise and is right when X first falls below %g%% of VDD after CLK's fall and then stays below %g%% until %g ns after CLK's rise ramp ends, and dyn is then above %g%% of VDD." \
             [expr {$x_fallen * 100}] [expr {$x_low * 100}] $evaluate [expr {$dyn_high * 100}]]
-        lappend report [format "In the other evaluates the inputs stay high while CLK falls, and each is judged as a charge-sharing evaluate. In a held evaluate the inputs low in one stack fall %g ns after t_f with the fastest data slew of their setup tables, or at their setups there where that is sooner. In a setup evaluate they fall together with one data slew of their setup tables, each pin's 50%% point its setup at that data slew and the CLK slew before CLK's 50%% rise. In both the stack's high inputs stay high. In a deciding evaluate one pin falls at its setup at the fastest data slew in one of its single side states, the other inputs taking the precharge vector at t_f and rising with CLK as the stack raises them." \
+        lappend report [format "In the other evaluates the inputs stay high while CLK falls, and each is judged as a charge-sharing evaluate. In a held evaluate the inputs low in one stack fall %g ns after t_f with the fastest data slew of their setup tables, or at their setups there where that is sooner. In a setup evaluate they fall together with one data slew of their setup tables, each pin's 50%% point its setup at that data slew and the CLK slew before CLK's 50%% rise. In both the stack's high inputs stay high. In a dropped evaluate every input falls as the low inputs of a held evaluate do, and the inputs high in the stack rise again at CLK's 50%% rise, where their fall ends before CLK's rise begins. In a deciding evaluate one pin falls at its setup at the fastest data slew in one of its single side states, the other inputs taking the precharge vector at t_f and rising with CLK as the stack raises them." \
             $held]
         lappend report "A width passes when every evaluate is right at w and at least one is wrong at 0.7 w. Each line names the evaluates wrong at 0.7 w, a stack by its high inputs."
         lappend report "" [width_heading] {*}$width_lines

@@ -228,6 +228,14 @@ namespace eval ::otkeep::pulse_test {
         pwl [dict get [evaluate_waves 1.6 [two_input_point] 0.2 {kind held vector {1 0}}] B]
     } -result {pwl(0.000000n 1.6 7.200000n 1.6 7.216667n 0)}
 
+    test pulse-width-dropped {in a dropped evaluate every input falls 0.3 ns after t_f and the stack's high input rises again with CLK} -body {
+        waves [evaluate_waves 1.6 [two_input_point] 0.5 {kind dropped vector {1 0}}] {A B}
+    } -result {{pwl(0.000000n 1.6 7.300000n 1.6 7.316667n 0 7.500000n 0 7.516667n 1.6)} {pwl(0.000000n 1.6 7.300000n 1.6 7.316667n 0)}}
+
+    test pulse-width-dropped-setup {in a dropped evaluate a high input whose fall at its setup would not end before CLK's rise stays high} -body {
+        waves [evaluate_waves 1.6 [two_input_point] 0.2 {kind dropped vector {1 0}}] {A B}
+    } -result {{pwl(0.000000n 1.6)} {pwl(0.000000n 1.6 7.200000n 1.6 7.216667n 0)}}
+
     test pulse-width-setup-row {in a setup evaluate each low input falls with its row's data slew at its setup before CLK's 50% rise} -body {
         waves [evaluate_waves 1.6 [two_input_point] 0.5 {kind setup vector {0 0} row 3}] {A B}
     } -result {{pwl(0.000000n 1.6 5.958333n 1.6 8.458333n 0)} {pwl(0.000000n 1.6 5.958333n 1.6 8.458333n 0)}}
@@ -276,7 +284,7 @@ namespace eval ::otkeep::pulse_test {
     # procedures, with the peak of side state 2 at 0.7 s raised to 0.9 V so
     # that the setup point above 0 passes.  In the run every evaluate is
     # right at w.  Of the enabling and charge-sharing evaluates stack A2
-    # alone is wrong at 0.7 w, and of all evaluates 13 are.  Every side
+    # alone is wrong at 0.7 w, and of all evaluates 15 are.  Every side
     # state of the point at s = 0 is right at 0 and wrong at the late lead.
     #
     # The width point keeps only the enabling and charge-sharing evaluates
@@ -361,11 +369,15 @@ namespace eval ::otkeep::pulse_test {
 
     test pulse-log-every-evaluate {with every kind of evaluate the point is right at w and wrong at 0.7 w in the run} -body {
         full_verdict
-    } -result {pass, 13 evaluates wrong at 0.7 w}
+    } -result {pass, 15 evaluates wrong at 0.7 w}
 
     test pulse-log-held-past {a held evaluate with X just above VDD/4 at the check is wrong} -body {
         full_verdict {x_otkeep_dao21_1_s1_full_l1 0.4001}
     } -result {fail: wrong at w: stack A2, the others held (X at 0.400 V)}
+
+    test pulse-log-dropped-past {a dropped evaluate with dyn just below 90 % of VDD is wrong} -body {
+        full_verdict {dyn_otkeep_dao21_1_s1_full_f1 1.4399}
+    } -result {fail: wrong at w: stack A2, every input dropped (dyn at 1.440 V)}
 
     test pulse-log-setup-kind-past {a setup evaluate with dyn just below 90 % of VDD is wrong} -body {
         full_verdict {dyn_otkeep_dao21_1_s1_full_t3_2 1.4399}

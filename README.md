@@ -356,7 +356,8 @@ was. `tclsh checks/widths_setups.tcl` checks it with a second simulation at
 ss_n40 and ss_125 for every domino cell, which must be right at the
 Liberty width and wrong at 0.7 of it. Besides the evaluates of the search,
 it runs each stack with its low inputs falling 0.3 ns after CLK's fall, or
-at their setups where that is sooner. The same script simulates the setup of
+at their setups where that is sooner, and each stack with every input
+falling so and those high in the stack rising again at CLK's 50 % rise. The same script simulates the setup of
 otkeep_dand4_1, otkeep_dao21_1 and otkeep_dor8_2 again at ss_n40, ss_125
 and ff_125, in both kinds of side state. At a point whose setup s is above
 0, every side state must be right at s and one must be wrong at 0.7 s. A
