@@ -419,7 +419,12 @@ proc char::setup_timeline {plan trials} {
 # vector, the inputs that it drops stay high into the precharge and fall
 # with one data slew of the setup table, each with its 50% point its
 # Liberty setup before CLK's 50% rise, the latest fall that the library
-# allows, and its evaluate vector rises at CLK's 50% rise.  The enabling
+# allows, and its evaluate vector rises at CLK's 50% rise.  A dropped
+# evaluate holds every input high into the precharge, as another domino
+# stage does for one precharge delay, and drops each at a delay after
+# CLK's 50% fall, or at its setup with the fastest data slew where that is
+# sooner.  The inputs high in its stack rise again at CLK's 50% rise where
+# their fall has ended by then, and stay high where it has not.  The enabling
 # evaluate is right when dyn ends below 10% of VDD and X above half of
 # it, which at the heaviest load may still be rising.  Any other is right
 # when X, once it has fallen below 10% of VDD, stays below VDD/4 to the
@@ -431,8 +436,8 @@ namespace eval char {
 }
 
 # trials are dicts of slew, width and longest; evaluates are dicts of kind
-# and vector, or for a late evaluate of kind, side and the row of its data
-# slew; setups holds the setup of each pin by data slew and CLK slew, as
+# and vector, for a dropped evaluate with its delay as drop, or for a late
+# evaluate of kind, side and the row of its data slew; setups holds the setup of each pin by data slew and CLK slew, as
 # the characteriser found them
 proc char::pulse_timeline {plan trials evaluates setups} {
     variable fast
@@ -487,6 +492,23 @@ proc char::pulse_timeline {plan trials evaluates setups} {
                 foreach pin $inputs {
                     if {[dict get $side after $pin] && ![dict get $side before $pin]} {
                         Edge timeline $pin [expr {max($rise - $fast / 2.0, $fall + $fast)}] $fast 1
+                    }
+                }
+            } elseif {[dict exists $evaluate drop]} {
+                if {$column < 0} {
+                    error "char: pulse slew $slew ns has no column in the setup table"
+                }
+                set vector [dict get $evaluate vector]
+                foreach pin $inputs {
+                    if {![dict exists $setups $pin 0 $column]} {
+                        error "char: no setup of $pin at data slew [lindex $pulse_slews 0] ns and CLK slew $slew ns for the dropped evaluate"
+                    }
+                    set middle [expr {min($fall + [dict get $evaluate drop], $rise - [setup_value [dict get $setups $pin 0 $column]])}]
+                    if {![dict get $vector $pin]} {
+                        Edge timeline $pin [expr {$middle - $fast / 2.0}] $fast 0
+                    } elseif {$middle + $fast < $rise} {
+                        Edge timeline $pin [expr {$middle - $fast / 2.0}] $fast 0
+                        Edge timeline $pin [expr {$rise - $fast / 2.0}] $fast 1
                     }
                 }
             } else {

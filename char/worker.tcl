@@ -32,6 +32,12 @@ namespace eval char {
     variable pulse_steps 3
     variable pulse_longest 6.0
     variable setup_steps 4
+
+    # Delays after CLK's 50% fall at which the dropped evaluates of the
+    # pulse search drop their inputs.  The width that such an evaluate
+    # needs peaks at a delay from under 0.1 ns to about 1 ns, later for a
+    # slower CLK slew, and drops back just after its peak.
+    variable pulse_drops {0.05 0.1 0.2 0.3 0.5 0.8}
 }
 
 proc char::read_ports {path cell} {
@@ -997,6 +1003,10 @@ proc char::CopyTrials {brackets first} {
 
 # The enabling evaluate takes the slowest state of the CLK arc, and each
 # stack of the cell follows with the inputs falling at CLK's fall.  Each
+# stack that raises an input follows again at each delay of pulse_drops
+# with every input high into the precharge.  A stack that raises none has
+# nothing to join to dyn at CLK's rise, and its late evaluate, every input
+# falling at its setup, leaves the precharge device the least time.  Each
 # setup side state then follows with the inputs that it drops falling at
 # their setups.  A side state with every input high in precharge runs at
 # each data slew.  Any other holds some input low in precharge for the
@@ -1006,6 +1016,7 @@ proc char::CopyTrials {brackets first} {
 proc char::PulseJobs {plans results brackets first window} {
     variable copies
     variable pulse_slews
+    variable pulse_drops
     set trials [CopyTrials $brackets $first]
     set jobs {}
     set index 0
@@ -1016,6 +1027,14 @@ proc char::PulseJobs {plans results brackets first window} {
             set number 0
             foreach stack [dict get $plan stacks] {
                 lappend evaluates [dict create kind stack[incr number] vector $stack]
+            }
+            set number 0
+            foreach stack [dict get $plan stacks] {
+                incr number
+                if {[lsearch -exact [dict values $stack] 1] < 0} continue
+                foreach drop $pulse_drops {
+                    lappend evaluates [dict create kind dropped${number}_$drop vector $stack drop $drop]
+                }
             }
             dict for {pin sides} [dict get $plan setups] {
                 set number 0

@@ -410,6 +410,43 @@ namespace eval ::otkeep::char_test {
         }
     } -result {{{-0.5000 0}} {{-0.5000 0} {0.0000 1}} {{0.0000 0}}}
 
+    # the 50% points of the edges of each input of a dropped evaluate of
+    # dand2_1 at a CLK slew of 0.01 ns after a delay, from CLK's 50% rise,
+    # with the setup of A at the fastest data slew and of B 0
+    proc dropped_edges {width drop setup} {
+        set plan [::char::cell_plan otkeep_dand2_1]
+        set setups [dict create A [dict create 0 [dict create 0 $setup]] B [dict create 0 [dict create 0 0.0]]]
+        set trial [dict create slew 0.01 width $width longest $width]
+        set timeline [::char::pulse_timeline $plan [list $trial] [list [dict create kind dropped1_$drop vector {A 1 B 0} drop $drop]] $setups]
+        set events [dict get $timeline events]
+        set clock [lindex [dict get $events CLK] end]
+        set rise [expr {[lindex $clock 0] + [lindex $clock 1] / 2.0 + [lindex $clock 3]}]
+        lmap pin {A B} {
+            lmap event [lrange [dict get $events $pin] 1 end] {
+                lassign $event start duration level
+                format "%.4f %d" [expr {$start + $duration / 2.0 - $rise}] $level
+            }
+        }
+    }
+
+    test char-pulse-dropped {in a dropped evaluate every input falls the delay after CLK's 50% fall and the stack's high input rises again at CLK's 50% rise} -body {
+        dropped_edges 0.5 0.3 0.0
+    } -result {{{-0.2000 0} {0.0000 1}} {{-0.2000 0}}}
+
+    test char-pulse-dropped-setup {in a dropped evaluate an input whose Liberty setup comes sooner than the delay falls at that setup} -body {
+        dropped_edges 0.5 0.3 0.25
+    } -result {{{-0.2510 0} {0.0000 1}} {{-0.2000 0}}}
+
+    test char-pulse-dropped-held {a high input of the stack whose fall would not end before CLK's rise begins stays high} -body {
+        dropped_edges 0.5 0.6 0.0
+    } -result {{} {{0.0000 0}}}
+
+    test char-pulse-dropped-missing {a dropped evaluate without the setup of an input fails} -body {
+        set plan [::char::cell_plan otkeep_dand2_1]
+        set trial [dict create slew 0.01 width 0.5 longest 0.5]
+        verdict {::char::pulse_timeline $plan [list $trial] [list [dict create kind dropped1_0.3 vector {A 1 B 0} drop 0.3]] {A {0 {0 0.0}}}}
+    } -result {fail: char: no setup of B at data slew 0.0100000 ns and CLK slew 0.01 ns for the dropped evaluate}
+
     # the PWL of count points, of 17 characters each with their spaces
     proc points {count} {
         set points {}
@@ -453,11 +490,15 @@ namespace eval ::otkeep::char_test {
 
     test char-pulse-kinds-dand2 {each single side state of dand2, whose precharge vector holds every input high in either order, runs at all three data slews} -body {
         pulse_kinds otkeep_dand2_1
-    } -result {enabling stack1 stack2 late_A_1_0 late_A_1_1 late_A_1_2 late_B_1_0 late_B_1_1 late_B_1_2}
+    } -result {enabling stack1 stack2 dropped1_0.05 dropped1_0.1 dropped1_0.2 dropped1_0.3 dropped1_0.5 dropped1_0.8 dropped2_0.05 dropped2_0.1 dropped2_0.2 dropped2_0.3 dropped2_0.5 dropped2_0.8 late_A_1_0 late_A_1_1 late_A_1_2 late_B_1_0 late_B_1_1 late_B_1_2}
 
     test char-pulse-kinds-dao21 {single side states of dao21 with inputs low in precharge run at the fastest data slew, those of falling together at all three} -body {
         pulse_kinds otkeep_dao21_1
-    } -result {enabling stack1 stack2 late_A1_1_0 late_A1_2_0 late_A1_2_1 late_A1_2_2 late_A2_1_0 late_A2_2_0 late_A2_2_1 late_A2_2_2 late_B1_1_0 late_B1_2_0 late_B1_3_0 late_B1_4_0}
+    } -result {enabling stack1 stack2 dropped1_0.05 dropped1_0.1 dropped1_0.2 dropped1_0.3 dropped1_0.5 dropped1_0.8 dropped2_0.05 dropped2_0.1 dropped2_0.2 dropped2_0.3 dropped2_0.5 dropped2_0.8 late_A1_1_0 late_A1_2_0 late_A1_2_1 late_A1_2_2 late_A2_1_0 late_A2_2_0 late_A2_2_1 late_A2_2_2 late_B1_1_0 late_B1_2_0 late_B1_3_0 late_B1_4_0}
+
+    test char-pulse-kinds-dor4 {the stack of an or4 raises no input and has no dropped evaluate} -body {
+        pulse_kinds otkeep_dor4_1
+    } -result {enabling stack1 late_A_1_0 late_A_2_0 late_A_2_1 late_A_2_2 late_B_1_0 late_C_1_0 late_D_1_0}
 
     test char-pulse-late-missing {a late evaluate without the setup of a low input fails} -body {
         set plan [::char::cell_plan otkeep_dand2_1]
