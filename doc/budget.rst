@@ -104,6 +104,16 @@ the study cells.
      - 4666.2, the sum of the stages
      - 4646.7, the sum of the stages
 
+At e3539e2 the width search adds a dropped evaluate of each stack that
+raises an input at six delays, 24 more evaluates for otkeep_dand4_1,
+otkeep_dand4_2 and otkeep_dao22_1 each and 12 for otkeep_dand2_1,
+otkeep_dao21_1 and otkeep_doa22_1. ``tclsh char/characterise.tcl -j 8``
+on that tree, with nothing else running, took 51.5 min, and its 45
+worker times summed to 23963 s, 79.9 min a corner. On the same day
+otkeep_dor8_2, whose evaluates did not change, took 1028 s a corner
+against 322 s at 400992b, so that day's machine ran the workers about
+three times slower. No .ci/run at e3539e2 is in the table.
+
 At 400992b the contention instances of the margins bench run 456 cases,
 every evaluate arc through each single path from two histories at three
 slews, one case every 16 ns, against 23 CLK arcs before. One run of the
@@ -192,7 +202,7 @@ Against the budget
      - the nine cells together in 2.5 s at 400992b, the whole rebuild stage
    * - characterisation, all row cells, one corner, one core
      - 8 min
-     - 20.0 min at 400992b, over
+     - 79.9 min at e3539e2 on a slow day, 20.0 min at 400992b, over
    * - ORFS block, 8 cores
      - 8 min
      - 0.8 min at 400992b, the whole block stage

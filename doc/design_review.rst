@@ -357,6 +357,13 @@ findings follow in the same form.
      - wrong Liberty
      - Each table point takes the slower of both histories.
      - contention rows at ss_n40
+   * - DR-32
+     - Inputs dropped 0.3 ns after CLK's fall and raised again left
+       dand4_2 at ss_125 needing 1.07 times its width.
+     - wrong Liberty
+     - The width search adds each raising stack with every input dropped
+       at six delays.
+     - checks/widths_setups.tcl
 
 The second review's case 2, as it stood before the fix, was run once in a
 probe deck, not kept: otkeep_dand4_1 at ss_n40, every input high in the
