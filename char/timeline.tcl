@@ -422,14 +422,15 @@ proc char::setup_timeline {plan trials} {
 # allows, and its evaluate vector rises at CLK's 50% rise.  A dropped
 # evaluate holds every input high into the precharge, as another domino
 # stage does for one precharge delay, and drops each at a delay after
-# CLK's 50% fall, or at its setup with the fastest data slew where that is
-# sooner.  The inputs high in its stack rise again at CLK's 50% rise where
-# their fall has ended by then, and stay high where it has not.  The enabling
-# evaluate is right when dyn ends below 10% of VDD and X above half of
-# it, which at the heaviest load may still be rising.  Any other is right
-# when X, once it has fallen below 10% of VDD, stays below VDD/4 to the
-# end and dyn ends high.  CLK rises at the same time in every copy,
-# longest after the start of its fall in the copy with the longest pulse.
+# CLK's 50% fall, or at its setup with the fastest data slew where that
+# is sooner.  The inputs high in its stack rise again at CLK's 50% rise
+# where their fall has ended by then, and stay high where it has not.
+# The enabling evaluate is right when dyn ends below 10% of VDD and X
+# above half of it, which at the heaviest load may still be rising.  Any
+# other is right when X, once it has fallen below 10% of VDD, stays below
+# VDD/4 to the end and dyn ends high.  CLK rises at the same time in
+# every copy, longest after the start of its fall in the copy with the
+# longest pulse.
 namespace eval char {
     variable pulse_discharge 10.0
     variable pulse_observe 5.0
@@ -437,8 +438,9 @@ namespace eval char {
 
 # trials are dicts of slew, width and longest; evaluates are dicts of kind
 # and vector, for a dropped evaluate with its delay as drop, or for a late
-# evaluate of kind, side and the row of its data slew; setups holds the setup of each pin by data slew and CLK slew, as
-# the characteriser found them
+# evaluate of kind, side and the row of its data slew; setups holds the
+# setup of each pin by data slew and CLK slew, as the characteriser found
+# them
 proc char::pulse_timeline {plan trials evaluates setups} {
     variable fast
     variable gap
