@@ -112,7 +112,10 @@ on that tree, with nothing else running, took 51.5 min, and its 45
 worker times summed to 23963 s, 79.9 min a corner. On the same day
 otkeep_dor8_2, whose evaluates did not change, took 1028 s a corner
 against 322 s at 400992b, so that day's machine ran the workers about
-three times slower. No .ci/run at e3539e2 is in the table.
+three times slower. The same day ``.ci/run`` at 8b62ece, whose code is
+that of e3539e2, ended with SIGNOFF OPEN after 109.9 min by the sum of
+its stages, 78.0, 7.2, 2628.8, 18.7, 110.2, 456.4, 29.6, 2985.9, 24.9
+and 254.3 s in the order of the table. Its faults check took 2434 s.
 
 At 400992b the contention instances of the margins bench run 456 cases,
 every evaluate arc through each single path from two histories at three
@@ -196,7 +199,7 @@ Against the budget
      - 77.8 min at 0a554a5, over, not measured since
    * - CI, 8 cores
      - 30 min
-     - 44.2 min at 400992b, over
+     - 109.9 min at 8b62ece on a slow day, 44.2 min at 400992b, over
    * - one cell drawn in Magic
      - 20 s
      - the nine cells together in 2.5 s at 400992b, the whole rebuild stage
@@ -208,7 +211,7 @@ Against the budget
      - 0.8 min at 400992b, the whole block stage
    * - signoff run, 8 cores
      - 10 min
-     - 23.4 min at 400992b, over
+     - 49.8 min at 8b62ece on a slow day, 23.4 min at 400992b, over
 
 The characterisation figure is the sum of the 45 worker times that the
 char stage printed at 400992b, 5996 s, divided by the five corners. A
