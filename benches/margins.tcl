@@ -63,7 +63,33 @@ proc ::otkeep::margins::vectors {cell} {
 # at the same times in every instance.  The first cases are the CLK arc of
 # each single path from the late history at the slowest slew, in the
 # first cycle of its first instance, and the keeper study reads them.
+# After the single paths come the states that the characteriser also
+# tries and that hold more than one path: the CLK arc with every input
+# high, and each input's arc with every other input high that leaves it
+# deciding.
 proc ::otkeep::margins::contentions {cell} {
+    set slowest [lindex $::char::pulse_slews end]
+    set sets [vectors $cell]
+    set inputs [dict get $sets inputs]
+    set tree [dict get $sets tree]
+    set first {}
+    set states {}
+    set instance 0
+    foreach vector [dict get $sets singles] {
+        incr instance
+        lappend first [dict create instance $instance cycle 1 pin CLK vector $vector history late slew $slowest]
+        lappend states $vector [concat CLK [deciding $tree $inputs $vector]]
+    }
+    set rest [place $states 0 1]
+    set instance [tcl::mathfunc::max 0 {*}[lmap case [concat $first $rest] {dict get $case instance}]]
+    lappend rest {*}[place [wider $tree $inputs [dict get $sets singles]] $instance 0]
+    return [concat $first $rest]
+}
+
+# Answers the cases of the states, pairs of a vector and its rising pins,
+# from instance after on.  Where taken is true, the first cycle of each
+# state's first instance holds a case of its own already.
+proc ::otkeep::margins::place {states after taken} {
     variable slots
     set slowest [lindex $::char::pulse_slews end]
     set order [list late $slowest]
@@ -74,30 +100,20 @@ proc ::otkeep::margins::contentions {cell} {
             }
         }
     }
-    set sets [vectors $cell]
-    set tree [dict get $sets tree]
-    set first {}
-    set rest {}
+    set cases {}
     set overflow {}
-    set instance 0
-    foreach vector [dict get $sets singles] {
+    set instance $after
+    foreach {vector pins} $states {
         incr instance
-        lappend first [dict create instance $instance cycle 1 pin CLK vector $vector history late slew $slowest]
-        set pins [list CLK]
-        foreach pin [dict get $sets inputs] {
-            if {[dict get $vector $pin] && ![::char::truth $tree [dict merge $vector [list $pin 0]]]} {
-                lappend pins $pin
-            }
-        }
         for {set chunk 0} {$chunk < [llength $pins]} {incr chunk $slots} {
             set cycle 0
             foreach pin [lrange $pins $chunk [expr {$chunk + $slots - 1}]] {
                 foreach {history slew} $order {
                     incr cycle
-                    if {$pin eq "CLK" && $cycle == 1} continue
+                    if {$taken && $pin eq "CLK" && $cycle == 1} continue
                     set case [dict create cycle $cycle pin $pin vector $vector history $history slew $slew]
                     if {$chunk == 0} {
-                        lappend rest [dict merge [list instance $instance] $case]
+                        lappend cases [dict merge [list instance $instance] $case]
                     } else {
                         dict lappend overflow $instance,$chunk $case
                     }
@@ -105,15 +121,53 @@ proc ::otkeep::margins::contentions {cell} {
             }
         }
     }
-    dict for {key cases} $overflow {
+    dict for {key list} $overflow {
         incr instance
-        foreach case $cases {
-            lappend rest [dict merge [list instance $instance] $case]
+        foreach case $list {
+            lappend cases [dict merge [list instance $instance] $case]
         }
     }
-    return [concat $first $rest]
+    return $cases
 }
 
+proc ::otkeep::margins::bits {inputs vector} {
+    return [join [lmap pin $inputs {dict get $vector $pin}] ""]
+}
+
+# the high inputs of a vector that decide the evaluate alone
+proc ::otkeep::margins::deciding {tree inputs vector} {
+    set pins {}
+    foreach pin $inputs {
+        if {[dict get $vector $pin] && ![::char::truth $tree [dict merge $vector [list $pin 0]]]} {
+            lappend pins $pin
+        }
+    }
+    return $pins
+}
+
+# Answers the evaluate vectors that hold more than one path and that the
+# characteriser tries, each with its rising pins: every input high for
+# CLK, and for each input every vector in which it decides with other
+# inputs high off its paths.
+proc ::otkeep::margins::wider {tree inputs singles} {
+    set known [lmap vector $singles {bits $inputs $vector}]
+    set found {}
+    set full [::char::all_on $inputs]
+    if {[bits $inputs $full] ni $known} {
+        dict set found $full CLK
+    }
+    foreach pin $inputs {
+        foreach side [::char::sensitising $tree $inputs $pin] {
+            set vector {}
+            foreach input $inputs {
+                dict set vector $input [expr {$input eq $pin ? 1 : [dict get $side $input]}]
+            }
+            if {[bits $inputs $vector] in $known} continue
+            dict lappend found $vector $pin
+        }
+    }
+    return $found
+}
 # Answers a PWL source of the edges, each {start duration level}, level 0
 # or 1 in units of VDD, from the initial level.
 proc ::otkeep::margins::pwl_source {name net initial edges} {

@@ -129,6 +129,41 @@ namespace eval ::otkeep::margins_test {
         list [::otkeep::margins::extreme max {a}] [::otkeep::margins::extreme min {a b c}]
     } -result {a min(min(a,b),c)}
 
+    proc wider {cell} {
+        set sets [::otkeep::margins::vectors $cell]
+        set answer {}
+        dict for {vector pins} [::otkeep::margins::wider [dict get $sets tree] [dict get $sets inputs] [dict get $sets singles]] {
+            lappend answer [join [lmap pin [dict keys $vector] {expr {[dict get $vector $pin] ? $pin : [continue]}}] ""] $pins
+        }
+        return $answer
+    }
+
+    proc arcs {cell vector} {
+        lsort -unique [lmap case [::otkeep::margins::contentions $cell] {
+            expr {[::otkeep::margins::bits [dict keys [dict get $case vector]] [dict get $case vector]] eq $vector ? [dict get $case pin] : [continue]}
+        }]
+    }
+
+    test margins-wider-and {an AND's only state with every input high is its single path} -body {
+        list [wider otkeep_dand4_1] [wider otkeep_dand2_1]
+    } -result {{} {}}
+
+    test margins-wider-or {an OR adds CLK with every input high, where no input decides} -body {
+        list [wider otkeep_dor8_2] [arcs otkeep_dor8_2 11111111] [arcs otkeep_dor8_2 00000001]
+    } -result {{ABCDEFGH CLK} CLK {CLK H}}
+
+    test margins-wider-oa {an OR-AND adds CLK with every input high and each input deciding beside both inputs of the other pair} -body {
+        list [wider otkeep_doa22_1] [arcs otkeep_doa22_1 1011] [arcs otkeep_doa22_1 1010]
+    } -result {{A1A2B1B2 CLK A1B1B2 A1 A2B1B2 A2 A1A2B1 B1 A1A2B2 B2} A1 {A1 B1 CLK}}
+
+    test margins-wider-after {the single paths keep their cases and numbers, and each added state takes six cycles of an instance of its own} -body {
+        set cases [::otkeep::margins::contentions otkeep_doa22_1]
+        set added [lrange $cases 72 end]
+        list [llength $cases] [lsort -unique [lmap case [lrange $cases 0 71] {dict get $case instance}]] \
+            [lsort -unique [lmap case $added {dict get $case instance}]] [lsort -unique [lmap case $added {dict get $case cycle}]] \
+            [dict get [lindex $cases 0] pin] [dict get [lindex $cases 0] instance] [dict get [lindex $cases 0] cycle]
+    } -result {102 {1 2 3 4} {5 6 7 8 9} {1 2 3 4 5 6} CLK 1 1}
+
     test margins-deck-current {benches/margins.sp is the deck that benches/margins.tcl writes for the eight drawn domino cells} -body {
         variable root
         set channel [open [file join $root benches margins.sp]]
