@@ -63,10 +63,9 @@ proc ::otkeep::margins::vectors {cell} {
 # at the same times in every instance.  The first cases are the CLK arc of
 # each single path from the late history at the slowest slew, in the
 # first cycle of its first instance, and the keeper study reads them.
-# After the single paths come the states that the characteriser also
-# tries and that hold more than one path: the CLK arc with every input
-# high, and each input's arc with every other input high that leaves it
-# deciding.
+# After the single paths come the states that hold more than one path:
+# the CLK arc with every input high, and each input's arc in every state
+# in which it decides.
 proc ::otkeep::margins::contentions {cell} {
     set slowest [lindex $::char::pulse_slews end]
     set sets [vectors $cell]
@@ -145,10 +144,9 @@ proc ::otkeep::margins::deciding {tree inputs vector} {
     return $pins
 }
 
-# Answers the evaluate vectors that hold more than one path and that the
-# characteriser tries, each with its rising pins: every input high for
-# CLK, and for each input every vector in which it decides with other
-# inputs high off its paths.
+# Answers the evaluate vectors that hold more than one path, each with its
+# rising pins: every input high for CLK, and for each input every vector
+# in which it decides with other inputs high off its paths.
 proc ::otkeep::margins::wider {tree inputs singles} {
     set known [lmap vector $singles {bits $inputs $vector}]
     set found {}
@@ -168,6 +166,7 @@ proc ::otkeep::margins::wider {tree inputs singles} {
     }
     return $found
 }
+
 # Answers a PWL source of the edges, each {start duration level}, level 0
 # or 1 in units of VDD, from the initial level.
 proc ::otkeep::margins::pwl_source {name net initial edges} {
