@@ -39,15 +39,26 @@ proc ::otkeep::margins_post::expected {deck path} {
     return $cells
 }
 
-# Answers the values that the run printed under the given names.  A name
-# printed twice, or with a value that is not a number, fails.
+# Answers the values that the run printed under the given names, as a
+# dict with the keys found, name to value, and failed, the names that
+# ngspice reported as failed because a signal never crossed.  A name
+# printed twice, with a value that is not a number, or not at all fails.
 proc ::otkeep::margins_post::measures {text path names} {
     variable value
     set found [dict create]
+    set failed {}
     foreach line [split $text \n] {
+        if {[regexp {^\s*\.meas\S*\s+\S+\s+([A-Za-z0-9_]+)\s.*\sfailed!\s*$} $line -> name]} {
+            if {$name ni $names} continue
+            if {[dict exists $found $name] || $name in $failed} {
+                fail "$path prints $name twice"
+            }
+            lappend failed $name
+            continue
+        }
         if {![regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S*)} $line -> name number]} continue
         if {$name ni $names} continue
-        if {[dict exists $found $name]} {
+        if {[dict exists $found $name] || $name in $failed} {
             fail "$path prints $name twice"
         }
         if {![regexp "^$value\$" $number]} {
@@ -56,11 +67,11 @@ proc ::otkeep::margins_post::measures {text path names} {
         dict set found $name $number
     }
     foreach name $names {
-        if {![dict exists $found $name]} {
+        if {![dict exists $found $name] && $name ni $failed} {
             fail "measure $name is missing from $path"
         }
     }
-    return $found
+    return [dict create found $found failed $failed]
 }
 
 proc ::otkeep::margins_post::greatest {values} {
@@ -101,10 +112,13 @@ proc ::otkeep::margins_post::liberty_delay {library path cell slew load {pin CLK
     return $delay
 }
 
-# Answers the figures of one run as lines "name = value": each cell's
-# contention ratio, the greatest over its contention cases of the
-# delay over the Liberty's of the same arc and point, the Liberty delay of
-# that case, and its charge-sharing peak in % of VDD.
+# Answers the figures of one run as a dict.  Its lines, "name = value",
+# give each cell's contention ratio, the greatest over its contention
+# cases of the delay over the Liberty's of the same arc and point, the
+# Liberty delay of that case, and its charge-sharing peak in % of VDD.
+# Where a measure failed, because the output never crossed in that case,
+# the cell's figures of that kind are left out of the lines and its
+# failed key names the measures, so that the rows read no value.
 proc ::otkeep::margins_post::figures {deck_path log_path library_path vdd} {
     variable value
     if {![regexp "^$value\$" $vdd] || $vdd <= 0} {
@@ -115,7 +129,9 @@ proc ::otkeep::margins_post::figures {deck_path log_path library_path vdd} {
     dict for {short kinds} $cells {
         lappend names {*}[dict get $kinds contention_delay] {*}[dict get $kinds glitch_peak]
     }
-    set found [measures [read_text $log_path] $log_path $names]
+    set measured [measures [read_text $log_path] $log_path $names]
+    set found [dict get $measured found]
+    set failed [dict get $measured failed]
     set library [read_liberty $library_path]
     check_units $library $library_path
 
@@ -124,9 +140,9 @@ proc ::otkeep::margins_post::figures {deck_path log_path library_path vdd} {
         set cell otkeep_$short
         set load [dict get [::otkeep::margins::vectors $cell] load]
         set contentions [::otkeep::margins::contentions $cell]
-        set measured [dict get $kinds contention_delay]
-        if {[llength $measured] != [llength $contentions]} {
-            fail "$deck_path has [llength $measured] contention measures for $short, not the [llength $contentions] of benches/margins.tcl"
+        set delays [dict get $kinds contention_delay]
+        if {[llength $delays] != [llength $contentions]} {
+            fail "$deck_path has [llength $delays] contention measures for $short, not the [llength $contentions] of benches/margins.tcl"
         }
         set ratios {}
         set liberties {}
@@ -134,20 +150,27 @@ proc ::otkeep::margins_post::figures {deck_path log_path library_path vdd} {
         foreach contention $contentions {
             incr index
             set name contention_delay_${short}_$index
-            if {$name ni $measured} {
+            if {$name ni $delays} {
                 fail "$deck_path has no measure $name"
             }
             set liberty [liberty_delay $library $library_path $cell [dict get $contention slew] $load [dict get $contention pin]]
+            if {$name in $failed} continue
             lappend ratios [expr {[dict get $found $name] * 1e9 / $liberty}]
             lappend liberties $liberty
         }
-        set worst [greatest $ratios]
-        set peak [greatest [lmap name [dict get $kinds glitch_peak] {dict get $found $name}]]
-        lappend lines [format "contention_liberty_ns_%s = %.7g" $short [lindex $liberties [lsearch -exact $ratios $worst]]]
-        lappend lines [format "contention_ratio_%s = %.6f" $short $worst]
-        lappend lines [format "glitch_pct_%s = %.6g" $short [expr {100.0 * $peak / $vdd}]]
+        if {[llength $ratios] == [llength $contentions]} {
+            set worst [greatest $ratios]
+            lappend lines [format "contention_liberty_ns_%s = %.7g" $short [lindex $liberties [lsearch -exact $ratios $worst]]]
+            lappend lines [format "contention_ratio_%s = %.6f" $short $worst]
+        }
+
+        set peaks [dict get $kinds glitch_peak]
+        if {![llength [lmap name $peaks {expr {$name in $failed ? $name : [continue]}}]]} {
+            set peak [greatest [lmap name $peaks {dict get $found $name}]]
+            lappend lines [format "glitch_pct_%s = %.6g" $short [expr {100.0 * $peak / $vdd}]]
+        }
     }
-    return $lines
+    return [dict create lines $lines failed $failed]
 }
 
 proc ::otkeep::margins_post::main {} {
@@ -158,8 +181,11 @@ proc ::otkeep::margins_post::main {} {
         }
     }
     set library [file join $root lib otkeep__$::env(SIGNOFF_CORNER).lib]
-    set lines [figures [file join $root benches margins.sp] [file join $::env(SIGNOFF_DIR) run.log] $library $::env(SIGNOFF_VDD)]
-    puts [join $lines \n]
+    set figures [figures [file join $root benches margins.sp] [file join $::env(SIGNOFF_DIR) run.log] $library $::env(SIGNOFF_VDD)]
+    foreach name [dict get $figures failed] {
+        puts stderr "margins: measure $name failed, so its cell's figures of that kind are left out"
+    }
+    puts [join [dict get $figures lines] \n]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

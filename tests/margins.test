@@ -30,8 +30,8 @@ namespace eval ::otkeep::margins_test {
         }
     }
 
-    proc figures {log {vdd 1.6} {deck margins_deck.sp} {lib margins_small.lib}} {
-        attempt {::otkeep::margins_post::figures [path $deck] [path $log] [path $lib] $vdd}
+    proc figures {log {vdd 1.6} {deck margins_deck.sp} {lib margins_small.lib} {key lines}} {
+        attempt {dict get [::otkeep::margins_post::figures [path $deck] [path $log] [path $lib] $vdd] $key}
     }
 
     # deck
@@ -245,6 +245,18 @@ namespace eval ::otkeep::margins_test {
     test margins-figures-missing {a measure missing from the run fails} -body {
         figures margins_run_missing.log
     } -match glob -result {fail: margins: measure glitch_peak_dand2_1_2 is missing from *margins_run_missing.log}
+
+    test margins-figures-failed {a contention measure that ngspice reports failed leaves out the cell's contention figures and names the measure} -body {
+        list [figures margins_run_failed.log] [figures margins_run_failed.log 1.6 margins_deck.sp margins_small.lib failed]
+    } -result {{{glitch_pct_dand2_1 = 1}} contention_delay_dand2_1_3}
+
+    test margins-figures-failed-peak {a charge-sharing measure that ngspice reports failed leaves out the cell's peak} -body {
+        list [figures margins_run_failed_peak.log] [figures margins_run_failed_peak.log 1.6 margins_deck.sp margins_small.lib failed]
+    } -result {{{contention_liberty_ns_dand2_1 = 0.1} {contention_ratio_dand2_1 = 0.980000}} glitch_peak_dand2_1_1}
+
+    test margins-figures-failed-twice {a measure both printed and reported failed fails} -body {
+        figures margins_run_failed_twice.log
+    } -match glob -result {fail: margins: *margins_run_failed_twice.log prints contention_delay_dand2_1_3 twice}
 
     test margins-figures-twice {a measure printed twice fails} -body {
         figures margins_run_twice.log
