@@ -39,16 +39,16 @@ proc ::otkeep::margins_post::expected {deck path} {
     return $cells
 }
 
-# Answers the values that the run printed under the given names, as a
-# dict with the keys found, name to value, and failed, the names that
-# ngspice reported as failed because a signal never crossed.  A name
+# Answers the values that the run printed under the given names.  A name
 # printed twice, with a value that is not a number, or not at all fails.
-proc ::otkeep::margins_post::measures {text path names} {
+# Given failedName, the names that ngspice reported as failed, because a
+# signal never crossed, go into that variable rather than failing.
+proc ::otkeep::margins_post::measures {text path names {failedName ""}} {
     variable value
     set found [dict create]
     set failed {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*\.meas\S*\s+\S+\s+([A-Za-z0-9_]+)\s.*\sfailed!\s*$} $line -> name]} {
+        if {$failedName ne "" && [regexp {^\s*\.meas\S*\s+\S+\s+([A-Za-z0-9_]+)\s.*\sfailed!\s*$} $line -> name]} {
             if {$name ni $names} continue
             if {[dict exists $found $name] || $name in $failed} {
                 fail "$path prints $name twice"
@@ -71,7 +71,11 @@ proc ::otkeep::margins_post::measures {text path names} {
             fail "measure $name is missing from $path"
         }
     }
-    return [dict create found $found failed $failed]
+    if {$failedName ne ""} {
+        upvar $failedName reported
+        set reported $failed
+    }
+    return $found
 }
 
 proc ::otkeep::margins_post::greatest {values} {
@@ -129,9 +133,7 @@ proc ::otkeep::margins_post::figures {deck_path log_path library_path vdd} {
     dict for {short kinds} $cells {
         lappend names {*}[dict get $kinds contention_delay] {*}[dict get $kinds glitch_peak]
     }
-    set measured [measures [read_text $log_path] $log_path $names]
-    set found [dict get $measured found]
-    set failed [dict get $measured failed]
+    set found [measures [read_text $log_path] $log_path $names failed]
     set library [read_liberty $library_path]
     check_units $library $library_path
 

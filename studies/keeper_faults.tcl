@@ -309,8 +309,8 @@ proc ::otkeep::keeper_faults::main {arguments} {
             set log [file join $folder run.log]
             set text [read_text $log]
             check_log $text $log $temp
-            set post [::otkeep::margins_post::figures [file join $root benches margins.sp] $log \
-                [file join $root lib otkeep__$corner.lib] [dict get $conditions $corner vdd]]
+            set post [dict get [::otkeep::margins_post::figures [file join $root benches margins.sp] $log \
+                [file join $root lib otkeep__$corner.lib] [dict get $conditions $corner vdd]] lines]
             write_text [file join $folder post.log] [join $post \n]\n
             dict set figures $variant $corner [margin_figures "$text\n[join $post \n]" $log $cells]
 
