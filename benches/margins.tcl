@@ -63,9 +63,9 @@ proc ::otkeep::margins::vectors {cell} {
 # at the same times in every instance.  The first cases are the CLK arc of
 # each single path from the late history at the slowest slew, in the
 # first cycle of its first instance, and the keeper study reads them.
-# After the single paths come the states that hold more than one path:
-# the CLK arc with every input high, and each input's arc in every state
-# in which it decides.
+# After the single paths come the other states that the characteriser
+# tries, which hold more than one path: the CLK arc with every input high,
+# and each input's arc in every state in which it decides.
 proc ::otkeep::margins::contentions {cell} {
     set slowest [lindex $::char::pulse_slews end]
     set sets [vectors $cell]

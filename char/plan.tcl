@@ -215,9 +215,12 @@ proc char::liberty_function {text} {
 
 # Answers the characterisation plan of one library cell: its pins, loads
 # and arcs, each arc with the side states to try.  The CLK evaluate arc
-# tries the single enabling paths and the precharge arc the all-on vector,
-# rather than every enabling vector, so that an eight-input OR needs nine
-# candidates rather than 255 (design review DR-11).
+# tries the single enabling paths and the all-on vector, and the precharge
+# arc the all-on vector alone, rather than every enabling vector, so that
+# an eight-input OR needs nine candidates rather than 255 (design review
+# DR-11).  At a slow CLK ramp the all-on vector can be the slowest,
+# because its extra paths add their gate and junction charge to dyn
+# before they help pull it down.
 proc char::cell_plan {name} {
     variable loads
     if {![regexp {^otkeep_([a-z0-9]+)_([0-9]+)$} $name -> base drive]} {
@@ -239,7 +242,11 @@ proc char::cell_plan {name} {
     switch -- [dict get $entry kind] {
         domino {
             set tree [otkeep::parse_expression [dict get $entry pulldown]]
-            set arcs [list [dict create pin CLK edge rise role evaluate sides [single_paths $tree $inputs]]]
+            set evaluates [single_paths $tree $inputs]
+            if {[all_on $inputs] ni $evaluates} {
+                lappend evaluates [all_on $inputs]
+            }
+            set arcs [list [dict create pin CLK edge rise role evaluate sides $evaluates]]
             lappend arcs [dict create pin CLK edge fall role precharge sides [list [all_on $inputs]]]
             foreach pin $inputs {
                 lappend arcs [dict create pin $pin edge rise role data sides [sensitising $tree $inputs $pin]]

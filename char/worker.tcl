@@ -444,21 +444,62 @@ proc char::slowest {values} {
     return $best
 }
 
-# side-state pick
+# table rounds
 #
-# The copies of each cell try the candidates of every arc in turn, one
-# candidate a copy in each round.
+# Each point of an arc's tables takes the slowest of the arc's side
+# states there, since the slowest state at one slew need not be the
+# slowest at another.  Round r runs candidate r of each arc with more than
+# r candidates, so that every candidate runs once at every slew and load.
 
-# The pick runs the CLK arcs and the data slots up to the last data arc
-# with more than one side state, and no quiet slots, since an arc of one
-# candidate takes it without a delay.
-proc char::pick_slots {plans} {
+proc char::table_rounds {plans} {
+    set rounds 1
+    foreach plan $plans {
+        foreach arc [dict get $plan arcs] {
+            set rounds [expr {max($rounds, [llength [dict get $arc sides]])}]
+        }
+    }
+    return $rounds
+}
+
+# Answers the arcs that a round measures, every arc in the first round and
+# after it those with a candidate of the round's number.
+proc char::round_arcs {plan round} {
+    set measured {}
+    set arcs [dict get $plan arcs]
+    for {set arc 0} {$arc < [llength $arcs]} {incr arc} {
+        if {[llength [dict get [lindex $arcs $arc] sides]] > $round} {
+            lappend measured $arc
+        }
+    }
+    return $measured
+}
+
+# Answers the side state of each arc in a round, candidate round where
+# the arc has one and the first otherwise.
+proc char::round_sides {plan round} {
+    set sides {}
+    set arcs [dict get $plan arcs]
+    for {set arc 0} {$arc < [llength $arcs]} {incr arc} {
+        set candidates [dict get [lindex $arcs $arc] sides]
+        if {[llength $candidates] == 0} {
+            error "char: arc $arc of [dict get $plan name] has no side state"
+        }
+        dict set sides $arc [lindex $candidates [expr {$round < [llength $candidates] ? $round : 0}]]
+    }
+    return $sides
+}
+
+# The first round runs every data slot and the quiet slots.  A later
+# round runs the data slots up to the last data arc that it measures in
+# any cell, and no quiet slot.
+proc char::round_slots {plans round pins} {
+    if {$round == 0} {
+        return $pins
+    }
     set slots 0
     foreach plan $plans {
-        if {[dict get $plan kind] ne "domino"} continue
-        set arcs [dict get $plan arcs]
-        for {set arc 2} {$arc < [llength $arcs]} {incr arc} {
-            if {[llength [dict get [lindex $arcs $arc] sides]] > 1} {
+        foreach arc [round_arcs $plan $round] {
+            if {$arc >= 2} {
                 set slots [expr {max($slots, $arc - 1)}]
             }
         }
@@ -466,61 +507,81 @@ proc char::pick_slots {plans} {
     return $slots
 }
 
-proc char::pick_rounds {plans} {
-    variable copies
-    set rounds 0
-    foreach plan $plans {
-        foreach arc [dict get $plan arcs] {
-            set count [llength [dict get $arc sides]]
-            if {$count > 1} {
-                set rounds [expr {max($rounds, ($count + $copies - 1) / $copies)}]
+# Answers the figures of each job of the first round, each delay, slew
+# and energy of an arc the greatest over the rounds that measure it, and
+# by cell and arc the delay of each candidate at the lightest load.
+# rounds holds each round's figures, the jobs of a later round being
+# those of the cells that it measures.
+proc char::slowest_round {plans rounds} {
+    set merged [lindex $rounds 0]
+    set candidates {}
+    for {set round 0} {$round < [llength $rounds]} {incr round} {
+        set run [lindex $rounds $round]
+        set job 0
+        set position 0
+        foreach plan $plans {
+            set name [dict get $plan name]
+            set measured [round_arcs $plan $round]
+            set count [llength [dict get $plan loads]]
+            if {$round > 0 && [llength $measured] == 0} {
+                incr position $count
+                continue
+            }
+            for {set copy 0} {$copy < $count} {incr copy} {
+                if {$job >= [llength $run]} {
+                    error "char: round $round ran [llength $run] jobs, fewer than its cells' loads"
+                }
+                set figures [lindex $run $job]
+                set kept [lindex $merged $position]
+                foreach arc $measured {
+                    if {![dict exists $figures arcs $arc]} {
+                        error "char: round $round has no figures of arc $arc of $name"
+                    }
+                    set other [dict get $figures arcs $arc]
+                    foreach key {delay slew energy} {
+                        if {![string is double -strict [dict get $other $key]]} {
+                            error "char: round $round gives $key '[dict get $other $key]' for arc $arc of $name"
+                        }
+                        if {[dict get $other $key] > [dict get $kept arcs $arc $key]} {
+                            dict set kept arcs $arc $key [dict get $other $key]
+                        }
+                    }
+                    if {$copy == 0 && [llength [dict get [lindex [dict get $plan arcs] $arc] sides]] > 1} {
+                        set delays {}
+                        if {[dict exists $candidates $name $arc]} {
+                            set delays [dict get $candidates $name $arc]
+                        }
+                        dict set candidates $name $arc [linsert $delays end [dict get $other delay]]
+                    }
+                }
+                lset merged $position $kept
+                incr job
+                incr position
             }
         }
+        if {$job != [llength $run]} {
+            error "char: round $round ran [llength $run] jobs, not the $job of its cells' loads"
+        }
     }
-    return $rounds
+    return [dict create figures $merged candidates $candidates]
 }
 
-# Runs the pick at the fastest slew and the lightest load, where the
-# cell's own delay dominates, and answers by cell and arc the delay of
-# each candidate, in the order of the arc's sides.  At the slowest slew
-# the input ramp hides the side states' differences, and an AND-OR took
-# a side state there that was 5% faster than another at the fastest slew.
-# When no arc has more than one candidate, no transient runs and the
-# answer is empty.
-proc char::pick_delays {sessionName layout vdd plans counts window} {
+# Runs every round of the tables at one slew from each history, and
+# answers the figures and candidate delays of slowest_round.
+proc char::table_slew {sessionName layout vdd plans slew pins window} {
     upvar $sessionName session
-    variable slews
-    set pins [pick_slots $plans]
-    set rounds [pick_rounds $plans]
+    set rounds [table_rounds $plans]
     set started [clock milliseconds]
-    set picked {}
-    foreach history [histories $plans] {
-        set runs {}
-        for {set round 0} {$round < $rounds} {incr round} {
-            lappend runs {*}[settled_run session $layout $vdd [list ::char::PickJobs $plans $counts [pick_slew $slews] $pins $round $history] $window "the side-state pick"]
+    set runs {}
+    for {set round 0} {$round < $rounds} {incr round} {
+        set histories {}
+        foreach history [histories $plans] {
+            lappend histories [settled_run session $layout $vdd [list ::char::TableJobs $plans $slew [round_slots $plans $round $pins] $round $history] $window "round $round of the tables at slew $slew ns from the $history history"]
         }
-        lappend picked $runs
+        lappend runs [slowest_history $histories]
     }
-    puts [dict get $session log] "# side-state pick of $rounds rounds: [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
-    set delays {}
-    if {$rounds == 0} {
-        return $delays
-    }
-    set index 0
-    foreach plan $plans {
-        set arcs [dict get $plan arcs]
-        for {set arc 0} {$arc < [llength $arcs]} {incr arc} {
-            if {[llength [dict get [lindex $arcs $arc] sides]] < 2} continue
-            set values {}
-            for {set candidate 0} {$candidate < [llength [dict get [lindex $arcs $arc] sides]]} {incr candidate} {
-                set position [PickIndex $plans $counts $index $candidate]
-                lappend values [tcl::mathfunc::max {*}[lmap runs $picked {dict get [lindex $runs $position] arcs $arc delay}]]
-            }
-            dict set delays [dict get $plan name] $arc $values
-        }
-        incr index
-    }
-    return $delays
+    puts [dict get $session log] "# $rounds table rounds at slew $slew ns: [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    return [slowest_round $plans $runs]
 }
 
 # The histories that the evaluate arcs run from, both where a domino cell
@@ -565,16 +626,11 @@ proc char::slowest_history {runs} {
     return $merged
 }
 
-proc char::pick_slew {slews} {
-    if {[llength $slews] == 0} {
-        error "char: no slew to pick at"
-    }
-    return [tcl::mathfunc::min {*}$slews]
-}
-
 # Answers the side state of each arc, its only candidate or the one of
-# the largest delay.  A tie goes to the first, so a shorter list that
-# keeps the order of a longer one resolves it the same way.
+# the largest delay, from the delays of the fastest slew and the lightest
+# load, where the cell's own delay dominates.  The pulse search takes its
+# enabling evaluate from it.  A tie goes to the first, so a shorter list
+# that keeps the order of a longer one resolves it the same way.
 proc char::pick_sides {arcs delays} {
     set chosen {}
     for {set arc 0} {$arc < [llength $arcs]} {incr arc} {
@@ -760,26 +816,21 @@ proc char::run_corner {corner plans folder extracted} {
         dict set results cells $name leakage_mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
     }
 
-    # slowest side state of each arc at the fastest slew and lightest load
-    set delays [pick_delays session $layout $vdd $plans $counts $window]
-    foreach plan $plans {
-        set name [dict get $plan name]
-        set measured {}
-        if {[dict exists $delays $name]} {
-            set measured [dict get $delays $name]
-            dict set results cells $name picks $measured
-        }
-        dict set results cells $name sides [pick_sides [dict get $plan arcs] $measured]
-    }
-
     # tables, slowest slew first, each window sized from the slower slew
     for {set slewIndex [expr {[llength $slews] - 1}]} {$slewIndex >= 0} {incr slewIndex -1} {
         set slew [lindex $slews $slewIndex]
-        set runs {}
-        foreach history [histories $plans] {
-            lappend runs [settled_run session $layout $vdd [list ::char::TableJobs $plans $results $slew $pins $history] $window "the tables at slew $slew ns from the $history history"]
+        set slowest [table_slew session $layout $vdd $plans $slew $pins $window]
+        set all [dict get $slowest figures]
+        if {$slewIndex == 0} {
+            foreach plan $plans {
+                set name [dict get $plan name]
+                set measured {}
+                if {[dict exists $slowest candidates $name]} {
+                    set measured [dict get $slowest candidates $name]
+                }
+                dict set results cells $name sides [pick_sides [dict get $plan arcs] $measured]
+            }
         }
-        set all [slowest_history $runs]
         set window 0.0
         set position 0
         set index 0
@@ -920,25 +971,6 @@ proc char::Fixed {jobs window} {
     return $jobs
 }
 
-# Answers where the first try of a candidate stands among the jobs of
-# every pick round, each round holding every copy of every cell.
-proc char::PickIndex {plans counts cell candidate} {
-    set total 0
-    set before 0
-    set index 0
-    foreach plan $plans {
-        set count [dict get $counts [dict get $plan name]]
-        if {$index < $cell} {
-            incr before $count
-        }
-        incr total $count
-        incr index
-    }
-    set round [expr {$candidate / [dict get $counts [dict get [lindex $plans $cell] name]]}]
-    set copy [expr {$candidate % [dict get $counts [dict get [lindex $plans $cell] name]]}]
-    return [expr {$round * $total + $before + $copy}]
-}
-
 proc char::Timeline_of {plan slew window sides pins {quiet 1} {history late}} {
     if {[dict get $plan kind] eq "buffer"} {
         return [buffer_timeline $plan $slew $window $sides $pins]
@@ -946,38 +978,21 @@ proc char::Timeline_of {plan slew window sides pins {quiet 1} {history late}} {
     return [domino_timeline $plan $slew $window $sides $pins $quiet $history]
 }
 
-proc char::PickJobs {plans counts slew pins round history window} {
+# A later round holds quiet the copies of cells that it does not measure.
+proc char::TableJobs {plans slew pins round history window} {
     set jobs {}
     set index 0
     foreach plan $plans {
-        set name [dict get $plan name]
-        set arcs [dict get $plan arcs]
-        for {set copy 0} {$copy < [dict get $counts $name]} {incr copy} {
-            set sides {}
-            for {set arc 0} {$arc < [llength $arcs]} {incr arc} {
-                set candidates [dict get [lindex $arcs $arc] sides]
-                if {[llength $candidates] > 0} {
-                    dict set sides $arc [lindex $candidates [expr {($round * [dict get $counts $name] + $copy) % [llength $candidates]}]]
-                }
-            }
-            lappend jobs [dict create name $name cell $index copy $copy load [lindex [dict get $plan loads] 0] \
-                timeline [Timeline_of $plan $slew $window $sides $pins 0 $history]]
+        if {$round > 0 && [llength [round_arcs $plan $round]] == 0} {
+            incr index
+            continue
         }
-        incr index
-    }
-    return $jobs
-}
-
-proc char::TableJobs {plans results slew pins history window} {
-    set jobs {}
-    set index 0
-    foreach plan $plans {
         set name [dict get $plan name]
-        set sides [dict get $results cells $name sides]
+        set sides [round_sides $plan $round]
         set copy 0
         foreach load [dict get $plan loads] {
             lappend jobs [dict create name $name cell $index copy $copy load $load \
-                timeline [Timeline_of $plan $slew $window $sides $pins 1 $history]]
+                timeline [Timeline_of $plan $slew $window $sides $pins [expr {$round == 0}] $history]]
             incr copy
         }
         incr index

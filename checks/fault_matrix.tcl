@@ -593,9 +593,12 @@ single input and every set of all inputs but one at ff_125 and keeps the
 choice as a test (reports/hold_history.txt).
 
 Keeper contention runs every evaluate arc through each single enabling
-path, the CLK arc and the arc of each input that decides the path, from
-both legal histories of the characteriser, at the three slews of the
-width table, 0.01, 0.122 and 1.5 ns. Each case starts after a true
+path, the CLK arc and the arc of each input that decides the path, and
+through the other states that the characteriser tries, the CLK arc with
+every input high and each input's arc in every state of the others that
+lets it decide with more than one path held. Each runs from both legal
+histories of the characteriser, at the three slews of the width table,
+0.01, 0.122 and 1.5 ns. Each case starts after a true
 evaluate with every input high, and CLK falls at 1 ns into its cycle. In
 the late history every input stays high for 10 ns of precharge, and the
 inputs low in the evaluate fall 0.3 ns before CLK rises. In the low

@@ -134,15 +134,14 @@ findings follow in the same form.
      - Evaluate arcs pick among the minimal enabling vectors, and the
        precharge arc takes the all-on vector.
      - tests/char.test, char-clock-sides-* with the candidate lists of
-       dor8_2 and dao21_1, char-pick-*, and char-pick-reduced-dor4, which feeds
+       dor8_2 and dao21_1, char-pick-sides-*, and char-pick-reduced-dor4, which feeds
        the delays of a full pick of dor4_1 at tt_27
        (tests/cases/char_full_pick_dor4_1.txt) to both lists and finds the
        same side state on all six arcs. The evaluate single paths of an OR
        tie within 0.1 fs, and in a probe run, not kept, a live reduced pick
        chose B where the full pick had chosen C, while no delay of the
-       Liberty moved by more than 0.09 ps. The pick now runs only the arcs
-       with a choice. The runs of doc/budget.rst give the char stage on 8
-       and on 2 cores.
+       Liberty moved by more than 0.09 ps. The runs of doc/budget.rst give
+       the char stage on 8 and on 2 cores.
    * - DR-12
      - A setup of falling data searched alone, about -0.20 ns for B1 of
        dao21_1 at ss_125, still lets a legal rise of A2 in the same
@@ -329,9 +328,9 @@ findings follow in the same form.
      - The CLK evaluate arc tries the single paths, each an enabling
        vector that holds one minimal path alone, which may open the tops
        of other stacks. An OR keeps its minimal paths, so DR-11's count
-       stands. The pick runs at the fastest slew and the lightest load.
-     - tests/char.test, char-clock-sides-dao21, -dao22 and -doa22,
-       char-single-paths-all-on and char-pick-slew-*. The arcs check of
+       stands.
+     - tests/char.test, char-clock-sides-dao21, -dao22 and -doa22 and
+       char-single-paths-all-on. The arcs check of
        `signoff run signoff/otkeep.toml --only arcs` on the Liberty of
        973dbdc passed 1121 of 1121 items, and so did the arcs check of
        `.ci/run` at ad8ac4d. Of the cells drawn before, the new pick moved
@@ -364,6 +363,12 @@ findings follow in the same form.
      - The width search adds each raising stack with every input dropped
        at six delays.
      - checks/widths_setups.tcl
+   * - DR-33
+     - One side state, picked at the fastest slew, set every point. At
+       ss_n40 and 1.5 ns dor8_2 with every input high ran 0.3% past.
+     - wrong Liberty
+     - Each point takes the slowest candidate, all-on included.
+     - contention rows at ss_n40
 
 The second review's case 2, as it stood before the fix, was run once in a
 probe deck, not kept: otkeep_dand4_1 at ss_n40, every input high in the

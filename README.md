@@ -240,9 +240,9 @@ signoff writes.
 
 | arc | condition |
 |---|---|
-| CLK rise to X rise | evaluate, the data inputs enabling through the slowest path |
+| CLK rise to X rise | evaluate, at each point the slowest of the single paths and every input high |
 | CLK fall to X fall | precharge, the data inputs held in the enabling state that slows it most |
-| data rise to X rise | evaluate, the other inputs in the slowest state that lets this input decide |
+| data rise to X rise | evaluate, at each point the slowest state of the other inputs that lets this input decide |
 | minimum pulse width, CLK low | a search over the precharge width, the inputs falling at CLK's fall, at delays after it, or at their setups |
 | setup of falling data, CLK rise | a search over the data's lead, the pin falling alone or with the other low inputs of a stack |
 | A rise to X rise, A fall to X fall | otkeep_ckdrv_4 |
@@ -259,17 +259,21 @@ transient runs every arc of the cell at one input slew. The slowest slew
 runs first with a 10 ns window after each input ramp, and each faster slew
 takes its window from the slower one's delays and slews. A window doubles
 at most twice when an output has not settled or a measure has failed, and
-then the run fails. Before the tables, the side states of each arc are
-tried at the fastest slew and the lightest load, where the cell's own delay
-dominates, and the slowest is kept. A data arc tries every state of the
-other inputs that lets its pin decide. The CLK evaluate arc tries the
-single paths, each an enabling vector that holds one minimal path alone.
-A single path may hold inputs off its path high where they open the top of
+then the run fails. Each point of an arc's tables takes the slowest of the
+arc's side states at that slew and load, since the slowest state at one
+slew need not be the slowest at another. The states run in rounds, round r
+running state r of every arc that has more than r, and each round runs
+from both histories. A data arc tries every state of the other inputs that
+lets its pin decide. The CLK evaluate arc tries the single paths, each an
+enabling vector that holds one minimal path alone, and every input high. A
+single path may hold inputs off its path high where they open the top of
 another stack, as B1 with A1 and A2 in otkeep_dao22_1, whose internal node
 then loads dyn. In an OR every second high input closes a second path, so
-its single paths are the minimal ones. The CLK precharge arc takes every
-input high, so that an eight-input OR needs nine candidates rather than
-255 (design review DR-11).
+its single paths are the minimal ones. With every input high the extra
+paths add their charge to dyn before they help pull it down, which at a
+slow CLK ramp can make it the slowest state. The CLK precharge arc takes
+every input high, so that an eight-input OR needs nine candidates rather
+than 255 (design review DR-11).
 
 Every evaluate arc starts from the slowest legal history, and the
 characteriser runs two for each. The previous evaluate was true. In the
@@ -278,12 +282,12 @@ every internal node charges from dyn through the stack, and the inputs
 that the arc's state holds low fall 0.3 ns before CLK rises. In the low
 history those inputs are low through the precharge and the others high,
 so that the nodes above them charge and no falling gate couples them down.
-Each delay, slew and energy of the tables is the greater of the two
-histories, and the side-state pick compares the greater of each
-candidate's two delays. The contention instances of the margins bench run
-both histories. Its keeper-hold instances start from each cell's worst
-hold history, and its charge-sharing instances and the noise bench from a
-discharged start (sections Margin tests and Noise hold).
+Each delay, slew and energy of the tables is the greatest over the two
+histories and the arc's side states. The contention instances of the
+margins bench run both histories. Its keeper-hold instances start from
+each cell's worst hold history, and its charge-sharing instances and the
+noise bench from a discharged start (sections Margin tests and Noise
+hold).
 
 Pin capacitance is the charge drawn through the pin's source over its
 swing while X stays still, at the fourth slew. Energy per arc is the
@@ -328,19 +332,19 @@ settled. At the heaviest load a precharge that starts with X at 98 % of
 VDD can pass where one after a settled X fails. Before the enabling
 evaluate and one charge-sharing evaluate of each stack the inputs fall at
 CLK's fall. In the enabling evaluate the inputs of the CLK arc's slowest
-path rise at CLK's 50 % rise, and it is right when dyn ends below 10 % of
-VDD and X above half of it. In a charge-sharing evaluate the inputs of
-one stack rise at CLK's 50 % rise. Each side state of the setup search
-also has a late evaluate. At CLK's fall the inputs take its precharge
-vector, the inputs that it drops stay high into the precharge and fall
-each with its 50 % point its Liberty setup before CLK's 50 % rise, and
-at CLK's 50 % rise the inputs rise that open other stacks. This is the
-latest fall that the library allows, and the precharge device then has
-to charge the foot and the internal nodes of the stack along with dyn. A
-side state with every input high in precharge runs at each of the three
-data slews of the setup table. A single side state with inputs low in
-precharge runs at the fastest data slew, whose fall keeps the pin high
-longest.
+state at the fastest slew and the lightest load rise at CLK's 50 % rise,
+and it is right when dyn ends below 10 % of VDD and X above half of it. In
+a charge-sharing evaluate the inputs of one stack rise at CLK's 50 % rise.
+Each side state of the setup search also has a late evaluate. At CLK's
+fall the inputs take its precharge vector, the inputs that it drops stay
+high into the precharge and fall each with its 50 % point its Liberty
+setup before CLK's 50 % rise, and at CLK's 50 % rise the inputs rise that
+open other stacks. This is the latest fall that the library allows, and
+the precharge device then has to charge the foot and the internal nodes of
+the stack along with dyn. A side state with every input high in precharge
+runs at each of the three data slews of the setup table. A single side
+state with inputs low in precharge runs at the fastest data slew, whose
+fall keeps the pin high longest.
 
 Each stack that raises an input also has a dropped evaluate at each of
 the delays 0.05, 0.1, 0.2, 0.3, 0.5 and 0.8 ns, the timing that a cell
@@ -436,9 +440,12 @@ signoff/otkeep.toml, at least 99% of VDD at every corner, so that an
 incomplete precharge is named as such (DR-27).
 
 Keeper contention runs every evaluate arc through each single enabling
-path, the CLK arc and the arc of each input that decides the path, from
-both of the characteriser's histories at 0.01, 0.122 and 1.5 ns and the
-lightest load. The figure is the greatest ratio of the delay to the
+path, the CLK arc and the arc of each input that decides the path. It
+also runs the other states that the characteriser tries, the CLK arc with
+every input high and each input's arc in every state of the others that
+lets it decide with more than one path held. Each runs from both of the
+characteriser's histories at 0.01, 0.122 and 1.5 ns and the lightest
+load. The figure is the greatest ratio of the delay to the
 Liberty's delay of the same arc and point (section Characterisation).
 
 `make history` confirms the choice. It holds every single input and every
