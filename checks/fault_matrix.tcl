@@ -106,7 +106,16 @@ proc ::otkeep::faults::judge {values row limit} {
             fail "row $row has no value at $corner"
         }
         set value [dict get $values $row $corner]
-        if {$worst eq "" || ($least ? $value < [lindex $worst 0] : $value > [lindex $worst 0])} {
+        if {$value eq "unmeasured"} {
+            if {[lindex $worst 0] ne "unmeasured"} {
+                set worst [list $value $corner]
+            }
+            continue
+        }
+        if {![string is double -strict $value]} {
+            fail "row $row has '$value' at $corner, not a number"
+        }
+        if {$worst eq "" || ([lindex $worst 0] ne "unmeasured" && ($least ? $value < [lindex $worst 0] : $value > [lindex $worst 0]))} {
             set worst [list $value $corner]
         }
     }
@@ -114,6 +123,10 @@ proc ::otkeep::faults::judge {values row limit} {
     set negative {}
     foreach corner [dict get $limit corners] {
         set value [dict get $values $row $corner]
+        if {$value eq "unmeasured"} {
+            set failing 1
+            continue
+        }
         if {[dict exists $limit max] && $value > [dict get $limit max]} {
             set failing 1
         }
@@ -148,7 +161,15 @@ proc ::otkeep::faults::verdict {variant judged {precharge 0}} {
     if {$precharge} {
         append words [expr {$failing ? ", and the precharge row fails" : ", only the precharge row fails"}]
     }
-    return "[format %.4g $value] at $corner, $words"
+    return "[figure_text $value] at $corner, $words"
+}
+
+# A figure as the report prints it, "no value" where its measure failed.
+proc ::otkeep::faults::figure_text {value} {
+    if {$value eq "unmeasured"} {
+        return "no value"
+    }
+    return [format %.4g $value]
 }
 
 # runs
@@ -210,18 +231,34 @@ proc ::otkeep::faults::bench_folders {folder variant patch names corners {bench 
 
 # Answers every corner's figure of each test and cell from the logs of the
 # bench and of its post script, including corners where no row judges it.
+# A contention or charge-sharing figure that the post left out, because
+# ngspice reported a measure of that kind on the cell failed, reads
+# unmeasured.
 proc ::otkeep::faults::corner_figures {folders corners cells} {
     variable figure_names
+    set measure_kinds {contention_ratio contention_delay glitch_pct glitch_peak}
     set figures [dict create]
     foreach corner $corners {
         set run [dict get $folders $corner]
-        set text "[read_text [file join $run run.log]]\n[read_text [file join $run post.log]]"
+        set log [read_text [file join $run run.log]]
+        set text "$log\n[read_text [file join $run post.log]]"
         foreach cell $cells {
             set short [string range $cell [string length otkeep_] end]
-            set names [lmap prefix [dict values $figure_names] {string cat $prefix _ $short}]
+            set names {}
+            foreach {test prefix} $figure_names {
+                set name ${prefix}_$short
+                if {[dict exists $measure_kinds $prefix] && ![regexp -line "^\\s*$name\\s*=" $text]
+                    && [regexp -line "^\\s*\\.meas\\S*\\s+\\S+\\s+[dict get $measure_kinds $prefix]_${short}_\[0-9\]+\\s.*\\sfailed!\\s*\$" $log]} {
+                    dict set figures ${test}_$short $corner unmeasured
+                    continue
+                }
+                lappend names $name
+            }
             set found [::otkeep::margins_post::measures $text $run $names]
-            foreach test [dict keys $figure_names] name $names {
-                dict set figures ${test}_$short $corner [dict get $found $name]
+            foreach {test prefix} $figure_names {
+                if {"${prefix}_$short" in $names} {
+                    dict set figures ${test}_$short $corner [dict get $found ${prefix}_$short]
+                }
             }
         }
     }
@@ -639,7 +676,7 @@ of VDD.
             set limit [dict get $rows $row]
             set entry [list $cell]
             foreach corner $corners {
-                lappend entry [format %.4g [dict get $figures clean $row $corner]]
+                lappend entry [figure_text [dict get $figures clean $row $corner]]
             }
             lappend entry "[limit_words $limit] at [join [dict get $limit corners] {, }]"
             lappend body $entry
@@ -661,7 +698,11 @@ the row fails, which catches the fault. The worst corner of the precharge
 row is its least figure. A negative figure fails a lone max, as it fails
 in signoff, and its entry names the corners where it is negative. A
 keeper-hold entry says so where the precharge row of the same design
-fails, since the droop counts from VDD and holds an incomplete precharge. The matrix is a score. The [[fault]] entries of
+fails, since the droop counts from VDD and holds an incomplete precharge.
+Where X never rises in a contention case or never peaks in a
+charge-sharing case, ngspice reports the measure failed, the bench prints
+no figure of that test for the cell, and the entry reads no value, which
+fails the row as it fails in signoff. The matrix is a score. The [[fault]] entries of
 signoff/otkeep.toml, named in the last column, are the ten that signoff
 runs.
     }] \n]

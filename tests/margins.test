@@ -315,6 +315,31 @@ namespace eval ::otkeep::margins_test {
             [::otkeep::faults::verdict clean {-0.01 tt_27 1 tt_27}]
     } -result {{0.00086 at ff_125, passes} {3.528 at ff_125, not caught} {10.2 at ff_125, caught} {0.0004625 at ff_125, caught, negative at ss_125} {-0.01 at tt_27, fails, negative at tt_27}}
 
+    proc unmeasured {corners} {
+        set values [dict create r [dict create a 0.5 b unmeasured c 12]]
+        ::otkeep::faults::judge $values r [dict create max 10 corners $corners]
+    }
+
+    test margins-judge-unmeasured {a figure whose measure failed is the worst and fails, in either order} -body {
+        list [unmeasured {a b c}] [unmeasured {c b a}] [::otkeep::faults::verdict foot_removed [unmeasured {a b}]]
+    } -result {{unmeasured b 1 {}} {unmeasured b 1 {}} {no value at b, caught}}
+
+    test margins-judge-garbled {a figure that is neither a number nor unmeasured fails} -body {
+        attempt {::otkeep::faults::judge [dict create r [dict create a 0.5x]] r [dict create max 10 corners a]}
+    } -result {fail: faults: row r has '0.5x' at a, not a number}
+
+    proc corner_figures {folder} {
+        attempt {::otkeep::faults::corner_figures [dict create tt_27 [path $folder]] tt_27 otkeep_dand2_1}
+    }
+
+    test margins-corner-figures-unmeasured {a contention figure left out after its measure failed reads unmeasured} -body {
+        corner_figures faults_unmeasured
+    } -result {keeper_contention_dand2_1 {tt_27 unmeasured} keeper_hold_dand2_1 {tt_27 1.0e-01} precharge_dand2_1 {tt_27 9.99e+01} charge_sharing_dand2_1 {tt_27 1}}
+
+    test margins-corner-figures-unexplained {a contention figure missing without a failed measure fails} -body {
+        corner_figures faults_unexplained
+    } -match glob -result {fail: margins: measure contention_ratio_dand2_1 is missing from *faults_unexplained}
+
     proc judged_min {corners} {
         set values [dict create precharge_dor8_2 [dict create tt_27 99.5 ss_n40 98.999 ff_125 99.8]]
         ::otkeep::faults::judge $values precharge_dor8_2 [dict create min 99 corners $corners]
