@@ -117,6 +117,21 @@ that of e3539e2, ended with SIGNOFF OPEN after 109.9 min by the sum of
 its stages, 78.0, 7.2, 2628.8, 18.7, 110.2, 456.4, 29.6, 2985.9, 24.9
 and 254.3 s in the order of the table. Its faults check took 2434 s.
 
+At 9b25c5b each point of the tables takes the slowest of its arc's side
+states, which run in rounds at every slew, and the CLK evaluate arc tries
+every input high as well. otkeep_dor8_2 runs nine rounds at each slew,
+otkeep_dao22_1 seven, and otkeep_dor4_1, otkeep_dao21_1 and otkeep_doa22_1
+five. ``tclsh char/characterise.tcl -j 8 --out lib`` on that tree, with
+the unit tests running beside it twice for about 2 min each, took 72.2
+min, and its 45 worker times summed to 33770 s, 112.6 min a corner.
+``.ci/run`` at 2f58c78, whose margins bench runs 510 contention cases
+against 456, stopped in the faults stage with exit 2 after 125.1 min by
+the sum of its stages, 95.2, 6.9, 3621.6, 11.9, 63.5, 486.2, 38.7, 3181.8
+and 1.7 s in the order of the table, before the datasheet bench. Its char
+stage's 45 worker times summed to 28588 s, 95.3 min a corner, with
+otkeep_dor8_2 at 1741 s a corner on average against 1028 s at 8b62ece. Its
+faults check took 2542 s.
+
 At 400992b the contention instances of the margins bench run 456 cases,
 every evaluate arc through each single path from two histories at three
 slews, one case every 16 ns, against 23 CLK arcs before. One run of the
@@ -199,19 +214,19 @@ Against the budget
      - 77.8 min at 0a554a5, over, not measured since
    * - CI, 8 cores
      - 30 min
-     - 109.9 min at 8b62ece on a slow day, 44.2 min at 400992b, over
+     - 125.1 min at 2f58c78 before the datasheet bench, 109.9 min at 8b62ece on a slow day, 44.2 min at 400992b, over
    * - one cell drawn in Magic
      - 20 s
      - the nine cells together in 2.5 s at 400992b, the whole rebuild stage
    * - characterisation, all row cells, one corner, one core
      - 8 min
-     - 79.9 min at e3539e2 on a slow day, 20.0 min at 400992b, over
+     - 95.3 min at 2f58c78, 79.9 min at e3539e2 on a slow day, 20.0 min at 400992b, over
    * - ORFS block, 8 cores
      - 8 min
      - 0.8 min at 400992b, the whole block stage
    * - signoff run, 8 cores
      - 10 min
-     - 49.8 min at 8b62ece on a slow day, 23.4 min at 400992b, over
+     - 53.0 min at 2f58c78, 49.8 min at 8b62ece on a slow day, 23.4 min at 400992b, over
 
 The characterisation figure is the sum of the 45 worker times that the
 char stage printed at 400992b, 5996 s, divided by the five corners. A
