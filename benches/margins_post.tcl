@@ -39,6 +39,15 @@ proc ::otkeep::margins_post::expected {deck path} {
     return $cells
 }
 
+# Answers the name of the measure that a line of ngspice's log reports
+# failed, as in ".meas tran NAME ... failed!", and "" for any other line.
+proc ::otkeep::margins_post::failed_name {line} {
+    if {[regexp {^\s*\.meas\S*\s+\S+\s+([A-Za-z0-9_]+)\s.*\sfailed!\s*$} $line -> name]} {
+        return $name
+    }
+    return ""
+}
+
 # Answers the values that the run printed under the given names.  A name
 # printed twice, with a value that is not a number, or not at all fails.
 # Given failedName, the names that ngspice reported as failed, because a
@@ -48,7 +57,7 @@ proc ::otkeep::margins_post::measures {text path names {failedName ""}} {
     set found [dict create]
     set failed {}
     foreach line [split $text \n] {
-        if {$failedName ne "" && [regexp {^\s*\.meas\S*\s+\S+\s+([A-Za-z0-9_]+)\s.*\sfailed!\s*$} $line -> name]} {
+        if {$failedName ne "" && [set name [failed_name $line]] ne ""} {
             if {$name ni $names} continue
             if {[dict exists $found $name] || $name in $failed} {
                 fail "$path prints $name twice"

@@ -242,13 +242,20 @@ proc ::otkeep::faults::corner_figures {folders corners cells} {
         set run [dict get $folders $corner]
         set log [read_text [file join $run run.log]]
         set text "$log\n[read_text [file join $run post.log]]"
+        set failed {}
+        foreach line [split $log \n] {
+            set name [::otkeep::margins_post::failed_name $line]
+            if {$name ne ""} {
+                lappend failed $name
+            }
+        }
         foreach cell $cells {
             set short [string range $cell [string length otkeep_] end]
             set names {}
             foreach {test prefix} $figure_names {
                 set name ${prefix}_$short
                 if {[dict exists $measure_kinds $prefix] && ![regexp -line "^\\s*$name\\s*=" $text]
-                    && [regexp -line "^\\s*\\.meas\\S*\\s+\\S+\\s+[dict get $measure_kinds $prefix]_${short}_\[0-9\]+\\s.*\\sfailed!\\s*\$" $log]} {
+                    && [lsearch -regexp $failed "^[dict get $measure_kinds $prefix]_${short}_\[0-9\]+\$"] >= 0} {
                     dict set figures ${test}_$short $corner unmeasured
                     continue
                 }
