@@ -41,16 +41,25 @@ rules:
 cells: setup
 	CELLS="$(CELLS)" OUT=. $(MAGIC) scripts/build_cells.tcl </dev/null
 
+# The unit tests, the hold-history sweep and the block read what the
+# characterisation reads and write apart from it, so they run beside it.
+# The pulse check runs beside signoff at a lower priority, in the cores that
+# signoff leaves idle while its last faults run their corners one by one.
+# The study redraws and extracts two library cells, so it runs alone before
+# the extraction.
 test: setup
 	rm -f build/stages.txt
-	$(STAGE) unit $(MAKE) --no-print-directory unit
 	$(STAGE) rebuild $(MAKE) --no-print-directory rebuild
-	$(STAGE) char $(MAKE) --no-print-directory char
-	$(STAGE) history $(MAKE) --no-print-directory history-test
-	$(STAGE) block $(MAKE) --no-print-directory block-test
-	$(STAGE) pulse $(MAKE) --no-print-directory pulse
 	$(STAGE) study $(MAKE) --no-print-directory study-test
-	$(STAGE) signoff $(MAKE) --no-print-directory signoff
+	$(STAGE) extract $(MAKE) --no-print-directory extract
+	$(STAGE) char $(CHARACTERISE) & char=$$!; \
+	$(STAGE) unit $(MAKE) --no-print-directory unit && \
+	$(STAGE) history $(MAKE) --no-print-directory history-test && \
+	$(STAGE) block $(MAKE) --no-print-directory block-test; side=$$?; \
+	wait $$char && [ $$side -eq 0 ]
+	$(STAGE) pulse nice -n 10 $(MAKE) --no-print-directory pulse & pulse=$$!; \
+	$(STAGE) signoff $(MAKE) --no-print-directory signoff; side=$$?; \
+	wait $$pulse && [ $$side -eq 0 ]
 	$(STAGE) faults $(MAKE) --no-print-directory faults OUT=build/faults/margins.rst
 	$(STAGE) datasheets $(MAKE) --no-print-directory datasheets OUT=build/datasheets/pages
 	@echo "signoff/pending:"
@@ -101,8 +110,10 @@ corners:
 	$(MAKE) --no-print-directory sim CORNERS="$(ALL_CORNERS)"
 
 # Liberty of every corner rebuilt under build/lib, for [[rebuilt]]
+CHARACTERISE = tclsh char/characterise.tcl -j $(JOBS) --out build/lib
+
 char: extract
-	tclsh char/characterise.tcl -j $(JOBS) --out build/lib
+	$(CHARACTERISE)
 
 # the keeper hold of every domino cell at ff_125 from each single held input
 # and each set of all inputs but one, on the netlists of make extract, and

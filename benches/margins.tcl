@@ -13,11 +13,12 @@ namespace eval ::otkeep::margins {
     variable gap 0.3
     variable stop 1020.0
 
-    # A contention instance runs one evaluate every cycle from 0 ns, for at
-    # most three rising pins.  Every instance runs in every cycle, so the
-    # transient's time grows with the longest list of cases.
+    # A contention instance runs one evaluate every cycle from 0 ns, for one
+    # rising pin.  ngspice solves every instance at every step, also one
+    # whose cases are done, so one pin an instance keeps the busy part of
+    # the transient to six cycles.
     variable cycle 16.0
-    variable slots 3
+    variable slots 1
 
     variable options ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 }
@@ -57,8 +58,8 @@ proc ::otkeep::margins::vectors {cell} {
 # the rising pin, the evaluate's vector, the history and the slew.  Every
 # evaluate arc through each single path, CLK's and that of each input
 # that decides the path, runs from both legal histories at each slew of
-# the width table, one cycle each.  An instance takes the cases of at most
-# three rising pins, and a path with more takes further instances.  Every
+# the width table, one cycle each.  An instance takes the cases of one
+# rising pin, and a path with more takes further instances.  Every
 # pin takes its cases in the same order, so that the edges of a cycle fall
 # at the same times in every instance.  The first cases are the CLK arc of
 # each single path from the late history at the slowest slew, in the

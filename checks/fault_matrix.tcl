@@ -648,8 +648,8 @@ the late history every input stays high for 10 ns of precharge, and the
 inputs low in the evaluate fall 0.3 ns before CLK rises. In the low
 history they fall with CLK and stay low through the precharge. CLK, or the
 data input 0.3 ns after CLK, rises as a straight ramp whose 20 to 80% time
-is the slew. An instance runs one case every 16 ns and the cases of at
-most three rising pins, and X carries the lightest load of the cell's
+is the slew. An instance runs one case every 16 ns and the cases of one
+rising pin, and X carries the lightest load of the cell's
 table. The figure is the greatest over the cases of the delay from 50% of
 the rising input to 50% of X over the Liberty's cell_rise of the same arc,
 slew and load, read from lib/otkeep__<corner>.lib at full precision.

@@ -252,7 +252,7 @@ namespace eval ::otkeep::keeper_test {
     test keeper-strip-count {a deck with one contention measure fewer than benches/margins.tcl writes fails} -body {
         set deck [::otkeep::margins::deck otkeep_dand2_1]
         stripped [regsub -line {^\.meas tran contention_delay_dand2_1_18 .*$} $deck ""]
-    } -match glob -result {fail: keeper: the margins deck of otkeep_dand2_1 has 23 statements of contention, not 24 for each of 1 candidates, 18 measures and 6 statements*}
+    } -match glob -result {fail: keeper: the margins deck of otkeep_dand2_1 has 35 statements of contention, not 36 for each of 1 candidates, 18 measures and 6 statements*}
 }
 
 cleanupTests

@@ -159,10 +159,10 @@ namespace eval ::otkeep::margins_test {
     test margins-wider-after {the single paths keep their cases and numbers, and each added state takes six cycles of an instance of its own} -body {
         set cases [::otkeep::margins::contentions otkeep_doa22_1]
         set added [lrange $cases 72 end]
-        list [llength $cases] [lsort -unique [lmap case [lrange $cases 0 71] {dict get $case instance}]] \
-            [lsort -unique [lmap case $added {dict get $case instance}]] [lsort -unique [lmap case $added {dict get $case cycle}]] \
+        list [llength $cases] [lsort -unique -integer [lmap case [lrange $cases 0 71] {dict get $case instance}]] \
+            [lsort -unique -integer [lmap case $added {dict get $case instance}]] [lsort -unique -integer [lmap case $added {dict get $case cycle}]] \
             [dict get [lindex $cases 0] pin] [dict get [lindex $cases 0] instance] [dict get [lindex $cases 0] cycle]
-    } -result {102 {1 2 3 4} {5 6 7 8 9} {1 2 3 4 5 6} CLK 1 1}
+    } -result {102 {1 2 3 4 5 6 7 8 9 10 11 12} {13 14 15 16 17} {1 2 3 4 5 6} CLK 1 1}
 
     test margins-deck-current {benches/margins.sp is the deck that benches/margins.tcl writes for the eight drawn domino cells} -body {
         variable root
