@@ -1,16 +1,24 @@
 CI budget
 =========
 
-`make test` runs ten stages in order and prints the wall time of each.
-`.ci/run` calls it. The stages are the unit tests, the rebuild of every
-cell from source, the characterisation of every cell at every corner into
-build/lib, the sweep of the keeper-hold history with its tests, the block
-with its tests, the second simulation of the minimum CLK-low width and of
-the falling-data setup, the orientation study with its tests,
-`signoff run signoff/otkeep.toml`, which runs the margins and noise-hold
-benches at every corner and the twelve planted faults, the fault matrix of
-the margin tests, read from that signoff run, and the datasheet bench into
-build/datasheets. `make keeper` is not a stage.
+`make test` runs eleven stages and prints the wall time of each.
+`.ci/run` calls it. The stages are the rebuild of every cell from source,
+the orientation study with its tests, the extraction of every cell, the
+characterisation of every cell at every corner into build/lib, the unit
+tests, the sweep of the keeper-hold history with its tests, the block with
+its tests, `signoff run signoff/otkeep.toml`, which runs the margins and
+noise-hold benches at every corner and the twelve planted faults, the
+second simulation of the minimum CLK-low width and of the falling-data
+setup, the fault matrix of the margin tests, read from that signoff run,
+and the datasheet bench into build/datasheets. `make keeper` is not a
+stage.
+
+Since 0eec4e0 the unit tests, the history sweep and the block run one
+after another beside the characterisation, and the pulse check runs beside
+signoff at a lower priority, because signoff leaves cores idle while its
+last faults run their corners one after another. The whole run is then
+shorter than the sum of its stages. The study redraws and extracts two
+library cells, so it runs alone before the extraction.
 
 Runs
 ----
@@ -116,6 +124,15 @@ three times slower. The same day ``.ci/run`` at 8b62ece, whose code is
 that of e3539e2, ended with SIGNOFF OPEN after 109.9 min by the sum of
 its stages, 78.0, 7.2, 2628.8, 18.7, 110.2, 456.4, 29.6, 2985.9, 24.9
 and 254.3 s in the order of the table. Its faults check took 2434 s.
+
+At 0eec4e0 each contention instance of the margins bench runs the cases
+of one rising pin, against at most three before, so the bench holds 123
+instances against 78 and its contention cases end after six cycles against
+eighteen. Two runs of ``ngspice -b`` side by side with one thread each, on
+the deck that signoff wrote at ss_n40 in ``.ci/run`` at 2f58c78 and on the
+same deck with the contention instances of 0eec4e0, took 300.8 s and
+404.2 s, the new deck the faster. Their 510 contention delays differ by at
+most 0.047 %, and the greatest delay of each cell by at most 0.021 %.
 
 At 9b25c5b each point of the tables takes the slowest of its arc's side
 states, which run in rounds at every slew, and the CLK evaluate arc tries

@@ -170,7 +170,7 @@ does nothing on a second run.
 | command | result |
 |---|---|
 | `make` | set-up, then every cell drawn with its GDS in build/gds and its LEF and schematic in lef/ and cells/ |
-| `make test` | set-up, unit tests, a rebuild of every cell from source into build/, characterisation of every corner into build/lib, the hold-history sweep and its tests, the block and its tests, the pulse-width check, the orientation study, `signoff run signoff/otkeep.toml`, the fault matrix into build/faults, and the datasheets into build/datasheets; it prints signoff/pending and the wall time of each stage, and fails when any stage fails |
+| `make test` | set-up, a rebuild of every cell from source into build/, the orientation study, the extraction, characterisation of every corner into build/lib with the unit tests, the hold-history sweep and its tests and the block and its tests beside it, `signoff run signoff/otkeep.toml` with the pulse-width check beside it, the fault matrix into build/faults, and the datasheets into build/datasheets; it prints signoff/pending and the wall time of each stage, and fails when any stage fails |
 | `make rules` | reads the kit's cells again and rewrites tcl/rules.tcl |
 | `make study` | draws otkeep_dao21_1 and otkeep_doa22_1 in both orientations under build/study, extracts them, runs the drc, lvs and abutment checks of `signoff` on all four and runs the orientation bench |
 | `make study-test` | the study, then its tests in tests/study |
