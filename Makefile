@@ -43,10 +43,11 @@ cells: setup
 
 # The unit tests, the hold-history sweep and the block read what the
 # characterisation reads and write apart from it, so they run beside it.
-# The pulse check runs beside signoff at a lower priority, in the cores that
-# signoff leaves idle while its last faults run their corners one by one.
-# The study redraws and extracts two library cells, so it runs alone before
-# the extraction.
+# The pulse check and the datasheet runs run beside signoff at a lower
+# priority, in the cores that signoff leaves idle while its last faults run
+# their corners one by one, and the pages follow signoff.  The study
+# redraws and extracts two library cells, so it runs alone before the
+# extraction.
 test: setup
 	rm -f build/stages.txt
 	$(STAGE) rebuild $(MAKE) --no-print-directory rebuild
@@ -58,10 +59,12 @@ test: setup
 	$(STAGE) block $(MAKE) --no-print-directory block-test; side=$$?; \
 	wait $$char && [ $$side -eq 0 ]
 	$(STAGE) pulse nice -n 10 $(MAKE) --no-print-directory pulse & pulse=$$!; \
+	$(STAGE) datasheet-runs nice -n 10 $(MAKE) --no-print-directory datasheets PART=runs & runs=$$!; \
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff; side=$$?; \
-	wait $$pulse && [ $$side -eq 0 ]
+	wait $$pulse; pulse=$$?; wait $$runs; runs=$$?; \
+	[ $$side -eq 0 ] && [ $$pulse -eq 0 ] && [ $$runs -eq 0 ]
 	$(STAGE) faults $(MAKE) --no-print-directory faults OUT=build/faults/margins.rst
-	$(STAGE) datasheets $(MAKE) --no-print-directory datasheets OUT=build/datasheets/pages
+	$(STAGE) datasheets $(MAKE) --no-print-directory datasheets PART=pages OUT=build/datasheets/pages
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	@cat build/stages.txt
@@ -91,9 +94,10 @@ noise:
 	tclsh benches/noise.tcl --cells "$(filter-out otkeep_ckdrv_%,$(LIBRARY))"
 
 # one page a central cell beside its kit neighbour, after a whole signoff
-# run has given the areas and margin figures
+# run has given the areas and margin figures; PART=runs runs the benches
+# alone, and PART=pages writes the pages from those runs
 datasheets:
-	tclsh scripts/datasheets.tcl -j $(JOBS) $(if $(OUT),--out $(OUT))
+	tclsh scripts/datasheets.tcl -j $(JOBS) $(if $(OUT),--out $(OUT)) $(if $(PART),--part $(PART))
 
 # every planted fault against every margin test on every domino cell, with
 # the clean design alongside, read from the last whole signoff run and

@@ -925,6 +925,17 @@ proc ::otkeep::datasheets::run {jobs workers} {
     return $failed
 }
 
+# Fails on the first job, {name folder deck}, whose folder holds no log,
+# for pages made from runs of an earlier call.
+proc ::otkeep::datasheets::ran {jobs} {
+    foreach job $jobs {
+        lassign $job name folder
+        if {![file exists [file join $folder bench.log]]} {
+            fail "$name has no run in [file join $folder bench.log]; run the part runs first"
+        }
+    }
+}
+
 # pages
 
 proc ::otkeep::datasheets::figure {value {digits 4}} {
@@ -1258,6 +1269,7 @@ proc ::otkeep::datasheets::page {pair results report library library_path areas 
 
 # Answers what a cell's page needs and the tree lacks, in words, each
 # with the step that makes it.
+# An empty report is not read, for the runs alone.
 proc ::otkeep::datasheets::lacking {pair extracted library library_path report} {
     set cell [dict get $pair cell]
     set found {}
@@ -1266,6 +1278,9 @@ proc ::otkeep::datasheets::lacking {pair extracted library library_path report} 
     }
     if {[llength [groups $library cell [list $cell]]] == 0} {
         lappend found "a cell in $library_path (make sim)"
+    }
+    if {$report eq ""} {
+        return $found
     }
     set names [list $cell.area_um2]
     if {[dict get $pair kind] eq "domino"} {
@@ -1302,7 +1317,7 @@ proc ::otkeep::datasheets::opinion {pin load measures liberty vdd} {
 }
 
 proc ::otkeep::datasheets::usage {} {
-    fail "usage: tclsh scripts/datasheets.tcl ?-j N? ?--cells \"CELL ...\"? ?--out DIR?"
+    fail "usage: tclsh scripts/datasheets.tcl ?-j N? ?--cells \"CELL ...\"? ?--out DIR? ?--part all|runs|pages?"
 }
 
 proc ::otkeep::datasheets::main {arguments} {
@@ -1311,19 +1326,26 @@ proc ::otkeep::datasheets::main {arguments} {
     variable keeper_corners
     variable keeper_levels
     variable kit_liberty
-    set options [read_options $arguments [dict create -j "" --cells "" --out [file join $root doc datasheets]]]
+    set options [read_options $arguments [dict create -j "" --cells "" --out [file join $root doc datasheets] --part all]]
     set workers [worker_count [dict get $options -j]]
     set out [file normalize [dict get $options --out]]
+    set part [dict get $options --part]
+    if {$part ni {all runs pages}} {
+        usage
+    }
     cd $root
     set commit [commit $root]
     set limits [file join $root signoff otkeep.limits.toml]
     set extracted [file join $root build extracted]
     set work [file join $root build datasheets]
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    # The runs need no signoff figure, so that they may go beside signoff.
     set report_path [file join $root build signoff otkeep report.json]
     set report [dict create path $report_path figures [dict create]]
-    foreach {match name value} [regexp -all -inline {"([A-Za-z0-9_.]+)": ([-0-9.eE+]+)} [read_text $report_path]] {
-        dict set report figures $name $value
+    if {$part ne "runs"} {
+        foreach {match name value} [regexp -all -inline {"([A-Za-z0-9_.]+)": ([-0-9.eE+]+)} [read_text $report_path]] {
+            dict set report figures $name $value
+        }
     }
     set kit_path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib $kit_liberty]
     set kit_lef [read_text [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]
@@ -1340,7 +1362,7 @@ proc ::otkeep::datasheets::main {arguments} {
     foreach cell $cells {
         set pair [pair $cell $kit_path]
         lappend pairs $pair
-        set found [lacking $pair $extracted $library $library_path $report]
+        set found [lacking $pair $extracted $library $library_path [expr {$part eq "runs" ? "" : $report}]]
         if {[llength $found] > 0} {
             lappend lacks "  $cell lacks [join $found {; }]"
         }
@@ -1358,7 +1380,7 @@ proc ::otkeep::datasheets::main {arguments} {
             }
         }
     }
-    if {[llength $kits] > 0} {
+    if {[llength $kits] > 0 && $part ne "pages"} {
         puts "extracting [join $kits {, }]"
         # signoff extract empties its log folder first, so it gets one of
         # its own here.
@@ -1400,13 +1422,20 @@ proc ::otkeep::datasheets::main {arguments} {
             lappend jobs [list "$cell $corner" [file join $work $cell $corner] $deck]
         }
     }
-    set started [clock milliseconds]
-    set failed [run $jobs $workers]
-    if {[llength $failed] > 0} {
-        set logs [lmap name $failed {file join $work {*}$name bench.log}]
-        fail "ngspice failed on [join $failed {, }]; see [join $logs {, }]"
+    if {$part eq "pages"} {
+        ran $jobs
+    } else {
+        set started [clock milliseconds]
+        set failed [run $jobs $workers]
+        if {[llength $failed] > 0} {
+            set logs [lmap name $failed {file join $work {*}$name bench.log}]
+            fail "ngspice failed on [join $failed {, }]; see [join $logs {, }]"
+        }
+        puts "[llength $jobs] runs on $workers workers in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     }
-    puts "[llength $jobs] runs on $workers workers in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    if {$part eq "runs"} {
+        return
+    }
 
     # figures, and the second opinions
     set results [dict create]

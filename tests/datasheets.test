@@ -320,9 +320,20 @@ namespace eval ::otkeep::datasheets_test {
         attempt {keeper_page {ss_n40 {keeper {90 6.5e-06 50 1.2e-05}}}}
     } -result {fail: datasheets: otkeep_dor8_2 has no keeper current at ff_125}
 
-    test datasheets-arguments {a worker count below 1 and an unknown option fail before any run} -body {
-        list [attempt {::otkeep::datasheets::main {-j 0}}] [attempt {::otkeep::datasheets::main {--corners tt_27}}]
-    } -result {{fail: datasheets: -j wants a positive count, not '0'} {fail: datasheets: usage: tclsh scripts/datasheets.tcl ?-j N? ?--cells "CELL ..."? ?--out DIR?}}
+    test datasheets-arguments {a worker count below 1, an unknown option and an unknown part fail before any run} -body {
+        list [attempt {::otkeep::datasheets::main {-j 0}}] [attempt {::otkeep::datasheets::main {--corners tt_27}}] \
+            [attempt {::otkeep::datasheets::main {--part sheets}}]
+    } -result {{fail: datasheets: -j wants a positive count, not '0'} {fail: datasheets: usage: tclsh scripts/datasheets.tcl ?-j N? ?--cells "CELL ..."? ?--out DIR? ?--part all|runs|pages?} {fail: datasheets: usage: tclsh scripts/datasheets.tcl ?-j N? ?--cells "CELL ..."? ?--out DIR? ?--part all|runs|pages?}}
+
+    test datasheets-ran {pages from earlier runs fail on the first run without its log} -body {
+        variable root
+        set folder [file join $root build tests datasheets_ran]
+        file delete -force $folder
+        file mkdir [file join $folder a tt_27] [file join $folder b tt_27]
+        close [open [file join $folder a tt_27 bench.log] w]
+        list [attempt {::otkeep::datasheets::ran [list [list "a tt_27" [file join $folder a tt_27] ""]]}] \
+            [string map [list $folder FOLDER] [attempt {::otkeep::datasheets::ran [list [list "a tt_27" [file join $folder a tt_27] ""] [list "b tt_27" [file join $folder b tt_27] ""]]}]]
+    } -result {{} {fail: datasheets: b tt_27 has no run in FOLDER/b/tt_27/bench.log; run the part runs first}}
 }
 
 cleanupTests

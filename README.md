@@ -170,7 +170,7 @@ does nothing on a second run.
 | command | result |
 |---|---|
 | `make` | set-up, then every cell drawn with its GDS in build/gds and its LEF and schematic in lef/ and cells/ |
-| `make test` | set-up, a rebuild of every cell from source into build/, the orientation study, the extraction, characterisation of every corner into build/lib with the unit tests, the hold-history sweep and its tests and the block and its tests beside it, `signoff run signoff/otkeep.toml` with the pulse-width check beside it, the fault matrix into build/faults, and the datasheets into build/datasheets; it prints signoff/pending and the wall time of each stage, and fails when any stage fails |
+| `make test` | set-up, a rebuild of every cell from source into build/, the orientation study, the extraction, characterisation of every corner into build/lib with the unit tests, the hold-history sweep and its tests and the block and its tests beside it, `signoff run signoff/otkeep.toml` with the pulse-width check and the datasheet benches beside it, the fault matrix into build/faults, and the datasheet pages into build/datasheets; it prints signoff/pending and the wall time of each stage, and fails when any stage fails |
 | `make rules` | reads the kit's cells again and rewrites tcl/rules.tcl |
 | `make study` | draws otkeep_dao21_1 and otkeep_doa22_1 in both orientations under build/study, extracts them, runs the drc, lvs and abutment checks of `signoff` on all four and runs the orientation bench |
 | `make study-test` | the study, then its tests in tests/study |
@@ -183,7 +183,7 @@ does nothing on a second run.
 | `make noise` | writes benches/noise.sp from the catalogue |
 | `make keeper` | draws, extracts and simulates every keeper candidate under build/keeper, runs the keeper fault matrix and the hand check, and writes doc/keeper.rst; its sessions run three at a time (`KEEPER_JOBS`), as one of otkeep_dor8_2 takes about 5 GB |
 | `make faults` | after a whole signoff run, tabulates the fault matrix of the margin tests from its bench logs, runs the hand check and the noise hold under three histories, and writes doc/margins.rst, or the file that `OUT` names |
-| `make datasheets` | after a whole signoff run, simulates every library cell beside its kit cell and writes doc/datasheets, or the folder that `OUT` names |
+| `make datasheets` | after a whole signoff run, simulates every library cell beside its kit cell and writes doc/datasheets, or the folder that `OUT` names; `PART=runs` runs the benches alone, which need no signoff figure, and `PART=pages` writes the pages from those runs |
 | `make block` | places and routes the block with OpenROAD-flow-scripts, checks that it keeps the library's cells, and copies it to build/block |
 | `make reports` | after `make extract`, runs the study and the hold-history sweep and rewrites reports/junctions.txt, reports/orientation.txt and reports/hold_history.txt |
 
