@@ -1,7 +1,7 @@
 CI budget
 =========
 
-`make test` runs eleven stages and prints the wall time of each.
+`make test` runs twelve stages and prints the wall time of each.
 `.ci/run` calls it. The stages are the rebuild of every cell from source,
 the orientation study with its tests, the extraction of every cell, the
 characterisation of every cell at every corner into build/lib, the unit
@@ -9,15 +9,16 @@ tests, the sweep of the keeper-hold history with its tests, the block with
 its tests, `signoff run signoff/otkeep.toml`, which runs the margins and
 noise-hold benches at every corner and the twelve planted faults, the
 second simulation of the minimum CLK-low width and of the falling-data
-setup, the fault matrix of the margin tests, read from that signoff run,
-and the datasheet bench into build/datasheets. `make keeper` is not a
-stage.
+setup, the datasheet benches, the fault matrix of the margin tests, read
+from that signoff run, and the datasheet pages into build/datasheets.
+`make keeper` is not a stage.
 
 Since 0eec4e0 the unit tests, the history sweep and the block run one
 after another beside the characterisation, and the pulse check runs beside
 signoff at a lower priority, because signoff leaves cores idle while its
-last faults run their corners one after another. The whole run is then
-shorter than the sum of its stages. The study redraws and extracts two
+last faults run their corners one after another. The datasheet benches run
+there as well since 7d3d278, and the pages follow signoff. The whole run is
+then shorter than the sum of its stages. The study redraws and extracts two
 library cells, so it runs alone before the extraction.
 
 Runs
