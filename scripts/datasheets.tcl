@@ -1268,8 +1268,8 @@ proc ::otkeep::datasheets::page {pair results report library library_path areas 
 }
 
 # Answers what a cell's page needs and the tree lacks, in words, each
-# with the step that makes it.
-# An empty report is not read, for the runs alone.
+# with the step that makes it.  The runs alone pass an empty report, which
+# is not read.
 proc ::otkeep::datasheets::lacking {pair extracted library library_path report} {
     set cell [dict get $pair cell]
     set found {}
