@@ -428,7 +428,7 @@ proc ::otkeep::margins::deck {cells} {
         lappend lines ""
     }
     lappend lines "* One transient.  The microsecond of the hold is quiet, so the step may grow" \
-        "* to 1 ns, and the edges before it are resolved by the step control." ".tran 10p [ns $stop] 0 1n" ""
+        "* to 10 ns, and the edges before it are resolved by the step control." ".tran 10p [ns $stop] 0 10n" ""
     lappend lines "* Save only the nodes that the measures read.  The 1 us hold of every" \
         "* instance would otherwise keep every node of every cell at each step." ""
     lappend lines "* Droop counts only the fall of dyn below VDD.  The rise of CLK lifts dyn" \
