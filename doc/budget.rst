@@ -126,6 +126,15 @@ that of e3539e2, ended with SIGNOFF OPEN after 109.9 min by the sum of
 its stages, 78.0, 7.2, 2628.8, 18.7, 110.2, 456.4, 29.6, 2985.9, 24.9
 and 254.3 s in the order of the table. Its faults check took 2434 s.
 
+At 669c663 the step of the margins bench may grow to 10 ns against 1 ns, which
+shortens the quiet microsecond of the keeper hold. Two runs of
+``ngspice -b`` side by side at the lowest priority during the faults check
+of ``.ci/run`` at ef85ff1, with one thread each, on the ss_n40 deck of
+0eec4e0 and on the same deck with the larger step, took 238.0 s and
+211.4 s, the larger step the faster. The hold, precharge and
+charge-sharing measures came out the same, and the contention delays
+differ by at most 0.0043 %.
+
 At 0eec4e0 each contention instance of the margins bench runs the cases
 of one rising pin, against at most three before, so the bench holds 123
 instances against 78 and its contention cases end after six cycles against
