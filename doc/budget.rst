@@ -129,7 +129,7 @@ and 254.3 s in the order of the table. Its faults check took 2434 s.
 At 669c663 the step of the margins bench may grow to 10 ns against 1 ns, which
 shortens the quiet microsecond of the keeper hold. Two runs of
 ``ngspice -b`` side by side at the lowest priority during the faults check
-of ``.ci/run`` at ef85ff1, with one thread each, on the ss_n40 deck of
+of ``.ci/run`` at 245dfc4, with one thread each, on the ss_n40 deck of
 0eec4e0 and on the same deck with the larger step, took 238.0 s and
 211.4 s, the larger step the faster. The hold, precharge and
 charge-sharing measures came out the same, and the contention delays
