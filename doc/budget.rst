@@ -126,6 +126,64 @@ that of e3539e2, ended with SIGNOFF OPEN after 109.9 min by the sum of
 its stages, 78.0, 7.2, 2628.8, 18.7, 110.2, 456.4, 29.6, 2985.9, 24.9
 and 254.3 s in the order of the table. Its faults check took 2434 s.
 
+``.ci/run`` on a clean clone at 245dfc4 and at 0e3e00b, each with nothing
+else running on the machine, ended with SIGNOFF OPEN after 93.9 min by the
+clock both times, against 125.1 min by the sum of the stages before the
+datasheet bench at 2f58c78. Their stages took the times below, in seconds.
+The unit, history and block stages ran beside the char stage, and the
+pulse stage, and at 0e3e00b the datasheet benches, beside the signoff
+stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Stage
+     - 245dfc4
+     - 0e3e00b
+   * - rebuild
+     - 4.2
+     - 4.4
+   * - study
+     - 16.5
+     - 18.0
+   * - extract
+     - 1.8
+     - 2.0
+   * - unit
+     - 66.7
+     - 80.5
+   * - history
+     - 23.3
+     - 25.6
+   * - block
+     - 138.7
+     - 141.8
+   * - char
+     - 3026.9
+     - 3472.4
+   * - pulse
+     - 1378.3
+     - 1611.2
+   * - datasheet benches
+     - in the datasheets stage
+     - 1238.6
+   * - signoff
+     - 2331.2
+     - 2109.7
+   * - faults
+     - 32.4
+     - 25.4
+   * - datasheets
+     - 222.0
+     - 3.4
+
+The 45 worker times of the char stage summed to 23783 s at 245dfc4 and to
+27075 s at 0e3e00b, whose code is the same, 79.3 and 90.3 min a corner,
+with otkeep_dor8_2 at 1375 and 1591 s a corner on average. The faults check
+of signoff took 1884 s at 245dfc4 and 1688 s at 0e3e00b, against 2542 s at
+2f58c78, and the spec check 446 s and 421 s against 638 s.
+
 At 669c663 the step of the margins bench may grow to 10 ns against 1 ns, which
 shortens the quiet microsecond of the keeper hold. Two runs of
 ``ngspice -b`` side by side at the lowest priority during the faults check
@@ -241,19 +299,19 @@ Against the budget
      - 77.8 min at 0a554a5, over, not measured since
    * - CI, 8 cores
      - 30 min
-     - 125.1 min at 2f58c78 before the datasheet bench, 109.9 min at 8b62ece on a slow day, 44.2 min at 400992b, over
+     - 93.9 min at 0e3e00b and at 245dfc4 by the clock, 125.1 min at 2f58c78 before the datasheet bench, 109.9 min at 8b62ece on a slow day, 44.2 min at 400992b, over
    * - one cell drawn in Magic
      - 20 s
      - the nine cells together in 2.5 s at 400992b, the whole rebuild stage
    * - characterisation, all row cells, one corner, one core
      - 8 min
-     - 95.3 min at 2f58c78, 79.9 min at e3539e2 on a slow day, 20.0 min at 400992b, over
+     - 90.3 min at 0e3e00b, 79.3 min at 245dfc4, 95.3 min at 2f58c78, 79.9 min at e3539e2 on a slow day, 20.0 min at 400992b, over
    * - ORFS block, 8 cores
      - 8 min
      - 0.8 min at 400992b, the whole block stage
    * - signoff run, 8 cores
      - 10 min
-     - 53.0 min at 2f58c78, 49.8 min at 8b62ece on a slow day, 23.4 min at 400992b, over
+     - 35.2 min at 0e3e00b beside the pulse check and the datasheet benches, 38.9 min at 245dfc4 beside the pulse check, 53.0 min at 2f58c78, 49.8 min at 8b62ece on a slow day, 23.4 min at 400992b, over
 
 The characterisation figure is the sum of the 45 worker times that the
 char stage printed at 400992b, 5996 s, divided by the five corners. A
