@@ -13,6 +13,13 @@ namespace eval ::otkeep::pulse {
     variable setup_settle 5.0
     variable late 1.0
     variable held 0.3
+
+    # Dropped evaluates run at these delays after CLK's fall as well, each
+    # row naming a cell, a corner and a CLK slew of the width table.
+    variable drops {
+        {otkeep_dand4_2 ss_n40 1.5 1.05}
+        {otkeep_dand4_1 ss_125 0.122474 0.15}
+    }
     variable push 0.1
     variable shorter 0.7
     variable x_settled 0.9
@@ -594,7 +601,8 @@ namespace eval ::otkeep::pulse {
                 lassign [setup_at $setups $input $row $slew] lead data_slew
                 set middle [expr {$rise - $lead}]
                 if {$kind in {held dropped}} {
-                    set middle [expr {min($fall + $held, $middle)}]
+                    set delay [expr {[dict exists $evaluate drop] ? [dict get $evaluate drop] : $held}]
+                    set middle [expr {min($fall + $delay, $middle)}]
                 }
                 if {!$bit} {
                     lappend edges [list $middle $data_slew]
@@ -670,8 +678,10 @@ namespace eval ::otkeep::pulse {
     # at each data slew, or one pin falls at its setup in a single side
     # state.  In a dropped evaluate every input falls 0.3 ns after CLK's
     # fall and those high in the stack rise again with CLK, as when another
-    # domino stage drives them.
-    proc width_points {library path cell pulldown} {
+    # domino stage drives them.  drops holds {slew delay} pairs, each adding
+    # the dropped evaluates of every stack at that delay to the point of
+    # that CLK slew.
+    proc width_points {library path cell pulldown {drops {}}} {
         set inputs [dict get $pulldown inputs]
         set setups [dict create]
         foreach pin $inputs {
@@ -717,11 +727,54 @@ namespace eval ::otkeep::pulse {
         }
         set points {}
         set index 0
-        foreach point [cell_timing $library $path $cell] {
+        set timing [cell_timing $library $path $cell]
+        foreach pair $drops {
+            lassign $pair slew delay
+            if {[lsearch -exact -real [lmap point $timing {dict get $point slew}] $slew] < 0} {
+                fail "$path: cell $cell has no CLK slew $slew ns in its width table for the fall at $delay ns"
+            }
+        }
+        foreach point $timing {
+            set more {}
+            set count 0
+            foreach pair $drops {
+                lassign $pair slew delay
+                if {$slew != [dict get $point slew]} continue
+                incr count
+                set number 0
+                foreach vector [stacks $pulldown] {
+                    lappend more [dict create id g${count}_[incr number] kind dropped vector $vector drop $delay \
+                        label [format "stack %s, every input dropped at %g ns" [high_text $inputs $vector] $delay]]
+                }
+            }
             lappend points [dict merge $point [dict create cell $cell index [incr index] inputs $inputs \
-                setups $setups evaluates $evaluates]]
+                setups $setups evaluates [concat $evaluates $more]]]
         }
         return $points
+    }
+
+    # Answers by cell and corner the {slew delay} pairs of the rows of
+    # drops, each of which must name a domino cell, a corner of the width
+    # check and a delay above 0.
+    proc row_drops {rows cells corners} {
+        set found [dict create]
+        foreach row $rows {
+            if {[llength $row] != 4} {
+                fail "the fall \"$row\" wants a cell, a corner, a CLK slew and a delay"
+            }
+            lassign $row cell corner slew delay
+            if {$cell ni $cells} {
+                fail "the fall \"$row\" names $cell, which is not a domino cell"
+            }
+            if {$corner ni $corners} {
+                fail "the fall \"$row\" names corner $corner, where the width is not simulated"
+            }
+            if {![string is double -strict $slew] || ![string is double -strict $delay] || $delay <= 0} {
+                fail "the fall \"$row\" wants a CLK slew and a delay above 0 in ns"
+            }
+            dict lappend found $cell,$corner [list $slew $delay]
+        }
+        return $found
     }
 
     # Answers the setup points of one cell, one dict for each data pin and
@@ -1256,6 +1309,7 @@ namespace eval ::otkeep::pulse {
         variable setup_corners
         variable setup_cells
         variable held
+        variable drops
         variable x_settled
         variable x_enabled
         variable x_fallen
@@ -1293,6 +1347,7 @@ namespace eval ::otkeep::pulse {
         }
 
         # corners, functions and timing
+        set falls [row_drops $drops $cells $corners]
         set all_corners [lsort -unique [concat $corners $setup_corners]]
         foreach corner $all_corners {
             set conditions($corner) [corner_conditions [file join $root signoff otkeep.limits.toml] $corner]
@@ -1307,7 +1362,8 @@ namespace eval ::otkeep::pulse {
                     fail "$path: cell $cell has the function \"$function\", its netlist the inputs $ports"
                 }
                 if {$corner in $corners} {
-                    foreach point [width_points $liberty $path $cell $pulldown] {
+                    set pairs [expr {[dict exists $falls $cell,$corner] ? [dict get $falls $cell,$corner] : {}}]
+                    foreach point [width_points $liberty $path $cell $pulldown $pairs] {
                         set parts($corner,$cell,width,[dict get $point index]) [list $point]
                     }
                 }
@@ -1408,6 +1464,10 @@ namespace eval ::otkeep::pulse {
             [expr {$x_fallen * 100}] [expr {$x_low * 100}] $evaluate [expr {$dyn_high * 100}]]
         lappend report [format "In the other evaluates the inputs stay high while CLK falls, and each is judged as a charge-sharing evaluate. In a held evaluate the inputs low in one stack fall %g ns after t_f with the fastest data slew of their setup tables, or at their setups there where that is sooner. In a setup evaluate they fall together with one data slew of their setup tables, each pin's 50%% point its setup at that data slew and the CLK slew before CLK's 50%% rise. In both the stack's high inputs stay high. In a dropped evaluate every input falls as the low inputs of a held evaluate do, and the inputs high in the stack rise again at CLK's 50%% rise, where their fall ends before CLK's rise begins. In a deciding evaluate one pin falls at its setup at the fastest data slew in one of its single side states, the other inputs taking the precharge vector at t_f and rising with CLK as the stack raises them." \
             $held]
+        foreach row $drops {
+            lassign $row cell corner slew delay
+            lappend report [format "%s at %s with the CLK slew of %g ns also has a dropped evaluate of every stack with the inputs falling %g ns after t_f." $cell $corner $slew $delay]
+        }
         lappend report "A width passes when every evaluate is right at w and at least one is wrong at 0.7 w. Each line names the evaluates wrong at 0.7 w, a stack by its high inputs."
         lappend report "" [width_heading] {*}$width_lines
         lappend report "" "Setup of falling data, [join $setup_cells {, }]" ""

@@ -236,6 +236,60 @@ namespace eval ::otkeep::pulse_test {
         waves [evaluate_waves 1.6 [two_input_point] 0.2 {kind dropped vector {1 0}}] {A B}
     } -result {{pwl(0.000000n 1.6)} {pwl(0.000000n 1.6 7.200000n 1.6 7.216667n 0)}}
 
+    test pulse-width-dropped-delay {a dropped evaluate with a delay of its own drops every input that long after t_f} -body {
+        waves [evaluate_waves 1.6 [two_input_point] 0.5 {kind dropped vector {1 0} drop 0.15}] {A B}
+    } -result {{pwl(0.000000n 1.6 7.150000n 1.6 7.166667n 0 7.500000n 0 7.516667n 1.6)} {pwl(0.000000n 1.6 7.150000n 1.6 7.166667n 0)}}
+
+    proc dropped_evaluates {pairs} {
+        set path [case pulse_setup_good.lib]
+        set library [liberty pulse_setup_good.lib]
+        set pulldown [pulldown [cell_function $library $path otkeep_dao21_1]]
+        set found {}
+        foreach point [width_points $library $path otkeep_dao21_1 $pulldown $pairs] {
+            set drops {}
+            foreach evaluate [dict get $point evaluates] {
+                if {[dict exists $evaluate drop]} {
+                    lappend drops [dict get $evaluate id] [dict get $evaluate drop] [dict get $evaluate vector]
+                }
+            }
+            lappend found [dict get $point slew] $drops
+        }
+        return $found
+    }
+
+    test pulse-width-drops {a listed fall adds a dropped evaluate of every stack to the point of its CLK slew alone} -body {
+        dropped_evaluates {{1.5 1.05} {0.01 0.2} {1.5 0.9}}
+    } -result {0.0100000 {g1_1 0.2 {0 1 0} g1_2 0.2 {1 0 0}} 0.1224740 {} 1.5000000 {g1_1 1.05 {0 1 0} g1_2 1.05 {1 0 0} g2_1 0.9 {0 1 0} g2_2 0.9 {1 0 0}}}
+
+    test pulse-width-drops-slew {a listed fall at a CLK slew that the width table lacks fails} -body {
+        verdict_of {dropped_evaluates {{0.5 1.05}}}
+    } -match glob -result {fail: pulse: *pulse_setup_good.lib: cell otkeep_dao21_1 has no CLK slew 0.5 ns in its width table for the fall at 1.05 ns}
+
+    test pulse-drops-rows {the listed falls are gathered by cell and corner} -body {
+        row_drops {{otkeep_dand4_2 ss_n40 1.5 1.05} {otkeep_dand4_1 ss_125 0.122474 0.15} {otkeep_dand4_2 ss_n40 0.01 0.2}} \
+            {otkeep_dand4_1 otkeep_dand4_2} {ss_n40 ss_125}
+    } -result {otkeep_dand4_2,ss_n40 {{1.5 1.05} {0.01 0.2}} otkeep_dand4_1,ss_125 {{0.122474 0.15}}}
+
+    test pulse-drops-short-row {a listed fall without its delay fails} -body {
+        verdict_of {row_drops {{otkeep_dand4_2 ss_n40 1.5}} {otkeep_dand4_2} {ss_n40}}
+    } -result {fail: pulse: the fall "otkeep_dand4_2 ss_n40 1.5" wants a cell, a corner, a CLK slew and a delay}
+
+    test pulse-drops-cell {a listed fall of a cell that is not a domino cell fails} -body {
+        verdict_of {row_drops {{nokit_and4_2 ss_n40 1.5 1.05}} {otkeep_dand4_2} {ss_n40}}
+    } -result {fail: pulse: the fall "nokit_and4_2 ss_n40 1.5 1.05" names nokit_and4_2, which is not a domino cell}
+
+    test pulse-drops-corner {a listed fall at a corner that the width check does not simulate fails} -body {
+        verdict_of {row_drops {{otkeep_dand4_2 tt_27 1.5 1.05}} {otkeep_dand4_2} {ss_n40 ss_125}}
+    } -result {fail: pulse: the fall "otkeep_dand4_2 tt_27 1.5 1.05" names corner tt_27, where the width is not simulated}
+
+    test pulse-drops-garbled {a listed fall with a garbled delay fails} -body {
+        verdict_of {row_drops {{otkeep_dand4_2 ss_n40 1.5 1.o5}} {otkeep_dand4_2} {ss_n40}}
+    } -result {fail: pulse: the fall "otkeep_dand4_2 ss_n40 1.5 1.o5" wants a CLK slew and a delay above 0 in ns}
+
+    test pulse-drops-zero {a listed fall at a delay of 0 fails} -body {
+        verdict_of {row_drops {{otkeep_dand4_2 ss_n40 1.5 0}} {otkeep_dand4_2} {ss_n40}}
+    } -result {fail: pulse: the fall "otkeep_dand4_2 ss_n40 1.5 0" wants a CLK slew and a delay above 0 in ns}
+
     test pulse-width-setup-row {in a setup evaluate each low input falls with its row's data slew at its setup before CLK's 50% rise} -body {
         waves [evaluate_waves 1.6 [two_input_point] 0.5 {kind setup vector {0 0} row 3}] {A B}
     } -result {{pwl(0.000000n 1.6 5.958333n 1.6 8.458333n 0)} {pwl(0.000000n 1.6 5.958333n 1.6 8.458333n 0)}}
