@@ -69,8 +69,8 @@ proc char::pin_map {plan} {
 proc char::liberty {results plans lefs} {
     variable slews
     variable pulse_slews
-    variable pulse_drops
-    set drops "[join [lrange $pulse_drops 0 end-1] {, }] or [lindex $pulse_drops end]"
+    variable drop_step
+    variable drop_fine
     set corner [dict get $results corner]
     set name [dict get $corner name]
     set vdd [dict get $corner vdd]
@@ -81,7 +81,7 @@ proc char::liberty {results plans lefs} {
     lappend lines "    /* Delays and pulse widths are the simulated value plus 1 ps, rounded up to a whole picosecond. */"
     lappend lines "    /* Energies exclude leakage and, on a rising output, the load's C V^2. */"
     lappend lines "    /* The setup of a falling data pin is the least lead of its 50% fall before the 50% rise of CLK for which X stays below VDD/4 through that evaluate, in the side state that needs the longest lead: the other inputs letting the pin alone decide with every other stack opening at the rise of CLK, or every input high through the precharge with the low inputs of a stack falling together. It is never below 0, because inputs may only rise during evaluate. */"
-    lappend lines "    /* The minimum CLK-low width is the least for which every following evaluate is right: the enabling one with dyn discharged and X past VDD/2, and each stack with X, once it has fallen below 10% of VDD, staying below VDD/4, both with the inputs falling at the fall of CLK and with the stack's low inputs high into the precharge and falling at their setups, and each stack that raises an input with every input high into the precharge and falling $drops ns after the fall of CLK, or at its setup where that is sooner, and the stack's high inputs rising again with CLK. */"
+    lappend lines "    /* The minimum CLK-low width is the least for which every following evaluate is right: the enabling one with dyn discharged and X past VDD/2, and each stack with X, once it has fallen below 10% of VDD, staying below VDD/4, both with the inputs falling at the fall of CLK and with the stack's low inputs high into the precharge and falling at their setups, and each stack that raises an input with every input high into the precharge and falling together at a delay after the fall of CLK, or at its setup where that is sooner, and the stack's high inputs rising again with CLK. The delays are swept $drop_step ns apart up to the setup and $drop_fine ns apart around the two least margins until every one is right at the width. */"
     lappend lines {    technology ("cmos");}
     lappend lines {    delay_model : "table_lookup";}
     lappend lines {    time_unit : "1ns";}

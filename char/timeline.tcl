@@ -437,7 +437,8 @@ namespace eval char {
 }
 
 # trials are dicts of slew, width and longest; evaluates are dicts of kind
-# and vector, for a dropped evaluate with its delay as drop, or for a late
+# and vector, for a dropped evaluate with its delay as drop and, where
+# its margin is measured instead of its verdict, margin, or for a late
 # evaluate of kind, side and the row of its data slew; setups holds the
 # setup of each pin by data slew and CLK slew, as the characteriser found
 # them
@@ -520,6 +521,8 @@ proc char::pulse_timeline {plan trials evaluates setups} {
             set end [expr {$rise + $ramp / 2.0 + $pulse_observe}]
             if {$kind eq "enabling"} {
                 Measure timeline type final slot $slot kind $kind at $end
+            } elseif {[dict exists $evaluate margin]} {
+                Measure timeline type margin slot $slot kind $kind from $t to $end
             } else {
                 Measure timeline type kept slot $slot kind $kind from $t to $end
             }

@@ -33,11 +33,20 @@ namespace eval char {
     variable pulse_longest 6.0
     variable setup_steps 4
 
-    # Delays after CLK's 50% fall at which the dropped evaluates of the
-    # pulse search drop their inputs.  The width that such an evaluate
-    # needs peaks at a delay from under 0.1 ns to about 1 ns, later for a
-    # slower CLK slew, and drops back just after its peak.
-    variable pulse_drops {0.05 0.1 0.2 0.3 0.5 0.8}
+    # The width that a dropped evaluate needs peaks at a delay from under
+    # 0.1 ns to about 1 ns, later for a slower CLK slew, and drops back
+    # just after its peak, so a few fixed delays miss it.  The sweep tries
+    # delays drop_step apart and then drop_fine apart around the
+    # drop_finer least margins, at most drop_slots to a copy in one
+    # transient.  The width search then runs the drop_worst wrong ones of
+    # least margin alone, and the sweep runs again, at most drop_rounds
+    # times in all.
+    variable drop_step 0.1
+    variable drop_fine 0.01
+    variable drop_finer 2
+    variable drop_slots 24
+    variable drop_worst 3
+    variable drop_rounds 4
 }
 
 proc char::read_ports {path cell} {
@@ -289,6 +298,12 @@ proc char::MeasureLines {cell copy measure vdd} {
             set low [expr {0.1 * $vdd}]
             return [list "when $out=$low fall=1 td=[seconds [dict get $measure from]]"]
         }
+        margin {
+            set low [expr {0.1 * $vdd}]
+            set at [seconds [dict get $measure to]]
+            return [list "when $out=$low fall=1 td=[seconds [dict get $measure from]]" \
+                "find $out at=$at" "find v(x[node $cell $copy].dyn) at=$at"]
+        }
     }
     error "char: unknown measure type [dict get $measure type]"
 }
@@ -297,7 +312,8 @@ proc char::MeasureLines {cell copy measure vdd} {
 # first: the peak of X after it has fallen below 10% of VDD, and dyn at
 # the end.
 proc char::FollowLines {cell copy measure values vdd} {
-    if {[dict get $measure type] ne "kept" || [lindex $values 0] eq ""} {
+    set type [dict get $measure type]
+    if {$type ni {kept margin} || [lindex $values 0] eq ""} {
         return {}
     }
     set from [lindex $values 0]
@@ -305,7 +321,31 @@ proc char::FollowLines {cell copy measure values vdd} {
     if {![string is double -strict $from] || $from >= $to} {
         return {}
     }
+    if {$type eq "margin"} {
+        return [list "max v([node $cell $copy x]) from=$from to=$to"]
+    }
     return [list "max v([node $cell $copy x]) from=$from to=$to" "find v(x[node $cell $copy].dyn) at=$to"]
+}
+
+# Answers the share of VDD by which a kept evaluate clears its limits,
+# from the first fall of X below 10% of VDD, X and dyn at the end, and the
+# peak of X after that fall.  Where X has not fallen by the end it is the
+# lesser of its distance above 10% of VDD, negated, and dyn's margin.
+proc char::kept_margin {fell output dyn peak to vdd} {
+    variable verdict_margin
+    foreach value [list $output $dyn] {
+        if {![string is double -strict $value]} {
+            error "char: a level '$value' of a margin measure is not a number"
+        }
+    }
+    set high [expr {$dyn / $vdd - 0.9 - $verdict_margin}]
+    if {$fell eq "" || $fell >= $to * 1e-9} {
+        return [expr {min(0.1 - $output / $vdd, $high)}]
+    }
+    if {![string is double -strict $peak]} {
+        error "char: the peak '$peak' of a margin measure is not a number"
+    }
+    return [expr {min(0.25 - $verdict_margin - $peak / $vdd, $high)}]
 }
 
 # measured figures of one copy
@@ -333,6 +373,16 @@ proc char::figures {timeline values vdd} {
             lassign $value fell peak dyn
             dict set figures checks [dict get $measure slot] [dict get $measure kind] \
                 [expr {$peak < $vdd / 4.0 - $margin && $dyn > 0.9 * $vdd + $margin}]
+            continue
+        }
+        if {$type eq "margin"} {
+            lassign $value fell output dyn peak
+            if {$output eq "" || $dyn eq "" || ($fell ne "" && $fell < [dict get $measure to] * 1e-9 && $peak eq "")} {
+                dict lappend figures failed "$type [dict remove $measure type]"
+                continue
+            }
+            dict set figures margins [dict get $measure slot] [dict get $measure kind] \
+                [kept_margin $fell $output $dyn $peak [dict get $measure to] $vdd]
             continue
         }
         if {"" in $value} {
@@ -782,6 +832,7 @@ proc char::run_corner {corner plans folder extracted} {
     variable pulse_steps
     variable pulse_longest
     variable setup_steps
+    variable drop_rounds
     set vdd [dict get $corner vdd]
     set opened [open_corner $corner $plans $folder $extracted]
     set session [dict get $opened session]
@@ -938,26 +989,35 @@ proc char::run_corner {corner plans folder extracted} {
         }
         incr index
     }
-    # Each CLK slew runs in a transient of its own, which keeps each
-    # waveform within the line that ngspice reads.
-    set wrong {}
-    for {set step 0} {$step < $pulse_steps && [dict size $brackets] > 0} {incr step} {
-        set first [expr {$step == 0}]
-        set narrowed {}
-        foreach slew $pulse_slews {
-            set part [dict filter $brackets script {key bracket} {expr {[lindex $key 1] == $slew}}]
-            if {[dict size $part] == 0} continue
-            set all [settled_run session $layout $vdd [list ::char::PulseJobs $plans $results $part $first] $window "the pulse search"]
-            set judged [search_round $plans $part $all $first [list ::char::PulseVerdict $pulse_slews] width]
-            set narrowed [dict merge $narrowed [dict get $judged brackets]]
-            set wrong [dict merge $wrong [dict get $judged wrong]]
+    lassign [width_search session $layout $vdd $plans $results $brackets {} $window] widths wrong
+
+    # the dropped evaluates, swept at the width until every one is right
+    set open [dict keys $widths]
+    for {set round 0} {[llength $open] > 0} {incr round} {
+        set probes {}
+        foreach key $open {
+            dict set probes $key [drop_grid [lindex $plans [lindex $key 0]] $results $key [dict get $widths $key]]
         }
-        set brackets $narrowed
+        set margins [drop_margins session $layout $vdd $plans $results $widths $probes $window]
+        set probes [dict map {key list} $margins {drop_around [lindex $plans [lindex $key 0]] $results $key [dict get $widths $key] $list}]
+        set margins [merge_margins $margins [drop_margins session $layout $vdd $plans $results $widths $probes $window]]
+        set candidates [dict filter [dict map {key list} $margins {drop_wrong $list}] script {key list} {llength $list}]
+        if {[dict size $candidates] == 0} break
+        if {$round + 1 >= $drop_rounds} {
+            set lines [lmap {key list} $candidates {format "%s at CLK slew %s ns: stack %s, %s ns" \
+                [dict get [lindex $plans [lindex $key 0]] name] [lindex $key 1] {*}[lrange [lindex $list 0] 0 1]}]
+            error "char: dropped evaluates are still wrong at the width after $drop_rounds sweeps: [join $lines {; }]"
+        }
+        set brackets [dict map {key list} $candidates {list [dict get $widths $key] $pulse_longest}]
+        lassign [width_search session $layout $vdd $plans $results $brackets $candidates $window] found more
+        set widths [dict merge $widths $found]
+        set wrong [dict merge $wrong $more]
+        set open [dict keys $candidates]
     }
-    dict for {key bracket} $brackets {
+    dict for {key width} $widths {
         lassign $key index slew
         set name [dict get [lindex $plans $index] name]
-        dict set results cells $name pulse [lsearch -exact -real $slews $slew] [lindex $bracket 1]
+        dict set results cells $name pulse [lsearch -exact -real $slews $slew] $width
         if {[dict exists $wrong $key]} {
             dict set results cells $name pulse_wrong [lsearch -exact -real $slews $slew] [dict get $wrong $key]
         }
@@ -965,6 +1025,191 @@ proc char::run_corner {corner plans folder extracted} {
 
     close_session session
     return $results
+}
+
+# Runs the steps of the width search over brackets, keyed by {cell
+# slew}, and answers the widths found and the evaluates wrong at the last
+# wrong trial.  Each CLK slew runs in a transient of its own, which keeps
+# each waveform within the line that ngspice reads.  drops holds by key
+# the {stack delay} pairs of the only evaluates to run, the dropped ones
+# that a sweep found wrong, or is empty for every other evaluate.
+proc char::width_search {sessionName layout vdd plans results brackets drops window} {
+    upvar $sessionName session
+    variable pulse_steps
+    variable pulse_slews
+    set wrong {}
+    for {set step 0} {$step < $pulse_steps && [dict size $brackets] > 0} {incr step} {
+        set first [expr {$step == 0}]
+        set narrowed {}
+        foreach slew $pulse_slews {
+            set part [dict filter $brackets script {key bracket} {expr {[lindex $key 1] == $slew}}]
+            if {[dict size $part] == 0} continue
+            set all [settled_run session $layout $vdd [list ::char::PulseJobs $plans $results $part $first $drops] $window "the pulse search"]
+            set judged [search_round $plans $part $all $first [list ::char::PulseVerdict $pulse_slews] width]
+            set narrowed [dict merge $narrowed [dict get $judged brackets]]
+            set wrong [dict merge $wrong [dict get $judged wrong]]
+        }
+        set brackets $narrowed
+    }
+    return [list [dict map {key bracket} $brackets {lindex $bracket 1}] $wrong]
+}
+
+# Answers the latest delay after CLK's 50% fall that changes a dropped
+# evaluate at a width, the one at which every input falls at its setup
+# with the fastest data slew.
+proc char::drop_last {plan results key width} {
+    variable pulse_slews
+    set column [lsearch -exact -real $pulse_slews [lindex $key 1]]
+    set setups [dict get $results cells [dict get $plan name] setup]
+    set least ""
+    foreach pin [dict get $plan inputs] {
+        if {![dict exists $setups $pin 0 $column]} {
+            error "char: no setup of $pin at data slew [lindex $pulse_slews 0] ns and CLK slew [lindex $key 1] ns for the dropped evaluate"
+        }
+        set setup [setup_value [dict get $setups $pin 0 $column]]
+        if {$least eq "" || $setup < $least} {
+            set least $setup
+        }
+    }
+    return [expr {$width - $least}]
+}
+
+# Answers the {stack delay} pairs of the first sweep: each stack that
+# raises an input, numbered from 0 in the plan's order, at every multiple
+# of drop_step before the last delay and at the last delay.
+proc char::drop_grid {plan results key width} {
+    variable drop_step
+    set last [drop_last $plan $results $key $width]
+    set pairs {}
+    set number -1
+    foreach stack [dict get $plan stacks] {
+        incr number
+        if {[lsearch -exact [dict values $stack] 1] < 0} continue
+        for {set count 1} {$count * $drop_step < $last - 1e-9} {incr count} {
+            lappend pairs [list $number [format %.4f [expr {$count * $drop_step}]]]
+        }
+        if {$last > 0} {
+            lappend pairs [list $number [format %.4f $last]]
+        }
+    }
+    return $pairs
+}
+
+# Answers the {stack delay} pairs drop_fine apart around the drop_finer
+# least margins of a sweep, up to the neighbours drop_step away, that the
+# sweep has not run.
+proc char::drop_around {plan results key width margins} {
+    variable drop_step
+    variable drop_fine
+    variable drop_finer
+    set last [drop_last $plan $results $key $width]
+    set done {}
+    foreach entry $margins {
+        dict set done [lindex $entry 0],[format %.4f [lindex $entry 1]] 1
+    }
+    set pairs {}
+    set reach [expr {int(round($drop_step / $drop_fine)) - 1}]
+    foreach entry [lrange [lsort -real -index 2 $margins] 0 [expr {$drop_finer - 1}]] {
+        lassign $entry stack delay
+        for {set count -$reach} {$count <= $reach} {incr count} {
+            set at [format %.4f [expr {$delay + $count * $drop_fine}]]
+            if {$at <= 0 || $at > $last + 1e-9 || [dict exists $done $stack,$at]} continue
+            dict set done $stack,$at 1
+            lappend pairs [list $stack $at]
+        }
+    }
+    return $pairs
+}
+
+# Answers by key the {stack delay margin} entries of both sweeps.
+proc char::merge_margins {first second} {
+    dict for {key list} $second {
+        dict lappend first $key {*}$list
+    }
+    return $first
+}
+
+# Answers the entries whose margin is not above 0, the least first, at
+# most drop_worst of them.
+proc char::drop_wrong {margins} {
+    variable drop_worst
+    set wrong [lsort -real -index 2 [lmap entry $margins {
+        if {[lindex $entry 2] > 0} continue
+        set entry
+    }]]
+    return [lrange $wrong 0 [expr {$drop_worst - 1}]]
+}
+
+# Runs the dropped evaluates of probes, by key the {stack delay} pairs to
+# try at the key's width, and answers by key a {stack delay margin} entry
+# for each.  The pairs of a cell are dealt over its copies, at most
+# drop_slots to a copy in each transient.
+proc char::drop_margins {sessionName layout vdd plans results widths probes window} {
+    upvar $sessionName session
+    variable copies
+    variable pulse_slews
+    variable drop_slots
+    set found {}
+    foreach slew $pulse_slews {
+        set dealt {}
+        set most 0
+        dict for {key pairs} $probes {
+            if {[lindex $key 1] != $slew} continue
+            set number 0
+            foreach pair $pairs {
+                set place [lindex $key 0],[expr {$number % $copies}]
+                dict lappend dealt $place [list $key {*}$pair]
+                set most [expr {max($most, [llength [dict get $dealt $place]])}]
+                incr number
+            }
+        }
+        for {set start 0} {$start < $most} {incr start $drop_slots} {
+            set chunk {}
+            dict for {place list} $dealt {
+                set part [lrange $list $start [expr {$start + $drop_slots - 1}]]
+                if {[llength $part] > 0} {
+                    dict set chunk $place $part
+                }
+            }
+            set all [settled_run session $layout $vdd [list ::char::SweepJobs $plans $results $widths $chunk] $window "the sweep of the dropped evaluates"]
+            if {[llength $all] != [dict size $chunk]} {
+                error "char: the sweep has [llength $all] results for [dict size $chunk] copies"
+            }
+            foreach figures $all {place list} $chunk {
+                set number 0
+                foreach probe $list {
+                    set kind p[incr number]
+                    if {![dict exists $figures margins 0 $kind]} {
+                        error "char: no margin of the dropped evaluate $kind of [lindex $probe 0]"
+                    }
+                    lassign $probe key stack delay
+                    dict lappend found $key [list $stack $delay [dict get $figures margins 0 $kind]]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# chunk holds by {cell,copy} the {key stack delay} probes of one copy,
+# each a dropped evaluate at the key's width that measures its margin.
+proc char::SweepJobs {plans results widths chunk window} {
+    set jobs {}
+    dict for {place list} $chunk {
+        lassign [split $place ,] index copy
+        set plan [lindex $plans $index]
+        set key [lindex $list 0 0]
+        set width [dict get $widths $key]
+        set number 0
+        set evaluates [lmap probe $list {
+            lassign $probe key stack delay
+            dict create kind p[incr number] vector [lindex [dict get $plan stacks] $stack] drop $delay margin 1
+        }]
+        set trial [dict create slew [lindex $key 1] width $width longest $width]
+        lappend jobs [dict create name [dict get $plan name] cell $index copy $copy load [lindex [dict get $plan loads] end] \
+            timeline [pulse_timeline $plan [list $trial] $evaluates [dict get $results cells [dict get $plan name] setup]]]
+    }
+    return $jobs
 }
 
 proc char::Fixed {jobs window} {
@@ -1018,51 +1263,30 @@ proc char::CopyTrials {brackets first} {
 
 # The enabling evaluate takes the slowest state of the CLK arc, and each
 # stack of the cell follows with the inputs falling at CLK's fall.  Each
-# stack that raises an input follows again at each delay of pulse_drops
-# with every input high into the precharge.  A stack that raises none has
-# nothing to join to dyn at CLK's rise, and its late evaluate, every input
-# falling at its setup, leaves the precharge device the least time.  Each
 # setup side state then follows with the inputs that it drops falling at
 # their setups.  A side state with every input high in precharge runs at
 # each data slew.  Any other holds some input low in precharge for the
 # charge sharing of the stack that it raises, and runs at the fastest
 # data slew alone, whose fall leaves the pin high longest; the setup
-# search has tried it at every data slew after a full precharge.
-proc char::PulseJobs {plans results brackets first window} {
+# search has tried it at every data slew after a full precharge.  Where
+# drops holds a cell's key, its dropped evaluates at those {stack delay}
+# pairs run instead, the stacks numbered from 0.
+proc char::PulseJobs {plans results brackets first drops window} {
     variable copies
-    variable pulse_slews
-    variable pulse_drops
     set trials [CopyTrials $brackets $first]
     set jobs {}
     set index 0
     foreach plan $plans {
-        if {[dict get $plan kind] eq "domino"} {
+        if {[dict get $plan kind] eq "domino" && [dict exists $trials $index,0]} {
             set name [dict get $plan name]
-            set evaluates [list [dict create kind enabling vector [dict get $results cells $name sides 0]]]
-            set number 0
-            foreach stack [dict get $plan stacks] {
-                lappend evaluates [dict create kind stack[incr number] vector $stack]
-            }
-            set number 0
-            foreach stack [dict get $plan stacks] {
-                incr number
-                if {[lsearch -exact [dict values $stack] 1] < 0} continue
-                foreach drop $pulse_drops {
-                    lappend evaluates [dict create kind dropped${number}_$drop vector $stack drop $drop]
-                }
-            }
-            dict for {pin sides} [dict get $plan setups] {
-                set number 0
-                foreach side $sides {
-                    incr number
-                    set rows 1
-                    if {[lsearch -exact [dict values [dict get $side before]] 0] < 0} {
-                        set rows [llength $pulse_slews]
-                    }
-                    for {set row 0} {$row < $rows} {incr row} {
-                        lappend evaluates [dict create kind late_${pin}_${number}_$row side $side row $row]
-                    }
-                }
+            set key [lindex [dict get $trials $index,0] 0 0]
+            if {[dict exists $drops $key]} {
+                set evaluates [lmap pair [dict get $drops $key] {
+                    lassign $pair stack delay
+                    dict create kind dropped[expr {$stack + 1}]_$delay vector [lindex [dict get $plan stacks] $stack] drop $delay
+                }]
+            } else {
+                set evaluates [pulse_evaluates $plan $results]
             }
             set setups [dict get $results cells $name setup]
             for {set copy 0} {$copy < $copies} {incr copy} {
@@ -1078,6 +1302,29 @@ proc char::PulseJobs {plans results brackets first window} {
         incr index
     }
     return $jobs
+}
+
+proc char::pulse_evaluates {plan results} {
+    variable pulse_slews
+    set evaluates [list [dict create kind enabling vector [dict get $results cells [dict get $plan name] sides 0]]]
+    set number 0
+    foreach stack [dict get $plan stacks] {
+        lappend evaluates [dict create kind stack[incr number] vector $stack]
+    }
+    dict for {pin sides} [dict get $plan setups] {
+        set number 0
+        foreach side $sides {
+            incr number
+            set rows 1
+            if {[lsearch -exact [dict values [dict get $side before]] 0] < 0} {
+                set rows [llength $pulse_slews]
+            }
+            for {set row 0} {$row < $rows} {incr row} {
+                lappend evaluates [dict create kind late_${pin}_${number}_$row side $side row $row]
+            }
+        }
+    }
+    return $evaluates
 }
 
 # The setup runs at the lightest load, where X follows dyn most closely.

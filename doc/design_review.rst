@@ -369,6 +369,13 @@ findings follow in the same form.
      - wrong Liberty
      - Each point takes the slowest candidate, all-on included.
      - contention rows at ss_n40
+   * - DR-34
+     - Six fixed delays missed the peak width of dropped inputs. dand4_2
+       at ss_n40 and 1.5 ns, its inputs falling 1.05 ns after CLK, left
+       dyn at 61.6 %.
+     - wrong Liberty
+     - A sweep of the delays sets the width.
+     - checks/widths_setups.tcl
 
 The second review's case 2, as it stood before the fix, was run once in a
 probe deck, not kept: otkeep_dand4_1 at ss_n40, every input high in the

@@ -324,8 +324,8 @@ four steps of seven leads each.
 
 The minimum CLK-low width is the least width for which every evaluate
 after the short precharge is right, for every input timing that the
-setups allow, but for the falls that the dropped evaluates below leave
-out. The setups are therefore found first. Every input is high
+setups allow, but for the falls between the points at which the dropped
+evaluates below run. The setups are therefore found first. Every input is high
 for 10 ns while CLK is high, so that dyn and every internal node
 discharge and X settles within 1 % of VDD. The run fails when X has not
 settled. At the heaviest load a precharge that starts with X at 98 % of
@@ -346,30 +346,35 @@ runs at each of the three data slews of the setup table. A single side
 state with inputs low in precharge runs at the fastest data slew, whose
 fall keeps the pin high longest.
 
-Each stack that raises an input also has a dropped evaluate at each of
-the delays 0.05, 0.1, 0.2, 0.3, 0.5 and 0.8 ns, the timing that a cell
-sees when another domino stage drives its inputs. Every input stays high
-into the precharge and falls with the fastest data slew, its 50 % point
-the delay after CLK's 50 % fall, or its setup before CLK's 50 % rise where
-that is sooner. The inputs high in the stack rise again at CLK's 50 %
-rise, unless their fall would not have ended by the start of that rise.
-Until the inputs fall, the precharge device charges the internal nodes
-along with dyn, so X falls later. Their falling gates then couple the
-nodes below ground, and at CLK's rise the stack joins them to dyn while X,
-the keeper's gate, may still be high. The width that a dropped evaluate
-needs peaks at a delay from under 0.1 ns to about 1 ns, later for a slower
-CLK slew, and drops back just after its peak. A stack that raises no
-input, the stack of an OR, has no dropped evaluate. Nothing joins dyn at
-its CLK rise, and its late evaluate, every input falling at its setup,
-leaves the precharge device the least time. A fall of a stack's inputs
-between two of the six delays, or later than 0.8 ns and sooner than the
-setup, is not searched, and the width does not hold for every such fall.
-Probes on lib/ at e3539e2 ran copies of the check below with its delay of
-0.3 ns set to 0.15, 0.4 and 1.0 ns, on otkeep_dand4_1 and otkeep_dand4_2
-at ss_n40 and ss_125. A fall 0.15 ns after CLK's fall was wrong at the
-width of otkeep_dand4_1 at ss_125 with the 0.122 ns CLK slew, and a fall
-at 1.0 ns at that of otkeep_dand4_2 at ss_n40 with the 1.5 ns CLK slew.
-Every fall at 0.4 ns was right.
+Each stack that raises an input also has dropped evaluates, the timing
+that a cell sees when another domino stage drives its inputs. Every input
+stays high into the precharge and falls with the fastest data slew, its
+50 % point a delay after CLK's 50 % fall, or its setup before CLK's 50 %
+rise where that is sooner. The inputs high in the stack rise again at
+CLK's 50 % rise, unless their fall would not have ended by the start of
+that rise. Until the inputs fall, the precharge device charges the
+internal nodes along with dyn, so X falls later. Their falling gates then
+couple the nodes below ground, and at CLK's rise the stack joins them to
+dyn while X, the keeper's gate, may still be high. The width that a
+dropped evaluate needs peaks at a delay from under 0.1 ns to about 1 ns,
+later for a slower CLK slew, and drops back just after its peak. A stack
+that raises no input, the stack of an OR, has no dropped evaluate.
+Nothing joins dyn at its CLK rise, and its late evaluate, every input
+falling at its setup, leaves the precharge device the least time.
+
+The search first finds the least width for the other evaluates. It then
+sweeps the dropped evaluates at that width, each stack at every multiple
+of 0.1 ns below the delay at which every input falls at its setup, and at
+that delay. Each evaluate of the sweep gives its margin, the least share
+of VDD by which it clears its limits below. Around the two least margins
+the sweep runs again 0.01 ns apart, up to the neighbouring points of the
+first sweep. Where an evaluate is wrong, the search runs again upward from
+that width with the three wrong evaluates of least margin alone, and the
+sweep follows at the new width. The characterisation fails when an
+evaluate of the fourth sweep is still wrong. The width therefore holds for
+every fall of a stack's inputs on the 0.1 ns grid from CLK's fall to their
+setups, and on the 0.01 ns grid within 0.1 ns of the two least margins.
+Falls between these points are not simulated.
 
 A charge-sharing, late or dropped evaluate is right when X, once it has
 fallen below 10 % of VDD, stays below VDD/4 and dyn ends above 90 % of
@@ -378,11 +383,7 @@ search runs three steps of seven widths each up to 6 ns at the CLK slews
 0.01, 0.122 and 1.5 ns. Every evaluate is judged 5 ns after CLK's rise
 ends. Each verdict of the setup and width searches must clear its limit
 by 0.5 % of VDD, five times the solver's relative tolerance, so that a
-second simulation of the written value reads it right as well. In the
-characterisation of `.ci/run` at 0a554a5 a late evaluate at the 1.5 ns data slew is
-wrong at the last trial below the written width for 23 of the 24 widths
-at tt_27, 22 at ff_n40, all 24 at ff_125, 10 at ss_125 and none at
-ss_n40. signoff does not
+second simulation of the written value reads it right as well. signoff does not
 judge this entry, because a low pulse on CLK leaves X = CLK & f where it
 was. `tclsh checks/widths_setups.tcl` checks it with a second simulation at
 ss_n40 and ss_125 for every domino cell, which must be right at the
@@ -390,7 +391,9 @@ Liberty width and wrong at 0.7 of it. Besides the evaluates of the search,
 it runs each stack with its low inputs falling 0.3 ns after CLK's fall, or
 at their setups where that is sooner, while its high inputs stay high. It
 also runs the dropped evaluate at 0.3 ns of every stack, the stack of an
-OR among them. The same script simulates the setup of
+OR among them, and at two listed falls, 1.05 ns after CLK's fall for
+otkeep_dand4_2 at ss_n40 with the 1.5 ns CLK slew and 0.15 ns after it for
+otkeep_dand4_1 at ss_125 with the 0.122 ns CLK slew. The same script simulates the setup of
 otkeep_dand4_1, otkeep_dao21_1 and otkeep_dor8_2 again at ss_n40, ss_125
 and ff_125, in both kinds of side state. At a point whose setup s is above
 0, every side state must be right at s and one must be wrong at 0.7 s. A
