@@ -129,60 +129,88 @@ and 254.3 s in the order of the table. Its faults check took 2434 s.
 ``.ci/run`` on a clean clone at 245dfc4 and at 0e3e00b, each with nothing
 else running on the machine, ended with SIGNOFF OPEN after 93.9 min by the
 clock both times, against 125.1 min by the sum of the stages before the
-datasheet bench at 2f58c78. Their stages took the times below, in seconds.
-The unit, history and block stages ran beside the char stage, and the
-pulse stage, and at 0e3e00b the datasheet benches, beside the signoff
-stage.
+datasheet bench at 2f58c78. The same run at 1585c46 ended with SIGNOFF
+OPEN after 37.6 min by the clock. Their stages took the times below, in
+seconds. The unit, history and block stages ran beside the char stage,
+and the pulse stage, and from 0e3e00b the datasheet benches, beside the
+signoff stage.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Stage
      - 245dfc4
      - 0e3e00b
+     - 1585c46
    * - rebuild
      - 4.2
      - 4.4
+     - 2.4
    * - study
      - 16.5
      - 18.0
+     - 12.1
    * - extract
      - 1.8
      - 2.0
+     - 1.3
    * - unit
      - 66.7
      - 80.5
+     - 39.4
    * - history
      - 23.3
      - 25.6
+     - 9.5
    * - block
      - 138.7
      - 141.8
+     - 98.1
    * - char
      - 3026.9
      - 3472.4
+     - 1135.5
    * - pulse
      - 1378.3
      - 1611.2
+     - 799.6
    * - datasheet benches
      - in the datasheets stage
      - 1238.6
+     - 646.7
    * - signoff
      - 2331.2
      - 2109.7
+     - 1094.2
    * - faults
      - 32.4
      - 25.4
+     - 13.1
    * - datasheets
      - 222.0
      - 3.4
+     - 2.0
 
 The 45 worker times of the char stage summed to 23783 s at 245dfc4 and to
 27075 s at 0e3e00b, whose code is the same, 79.3 and 90.3 min a corner,
-with otkeep_dor8_2 at 1375 and 1591 s a corner on average. The faults check
-of signoff took 1884 s at 245dfc4 and 1688 s at 0e3e00b, against 2542 s at
-2f58c78, and the spec check 446 s and 421 s against 638 s.
+with otkeep_dor8_2 at 1375 and 1591 s a corner on average. At 1585c46 they
+summed to 8811 s, 29.4 min a corner, with otkeep_dor8_2 at 548 s a corner.
+The code of otkeep_dor8_2's characterisation did not change, so most of
+the drop is that day's machine running the workers about three times
+faster. The faults check of signoff took 1884 s at 245dfc4, 1688 s at
+0e3e00b and 888 s at 1585c46, against 2542 s at 2f58c78, and the spec
+check 446 s, 421 s and 205 s against 638 s.
+
+At 1585c46 the width search runs the dropped evaluates in a sweep of
+their delays after the search of the other evaluates, against six fixed
+delays in every trial of the search before. On one worker,
+otkeep_dand4_2 at ss_n40 took 433 s with the code of 131bc69 and 330 s
+with that of 1585c46, in two runs of the same day, each beside other
+ngspice runs. The width search took 328 s of the first, and the searches
+and sweeps 219 s of the second. ``tclsh char/characterise.tcl -j 8 --out lib`` at 1585c46, with
+the unit tests running beside it for about 5 min, took 20.4 min, and its
+45 worker times summed to 9549 s.
 
 At 669c663 the step of the margins bench may grow to 10 ns against 1 ns, which
 shortens the quiet microsecond of the keeper hold. Two runs of
